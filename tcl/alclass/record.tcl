@@ -1,0 +1,55 @@
+# Reads a size record (design/classe_lv.design): one `key value` a line, '#' starts a comment line.
+# Every value is a number; the unit is in the key's name. A missing file, a garbled or repeated line,
+# a value that is not a number and a key that is asked for but absent are errors naming the path.
+
+namespace eval ::alclass::record {
+    namespace export read get
+}
+
+proc ::alclass::record::read {path} {
+    if {![file readable $path]} {
+        error "record $path: cannot read the file"
+    }
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    set rec [dict create _path $path]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([a-z][a-z0-9_]*)\s+(\S+)$} $line -> key value]} {
+            error "record $path, line $n: not a `key value` line: $line"
+        }
+        if {![string is double -strict $value]} {
+            error "record $path, key $key: value '$value' is not a number"
+        }
+        if {[dict exists $rec $key]} {
+            error "record $path, key $key: given twice (line $n)"
+        }
+        dict set rec $key $value
+    }
+    return $rec
+}
+
+# The value of key in a record read by ::alclass::record::read.
+proc ::alclass::record::get {rec key} {
+    if {![dict exists $rec $key]} {
+        error "record [dict get $rec _path]: key $key is missing"
+    }
+    return [dict get $rec $key]
+}
+
+# A value that must be a whole number of at least min (a finger count).
+proc ::alclass::record::count {rec key {min 1}} {
+    set v [get $rec $key]
+    if {![string is integer -strict $v] || $v < $min} {
+        error "record [dict get $rec _path], key $key: '$v' is not a whole number of at least $min"
+    }
+    return $v
+}
+
+package provide alclass::record 0.1
