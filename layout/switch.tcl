@@ -12,8 +12,10 @@
 # ..., from a source strip on the left, so with an even finger count both outer strips are sources and the
 # drain carries inner strips only. The buses are as wide as the peak drain current needs at the current
 # densities of the SG13G2 Process Specification, section 2.15 (Metal3: 2 mA/um). Each strip carries two
-# fingers' share, 0.8 mA at the 20 mA peak and about a third of that on average, on Metal2 and Metal3 in
-# parallel inside the device. Lengths are in um; the finger pitch comes from the kit's generator rules.
+# fingers' share, 0.8 mA at the 20 mA peak: inside the device on Metal2 (0.2 um) and Metal3 (0.3 um) in
+# parallel, 0.6 mA each for lines of 0.2 to 0.3 um; past the diffusion, where the strips of the other
+# terminal have ended, on Metal3 0.6 um wide (1.2 mA). Lengths are in um; the finger pitch comes from the
+# kit's generator rules.
 
 namespace eval ::alclass::layout {
     # Current density of Metal3, SG13G2 Process Specification, section 2.15 (mA per um of width).
@@ -29,6 +31,8 @@ namespace eval ::alclass::layout {
     variable gate_w 1.00          ;# width of the gate spine
     variable cap_gap 1.50         ;# from the last segment's box to Csh's bottom plate
     variable island_space 0.60    ;# Metal5: the drain's via island from Csh's bottom plate (M5.b 0.21)
+    variable island_h 2.00        ;# height of that island (about ten TopVia1 cuts)
+    variable bus_min 2.00         ;# the narrowest bus, whatever the current, for its via arrays
 }
 
 # Rounds a length to Magic's 5 nm grid.
@@ -92,6 +96,8 @@ proc ::alclass::layout::draw_switch {rec} {
     variable gate_w
     variable cap_gap
     variable island_space
+    variable island_h
+    variable bus_min
     units microns
     snap internal
 
@@ -105,6 +111,12 @@ proc ::alclass::layout::draw_switch {rec} {
     set cw [::alclass::record::get $rec csh_w_um]
     set cl [::alclass::record::get $rec csh_l_um]
     set segments [list [list $nf $wf]]
+    # Csh's top plate is led out in TopMetal1 as wide as the plate, the cap's width less 0.4 um (the
+    # generator's inset); rule TM1.a asks for at least 1.64 um.
+    if {$cw - 0.4 < 1.64} {
+        error "record [dict get $rec _path]: csh_w_um $cw is under 2.04; the top plate's TopMetal1 lead\
+            would be narrower than the 1.64 um of rule TM1.a"
+    }
 
     # The segments, left to right, their lower edges aligned.
     set segs {}
@@ -123,13 +135,13 @@ proc ::alclass::layout::draw_switch {rec} {
     set Y1 [tcl::mathfunc::max {*}[lmap s $segs {lindex $s 3}]]
 
     # Csh to the right, its bottom plate (Metal5, 0.6 um beyond the MIM) just above the source bus.
-    set wbus [expr {ceil(10.0 * $ipk / $jmax_m3) / 10.0}]
+    set wbus [expr {max($bus_min, ceil(10.0 * $ipk / $jmax_m3) / 10.0)}]
     set sb1 [expr {$Y0 - $bus_gap}]
     set sb0 [expr {$sb1 - $wbus}]
     set db0 [expr {$Y1 + $bus_gap}]
     set db1 [expr {$db0 + $wbus}]
     box 0um 0um 0um 0um
-    magic::gencell sg13g2::cap_cmim csh w $cw l $cl nx 1 ny 1 dummy 0
+    magic::gencell sg13g2::cap_cmim csh w $cw l $cl nx 1 ny 1 dummy 0 guard 0
     select cell csh
     move to [g [expr {$X1 + $cap_gap}]]um [g [expr {$sb1 + 0.5}]]um
     select clear
@@ -152,8 +164,10 @@ proc ::alclass::layout::draw_switch {rec} {
             rect via2 [expr {$xc - 0.1}] [expr {$sy0 + 0.05}] [expr {$xc + 0.1}] [expr {$sy1 - 0.05}]
             if {$k % 2} {
                 rect metal3 [expr {$xc - 0.15}] $sy0 [expr {$xc + 0.15}] $db0
+                rect metal3 [expr {$xc - 0.3}] [expr {$sy1 + 0.25}] [expr {$xc + 0.3}] $db0
             } else {
                 rect metal3 [expr {$xc - 0.15}] $sb1 [expr {$xc + 0.15}] $sy1
+                rect metal3 [expr {$xc - 0.3}] $sb1 [expr {$xc + 0.3}] [expr {$sy0 - 0.25}]
             }
         }
         # The generator's gate bars (Metal2, top and bottom) made whole from the first strip to the last.
@@ -195,13 +209,16 @@ proc ::alclass::layout::draw_switch {rec} {
     rect via4 [expr {$tx0 + 0.2}] [expr {$sb0 + 0.7}] [expr {$tx1 - 0.2}] [expr {$sb1 - 0.3}]
     rect via3 [expr {$tx0 + 0.2}] [expr {$sb0 + 0.7}] [expr {$tx1 - 0.2}] [expr {$sb1 - 0.3}]
 
-    # Csh's top plate (TopMetal1) to D: TopMetal1 up over a Metal5 island on the drain bus, with
-    # TopVia1, Via4 and Via3 down to the bus.
+    # Csh's top plate (TopMetal1) to D: TopMetal1 up over a Metal5 island above the cap, with TopVia1,
+    # Via4 and Via3 down to the drain bus, which rises over the cap's width where the island is higher.
     set ux0 [expr {$cx0 + 0.8}]
     set ux1 [expr {$cx1 - 0.8}]
     set iy0 [expr {max($cy1 + $island_space, $db0 + 0.3)}]
-    set iy1 [expr {$db1 - 0.3}]
-    rect metal6 $ux0 [expr {$cy1 - 1.0}] $ux1 $db1
+    set iy1 [expr {$iy0 + $island_h}]
+    if {$iy1 + 0.3 > $db1} {
+        rect metal3 $cx0 $db0 $cx1 [expr {$iy1 + 0.3}]
+    }
+    rect metal6 $ux0 [expr {$cy1 - 1.0}] $ux1 $iy1
     rect metal5 $ux0 $iy0 $ux1 $iy1
     rect metal4 $ux0 $iy0 $ux1 $iy1
     rect via5 [expr {$ux0 + 0.4}] [expr {$iy0 + 0.4}] [expr {$ux1 - 0.4}] [expr {$iy1 - 0.4}]
@@ -212,5 +229,5 @@ proc ::alclass::layout::draw_switch {rec} {
     pin D metal3 1 $X0 $db0 [expr {$X0 + 2.0}] $db1
     pin G metal2 2 $gx0 [expr {$dy0 + 1.0}] $gx1 [expr {$dy0 + 2.0}]
     pin VSS metal3 3 $X0 $sb0 [expr {$X0 + 2.0}] $sb1
-    return [list $gx0 $sb0 $XR $db1]
+    return [list $gx0 $sb0 $XR [expr {max($db1, $iy1 + 0.3)}]]
 }

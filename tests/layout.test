@@ -47,4 +47,34 @@ test layout-5 {a record without the peak current fails, naming the key, and no G
     list [lindex $r 0] [regexp {key switch_ipk_ma is missing} [lindex $r 1]] [file exists $dir/noipk.gds]
 } -result {1 1 0}
 
+# The count that Magic's own DRC gave for a layout, from its log beside the GDS.
+proc magic_drc {gds} {
+    set log [file join [file rootname $gds].magic magic.out]
+    if {![regexp {alclass layout: Magic DRC count (\d+)} [read_file $log] -> n]} {
+        error "no Magic DRC count in $log"
+    }
+    return $n
+}
+
+# Records of other shapes: an unequal one, a wide one at L 0.15 um with a 40 mA peak, and the smallest.
+# Each must give its finger count and width with no error in Magic's DRC (a probe of this issue found
+# the drain's via island drawn over Csh for a small peak current; signoff's drc and lvs judged these
+# records in that probe, not in CI).
+foreach {n name fingers width} {6 unequal 12 2.500 7 wide 100 3.000 8 smallest 2 1.000} {
+    test layout-$n "the $name record: $fingers channels of $width um, Magic DRC count 0" -body {
+        set r [alclass layout --record [case $name.design] --out $dir/$name.gds]
+        lassign [gates $dir/$name.gds] n widths
+        list [lindex $r 0] $n $widths [magic_drc $dir/$name.gds]
+    } -result [list 0 $fingers $width 0]
+}
+
+test layout-9 {a Csh 2.03 um wide (just under 2.04, rule TM1.a for its lead) is refused, naming the key} -body {
+    set r [alclass layout --record [case narrow_csh.design] --out $dir/narrow.gds]
+    list [lindex $r 0] [regexp {csh_w_um 2.03 is under 2.04} [lindex $r 1]] [file exists $dir/narrow.gds]
+} -result {1 1 0}
+
+test layout-10 {the committed record's layout has no error in Magic's DRC} -body {
+    magic_drc $dir/classe_lv_sw.gds
+} -result 0
+
 cleanupTests
