@@ -54,9 +54,14 @@ environment sets PDK=sky130A, so every run sets it.
     layout/                switch.tcl (the switch cell), build.tcl (Magic's entry point)
     netlist/               classe_lv_sw.spice, generated from the record
     signoff/               classe_lv.toml, the locked limits copy, pending
-    docs/                  ci-budget.md, review.md, misses.md
-    tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here), faults/ (deliberate
-                           test bugs), check/ (helpers that read built files)
+    docs/                  ci-budget.md (CI's time table), review.md (the review findings and what answers
+                           them), misses.md (failing cases and known weaknesses)
+    tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here: records, runner
+                           cases, the CI budget's stand-in decks, the second review's case decks),
+                           faults/ (deliberate test bugs), check/ (helpers that read built files)
+
+Two sets of decks are run by hand, not by CI: `make -C tests/cases/standin` (the CI budget's timings) and
+`make -C tests/cases/review2` (the second review's cases); each writes its runs under build/.
 
 The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root;
 `signoff/pending` started as the locked list and only drops or narrows rows.
