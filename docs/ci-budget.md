@@ -55,11 +55,11 @@ Estimates are marked; the rest is measured (stand-in above, or CI below).
 
 | stage | count | one run (one core) | core-s | wall s on 2 cores |
 |---|---|---|---|---|
-| install, lock, tcltest | 1 | measured 4 s (tests) | 10 | 10 |
+| install, lock, tcltest | 1 | measured 7 s (tests, 2 cores) | 10 | 10 |
 | sizing, steps 0 to 3 (`make`) | 1 | plan's budget | - | 300 |
 | netlists, layouts, LEF, symbol, Verilog-A build | 1 | estimate 30 s | 30 | 30 |
 | Verilog-A fit sweep of the extracted netlist | 12 | 10 s (pa stand-in) | 120 | 60 |
-| drc, lvs, pex of classe_lv_sw and classe_lv | 1 | measured 21 s for the switch; estimate 3x for the block | 63 | 63 |
+| drc, lvs, pex of classe_lv_sw and classe_lv | 1 | measured 20 s for the switch (2 cores); estimate 3x for the block | 60 | 60 |
 | pa bench: 4 corners x 9 supply points | 36 | 10 s | 360 | 180 |
 | band bench: 36 points x 5 frequencies | 36 | 51 s | 1,836 | 918 |
 | mismatch: 10 samples at tt (twice, if the two rows run apart) | 20 | 10 s | 200 | 100 |
@@ -67,25 +67,26 @@ Estimates are marked; the rest is measured (stand-in above, or CI below).
 | load pull: 30 loads at tt, one class-A device | 30 | estimate 2 s | 60 | 30 |
 | design-record faults: 3 x one pa row at 36 points | 108 | 10 s | 1,080 | 540 |
 | their rebuilds, `make netlist layout` and extraction | 3 | estimate 30 s | 90 | 45 |
-| layout faults: 3 (drc or lvs of a copy) | 3 | measured 24 s for all three on the switch; estimate 3x | 72 | 72 |
-| **whole run** | | | | **about 2,410 s (40 min)** |
+| layout faults: 3 (drc or lvs of a copy) | 3 | measured 23 s for all three on the switch (2 cores); estimate 3x | 69 | 69 |
+| **whole run** | | | | **about 2,400 s (40 min)** |
 
-At a 1 ps step (23 to 27 s a pa run, 137 s a band run) the same table comes to about 95 minutes on 2 cores:
+At a 1 ps step (23 to 27 s a pa run, 137 s a band run) the same table comes to about 90 minutes on 2 cores:
 the 3 ps step is what keeps CI within 60 minutes.
 
 ## CI as it is now (this issue)
 
-`bash .ci/run` on the working tree of commit d63013c, 2026-12-21, with HOME empty; stage lines from
-`make test` (whole seconds) and signoff's own check times.
+`bash .ci/run` in a clean clone of commit de448c2 with shared/ beside it, CI=true, 2026-12-21: on 8 cores
+with HOME unset, and on 2 cores (`taskset -c 0,1`) with HOME an empty folder. Stage lines from `make test`
+(whole seconds) and signoff's own check times.
 
-| stage | 8 cores | 2 cores (`taskset -c 0,1`) |
+| stage | 8 cores | 2 cores |
 |---|---|---|
-| tcltest (28 tests) | 3 s | 4 s |
+| tcltest (33 tests, Magic runs among them) | 8 s | 7 s |
 | netlist | 0 s | 0 s |
-| layout (Magic) | 1 s | 1 s |
-| signoff run: drc | 8 s | 14 s |
+| layout (Magic) | 1 s | 2 s |
+| signoff run: drc | 9 s | 13 s |
 | signoff run: lvs | 1 s | 1 s |
 | signoff run: pex | 2 s | 6 s |
-| signoff run: faults (three layout faults) | 14 s | 24 s |
-| signoff run, whole | 23 s | 38 s |
-| CI, whole | 29 s | 43 s |
+| signoff run: faults (three layout faults) | 13 s | 23 s |
+| signoff run, whole | 23 s | 37 s |
+| CI, whole | 33 s | 46 s |
