@@ -73,6 +73,13 @@ test layout-9 {a Csh 2.03 um wide (just under 2.04, rule TM1.a for its lead) is 
     list [lindex $r 0] [regexp {csh_w_um 2.03 is under 2.04} [lindex $r 1]] [file exists $dir/narrow.gds]
 } -result {1 1 0}
 
+test layout-11 {gates.py fails on a missing file and on a file that is no GDS} -body {
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set gates [file join $::root tests check gates.py]
+    list [catch {exec $py $gates $dir/absent.gds 2>@1}] \
+        [catch {exec $py $gates [file join $::root tests cases gds not_a_layout.txt] 2>@1}]
+} -result {1 1}
+
 test layout-10 {the committed record's layout has no error in Magic's DRC} -body {
     magic_drc $dir/classe_lv_sw.gds
 } -result 0
