@@ -27,10 +27,6 @@ test layout-1 {the layout follows the record: 6 channels of 2.2 um, ports D G VS
     list [lindex $r 0] $n $widths [lsearch -all -inline -regexp $labels {^(D|G|VSS) }]
 } -result {0 6 2.200 {{D 30/25} {G 10/25} {VSS 30/25}}}
 
-test layout-2 {the committed record's switch: 50 channels of 5 um} -body {
-    set r [alclass layout --out $dir/classe_lv_sw.gds]
-    lrange [gates $dir/classe_lv_sw.gds] 0 1
-} -result {50 5.000}
 
 test layout-3 {an unknown kit is refused before Magic starts, and no GDS is written} -body {
     set r [alclass layout --kit nokit --record $six --out $dir/nokit.gds]
@@ -63,8 +59,8 @@ proc magic_drc {gds} {
 foreach {n name fingers width} {6 unequal 12 2.500 7 wide 100 3.000 8 smallest 2 1.000} {
     test layout-$n "the $name record: $fingers channels of $width um, Magic DRC count 0" -body {
         set r [alclass layout --record [case $name.design] --out $dir/$name.gds]
-        lassign [gates $dir/$name.gds] n widths
-        list [lindex $r 0] $n $widths [magic_drc $dir/$name.gds]
+        lassign [gates $dir/$name.gds] count widths
+        list [lindex $r 0] $count $widths [magic_drc $dir/$name.gds]
     } -result [list 0 $fingers $width 0]
 }
 
@@ -73,15 +69,17 @@ test layout-9 {a Csh 2.03 um wide (just under 2.04, rule TM1.a for its lead) is 
     list [lindex $r 0] [regexp {csh_w_um 2.03 is under 2.04} [lindex $r 1]] [file exists $dir/narrow.gds]
 } -result {1 1 0}
 
-test layout-11 {gates.py fails on a missing file and on a file that is no GDS} -body {
+test layout-2 {the committed record's switch: 50 channels of 5 um, Magic DRC count 0} -body {
+    set r [alclass layout --out $dir/classe_lv_sw.gds]
+    lassign [gates $dir/classe_lv_sw.gds] count widths
+    list [lindex $r 0] $count $widths [magic_drc $dir/classe_lv_sw.gds]
+} -result {0 50 5.000 0}
+
+test layout-10 {gates.py fails on a missing file and on a file that is no GDS} -body {
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set gates [file join $::root tests check gates.py]
     list [catch {exec $py $gates $dir/absent.gds 2>@1}] \
         [catch {exec $py $gates [file join $::root tests cases gds not_a_layout.txt] 2>@1}]
 } -result {1 1}
-
-test layout-10 {the committed record's layout has no error in Magic's DRC} -body {
-    magic_drc $dir/classe_lv_sw.gds
-} -result 0
 
 cleanupTests
