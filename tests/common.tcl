@@ -1,4 +1,6 @@
-# Shared set-up of the test files: tcltest, the project's root, the alclass packages, and helpers.
+# ==========================================================================================
+# common.tcl: set-up shared by the test files
+# ==========================================================================================
 package require tcltest 2
 namespace import ::tcltest::*
 configure -verbose e
@@ -8,6 +10,11 @@ lappend auto_path [file join $::root tcl alclass]
 package require alclass::record
 package require alclass::kit
 package require alclass::netlist
+package require alclass::spec
+package require alclass::spice
+package require alclass::supply
+package require alclass::device
+package require alclass::step1
 
 # A scratch folder under build/test for one test file.
 proc scratch {name} {
@@ -17,9 +24,17 @@ proc scratch {name} {
     return $d
 }
 
-# The path of a test input written here, tests/cases/records/NAME.
-proc case {name} {
-    return [file join $::root tests cases records $name]
+# The path of a test input written here, tests/cases/records/NAME or tests/cases/FOLDER/NAME.
+proc case {name {folder records}} {
+    return [file join $::root tests cases $folder $name]
+}
+
+# Writes text to path and returns the path.
+proc write_file {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
 }
 
 proc read_file {path} {

@@ -1,0 +1,325 @@
+1. Review findings
+==================
+
+Every finding of the plan's design review ("Design review of the plan") has one row in the table below:
+the first review (O1 to B5), the second review (R1 to R5), the third review (T1 to T5) and the feasibility
+study of the PAE row (F1). A row is filled by the issue that answers it, with the test or run that covers
+the finding. An open row names the issue planned to answer it, by its tracker number where one is filed,
+and otherwise by its item in the plan's issue order (alclass architecture, section 10). The third review
+and F1 give a severity with each finding, and the severity of the O, L, B and R rows, which the review
+gives without one, was judged here from the failing case (high for a block that passes sign-off but fails
+in use or a CI that cannot finish, medium for a figure read wrong or a margin lost, low for a cost or a
+message).
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 6 26 7 24 27 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - status
+   * - O1
+     - With f_max = f0 read as a sizing rule, VPA 0.36 V and R_opt 35 ohm give 7 fingers of 5 um (R_on
+       18.5 ohm), which saturate at the class-E peak current and deliver 0.25 mW at 18% drain
+       efficiency.
+     - medium
+     - f_max with the device's own C_ds is the feasibility check f0 <= f_max. The L and C expressions use
+       omega = 2 pi f0 and C_s = C_ds + Csh. Step 3 chooses the width by PAE, then checks R_on <= 0.1
+       R_opt at ss_hot and a saturation current of at least 1.5 times the peak current.
+     - tests/step1.test: step1-7 (the review's case, VPA 0.36 V, R_opt 35 ohm and 7 fingers of 5 um,
+       refused because R_on and the saturation current both fail the width checks), step1-4 (the width
+       checks of the record's switch, printed in design/step1.txt) and step1-5 (the feasibility check
+       with the device's own C_ds). The sympy check tests/check/step1_sympy.py, run by tests/sympy.test,
+       evaluates the L and C expressions with omega = 2 pi f0 and C_s = C_ds + Csh.
+     - answered for Step 1. The chosen width's checks, printed by Step 3, come with plan item 5.
+   * - O2
+     - A 50 x 5 um switch needs 0.59 pC of gate charge, so a 1.2 V gate drive spends 1.73 mW against
+       1.37 mW out. At VDD 1.32 V and pa_scale 0.9 the PAE is 29% before the taper's own loss.
+     - medium
+     - Step 3 sizes the switch width and the taper for PAE at the worst point from C_gg, and prints the
+       margins before layout. A worst-point PAE margin under 10% changes the design (F1 chose a resonant
+       gate drive).
+     - Issue 10: the driver's supply power at the worst point against the C V^2 f of plain inverter drive
+       (the driver part). Plan item 5: the sizing report's worst-point PAE margin. Plan item 7: the pae
+       row after extraction at every corner.
+     - open
+   * - O3, B3
+     - In a clean build the Verilog-A model is missing or fitted to the previous run, so the run must be
+       made, the model refitted and the run made again.
+     - high
+     - The model is fitted before sign-off from the tool's sweep of the ``signoff extract`` netlist, and
+       the vamodel bench compares it at three other supplies. The datasheet is made after the run and is
+       not a ``[[rebuilt]]`` view. CI builds once and runs signoff once.
+     - Plan item 9: a clean-clone CI log with one signoff run, and the figure of row model_error. CI
+       already builds once and runs ``signoff run`` once (the .ci/run log shows one ``signoff run
+       signoff/classe_lv.toml``).
+     - open
+   * - O4
+     - For a 10 um device at VDD 0.75 V the analytic P_opt is 0.88 mW against 0.53 mW simulated at R_OL,
+       2.2 dB high at every point, because the knee voltage was ignored.
+     - medium
+     - I_MAX and V_knee are taken from the class-A bench, and R_OL = 2 (VDD - V_knee)/I_MAX is stated
+       beside the change to equation 11.
+     - Plan item 8: the load-pull comparison table, with its reading in the load-pull study.
+     - open
+   * - O5, B1
+     - The band bench was counted once. Flatness at 4 corners and 9 points is 36 runs of 5 transients,
+       about 124 core-minutes at 1 ps, and the whole run takes about 125 minutes on 2 cores, past CI's
+       hard stop of 120 minutes.
+     - high
+     - The benches' time step comes from a recorded convergence check against a 1 ps run, which stays as
+       the second simulation. The budget is a count x time table with per-run caps.
+     - CI time budget: stand-in decks of the planned size (``make -C tests/cases/standin``, commit
+       d63013c, 2026-12-21), a 3 ps step from the rule of 1% against the 1 ps run, band runs counted at
+       36 points x 5 frequencies, per-run caps, and CI's own stage times on 8 and on 2 cores (clean clone
+       of commit de448c2, 2026-12-21).
+     - answered for the budget. Plan items 5 to 7 keep the caps with the real benches.
+   * - L1
+     - The switch had no current margin. The saturation current per um at V_gs = V_ds = 1.2 V falls from
+       0.48 mA at tt, 27 C to 0.36 mA at ss, 85 C.
+     - medium
+     - The saturation current at the worst corner (ss_hot) with V_gs at the lowest VDD (1.08 V) must be
+       at least 1.5 times the peak current at the highest drain supply (pa_scale 1.1).
+     - tests/step1.test: step1-8 and step1-9, just past each bound in both directions (R_on just past
+       0.1 R_opt, and a saturation current just under and just over 1.5 times the peak).
+     - answered
+   * - L2
+     - Turn-on taken at VDD/2 reads too late and hides slow gate edges. With a 20 ps edge the drain is at
+       0.55 V at the threshold and 0.46 V at VDD/2, with a 60 ps edge at 0.70 V and 0.23 V, so a shrunk
+       driver reads better.
+     - medium
+     - Turn-on is where v(G) crosses the corner's threshold from the device table. G is labelled in the
+       top cell.
+     - Issue 9: a measure test on two synthetic edges whose threshold and VDD/2 crossings come in
+       different orders. Plan item 6: G labelled in the top cell of classe_lv.
+     - open
+   * - L3
+     - k_pk rose from 4.05 to 4.60 with a faster edge and with C_s 37% lower. At ff_cold, VDD 1.32 V, cap
+       bcs and pa_scale 1.1 the drain passes 1.5 V, and a row at the edge flips between commits.
+     - medium
+     - k_pk is the largest over every corner and VDD point, with the drain's wiring capacitance, and VPA =
+       floor_10mV(1.425/(1.1 k_pk)). After extraction VPA may be lowered in 10 mV steps, at most three
+       times, each step recorded.
+     - Issue 9: k_pk from Step 2 runs that start idle, with the feed at feed_rdc_frac 0, the largest over
+       the corners' capacitor values, and tests just past a 10 mV boundary and with unequal runs in both
+       orders. Plan item 7: peak_vds at ff_cold after extraction. Step 1 records a first choice with the
+       ideal k_pk of 3.56, which issue 9 replaces.
+     - open
+   * - L4
+     - With a shrunk driver no turn-on falls in the window, the post script exits, and signoff counts a
+       crash and loses the pae figure.
+     - medium
+     - Each figure is computed on its own. No turn-on gives von_pct = 100 and a note. Only a failed
+       simulation or an unreadable file is an error.
+     - Issue 9: a measure test with a waveform that never turns on. Plan item 7: the faults check passing
+       in the whole run.
+     - open
+   * - L5
+     - ngspice keeps the last .param of a name without a warning, so a pa_scale default in an include
+       runs the 9 supply points at nominal and the drain supply's +-10% is never simulated.
+     - high
+     - The deck sets ``VPA = {vpa_nom * pa_scale}``. pa_scale = 1.0 is set only in each corner's params,
+       and the params file holds vpa_nom alone.
+     - Plan item 5: a test through ``signoff sim --at pa_scale=1.0,1.1`` in which the mean drain current
+       scales by about 1.1.
+     - open
+   * - B2
+     - ``fails = "spec"`` reruns the whole specification with the band bench (about 490 core-minutes), and
+       the three row faults are 108 runs that name no row.
+     - high
+     - Each design-record fault names one pa-bench row shown to go from pass to fail and rebuilds with
+       ``make netlist layout``. The 108 runs of the three faults are counted in the budget.
+     - Plan item 7: the three design-record faults in the whole run, and the budget table. The three
+       layout faults of the switch cell name their check (lvs, lvs, drc) and rebuild with ``make layout``
+       only.
+     - open
+   * - B4
+     - The switch-cell issue has no driver or benches, so its CI time says minutes while the real run
+       takes two hours.
+     - medium
+     - The switch-cell issue times stand-in decks of the planned size, with caps of 10 s a pa run and 50 s
+       a band run. Design work iterates with ``signoff sim`` and ``--only spec``, and one whole run is made
+       at the end of an issue.
+     - CI time budget, made in the switch-cell issue from stand-in decks of the planned size. One run of
+       the band stand-in went 0.7 s over its cap, which is recorded in Listed misses.
+     - answered
+   * - B5
+     - An optimiser without a cap on its evaluations can run past the 5-minute sizing budget.
+     - low
+     - Step 2 makes at most 1,000 evaluations (about 0.1 s each).
+     - Issue 9: a test that the cap stops the optimiser and says so.
+     - open
+   * - R1
+     - No off state. With RFIN quiet G may rest high, and G at 1.2 V drew 27.9 mA from VPA through a
+       10 nH feed (58.4 mA with 3 nH) against 5.2 mA while transmitting.
+     - high
+     - Port EN. Low opens inv0's feedback, holds inv0's input near its bias with a keeper and holds G low.
+       Row idle_current is at most 5 uA at every corner.
+     - Case 1 of section 2 shows the failure. Issue 10: the idle bench and row idle_current at every
+       corner after extraction.
+     - held for the plan, open (pending row alclass:cell:driver)
+   * - R2
+     - Starting from G high the drain reached 3.15 V in the first cycle against 1.52 V steady, and a peak
+       taken over the last 10 cycles never sees it.
+     - high
+     - Every bench starts idle. vpk_v is the maximum from carrier start to carrier stop, and k_pk is taken
+       over the same span.
+     - Case 2 of section 2 shows the failure. Issue 9: a measure test whose largest drain value lies in
+       the start-up transient, and k_pk from runs that start idle. Plan item 5: row peak_vds on the pa
+       bench's whole timeline.
+     - held for the plan, open (pending rows classe_lv:spec:peak_vds and alclass:method:supply)
+   * - R3
+     - The Q = 15 series model also drops DC, so k_pk read 4.22 where a 1 ohm choke gives 4.64 (peak
+       1.518 V against 1.671 V, over the 1.5 V rating).
+     - high
+     - The feed inductor has its own DC resistance, with Q = 15 kept at f0. The peak row and the supply
+       choice run at feed_rdc_frac 0, the efficiency rows at 1.
+     - Case 3 of section 2 shows the failure. Issue 9: the feed inductor's AC tests at feed_rdc_frac 0,
+       0.1 and 1, and the supply choice at feed_rdc_frac 0. Plan item 5: row peak_vds at feed_rdc_frac 0.
+     - held for the plan, open (pending rows alclass:method:supply and classe_lv:spec:peak_vds)
+   * - R4
+     - The RF drive level at RFIN was undefined, so the rows could pass only at a level the lab cannot
+       supply, and a high level could overstress inv0.
+     - high
+     - The RFIN range is stated in available power, now -10 to 0 dBm (after T1). Every row holds
+       at -10 dBm (corner parameter pin_dbm), and the Pin of PAE is the available power.
+     - Case 4 of section 2 has no run. Issue 10: vgs_in_v at 0 dBm from the idle state at every corner
+       (``signoff sim --at pin_dbm=0``). Plan item 5: the rows at pin_dbm -10 and row input_vgs on the pa
+       bench.
+     - held for the plan, open (pending rows classe_lv:spec:pae and alclass:cell:driver)
+   * - R5
+     - Pout as mean(v(OUT)^2)/R_L counted harmonics, 23.8% of the stand-in's power (7.2% for a tuned
+       30 ohm design), so pout, drain_eff and pae read high.
+     - medium
+     - Pout is taken from the one-bin DFT at f0 in the pout, drain efficiency, PAE, flatness and model
+       error figures.
+     - Case 5 of section 2 shows the failure. Issue 9: a measure test with a known second harmonic, and
+       the second check of Pout against ngspice's fourier.
+     - held for the plan, open (pending row classe_lv:spec:pout)
+   * - T1
+     - At +10 dBm (2 V open-circuit) inv0's input swung from -0.84 to 3.05 V at VDD 1.32 V (1.72 V even
+       with a 50 ohm termination). A start from a rail added the swing to the rail (1.48 V already
+       at -10 dBm).
+     - high
+     - The RFIN range is -10 to 0 dBm (0.63 V amplitude, about 0.2 V of margin around a mid-rail bias).
+       In idle a keeper holds inv0's input near its bias, never at a rail.
+     - Issue 10: vgs_in_v at 0 dBm over the whole run from the idle state at every corner. Plan item 5:
+       row input_vgs at 0 dBm.
+     - open
+   * - T2
+     - Only -10 dBm was checked, yet at the high drive the input rectified (bias 0.66 to 1.10 V, duty
+       49.6 to 58.4%). With the ideal stage turn-on was 5.4% at 58% duty and 23.5% at 42%, and PAE with
+       the available power subtracted fell under 30% above about -7.4 dBm.
+     - high
+     - PAE is specified at -10 dBm. Rows turn_on_full_drive, peak_vds and duty also hold at 0 dBm and
+       share their runs.
+     - Issue 10: row duty at -10 and at 0 dBm on the drive bench. Plan item 5: rows turn_on_full_drive and
+       peak_vds at pin_dbm 0 on the pa bench.
+     - open
+   * - T3
+     - The budget left out the full 10 core-minutes of sizing, the fault rebuilds and the Verilog-A fit
+       (about 90 core-minutes). Each crossing made a full corner would add about 15 and pass 60 minutes
+       with two.
+     - medium
+     - The budget is recounted at 97 core-minutes (alclass architecture, section 7). A stage over its row
+       is made lighter, never dropped, and a failing crossing becomes a corner of one targeted row.
+     - CI time budget from the real runs and CI's own time on 2 cores. Plan items 5 to 7 replace the
+       stand-in rows with real runs, and plan item 7 adds the crossings.
+     - open
+   * - T4
+     - With the ideal stage a duty of 46 to 54% moved Pout by only 0.08 dB but turn-on from 1.7 to 7.6%,
+       so a settling row on Pout alone passes while the bias still drifts.
+     - medium
+     - Row settled_turn_on holds the turn-on of cycles 21 to 30 within 1 point of cycles 31 to 40.
+     - Issue 9: a measure test whose power is steady while its turn-on voltage drifts, which
+       settle_von_pct must flag. Plan item 5: row settled_turn_on on the pa bench.
+     - open
+   * - T5
+     - The feed's shunt resistor (R_dc^2 + X^2)/(X/15 - R_dc) divides by zero at feed_rdc_frac 1, the
+       default, and is negative at 1.2 (-11.6 kohm for 10 nH) without a warning.
+     - low
+     - The shunt is written as a conductance, zero at 1, and a feed_rdc_frac outside 0 to 1 is refused.
+     - Issue 9: inductor-model tests at feed_rdc_frac 0, 0.1 and 1, just past 1 and just below 0.
+     - open
+   * - F1
+     - Plain tapered-inverter drive of a 250 um switch (R_opt 30 ohm, 3.9 nH feed) gave 32.0% PAE at ss,
+       85 C, VDD 1.32 V and VPA x 0.9 before extraction, with 2.38 mW of driver power against 1.89 mW
+       out, a margin of 2 points. With a 10 nH feed it gave 26.2%.
+     - high
+     - A resonant gate network with its inductor as the port pair GL and G gave 50.0% at the same point
+       with 0.21 mW of driver power. L_f is a Step 2 variable, and row gate_oxide bounds the gate swing.
+     - Issue 10: the driver's supply power at the worst point in the driver cell's documentation, compared
+       with a hand calculation of the tank's loss. Plan item 7: the pae row after extraction at every
+       corner.
+     - open
+
+2. Second review cases
+======================
+
+The cases of the issue "Cases from a second review of the plan" were found by reading the plan. Each was
+run as the shortest simulation that shows it, at tt, on the switch cell's schematic
+(netlist/classe_lv_sw.spice) with an ideal gate drive and a stand-in load network (VPA 0.36 V, L_f 10 nH,
+L_s 3.84 nH, Cb 5 pF, Cp 1.06 pF, 50 ohm, Q = 15 inductors). The decks are in tests/cases/review2 and were
+run with ``make -C tests/cases/review2`` (ngspice-45, 2026-12-21, decks and figures committed in 8261589),
+with the figures in that folder's README. Every case held for the plan as written. None is fixed yet,
+because each part it needs is not built, so its rule stands in the pending row named until the issue that
+builds the part turns the case into a bench row or a test of its own. The cases are listed in the table
+below, and rows R1 to R5 of section 1 follow them.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 22 27 28 18
+
+   * - case
+     - what held
+     - shortest run
+     - rule for the part
+     - pending row
+   * - 1
+     - No off state. With no carrier the plan lets G rest high, and the switch then shorts VPA to ground
+       through L_f.
+     - case1_idle_high.sp, DC with G at 1.2 V: 27.9 mA from VPA with a 10 nH feed, 58.4 mA with the
+       review's 3 nH, against 5.2 and 4.8 mA mean while transmitting.
+     - An enable input that, low, opens inv0's feedback, ties its input to a rail and holds G low. Idle
+       VDD and VPA current tested at every corner.
+     - alclass:cell:driver
+   * - 2
+     - The drain passes 1.5 V when the carrier starts from G high, and the peak over the last 10 cycles
+       never sees it.
+     - case2_start.sp: from G high, 3.15 V in the first cycle against 1.52 V steady (10 nH). From G low,
+       1.53 V (+1.1%).
+     - max v(DRAIN) held to 1.5 V from carrier start to stop, starting from the defined idle state, at
+       every corner and supply point, and used in the supply choice.
+     - classe_lv:spec:peak_vds, alclass:method:supply
+   * - 3
+     - The resistance of the Q = 15 feed model also drops DC, so k_pk and the peak read low for a real
+       choke.
+     - case3_feed_rdc.sp: 1 ohm DC with the same impedance at 2.45 GHz raises mean v(D)/VPA from 0.851 to
+       0.983 and the peak from 1.518 V to 1.671 V (k_pk 4.22 to 4.64).
+     - The feed inductor gets its own DC resistance with Q = 15 kept at 2.45 GHz. VPA and the peak check
+       use the lowest DC resistance allowed, the efficiency rows the lossy model.
+     - alclass:method:supply, classe_lv:spec:peak_vds
+   * - 4
+     - The RF drive level at RFIN is not defined, so rows may pass at a level the lab cannot supply, and a
+       high level may overstress the gates of inv0.
+     - No run, because the input buffer is not built.
+     - The minimum and maximum available generator power are stated for RFIN. The pa and band benches run
+       at the minimum, and the gate voltages of inv0 are checked against the rating at the maximum.
+     - classe_lv:spec:pae, alclass:cell:driver
+   * - 5
+     - Pout as mean(v(OUT)^2)/R_L counts harmonics, so pout, drain_eff and pae read high.
+     - case5_harmonics.sp: 23.8% of the output power is not at f0 for the stand-in network (h2 -6.3 dB),
+       7.2% for a tuned 30 ohm design.
+     - Pout is abs(V_OUT(f0))^2/(2 R_L) from the one-bin DFT at the drive frequency, in the power,
+       efficiency, PAE, flatness and model-error figures.
+     - classe_lv:spec:pout
+
+Note that the rule of case 1 ties inv0's input to a rail. The third review changed this (T1), and in idle
+a keeper now holds the input near its bias. The stand-in network is not a design. The cell's own drain
+capacitance (0.265 pF at 0.36 V, case5_csw.sp) is already the whole C_s of R_opt = 45 ohm, so the 30 ohm
+network is mistuned (k_pk 4.2 against about 3.56 for an ideal class-E, and a steady peak of 1.52 V, over
+the rating). Step 1 and Step 2 (issues 3 and 9) size the network, and the cases are rerun there on the
+sized design.

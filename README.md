@@ -3,65 +3,91 @@
 alclass sizes a 2.45 GHz class-E transmit driver, `classe_lv`, on IHP SG13G2 from equations a designer can
 audit, draws it in Magic Tcl and hands it to sign-off. It is written for an RF lab building an active RFID
 tag whose driver shares one SG13G2 die with a wake-up receiver. The method follows "A Monolithic X-band
-Class-E Power Amplifier" (Tayrani), section II, Steps 1 and 2; the plan and its readings are in the
-project's architecture notes, the locked specification in `signoff/classe_lv.limits.toml`.
+Class-E Power Amplifier" (Tayrani), section II, Steps 1 and 2. The locked specification is
+`signoff/classe_lv.limits.toml`, and the design targets that the tool sizes for are `design/spec.tcl`.
 
-What this release holds: the size record (`design/classe_lv.design`, the initial sizes from the plan's
-feasibility deck), the schematic and the Magic layout of the switch cell `classe_lv_sw` (the class-E switch,
-50 fingers of sg13_lv_nmos, with its shunt cap_cmim Csh), the sign-off wiring with three layout faults, and
-the CI time budget (`docs/ci-budget.md`). Everything not built or not met yet is listed in `signoff/pending`.
+## 1. What this release holds
 
-## The two commands
+The release contains the following parts. Everything not built or not met yet is listed in
+`signoff/pending`.
 
-    make          the main job: netlists and layouts from the size record, then one whole sign-off run
-    make test     the tests (tclsh tests/all.tcl, last line 'N passed, N failed'), the same build and the
-                  same single sign-off run; this is what CI (.ci/run) calls
+| part | files | made by |
+|---|---|---|
+| design targets | design/spec.tcl | written here; held to the lock by tests/check/spec_lock.py |
+| Step 0, the switch finger's figures at the four corners | design/device_lv_nmos.csv | `alclass characterise` |
+| Step 1, the closed-form network, the first drain supply and the width checks | design/step1.txt | `alclass step1` |
+| size record (initial sizes from the plan's feasibility deck) | design/classe_lv.design | written here; Step 3 will make it |
+| switch cell `classe_lv_sw`: 50 fingers of sg13_lv_nmos with its shunt cap_cmim Csh | netlist/classe_lv_sw.spice, layout/switch.tcl | `alclass netlist`, `alclass layout` |
+| sign-off wiring with three layout faults | signoff/classe_lv.toml, tests/faults | written here |
 
-Other targets: `make netlist` (build/netlist/classe_lv_sw.spice), `make views` (renews the committed
-netlist/classe_lv_sw.spice from it), `make layout` (build/gds/classe_lv_sw.gds), `make signoff`.
-Both the netlist and the layout commands refuse any kit but ihp-sg13g2 (`make netlist KIT=nokit` fails).
+The method and its readings of the paper are in doc/method.md, the second checks of every figure in
+doc/checks.md, the review table in doc/design_review.rst and CI's time table in doc/ci-budget.md.
 
-## Sign-off
+## 2. Commands
 
-The project needs the machine's `signoff` command; it is the project's sign-off, and the project neither
-wraps nor tests its checks. `signoff run signoff/classe_lv.toml` judges the whole block; only a last line
-`SIGNOFF PASS` is signed off. While rows stay in `signoff/pending` a run ends `SIGNOFF OPEN` at best, and
-no release is cut.
+The two main commands are these.
 
-## Tools it uses
+    make          the main job: Steps 0 and 1 into build/design, netlists and layouts, then one whole
+                  sign-off run
+    make test     the tests (tclsh tests/all.tcl, last line 'N passed, N failed'), then the same build and
+                  the same single sign-off run; this is what CI (.ci/run) calls
 
-All are on the `chip` machine kind; `.ci/run` installs the Debian packages it needs and stops with a clear
-message when a machine tool is missing.
+Other targets:
+
+| target | writes |
+|---|---|
+| `make characterise` | build/design/device_lv_nmos.csv (ngspice, one run a corner, in parallel up to the core count) |
+| `make step1` | build/design/step1.txt |
+| `make netlist` | build/netlist/classe_lv_sw.spice |
+| `make layout` | build/gds/classe_lv_sw.gds |
+| `make views` | renews the committed netlist/classe_lv_sw.spice, design/device_lv_nmos.csv and design/step1.txt from build/ |
+| `make signoff` | one whole `signoff run signoff/classe_lv.toml` |
+
+`tclsh bin/alclass --help` lists the tool's commands and options. Every command refuses any kit but
+ihp-sg13g2 before it writes anything (`make netlist KIT=nokit` fails). Each ngspice run of the tool goes in
+its own folder under build/run, with the kit's .spiceinit beside its deck, PDK=ihp-sg13g2 and one thread.
+
+## 3. Sign-off
+
+The project needs the machine's `signoff` command. It is the project's sign-off, and the project neither
+wraps nor tests its checks. `signoff run signoff/classe_lv.toml` judges the whole block, and only a last
+line `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending` a run ends `SIGNOFF OPEN` at best,
+and no release is cut. Its `rebuilt` check holds each committed generated file (the netlist, the device
+table and the Step 1 record) equal to the one that `make test` has just made from source.
+
+## 4. Tools it uses
+
+All tools are on the `chip` machine kind. `.ci/run` installs the Debian and Python packages it needs and
+stops with a clear message when a machine tool is missing.
 
 | tool | for |
 |---|---|
 | tclsh 8.6 with tcltest (Debian tcl8.6) | bin/alclass, the package in tcl/alclass, the tests |
+| ngspice 45 | Step 0's device runs and the tests' second simulations |
 | Magic 8.3 with the kit's rc file and device generators | layout/switch.tcl, layout/build.tcl |
 | the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2) | devices, models, rules |
+| python3 (3.11, with tomllib) and sympy | tests/check/step1_sympy.py, tests/check/spec_lock.py |
 | Python with the klayout module ($PYTHON_EXE, else python3) | tests/check/gates.py reads a GDS back |
-| ngspice 45 | the CI budget's stand-in decks (tests/cases/standin) |
-| signoff | DRC, LVS, extraction, the specification and the faults |
+| signoff | DRC, LVS, extraction, the specification, rebuilt views and the faults |
 | make, patch, rsync, bc | the build, the faults' patches, the lock copy, the stand-in timings |
 
-ngspice on this kit runs with PDK=ihp-sg13g2 and the kit's .spiceinit beside each deck; the machine's
-environment sets PDK=sky130A, so every run sets it.
+## 5. Layout of the repository
 
-## Layout of the repository
+The repository is organised as follows.
 
-    bin/alclass            the command line (tclsh): netlist, layout
-    tcl/alclass/           record.tcl (the size record), kit.tcl, netlist.tcl, pkgIndex.tcl
-    design/                classe_lv.design, the size record
+    bin/alclass            the command line (tclsh): characterise, step1, netlist, layout
+    tcl/alclass/           spice.tcl (ngspice runs), spec.tcl (the targets' reader), supply.tcl, device.tcl
+                           (Step 0), step1.tcl, record.tcl (the size record), kit.tcl, netlist.tcl
+    design/                spec.tcl, classe_lv.design, and the generated device_lv_nmos.csv and step1.txt
     layout/                switch.tcl (the switch cell), build.tcl (Magic's entry point)
     netlist/               classe_lv_sw.spice, generated from the record
     signoff/               classe_lv.toml, the locked limits copy, pending
-    docs/                  ci-budget.md (CI's time table), review.md (the review findings and what answers
-                           them), misses.md (failing cases and known weaknesses)
-    tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here: records, runner
-                           cases, the CI budget's stand-in decks, the second review's case decks),
-                           faults/ (deliberate test bugs), check/ (helpers that read built files)
+    doc/                   method.md, checks.md, design_review.rst, ci-budget.md, misses.md
+    tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here), faults/ (deliberate
+                           test bugs), check/ (Python and Tcl helpers that read built files)
 
-Two sets of decks are run by hand, not by CI: `make -C tests/cases/standin` (the CI budget's timings) and
-`make -C tests/cases/review2` (the second review's cases); each writes its runs under build/.
+Two sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's timings)
+and `make -C tests/cases/review2` (the second review's cases). Each writes its runs under build/.
 
-The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root;
+The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 `signoff/pending` started as the locked list and only drops or narrows rows.

@@ -47,7 +47,7 @@ up to 30% with the machine's load. The table below takes the slower run: 10 s a 
 | band bench, one corner and supply point (5 transients) | 50 s | 36.0 to 50.7 s |
 
 The stand-in sits at the caps, so the real benches may not be heavier than it; the band cap was passed by
-0.7 s in the slower run (docs/misses.md). Each later issue replaces a stand-in row below by its real runs.
+0.7 s in the slower run (doc/misses.md). Each later issue replaces a stand-in row below by its real runs.
 
 ## The whole run on 2 cores
 

@@ -1,0 +1,72 @@
+# Second checks of the tool's figures
+
+Every kind of figure that the tool reports, and that signoff does not simulate again, is compared at one
+point with a second simulation or a hand calculation. Each tolerance is tight enough to catch a factor of
+2, a swapped edge or a swapped sense. The tests named below run these comparisons in every `make test`, so
+a change that breaks one fails CI.
+
+## 1. Step 0, the device table
+
+The second simulation is tests/cases/device/second_simulation.sp, run by tests/device.test at tt with the
+committed record's switch (50 fingers of 5 um). It reaches each figure by an analysis other than the
+tool's. The figures below are per finger, from `tclsh tests/all.tcl device.test` on the commit that adds
+this page (2026-12-21).
+
+| figure | tool's analysis | second analysis | tool's value | second value | difference | bound | test |
+|---|---|---|---|---|---|---|---|
+| cds_q, V_ds 0 to 1.2816 V | AC C(V) at 2.45 GHz, trapezoid integral | charge of a 5 ns transient ramp of the drain | 2.754 fF | 2.7545 fF | -0.02% | 2% | device-14 |
+| cds_ac at V_ds 0.36 V | AC at 2.45 GHz | charge of a 20 mV transient step about 0.36 V | 2.904 fF | 2.928 fF | -0.81% | 2% | device-15 |
+| cgg, V_gs 0 to 1.2 V | AC C(V) at 2.45 GHz, trapezoid integral | charge of a 5 ns transient ramp of the gate | 6.471 fF | 6.470 fF | +0.01% | 2% | device-16 |
+| imax at V_gs 1.08 V | operating point | DC transfer sweep in 10 mV steps | 1.722 mA | 1.7223 mA | -0.02% | 0.5% | device-17 |
+| imax at V_gs 1.2 V | operating point | DC transfer sweep | 2.272 mA | 2.2721 mA | 0.00% | 0.5% | device-18 |
+| ron at V_gs 1.08 V | 50 mV over the current at 50 mV | slope of a DC output sweep from 40 to 60 mV | 153.3 ohm | 164.0 ohm | -6.5% | 10% | device-19 |
+| vth at V_ds 0.36 V | DC sweep in 1 mV steps, 1% of imax | operating point at the table's vth | 1% of imax: 22.721 uA | 22.716 uA | +0.02% | 5% | device-20 |
+
+The on-resistance
+from the slope runs about 7% above the chord, because the triode current bends down with V_ds, so its
+bound is 10%. The threshold is checked through the current that it must give: an error of 1 mV in vth
+moves the subthreshold current by about 3%.
+
+## 2. Step 1, a hand calculation
+
+The committed point is worked by hand below, from the targets of design/spec.tcl and the tt and ss 85 C
+rows of the device table. tests/step1.test (step1-1) holds the tool's values to these four-digit figures.
+
+| step | calculation | hand | tool (design/step1.txt) |
+|---|---|---|---|
+| VPA | floor_10mV(1.425 / (1.1 x 3.56)) = floor_10mV(0.36389) | 0.36 V | 0.36 V |
+| target power at VPA x 0.9 | 10^((0 + 3)/10) mW | 1.9953 mW | 1.99526 mW |
+| R_opt | 0.5768 x 0.324^2 / 1.9953 mW = 0.060550 / 1.9953e-3 | 30.35 ohm | 30.347 ohm |
+| omega | 2 pi x 2.45 GHz | 1.53938e10 rad/s | |
+| C_s | 0.1836 / (1.53938e10 x 30.347) | 0.3930 pF | 0.393017 pF |
+| q | sqrt(omega C_s R / (0.28 cos 49.05) - 1) with cos 49.05 = 0.65540, that is sqrt(0.30249 / 0.18351 - 1) | 0.80521 | |
+| Cp | q / (omega x 50) = 0.80521 / 7.6969e11 | 1.0462 pF | 1.04618 pF |
+| L_s | 0.28 / (omega^2 C_s) x (sin 49.05 + cos 49.05 q) = 3.00658 nH x (0.75528 + 0.52774) | 3.8575 nH | 3.85738 nH |
+| peak current | 2.862 / 1.734 x 0.36 / 30.347 | 19.58 mA | 19.5798 mA |
+| f_max at ss 85 C | 1.304 mA / (56.5 x 2.787 fF x 0.396 V) | 20.91 GHz | 20.9121 GHz |
+
+## 3. Step 1, a second evaluation in sympy
+
+tests/check/step1_sympy.py recomputes every figure of design/step1.txt in sympy from the primary inputs
+(the targets as alclass reads them, the device table and the size record), with the paper's constants as
+exact fractions and f_max's constant derived as 2 pi 2.862 0.5768/0.1836 = 56.494 rather than the
+printed 56.5. Each figure must agree within 1%, and a figure of the record that the check does not
+recompute fails. The check also shows symbolically that the L-section of the paper's L and C turns any
+R = R_opt (1 + q^2) into Z_opt = (k0/(omega C_s)) e^(j theta0). tests/sympy.test runs it on the committed
+files and prints its output (`tclsh tests/all.tcl sympy.test`, on the commit that adds this page,
+2026-12-21): 37 figures agree, the largest difference is 0.011% (every f_max, from 56.5 against 56.494),
+and the symbolic residue is 0. The test file also holds the cases around the bound: R_opt 1.05% off fails
+and 0.95% off passes.
+
+## 4. The targets against the lock
+
+tests/check/spec_lock.py holds design/spec.tcl to the locked limits with Python's tomllib, a reader
+independent of alclass's Tcl. It makes the checks below (tests/spec.test, spec-8 to spec-14).
+
+| what | must hold |
+|---|---|
+| corners | the same names, processes, temperatures, passive corners and VDD |
+| limits | each target equal to or stricter than its row of the lock |
+| binding rows of the block's benches | each bound has a target |
+| supply points | every VDD of the lock within the targets' range, every pa_scale among the targets' |
+| rating | the least rating at most the peak_vds limit |
