@@ -56,7 +56,7 @@ Estimates are marked; the rest is measured (stand-in above, or CI below).
 | stage | count | one run (one core) | core-s | wall s on 2 cores |
 |---|---|---|---|---|
 | install, lock, tcltest | 1 | measured 7 s (tests, 2 cores) | 10 | 10 |
-| sizing, steps 0 to 3 (`make`) | 1 | plan's budget | - | 300 |
+| sizing, steps 0 to 3 (`make`) | 1 | Steps 0 and 1 measured under 1 s each (2 cores); Steps 2 and 3 plan's budget | - | 300 |
 | netlists, layouts, LEF, symbol, Verilog-A build | 1 | estimate 30 s | 30 | 30 |
 | Verilog-A fit sweep of the extracted netlist | 12 | 10 s (pa stand-in) | 120 | 60 |
 | drc, lvs, pex of classe_lv_sw and classe_lv | 1 | measured 20 s for the switch (2 cores); estimate 3x for the block | 60 | 60 |
@@ -73,20 +73,23 @@ Estimates are marked; the rest is measured (stand-in above, or CI below).
 At a 1 ps step (23 to 27 s a pa run, 137 s a band run) the same table comes to about 90 minutes on 2 cores:
 the 3 ps step is what keeps CI within 60 minutes.
 
-## CI as it is now (this issue)
+## CI as it is now
 
-`bash .ci/run` in a clean clone of commit de448c2 with shared/ beside it, CI=true, 2026-12-21: on 8 cores
-with HOME unset, and on 2 cores (`taskset -c 0,1`) with HOME an empty folder. Stage lines from `make test`
-(whole seconds) and signoff's own check times.
+`bash .ci/run` in a clean clone of commit 9228673 (the Step 1 issue) with shared/ beside it, CI=true,
+HOME unset, on 2 cores (`taskset -c 0,1`), 2026-12-21. The stage lines come from `make test` (whole
+seconds) and the check times from signoff. The column on the right is the switch-cell issue's run
+(commit de448c2, 2 cores, HOME an empty folder).
 
-| stage | 8 cores | 2 cores |
+| stage | commit 9228673 | commit de448c2 |
 |---|---|---|
-| tcltest (33 tests, Magic runs among them) | 8 s | 7 s |
+| tcltest (106 tests: Magic runs, ngspice runs and the sympy check among them) | 12 s | 7 s |
+| characterise (Step 0, four corners) | 0 s | - |
+| step1 | 0 s | - |
 | netlist | 0 s | 0 s |
 | layout (Magic) | 1 s | 2 s |
-| signoff run: drc | 9 s | 13 s |
-| signoff run: lvs | 1 s | 1 s |
-| signoff run: pex | 2 s | 6 s |
-| signoff run: faults (three layout faults) | 13 s | 23 s |
-| signoff run, whole | 23 s | 37 s |
-| CI, whole | 33 s | 46 s |
+| signoff run: drc | 8 s | 13 s |
+| signoff run: lvs | 0 s | 1 s |
+| signoff run: pex | 3 s | 6 s |
+| signoff run: faults (three layout faults) | 14 s | 23 s |
+| signoff run, whole | 22 s | 37 s |
+| CI, whole | 36 s | 46 s |
