@@ -68,4 +68,8 @@ test spice-10 {PDK is ihp-sg13g2 for the run whatever the environment says, and 
     list [dict get $out kitlib vb] $after
 } -result {0.5 sky130A}
 
+test spice-11 {a count of runs at once that is no whole number is refused} -body {
+    ::alclass::spice::run_all ihp-sg13g2 $dir [list [spice_run jobs divider.sp {vb} {@RATIO@ 0.5}]] two
+} -returnCodes error -result "spice: 'two' is not a count of runs at once (0 for the core count)"
+
 cleanupTests

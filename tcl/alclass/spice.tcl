@@ -40,6 +40,9 @@ proc ::alclass::spice::run_all {kit base runs {jobs 0}} {
     variable running
     variable results
     set init [spiceinit $kit]
+    if {![string is integer -strict $jobs] || $jobs < 0} {
+        error "spice: '$jobs' is not a count of runs at once (0 for the core count)"
+    }
     if {$jobs < 1} {
         set jobs [cores]
     }
