@@ -3,7 +3,6 @@
 # ==========================================================================================
 
 KIT            ?= ihp-sg13g2
-PYTHON         ?= python3
 ALCLASS        := tclsh bin/alclass
 RECORD         := design/classe_lv.design
 SPEC           := design/spec.tcl

@@ -60,6 +60,12 @@ test device-7 {a value that is not a number fails} -body {
     ::alclass::device::read [table_variant word.csv "tt,imax,1.080,1.200,1.722,mA" "tt,imax,1.080,1.200,1.7x,mA"]
 } -returnCodes error -match glob -result "device table */word.csv, line *: value '1.7x' is not a number"
 
+test device-7b {a value written as nan or inf fails} -body {
+    list [catch {::alclass::device::read [table_variant nan.csv "tt,imax,1.080,1.200,1.722,mA" "tt,imax,1.080,1.200,nan,mA"]} m1] \
+        [catch {::alclass::device::read [table_variant inf.csv "tt,imax,1.080,1.200,1.722,mA" "tt,imax,1.080,1.200,Inf,mA"]} m2] \
+        [string match "*value 'nan' is not a number" $m1] [string match "*value 'Inf' is not a number" $m2]
+} -result {1 1 1 1}
+
 test device-8 {a figure in the wrong unit fails} -body {
     ::alclass::device::read [table_variant unit.csv "tt,imax,1.080,1.200,1.722,mA" "tt,imax,1.080,1.200,1.722,A"]
 } -returnCodes error -match glob -result "device table */unit.csv, line *: unknown figure or unit 'imax A'"

@@ -40,4 +40,8 @@ test record-8 {an empty file reads as a record with no keys, and any key asked f
     ::alclass::record::get $rec switch_fingers
 } -returnCodes error -match glob -result "*key switch_fingers is missing"
 
+test record-9 {a value written as nan fails} -body {
+    ::alclass::record::read [case nan_value.design]
+} -returnCodes error -match glob -result "record */nan_value.design, key switch_finger_w_um: value 'nan' is not a number"
+
 cleanupTests

@@ -49,6 +49,10 @@ test spec-4 {a value that is not a number fails, naming the key} -body {
     ::alclass::spec::read [spec_variant word.tcl "variable f0_hz              2.45e9" "variable f0_hz 2.45GHz"]
 } -returnCodes error -match glob -result "spec */word.tcl, key f0_hz: '2.45GHz' is not a number"
 
+test spec-4b {a target written as inf fails} -body {
+    ::alclass::spec::read [spec_variant inf.tcl "variable rl_ohm             50" "variable rl_ohm             inf"]
+} -returnCodes error -match glob -result "spec */inf.tcl, key rl_ohm: 'inf' is not a number"
+
 test spec-5 {a corner with an unknown process fails} -body {
     ::alclass::spec::read [spec_variant process.tcl "ss_hot  ss " "ss_hot  sx "]
 } -returnCodes error -match glob -result "spec */process.tcl, corner ss_hot: unknown process or passive corner in 'sx wcs wcs'"

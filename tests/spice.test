@@ -72,4 +72,12 @@ test spice-11 {a count of runs at once that is no whole number is refused} -body
     ::alclass::spice::run_all ihp-sg13g2 $dir [list [spice_run jobs divider.sp {vb} {@RATIO@ 0.5}]] two
 } -returnCodes error -result "spice: 'two' is not a count of runs at once (0 for the core count)"
 
+test spice-12 {a figure printed as nan fails: only digits count as a number} -body {
+    ::alclass::spice::run_all ihp-sg13g2 $dir [list [spice_run nan nan_figure.sp {good}]]
+} -returnCodes error -match glob -result "spice: */nan/deck.sp: output line * is not `name = number`: bad = nan"
+
+test spice-13 {a figure printed twice fails rather than keeping one of its values} -body {
+    ::alclass::spice::run_all ihp-sg13g2 $dir [list [spice_run twice twice.sp {good}]]
+} -returnCodes error -match glob -result "spice: */twice/deck.sp: figure good printed twice (output line *)"
+
 cleanupTests

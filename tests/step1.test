@@ -132,8 +132,9 @@ test step1-15 {targets without a rating fail, and so does a rating without its s
 } -result {1 1 1 1}
 
 test step1-16 {a k_pk that is no ratio above 1 is refused} -body {
-    list [catch {::alclass::supply::choose $spec 0.9} m1] $m1 [catch {::alclass::supply::choose $spec x}]
-} -result {1 {supply: k_pk '0.9' is not a peak-to-supply ratio above 1} 1}
+    list [catch {::alclass::supply::choose $spec 0.9} m1] $m1 [catch {::alclass::supply::choose $spec x}] \
+        [catch {::alclass::supply::choose $spec inf}]
+} -result {1 {supply: k_pk '0.9' is not a peak-to-supply ratio above 1} 1 1}
 
 # ---- the command ---------------------------------------------------------------------------
 test step1-17 {alclass step1 prints the record it writes, and names its inputs by file} -body {

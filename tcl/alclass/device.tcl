@@ -15,14 +15,21 @@ namespace eval ::alclass::device {
 }
 
 # ---- conditions ----------------------------------------------------------------------------
+# The gate drives of the table, the lowest and the nominal VDD, and its saturation drain voltage,
+# formatted as the table writes them; Step 1 reads the table at these points.
+proc ::alclass::device::bias {spec} {
+    set vdd [format %.3f [::alclass::spec::get $spec vdd_v]]
+    return [dict create vgs_low [format %.3f [::alclass::spec::vdd_min $spec]] vgs_high $vdd vds_sat $vdd]
+}
+
 # The bias points of the table, from the targets and the size record.
 proc ::alclass::device::conditions {spec rec} {
     set fingers [::alclass::record::count $rec switch_fingers 2]
     set supply [::alclass::supply::choose $spec [::alclass::spec::get $spec k_pk_ideal]]
     set vpa [dict get $supply vpa_v]
     set vpk [format %.4f [expr {$vpa * [::alclass::spec::get $spec k_pk_ideal]}]]
-    set vdd [format %.3f [::alclass::spec::get $spec vdd_v]]
-    set vdd_min [format %.3f [::alclass::spec::vdd_min $spec]]
+    set b [bias $spec]
+    set vdd [dict get $b vgs_high]
 
     # C_ds points every quarter of VPA up to the peak, and the peak itself
     set grid {}
@@ -43,8 +50,8 @@ proc ::alclass::device::conditions {spec rec} {
         vpa_v       $vpa \
         vpk_v       $vpk \
         vdd_v       $vdd \
-        vgs_on      [list $vdd_min $vdd] \
-        vds_sat     $vdd \
+        vgs_on      [list [dict get $b vgs_low] $vdd] \
+        vds_sat     [dict get $b vds_sat] \
         vds_ron     $::alclass::device::ron_vds \
         cds_grid    $grid \
         cgg_grid    $gate_grid]
@@ -272,7 +279,7 @@ proc ::alclass::device::read {path} {
             error "device table $path, line $n: unknown figure or unit '$figure $unit'"
         }
         foreach {what v} [list vgs_v $vgs vds_v $vds value $value] {
-            if {![string is double -strict $v] && !($what eq "vgs_v" && $figure eq "vth" && $v eq "-")} {
+            if {![::alclass::record::number $v] && !($what eq "vgs_v" && $figure eq "vth" && $v eq "-")} {
                 error "device table $path, line $n: $what '$v' is not a number"
             }
         }

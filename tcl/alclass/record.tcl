@@ -6,6 +6,12 @@ namespace eval ::alclass::record {
     namespace export read get
 }
 
+# A plain finite number. Tcl's `string is double` also takes nan and inf, which ngspice prints
+# for a failed figure, so a value must be written as digits.
+proc ::alclass::record::number {value} {
+    return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
+}
+
 proc ::alclass::record::read {path} {
     if {![file readable $path]} {
         error "record $path: cannot read the file"
@@ -24,7 +30,7 @@ proc ::alclass::record::read {path} {
         if {![regexp {^([a-z][a-z0-9_]*)\s+(\S+)$} $line -> key value]} {
             error "record $path, line $n: not a `key value` line: $line"
         }
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "record $path, key $key: value '$value' is not a number"
         }
         if {[dict exists $rec $key]} {

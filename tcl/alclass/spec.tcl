@@ -2,6 +2,8 @@
 # spec.tcl: reads the design targets of design/spec.tcl
 # ==========================================================================================
 
+package require alclass::record
+
 namespace eval ::alclass::spec {
 
     # ---- keys of the targets file and their kinds ------------------------------------------
@@ -70,7 +72,7 @@ proc ::alclass::spec::get {spec key} {
 
 # ---- value checks --------------------------------------------------------------------------
 proc ::alclass::spec::check_number {path key value} {
-    if {![string is double -strict $value]} {
+    if {![::alclass::record::number $value]} {
         error "spec $path, key $key: '$value' is not a number"
     }
 }

@@ -3,6 +3,7 @@
 # ==========================================================================================
 
 package require alclass::kit
+package require alclass::record
 
 namespace eval ::alclass::spice {
     variable kit_pdk   ihp-sg13g2
@@ -95,6 +96,11 @@ proc ::alclass::spice::run_all {kit base runs {jobs 0}} {
             vwait ::alclass::spice::running
         }
     } msg]
+
+    # A run that could not start leaves the others running: they end before the error is raised.
+    while {$running} {
+        vwait ::alclass::spice::running
+    }
     foreach var {PDK OMP_NUM_THREADS} {
         if {[dict exists $saved $var]} {
             set ::env($var) [dict get $saved $var]
@@ -170,8 +176,11 @@ proc ::alclass::spice::figures {deck log names} {
             continue
         }
         set value [string trim $value]
-        if {![string is double -strict $value]} {
+        if {![::alclass::record::number $value]} {
             error "spice: $deck: output line $n is not `name = number`: $line"
+        }
+        if {[dict exists $found $name]} {
+            error "spice: $deck: figure $name printed twice (output line $n)"
         }
         dict set found $name $value
     }

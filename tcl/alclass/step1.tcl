@@ -50,12 +50,13 @@ R_L [format %.4g $r] ohm, so the L-section cannot turn R_L into Z_opt"
     return [list $l $c]
 }
 
-# f_max in both forms at every corner: {corner whole_hz printed least_corner}.
+# f_max in both forms at every corner, and the corner of the least, as {dict corner}.
 #   whole   I_max / (56.5 C_ds V_DD)    printed   I_max / (56.5 C_ds), the paper's form
 proc ::alclass::step1::fmax {spec table vdd_drain} {
     variable fmax_coef
-    set vgs [format %.3f [::alclass::spec::vdd_min $spec]]
-    set vds [format %.3f [::alclass::spec::get $spec vdd_v]]
+    set b [::alclass::device::bias $spec]
+    set vgs [dict get $b vgs_low]
+    set vds [dict get $b vds_sat]
     set out {}
     set least {}
     foreach corner [::alclass::spec::corner_names $spec] {
@@ -81,8 +82,9 @@ proc ::alclass::step1::width_check {spec table fingers vpa r_opt} {
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "step1: finger count '$fingers' is not a whole number of at least 1"
     }
-    set vgs [format %.3f [::alclass::spec::vdd_min $spec]]
-    set vds [format %.3f [::alclass::spec::get $spec vdd_v]]
+    set b [::alclass::device::bias $spec]
+    set vgs [dict get $b vgs_low]
+    set vds [dict get $b vds_sat]
     set ron_vds $::alclass::device::ron_vds
     set ron {}
     set isat {}

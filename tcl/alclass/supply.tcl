@@ -14,7 +14,7 @@ proc ::alclass::supply::floor_10mv {v} {
 
 # VPA = floor_10mV((1 - margin) rating / (pa_scale_max k_pk)), as a dict with its reasons.
 proc ::alclass::supply::choose {spec k_pk} {
-    if {![string is double -strict $k_pk] || $k_pk <= 1.0} {
+    if {![::alclass::record::number $k_pk] || $k_pk <= 1.0} {
         error "supply: k_pk '$k_pk' is not a peak-to-supply ratio above 1"
     }
     lassign [::alclass::spec::rating $spec] name rating source

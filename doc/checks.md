@@ -9,8 +9,8 @@ a change that breaks one fails CI.
 
 The second simulation is tests/cases/device/second_simulation.sp, run by tests/device.test at tt with the
 committed record's switch (50 fingers of 5 um). It reaches each figure by an analysis other than the
-tool's. The figures below are per finger, from `tclsh tests/all.tcl device.test` on the commit that adds
-this page (2026-12-21).
+tool's. The figures below are per finger, from `tclsh tests/all.tcl device.test` at commit
+9228673 (2026-12-21).
 
 | figure | tool's analysis | second analysis | tool's value | second value | difference | bound | test |
 |---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ exact fractions and f_max's constant derived as 2 pi 2.862 0.5768/0.1836 = 56.49
 printed 56.5. Each figure must agree within 1%, and a figure of the record that the check does not
 recompute fails. The check also shows symbolically that the L-section of the paper's L and C turns any
 R = R_opt (1 + q^2) into Z_opt = (k0/(omega C_s)) e^(j theta0). tests/sympy.test runs it on the committed
-files and prints its output (`tclsh tests/all.tcl sympy.test`, on the commit that adds this page,
+files and prints its output (`tclsh tests/all.tcl sympy.test`, at commit 9228673,
 2026-12-21): 37 figures agree, the largest difference is 0.011% (every f_max, from 56.5 against 56.494),
 and the symbolic residue is 0. The test file also holds the cases around the bound: R_opt 1.05% off fails
 and 0.95% off passes.

@@ -4,7 +4,7 @@ The tool sizes classe_lv in the steps of "A Monolithic X-band Class-E Power Ampl
 II. Step 0 measures the switch device in the kit's models. Step 1 is the paper's closed form (section II,
 Step 1), with the readings given in section 3 below. The design targets are `design/spec.tcl`, which a
 test holds equal to or stricter than the locked specification. Every figure quoted on this page comes from
-`make characterise step1` on the commit that adds this page's Step 0 and Step 1 sections (2026-12-21), and
+`make characterise step1` at commit 9228673 (2026-12-21), and
 the same lines stand in design/device_lv_nmos.csv and design/step1.txt.
 
 ## 1. Step 0: the switch finger (`alclass characterise`)
