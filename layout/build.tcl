@@ -1,7 +1,8 @@
-# Magic Tcl entry point: draws the cell named by ALCLASS_CELL (default classe_lv_sw) from the size record
-# ALCLASS_RECORD and writes it as GDS to ALCLASS_GDS. Run by `alclass layout` in its own run folder as
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/build.tcl
-# It prints 'alclass layout: done' last; anything else is a failed layout.
+# ==========================================================================================
+# build.tcl: Magic entry point of `alclass layout`
+# ==========================================================================================
+# The record, the GDS and the cell come in ALCLASS_RECORD, ALCLASS_GDS and ALCLASS_CELL, because
+# Magic passes no arguments to a script. The caller reads 'alclass layout: done' as success.
 
 proc ::alclass_build {} {
     set root $::env(ALCLASS_ROOT)
@@ -21,13 +22,6 @@ proc ::alclass_build {} {
     }
     load $cell -silent
     ::alclass::layout::draw_switch $rec
-    select top cell
-    drc catchup
-    set n [drc listall count total]
-    puts "alclass layout: Magic DRC count [list $n]"
-    foreach {why boxes} [drc listall why] {
-        puts "alclass layout: Magic DRC [llength $boxes] x $why: [lrange $boxes 0 1]"
-    }
     gds write $::env(ALCLASS_GDS)
     if {![file exists $::env(ALCLASS_GDS)] || [file size $::env(ALCLASS_GDS)] == 0} {
         error "Magic wrote no GDS to $::env(ALCLASS_GDS)"

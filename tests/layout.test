@@ -1,32 +1,54 @@
-# The layout of classe_lv_sw: layout/switch.tcl through `alclass layout` (Magic), read back with KLayout.
+# ==========================================================================================
+# layout.test: the switch layout generator
+# ==========================================================================================
 source [file join [file dirname [info script]] common.tcl]
 set dir [scratch layout]
 
-# Channels, widths and labels of a GDS, from tests/check/gates.py.
-proc gates {gds} {
-    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    set out [exec $py [file join $::root tests check gates.py] $gds]
-    set n {}
-    set widths {}
-    set labels {}
-    foreach line [split $out \n] {
-        switch -- [lindex $line 0] {
-            channels {set n [lindex $line 1]}
-            width_um {lappend widths [lindex $line 1]}
-            label {lappend labels [lrange $line 1 2]}
+# Builds the netlist and the layout of tests/cases/records/NAME.design into build/case/NAME and runs
+#   signoff run signoff/classe_lv_sw_case.toml -D case=NAME --only drc,lvs
+# Returns {exit drc lvs verdict}: signoff's exit status, the word on its drc and lvs lines (PASS, FAIL,
+# ...) and its last line's verdict; 'missing' where signoff printed no such line.
+proc signoff_case {name} {
+    set out [file join $::root build case $name]
+    file delete -force $out
+    foreach {cmd view} {netlist netlist/classe_lv_sw.spice layout gds/classe_lv_sw.gds} {
+        set r [alclass $cmd --record [case $name.design] --out [file join $out $view]]
+        if {[lindex $r 0]} {
+            return [list $cmd [lindex $r 1]]
         }
     }
-    return [list $n [lsort -unique $widths] [lsort $labels]]
+    set here [pwd]
+    cd $::root
+    set status [catch {
+        exec signoff run signoff/classe_lv_sw_case.toml -D case=$name --only drc,lvs 2>@1
+    } text]
+    cd $here
+    set result [list $status]
+    foreach check {drc lvs} {
+        if {![regexp -line "^(\\w+)\\s+$check\\s" $text -> word]} {
+            set word missing
+        }
+        lappend result $word
+    }
+    if {![regexp -line {^SIGNOFF (\w+)} [lindex [split [string trim $text] \n] end] -> verdict]} {
+        set verdict missing
+    }
+    lappend result $verdict
+    return $result
 }
 
+# ---- records that draw -----------------------------------------------------------------------
+# Four shapes: a small switch (6 fingers of 2.2 um), an unequal one, a wide one at L 0.15 um with a
+# 40 mA peak, and the smallest the layout draws (2 fingers of 1 um, Csh 2.04 um wide). An earlier probe
+# found the drain's via island drawn over Csh for a small peak current.
+foreach {n name} {1 six_fingers 6 unequal 7 wide 8 smallest} {
+    test layout-$n "the $name record: signoff's drc and lvs pass on its switch" -body {
+        signoff_case $name
+    } -result {0 PASS PASS PARTIAL}
+}
+
+# ---- refusals --------------------------------------------------------------------------------
 set six [case six_fingers.design]
-
-test layout-1 {the layout follows the record: 6 channels of 2.2 um, ports D G VSS labelled on metal} -body {
-    set r [alclass layout --record $six --out $dir/six.gds]
-    lassign [gates $dir/six.gds] n widths labels
-    list [lindex $r 0] $n $widths [lsearch -all -inline -regexp $labels {^(D|G|VSS) }]
-} -result {0 6 2.200 {{D 30/25} {G 10/25} {VSS 30/25}}}
-
 
 test layout-3 {an unknown kit is refused before Magic starts, and no GDS is written} -body {
     set r [alclass layout --kit nokit --record $six --out $dir/nokit.gds]
@@ -43,43 +65,9 @@ test layout-5 {a record without the peak current fails, naming the key, and no G
     list [lindex $r 0] [regexp {key switch_ipk_ma is missing} [lindex $r 1]] [file exists $dir/noipk.gds]
 } -result {1 1 0}
 
-# The count that Magic's own DRC gave for a layout, from its log beside the GDS.
-proc magic_drc {gds} {
-    set log [file join [file rootname $gds].magic magic.out]
-    if {![regexp {alclass layout: Magic DRC count (\d+)} [read_file $log] -> n]} {
-        error "no Magic DRC count in $log"
-    }
-    return $n
-}
-
-# Records of other shapes: an unequal one, a wide one at L 0.15 um with a 40 mA peak, and the smallest.
-# Each must give its finger count and width with no error in Magic's DRC (a probe of this issue found
-# the drain's via island drawn over Csh for a small peak current; signoff's drc and lvs judged these
-# records in that probe, not in CI).
-foreach {n name fingers width} {6 unequal 12 2.500 7 wide 100 3.000 8 smallest 2 1.000} {
-    test layout-$n "the $name record: $fingers channels of $width um, Magic DRC count 0" -body {
-        set r [alclass layout --record [case $name.design] --out $dir/$name.gds]
-        lassign [gates $dir/$name.gds] count widths
-        list [lindex $r 0] $count $widths [magic_drc $dir/$name.gds]
-    } -result [list 0 $fingers $width 0]
-}
-
 test layout-9 {a Csh 2.03 um wide (just under 2.04, rule TM1.a for its lead) is refused, naming the key} -body {
     set r [alclass layout --record [case narrow_csh.design] --out $dir/narrow.gds]
     list [lindex $r 0] [regexp {csh_w_um 2.03 is under 2.04} [lindex $r 1]] [file exists $dir/narrow.gds]
 } -result {1 1 0}
-
-test layout-2 {the committed record's switch: 50 channels of 5 um, Magic DRC count 0} -body {
-    set r [alclass layout --out $dir/classe_lv_sw.gds]
-    lassign [gates $dir/classe_lv_sw.gds] count widths
-    list [lindex $r 0] $count $widths [magic_drc $dir/classe_lv_sw.gds]
-} -result {0 50 5.000 0}
-
-test layout-10 {gates.py fails on a missing file and on a file that is no GDS} -body {
-    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    set gates [file join $::root tests check gates.py]
-    list [catch {exec $py $gates $dir/absent.gds 2>@1}] \
-        [catch {exec $py $gates [file join $::root tests cases gds not_a_layout.txt] 2>@1}]
-} -result {1 1}
 
 cleanupTests

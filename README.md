@@ -55,6 +55,11 @@ line `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending` a run en
 and no release is cut. Its `rebuilt` check holds each committed generated file (the netlist, the device
 table and the Step 1 record) equal to the one that `make test` has just made from source.
 
+The layout tests draw the switch from other records as well. `signoff/classe_lv_sw_case.toml` serves
+them: for each record that draws, tests/layout.test builds its netlist and layout into build/case/NAME and
+runs `signoff run signoff/classe_lv_sw_case.toml -D case=NAME --only drc,lvs`. Such a run ends
+`SIGNOFF PARTIAL`, and the record's test passes when its drc and lvs lines read PASS.
+
 ## 4. Tools it uses
 
 All tools are on the `chip` machine kind. `.ci/run` installs the Debian and Python packages it needs and
@@ -67,7 +72,6 @@ stops with a clear message when a machine tool is missing.
 | Magic 8.3 with the kit's rc file and device generators | layout/switch.tcl, layout/build.tcl |
 | the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2) | devices, models, rules |
 | python3 (3.11, with tomllib) and sympy | tests/check/step1_sympy.py, tests/check/spec_lock.py |
-| Python with the klayout module ($PYTHON_EXE, else python3) | tests/check/gates.py reads a GDS back |
 | signoff | DRC, LVS, extraction, the specification, rebuilt views and the faults |
 | make, patch, rsync, bc | the build, the faults' patches, the lock copy, the stand-in timings |
 
@@ -81,7 +85,8 @@ The repository is organised as follows.
     design/                spec.tcl, classe_lv.design, and the generated device_lv_nmos.csv and step1.txt
     layout/                switch.tcl (the switch cell), build.tcl (Magic's entry point)
     netlist/               classe_lv_sw.spice, generated from the record
-    signoff/               classe_lv.toml, the locked limits copy, pending
+    signoff/               classe_lv.toml, classe_lv_sw_case.toml (the layout tests' records), the
+                           locked limits copy, pending
     doc/                   method.md, checks.md, design_review.rst, ci-budget.md, misses.md
     tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here), faults/ (deliberate
                            test bugs), check/ (Python and Tcl helpers that read built files)
