@@ -55,7 +55,7 @@ Estimates are marked; the rest is measured (stand-in above, or CI below).
 
 | stage | count | one run (one core) | core-s | wall s on 2 cores |
 |---|---|---|---|---|
-| install, lock, tcltest | 1 | measured 7 s (tests, 2 cores) | 10 | 10 |
+| install, lock, tcltest | 1 | measured 46 s (tests, 2 cores, commit 2eb20a5) | 80 | 50 |
 | sizing, steps 0 to 3 (`make`) | 1 | Steps 0 and 1 measured under 1 s each (2 cores); Steps 2 and 3 plan's budget | - | 300 |
 | netlists, layouts, LEF, symbol, Verilog-A build | 1 | estimate 30 s | 30 | 30 |
 | Verilog-A fit sweep of the extracted netlist | 12 | 10 s (pa stand-in) | 120 | 60 |
@@ -68,28 +68,42 @@ Estimates are marked; the rest is measured (stand-in above, or CI below).
 | design-record faults: 3 x one pa row at 36 points | 108 | 10 s | 1,080 | 540 |
 | their rebuilds, `make netlist layout` and extraction | 3 | estimate 30 s | 90 | 45 |
 | layout faults: 3 (drc or lvs of a copy) | 3 | measured 23 s for all three on the switch (2 cores); estimate 3x | 69 | 69 |
-| **whole run** | | | | **about 2,400 s (40 min)** |
+| **whole run** | | | | **about 2,440 s (41 min)** |
 
 At a 1 ps step (23 to 27 s a pa run, 137 s a band run) the same table comes to about 90 minutes on 2 cores:
 the 3 ps step is what keeps CI within 60 minutes.
 
 ## CI as it is now
 
-`bash .ci/run` in a clean clone of commit 9228673 (the Step 1 issue) with shared/ beside it, CI=true,
-HOME unset, on 2 cores (`taskset -c 0,1`), 2026-12-21. The stage lines come from `make test` (whole
-seconds) and the check times from signoff. The column on the right is the switch-cell issue's run
-(commit de448c2, 2 cores, HOME an empty folder).
+`bash .ci/run` in a clean clone with shared/ beside it, CI=true, HOME unset, on 2 cores (`taskset -c 0,1`),
+2026-12-21. The stage lines come from `make test` (whole seconds) and the check times from signoff. The
+first column is commit 2eb20a5 (layout tests through signoff), the second commit 9228673 (the Step 1
+issue) and the third commit de448c2 (the switch-cell issue, HOME an empty folder).
 
-| stage | commit 9228673 | commit de448c2 |
-|---|---|---|
-| tcltest (106 tests: Magic runs, ngspice runs and the sympy check among them) | 12 s | 7 s |
-| characterise (Step 0, four corners) | 0 s | - |
-| step1 | 0 s | - |
-| netlist | 0 s | 0 s |
-| layout (Magic) | 1 s | 2 s |
-| signoff run: drc | 8 s | 13 s |
-| signoff run: lvs | 0 s | 1 s |
-| signoff run: pex | 3 s | 6 s |
-| signoff run: faults (three layout faults) | 14 s | 23 s |
-| signoff run, whole | 22 s | 37 s |
-| CI, whole | 36 s | 46 s |
+| stage | commit 2eb20a5 | commit 9228673 | commit de448c2 |
+|---|---|---|---|
+| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
+| characterise (Step 0, four corners) | 0 s | 0 s | - |
+| step1 | 0 s | 0 s | - |
+| netlist | 0 s | 0 s | 0 s |
+| layout (Magic) | 0 s | 1 s | 2 s |
+| signoff run: drc | 9 s | 8 s | 13 s |
+| signoff run: lvs | 0 s | 0 s | 1 s |
+| signoff run: pex | 5 s | 3 s | 6 s |
+| signoff run: faults (three layout faults) | 14 s | 14 s | 23 s |
+| signoff run, whole | 24 s | 22 s | 37 s |
+| CI, whole | 71 s | 36 s | 46 s |
+
+## The layout tests before and after signoff judged them
+
+The layout tests (`tclsh tests/all.tcl layout.test`) were timed as a whole process, five counted runs
+after one warm-up, pinned to cores 0 and 1, on 2026-12-21. Before, at commit 4cb96e3, they counted channels
+with KLayout and read Magic's DRC count. After, at commit 2eb20a5, they run signoff's drc and lvs on four
+records. The medians are given below, with the range in parentheses.
+
+| layout tests | wall s | cpu s | peak MiB |
+|---|---|---|---|
+| before (commit 4cb96e3, 10 tests) | 4.20 (4.20 to 4.24) | 4.20 | 73 |
+| after (commit 2eb20a5, 8 tests) | 33.3 (33.1 to 33.9) | 47.9 | 411 |
+
+The change costs about 29 s of CI's wall time on 2 cores.
