@@ -9,9 +9,9 @@ SPEC           := design/spec.tcl
 SIGNOFF_CONFIG := signoff/classe_lv.toml
 BUILT          := build/design
 
-.PHONY: all characterise step1 netlist views layout signoff test clean
+.PHONY: all characterise step1 step2 netlist views layout signoff test clean
 
-all: characterise step1 netlist layout signoff
+all: characterise step1 step2 netlist layout signoff
 
 # ---- sizing into build/design -------------------------------------------------------------
 # [[rebuilt]] holds each committed record in design/ equal to the one made here; `make views`
@@ -26,6 +26,14 @@ step1: $(BUILT)/device_lv_nmos.csv
 	$(ALCLASS) step1 --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv --out $(BUILT)/step1.txt > /dev/null
 	@echo $(BUILT)/step1.txt
 
+$(BUILT)/step1.txt:
+	$(MAKE) --no-print-directory step1
+
+step2: $(BUILT)/step1.txt
+	$(ALCLASS) step2 --kit $(KIT) --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv \
+		--step1 $(BUILT)/step1.txt --out $(BUILT)/step2.txt > /dev/null
+	@echo $(BUILT)/step2.txt
+
 # ---- views ---------------------------------------------------------------------------------
 netlist:
 	$(ALCLASS) netlist --kit $(KIT) --record $(RECORD) --out build/netlist/classe_lv_sw.spice
@@ -33,9 +41,9 @@ netlist:
 layout:
 	$(ALCLASS) layout --kit $(KIT) --record $(RECORD) --out build/gds/classe_lv_sw.gds
 
-views: netlist characterise step1
+views: netlist characterise step1 step2
 	cp build/netlist/classe_lv_sw.spice netlist/classe_lv_sw.spice
-	cp $(BUILT)/device_lv_nmos.csv $(BUILT)/step1.txt design/
+	cp $(BUILT)/device_lv_nmos.csv $(BUILT)/step1.txt $(BUILT)/step2.txt design/
 
 # ---- sign-off ------------------------------------------------------------------------------
 # One whole run; only a last line SIGNOFF PASS is signed off.
@@ -52,6 +60,7 @@ test:
 	$(call timed,tests,tclsh tests/all.tcl)
 	$(call timed,characterise,$(MAKE) --no-print-directory characterise)
 	$(call timed,step1,$(MAKE) --no-print-directory step1)
+	$(call timed,step2,$(MAKE) --no-print-directory step2)
 	$(call timed,netlist,$(MAKE) --no-print-directory netlist)
 	$(call timed,layout,$(MAKE) --no-print-directory layout)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)

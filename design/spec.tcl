@@ -27,6 +27,13 @@ namespace eval ::alclass::spec {
     # from its own runs.
     variable k_pk_ideal         3.56
 
+    # ---- load network: fixed parts and Step 2's start ----------------------------------------
+    # The feed inductor starts at the value of the plan's gate-drive study (3.9 nH), where the
+    # feed's DC resistance at Q = 15 costs less than a 10 nH choke. Cb is the DC block in the
+    # cell; L_s takes up its reactance.
+    variable feed_l_nh          3.9
+    variable dc_block_pf        2.0
+
     # ---- output power target ---------------------------------------------------------------
     # Step 1 aims at the stretch output power at the lowest drain supply, with an allowance
     # for the switch, inductor and driver losses that the ideal relations leave out.

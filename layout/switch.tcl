@@ -1,38 +1,29 @@
-# Magic Tcl: the class-E switch cell classe_lv_sw (ports D G VSS), drawn from the size record.
-#
-#   drain bus (Metal3) ........................................ D        TopMetal1 from Csh's top plate,
-#   | | |  Metal3 on the drain strips, up across the top gate bar               TopVia1/Via4/Via3 down to the bus
-#   [ sg13_lv_nmos segment(s) from the kit's generator, substrate ring ]   Csh (cap_cmim, guard 0)
-#   | | |  Metal3 on the source strips, down across the bottom gate bar         bottom plate (Metal5) on VSS
-#   source bus (Metal3), the ring tied to it .................. VSS        Via4/Via3 down to the bus
-#   G: a Metal2 spine on the left joining the top and bottom gate bars.
-#
-# The switch is a list of segments, each one generated device of nf fingers of width w placed left to
-# right; the record's switch is one segment. In each segment the diffusion strips alternate source, drain,
-# ..., from a source strip on the left, so with an even finger count both outer strips are sources and the
-# drain carries inner strips only. The buses are as wide as the peak drain current needs at the current
-# densities of the SG13G2 Process Specification, section 2.15 (Metal3: 2 mA/um). Each strip carries two
-# fingers' share, 0.8 mA at the 20 mA peak: inside the device on Metal2 (0.2 um) and Metal3 (0.3 um) in
-# parallel, 0.6 mA each for lines of 0.2 to 0.3 um; past the diffusion, where the strips of the other
-# terminal have ended, on Metal3 0.6 um wide (1.2 mA). Lengths are in um; the finger pitch comes from the
-# kit's generator rules.
+# ==========================================================================================
+# switch.tcl: the class-E switch cell classe_lv_sw in Magic Tcl
+# ==========================================================================================
 
 namespace eval ::alclass::layout {
-    # Current density of Metal3, SG13G2 Process Specification, section 2.15 (mA per um of width).
-    variable jmax_m3 2.0
-    # Where the generator (sg13_lv_nmos, guard 1, topc 1, botc 1) puts the diffusion's lower left corner,
-    # from the lower left of the bounding box that Magic reports for the generated cell.
-    variable diff_dx 0.82
-    variable diff_dy 1.05
-    # Clearances chosen here, each at least its rule in the SG13G2 Layout Rules.
-    variable bus_gap 0.30         ;# from a segment's box to either bus
-    variable seg_gap 1.00         ;# between two segments' boxes
-    variable gate_space 0.50      ;# the Metal2 gate spine from the first segment's box
-    variable gate_w 1.00          ;# width of the gate spine
-    variable cap_gap 1.50         ;# from the last segment's box to Csh's bottom plate
-    variable island_space 0.60    ;# Metal5: the drain's via island from Csh's bottom plate (M5.b 0.21)
-    variable island_h 2.00        ;# height of that island (about ten TopVia1 cuts)
-    variable bus_min 2.00         ;# the narrowest bus, whatever the current, for its via arrays
+
+    # ---- current rule ------------------------------------------------------------------------
+    # SG13G2 Process Specification, section 2.15, JMAXM3 (mA per um of Metal3 width). Each strip
+    # carries two fingers' share, 0.8 mA at a 20 mA peak, on Metal2 (0.2 um) and Metal3 (0.3 um) in
+    # parallel inside the device (0.6 mA each), then on Metal3 0.6 um wide (1.2 mA).
+    variable jmax_m3        2.0
+
+    # ---- generator offsets ---------------------------------------------------------------------
+    # The diffusion's lower left corner from the generated cell's box (sg13_lv_nmos, guard 1).
+    variable diff_dx        0.82
+    variable diff_dy        1.05
+
+    # ---- clearances, each at least its rule in the SG13G2 Layout Rules -------------------------
+    variable bus_gap        0.30
+    variable seg_gap        1.00
+    variable gate_space     0.50
+    variable gate_w         1.00
+    variable cap_gap        1.50
+    variable island_space   0.60
+    variable island_h       2.00
+    variable bus_min        2.00
 }
 
 # Rounds a length to Magic's 5 nm grid.

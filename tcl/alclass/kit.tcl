@@ -1,5 +1,6 @@
-# The process kit. alclass draws and simulates on IHP SG13G2 only; any other name is refused
-# before anything is written, and so is a kit root that does not hold it.
+# ==========================================================================================
+# kit.tcl: the one process kit alclass serves
+# ==========================================================================================
 
 namespace eval ::alclass::kit {
     variable name ihp-sg13g2

@@ -1,5 +1,6 @@
-# Writes the schematic netlists from the size record.
-# classe_lv_sw: the class-E switch (one sg13_lv_nmos of ng fingers) and its shunt cap_cmim Csh.
+# ==========================================================================================
+# netlist.tcl: schematic netlists from the size record
+# ==========================================================================================
 
 package require alclass::record
 package require alclass::kit

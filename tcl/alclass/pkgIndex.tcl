@@ -10,6 +10,8 @@ foreach {name file} {
     alclass::supply   supply.tcl
     alclass::device   device.tcl
     alclass::step1    step1.tcl
+    alclass::measure  measure.tcl
+    alclass::step2    step2.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

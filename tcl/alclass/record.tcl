@@ -1,6 +1,6 @@
-# Reads a size record (design/classe_lv.design): one `key value` a line, '#' starts a comment line.
-# Every value is a number; the unit is in the key's name. A missing file, a garbled or repeated line,
-# a value that is not a number and a key that is asked for but absent are errors naming the path.
+# ==========================================================================================
+# record.tcl: reads the size record of classe_lv
+# ==========================================================================================
 
 namespace eval ::alclass::record {
     namespace export read get

@@ -17,6 +17,8 @@ namespace eval ::alclass::spec {
         ratings            ratings
         rating_margin      number
         k_pk_ideal         number
+        feed_l_nh          number
+        dc_block_pf        number
         pout_goal_dbm      number
         loss_allowance_db  number
         ron_max_of_ropt    number

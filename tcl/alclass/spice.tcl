@@ -153,6 +153,10 @@ proc ::alclass::spice::collect {chan run text} {
     set err ""
     if {[catch {close $chan} msg]} {
         set err "ngspice failed ([lindex [split $msg \n] end])"
+        set quote [first_error $text]
+        if {$quote ne ""} {
+            append err ": $quote"
+        }
     }
     set folder [dict get $run folder]
     set f [open [file join $folder ngspice.out] w]
@@ -160,6 +164,17 @@ proc ::alclass::spice::collect {chan run text} {
     close $f
     dict set results [dict get $run name] [dict create folder $folder log $text error $err]
     incr running -1
+}
+
+# The first error line of a log with the two lines after it, joined, or nothing.
+proc ::alclass::spice::first_error {log} {
+    set lines [lmap line [split $log \n] {string trim $line}]
+    set lines [lsearch -all -inline -not -exact $lines {}]
+    set i [lsearch -regexp $lines {(?i)\merror\M}]
+    if {$i < 0} {
+        return ""
+    }
+    return [join [lrange $lines $i [expr {$i + 2}]] " / "]
 }
 
 # The figures of one run's log: `name = value` lines, every one with a number, and each name

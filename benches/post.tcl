@@ -1,0 +1,88 @@
+#!/usr/bin/env tclsh
+# ==========================================================================================
+# post.tcl: the benches' figures from their wrdata files
+# ==========================================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl alclass]
+package require alclass::spec
+package require alclass::device
+package require alclass::measure
+
+namespace eval ::post {
+
+    # ---- figures of each bench -------------------------------------------------------------
+    variable figures {
+        pa     {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc}
+        drive  {edge_ps duty_pct}
+        idle   {i_ua}
+    }
+
+    # ---- band bench: carrier frequencies in GHz, one file each ------------------------------
+    variable band_ghz {2.30 2.375 2.45 2.525 2.60}
+}
+
+proc ::post::usage {} {
+    return "usage: tclsh benches/post.tcl BENCH (pa, band, drive or idle), from the project's root, with\
+SIGNOFF_DIR and SIGNOFF_CORNER set; reads SIGNOFF_DIR/BENCH.dat (band: band_F.dat for F in\
+[join $::post::band_ghz {, }] GHz)"
+}
+
+# A signoff variable, under its upper- or lower-case parameter name.
+proc ::post::env {name} {
+    foreach key [list SIGNOFF_[string toupper $name] SIGNOFF_$name] {
+        if {[info exists ::env($key)] && $::env($key) ne ""} {
+            return $::env($key)
+        }
+    }
+    error "post: SIGNOFF_[string toupper $name] is not set"
+}
+
+proc ::post::main {argv} {
+    variable figures
+    variable band_ghz
+    global root
+    if {[llength $argv] != 1 || [lindex $argv 0] in {-h --help help}} {
+        error [usage]
+    }
+    set bench [lindex $argv 0]
+    set dir [env dir]
+    set spec [::alclass::spec::read [file join $root design spec.tcl]]
+    set opts [dict create f0 [::alclass::spec::get $spec f0_hz] rl [::alclass::spec::get $spec rl_ohm]]
+
+    # the switch's threshold at this corner
+    if {$bench in {pa drive}} {
+        set table [::alclass::device::read [file join $root design device_lv_nmos.csv]]
+        dict set opts vth [::alclass::device::only $table [env corner] vth]
+    }
+    if {$bench eq "pa"} {
+        dict set opts pin_dbm [env pin_dbm]
+    }
+
+    if {$bench eq "band"} {
+        set pouts {}
+        set lines {}
+        foreach ghz $band_ghz {
+            set path [file join $dir band_$ghz.dat]
+            set r [::alclass::measure::figures $path [dict replace $opts f0 [expr {$ghz * 1e9}] figures {pout_dbm}]]
+            if {![dict exists $r values pout_dbm]} {
+                error "post: $path: no pout_dbm ([join [dict get $r notes] {; }])"
+            }
+            lappend pouts [dict get $r values pout_dbm]
+            lappend lines [format "pout_dbm_%s = %.6g" [string map {. p} $ghz] [dict get $r values pout_dbm]]
+        }
+        lappend lines [format "pout_span_db = %.6g" [::alclass::measure::span_db $pouts]]
+        return $lines
+    }
+    if {![dict exists $figures $bench]} {
+        error "post: no bench named $bench\n[usage]"
+    }
+    dict set opts figures [dict get $figures $bench]
+    return [::alclass::measure::lines [::alclass::measure::figures [file join $dir $bench.dat] $opts]]
+}
+
+if {[catch {::post::main $argv} lines]} {
+    puts stderr $lines
+    exit 1
+}
+puts [join $lines \n]

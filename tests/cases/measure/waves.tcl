@@ -1,0 +1,455 @@
+# ==========================================================================================
+# waves.tcl: wrdata files of waveforms worked by hand
+# ==========================================================================================
+
+namespace eval ::waves {
+
+    # ---- the pa bench's timeline, in periods ---------------------------------------------
+    variable idle        2
+    variable cycles      40
+    variable after       4
+
+    # ---- carrier, load and sampling ------------------------------------------------------
+    variable f0          2.45e9
+    variable rl          50.0
+    variable per_period  20
+    variable vdd         1.2
+}
+
+# ---- writing -----------------------------------------------------------------------------
+# Every waveform is straight between samples or a sine sampled on whole periods, so the
+# trapezoid rule and linear interpolation of measure.tcl read it exactly.
+proc ::waves::write {path columns} {
+    set names [dict keys $columns]
+    set lists [dict values $columns]
+    set channel [open $path w]
+    puts $channel [join $names " "]
+    set n [llength [lindex $lists 0]]
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        foreach values $lists {
+            append row [format " %.9e" [lindex $values $i]]
+        }
+        puts $channel $row
+    }
+    close $channel
+    return $path
+}
+
+# sample times
+proc ::waves::times {{f0 {}} {periods {}}} {
+    variable idle
+    variable cycles
+    variable after
+    variable per_period
+    if {$f0 eq ""} {
+        set f0 $::waves::f0
+    }
+    if {$periods eq ""} {
+        set periods [expr {$idle + $cycles + $after}]
+    }
+    set out {}
+    for {set sample 0} {$sample <= $periods * $per_period} {incr sample} {
+        lappend out [expr {$sample / ($per_period * $f0)}]
+    }
+    return $out
+}
+
+# ---- shapes ------------------------------------------------------------------------------
+# piecewise-linear value
+proc ::waves::piecewise {points x} {
+    set xa [lindex $points 0]
+    set ya [lindex $points 1]
+    foreach {xb yb} [lrange $points 2 end] {
+        if {$x <= $xb} {
+            return [expr {$ya + ($yb - $ya) * ($x - $xa) / double($xb - $xa)}]
+        }
+        set xa $xb
+        set ya $yb
+    }
+    return $ya
+}
+
+# one value a sample
+# The shape gets the cycle number, below 1 in the idle periods and above 40 after the carrier.
+proc ::waves::trace {shape {periods {}}} {
+    variable idle
+    variable cycles
+    variable after
+    variable per_period
+    if {$periods eq ""} {
+        set periods [expr {$idle + $cycles + $after}]
+    }
+    set out {}
+    set last {}
+    for {set sample 0} {$sample <= $periods * $per_period} {incr sample} {
+        set cycle [expr {$sample / $per_period - $idle + 1}]
+        if {$cycle ne $last} {
+            set points [{*}$shape $cycle]
+            set last $cycle
+        }
+        lappend out [piecewise $points [expr {$sample % $per_period}]]
+    }
+    return $out
+}
+
+# carrier and second harmonic
+proc ::waves::carrier {amplitude {second 0.0} {periods {}}} {
+    variable idle
+    variable cycles
+    variable after
+    variable per_period
+    if {$periods eq ""} {
+        set periods [expr {$idle + $cycles + $after}]
+    }
+    set pi [expr {acos(-1)}]
+    set out {}
+    for {set sample 0} {$sample <= $periods * $per_period} {incr sample} {
+        set cycle [expr {$sample / $per_period - $idle + 1}]
+        set phase [expr {2.0 * $pi * ($sample % $per_period) / $per_period}]
+        if {$cycle < 1 || $cycle > $cycles} {
+            lappend out 0.0
+        } else {
+            lappend out [expr {[{*}$amplitude $cycle] * sin($phase) + $second * sin(2.0 * $phase)}]
+        }
+    }
+    return $out
+}
+
+proc ::waves::constant {value {periods {}}} {
+    lmap t [times {} $periods] {expr {double($value)}}
+}
+
+# same every cycle
+proc ::waves::steady {value cycle} {
+    return $value
+}
+
+# flat zero
+proc ::waves::quiet {} {
+    return [list 0 0 $::waves::per_period 0]
+}
+
+# gate pulse
+proc ::waves::pulse {height rise_at rise fall_at fall} {
+    list 0 0 $rise_at 0 [expr {$rise_at + $rise}] $height \
+        $fall_at $height [expr {$fall_at + $fall}] 0 $::waves::per_period 0
+}
+
+# drain flat through turn-on
+proc ::waves::hump {peak von} {
+    list 0 0 4 $peak 8 $von 10 $von 11 0 $::waves::per_period 0
+}
+
+# drain falling through turn-on
+proc ::waves::ramp {peak v8 {end 10}} {
+    list 0 0 4 $peak 8 $v8 $end 0 $::waves::per_period 0
+}
+
+# standard gate
+proc ::waves::gate {height cycle} {
+    if {$cycle < 1 || $cycle > $::waves::cycles} {
+        return [quiet]
+    }
+    pulse $height 8 2 18 2
+}
+
+# ---- output and supplies -----------------------------------------------------------------
+proc ::waves::sine {dir name amplitude {second 0.0}} {
+    write [file join $dir $name] [dict create \
+        time    [times] \
+        v(out)  [carrier [list steady $amplitude] $second]]
+}
+
+# one band file
+proc ::waves::band {dir ghz dbm} {
+    variable rl
+    set amplitude [expr {sqrt(2.0 * $rl * 1e-3 * pow(10.0, $dbm / 10.0))}]
+    write [file join $dir band_$ghz.dat] [dict create \
+        time    [times [expr {$ghz * 1e9}]] \
+        v(out)  [carrier [list steady $amplitude]]]
+}
+
+# DC supplies beside sine
+proc ::waves::supplies {dir name amplitude vpa_v vpa_i vdd_v vdd_i} {
+    write [file join $dir $name] [dict create \
+        time    [times] \
+        v(out)  [carrier [list steady $amplitude]] \
+        v(vpa)  [constant $vpa_v] \
+        i(vpa)  [constant $vpa_i] \
+        v(vdd)  [constant $vdd_v] \
+        i(vdd)  [constant $vdd_i]]
+}
+
+# operating point
+proc ::waves::idle {dir name vdd_i vpa_i {earlier {}}} {
+    set vdd_list {}
+    set vpa_list {}
+    if {[llength $earlier]} {
+        lassign $earlier vdd_list vpa_list
+    }
+    set rows [expr {[llength $earlier] ? 2 : 1}]
+    write [file join $dir $name] [dict create \
+        v(vdd)  [lrepeat $rows $::waves::vdd] \
+        i(vdd)  [concat $vdd_list $vdd_i] \
+        v(vpa)  [lrepeat $rows 1.2] \
+        i(vpa)  [concat $vpa_list $vpa_i]]
+}
+
+# thirty-cycle carrier
+proc ::waves::short {dir name} {
+    set periods [expr {$::waves::idle + 30}]
+    write [file join $dir $name] [dict create \
+        time    [times {} $periods] \
+        v(out)  [carrier [list steady 1.0] 0.0 $periods]]
+}
+
+# ---- drain and gate ----------------------------------------------------------------------
+proc ::waves::switch_file {dir name drain gate} {
+    write [file join $dir $name] [dict create \
+        time      [times] \
+        v(drain)  [trace $drain] \
+        v(g)      [trace $gate]]
+}
+
+# start-up peak
+proc ::waves::peak_before {dir name} {
+    switch_file $dir $name {apply {{cycle} {
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        ::waves::hump [expr {$cycle == 5 ? 1.4 : 1.0}] 0.05
+    }}} {::waves::gate 1.2}
+}
+
+# peaks outside the carrier
+proc ::waves::peak_outside {dir name} {
+    switch_file $dir $name {apply {{cycle} {
+        if {$cycle == 0} { return {0 0 10 1.6 20 0} }
+        if {$cycle == 42} { return {0 0 10 1.8 20 0} }
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        ::waves::hump 1.0 0.05
+    }}} {::waves::gate 1.2}
+}
+
+# drain falling while gate rises
+proc ::waves::turn_on_edge {dir name} {
+    switch_file $dir $name {apply {{cycle} {
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        ::waves::ramp 1.0 0.4
+    }}} {::waves::gate 1.2}
+}
+
+# worst turn-on in one cycle
+# Cycle 30 turns on at 0.3 V, just outside the window.
+proc ::waves::turn_on_worst {dir name worst} {
+    switch_file $dir $name [list apply {{worst cycle} {
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        if {$cycle == $worst} { return [::waves::hump 1.0 0.12] }
+        if {$cycle == 30} { return [::waves::hump 1.0 0.3] }
+        if {$cycle < 31} { return [::waves::hump 1.0 0.02] }
+        ::waves::hump 1.0 [expr {0.02 + 0.005 * ($cycle - 31)}]
+    }} $worst] {::waves::gate 1.2}
+}
+
+# one negative turn-on
+proc ::waves::turn_on_below {dir name} {
+    switch_file $dir $name {apply {{cycle} {
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        ::waves::hump 1.0 [expr {$cycle == 35 ? -0.15 : 0.1}]
+    }}} {::waves::gate 1.2}
+}
+
+# drifting turn-on
+proc ::waves::turn_on_drift {dir name} {
+    write [file join $dir $name] [dict create \
+        time      [times] \
+        v(out)    [carrier {::waves::steady 1.0}] \
+        v(drain)  [trace {apply {{cycle} {
+            if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+            ::waves::hump 1.0 [expr {0.03 + 0.002 * ($cycle - 1)}]
+        }}}] \
+        v(g)      [trace {::waves::gate 1.2}]]
+}
+
+# growing output
+proc ::waves::growing {dir name} {
+    write [file join $dir $name] [dict create \
+        time    [times] \
+        v(out)  [carrier {apply {{cycle} { expr {1.0 + 0.01 * ($cycle - 1)} }}}]]
+}
+
+# slowest rise in cycle 40
+# Cycle 30 rises over 8 samples, just outside the window.
+proc ::waves::edge_rise {dir name} {
+    write [file join $dir $name] [dict create \
+        time  [times] \
+        v(g)  [trace {apply {{cycle} {
+            if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+            if {$cycle == 40} { return [::waves::pulse 1.2 6 4 16 3] }
+            if {$cycle == 30} { return [::waves::pulse 1.2 1 8 16 3] }
+            ::waves::pulse 1.2 8 2 16 3
+        }}}]]
+}
+
+# slowest fall in cycle 31
+# Cycle 30 falls over 8 samples, just outside the window.
+proc ::waves::edge_fall {dir name} {
+    write [file join $dir $name] [dict create \
+        time  [times] \
+        v(g)  [trace {apply {{cycle} {
+            if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+            if {$cycle == 31} { return [::waves::pulse 1.2 8 3 14 5] }
+            if {$cycle == 30} { return [::waves::pulse 1.2 2 3 10 8] }
+            ::waves::pulse 1.2 8 3 16 2
+        }}}]]
+}
+
+# standard drive
+proc ::waves::drive {dir name} {
+    write [file join $dir $name] [dict create \
+        time  [times] \
+        v(g)  [trace {::waves::gate 1.2}]]
+}
+
+# input overshoot or undershoot
+proc ::waves::input_swing {dir name side} {
+    write [file join $dir $name] [dict create \
+        time    [times] \
+        v(in0)  [trace [list apply {{side cycle} {
+            if {$side eq "high" && $cycle == 5} { return {0 0 8 0 10 1.35 12 1.2 18 1.2 20 0} }
+            if {$side eq "low" && $cycle == 43} { return {0 0 5 -0.25 10 0 20 0} }
+            ::waves::gate 1.2 $cycle
+        }} $side]] \
+        v(vdd)  [constant $::waves::vdd]]
+}
+
+# gate or drain-gate stress
+# The gate dips to -0.1 V under the 1.5 V drain peak, so drain - gate exceeds the drain.
+proc ::waves::oxide {dir name side} {
+    switch_file $dir $name [list apply {{side cycle} {
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        if {$side eq "drain" && $cycle == 12} { return [::waves::hump 1.5 0.05] }
+        ::waves::hump 1.2 0.05
+    }} $side] [list apply {{side cycle} {
+        if {$cycle == 12 && $side eq "gate"} { return {0 0 8 0 10 1.45 12 1.2 18 1.2 20 0} }
+        if {$cycle == 12} { return {0 0 2 0 4 -0.1 6 0 8 0 10 1.2 18 1.2 20 0} }
+        ::waves::gate 1.2 $cycle
+    }} $side]
+}
+
+# whole pa file
+proc ::waves::pa {dir name gate_height} {
+    write [file join $dir $name] [dict create \
+        time      [times] \
+        v(drain)  [trace {apply {{cycle} {
+            if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+            ::waves::ramp 1.0 0.8 9
+        }}}] \
+        v(g)      [trace [list ::waves::gate $gate_height]] \
+        v(out)    [carrier {::waves::steady 1.0} 0.1] \
+        v(in0)    [trace [list ::waves::gate $gate_height]] \
+        v(vpa)    [constant 1.25] \
+        i(vpa)    [constant -0.016] \
+        v(vdd)    [constant $::waves::vdd] \
+        i(vdd)    [constant -0.005]]
+}
+
+# ---- just past a limit: {path options} ---------------------------------------------------
+# drain efficiency
+proc ::waves::limit_drain_eff_pct {dir target} {
+    set current [expr {-1e-2 / ($target / 100.0) / 1.2}]
+    list [supplies $dir drain_eff.dat 1.0 1.2 $current 1.2 0.0] {}
+}
+
+# power-added efficiency
+proc ::waves::limit_pae_pct {dir target} {
+    set total [expr {9e-3 / ($target / 100.0)}]
+    set current [expr {-($total - 1.2e-3) / 1.2}]
+    list [supplies $dir pae.dat 1.0 1.2 $current 1.2 -1e-3] {pin_dbm 0}
+}
+
+proc ::waves::limit_pout_dbm {dir target} {
+    set amplitude [expr {sqrt(2.0 * $::waves::rl * 1e-3 * pow(10.0, $target / 10.0))}]
+    list [sine $dir pout.dat $amplitude] {}
+}
+
+# five band files
+proc ::waves::limit_span_db {dir target} {
+    file mkdir [file join $dir flatness]
+    set paths {}
+    foreach ghz {2.30 2.375 2.45 2.525 2.60} dbm [list 0.0 -0.4 [expr {-$target}] -0.9 -0.2] {
+        lappend paths [band [file join $dir flatness] $ghz $dbm]
+    }
+    list $paths {}
+}
+
+# turn-on voltage
+proc ::waves::limit_von_pct {dir target} {
+    list [switch_file $dir von.dat [list apply {{target cycle} {
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        ::waves::hump 1.0 [expr {$target / 100.0}]
+    }} $target] {::waves::gate 1.2}] {}
+}
+
+proc ::waves::limit_vpk_v {dir target} {
+    list [switch_file $dir vpk.dat [list apply {{target cycle} {
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        ::waves::hump $target 0.05
+    }} $target] {::waves::gate 1.2}] {}
+}
+
+# idle current
+proc ::waves::limit_i_ua {dir target} {
+    list [idle $dir idle.dat -3e-6 [expr {-($target - 3.0) * 1e-6}]] {}
+}
+
+proc ::waves::limit_vgs_in_v {dir target} {
+    write [file join $dir vgs_in.dat] [dict create \
+        time    [times] \
+        v(in0)  [trace [list ::waves::gate $target]] \
+        v(vdd)  [constant $::waves::vdd]]
+    list [file join $dir vgs_in.dat] {}
+}
+
+# output step after cycle 30
+proc ::waves::limit_settle_db {dir target} {
+    list [write [file join $dir settle.dat] [dict create \
+        time    [times] \
+        v(out)  [carrier [list apply {{target cycle} {
+            expr {$cycle <= 30 ? 1.0 : pow(10.0, $target / 20.0)}
+        }} $target]]]] {}
+}
+
+# turn-on step after cycle 30
+proc ::waves::limit_settle_von_pct {dir target} {
+    list [write [file join $dir settle_von.dat] [dict create \
+        time      [times] \
+        v(out)    [carrier {::waves::steady 1.0}] \
+        v(drain)  [trace [list apply {{target cycle} {
+            if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+            ::waves::hump 1.0 [expr {$cycle <= 30 ? 0.05 : 0.05 + $target / 100.0}]
+        }} $target]] \
+        v(g)      [trace {::waves::gate 1.2}]]] {}
+}
+
+# duty cycle
+# The pulse stays on whole samples, so vth is chosen to give the duty: the gate is above it
+# for width + 2 - vth / 0.3 samples of 20.
+proc ::waves::limit_duty_pct {dir target} {
+    set width [expr {$target < 50 ? 8 : 10}]
+    set vth [expr {0.3 * ($width + 2 - $target / 5.0)}]
+    write [file join $dir duty_[string map {. p} $target].dat] [dict create \
+        time  [times] \
+        v(g)  [trace [list apply {{width cycle} {
+            if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+            ::waves::pulse 1.2 8 2 [expr {8 + $width}] 2
+        }} $width]]]
+    list [file join $dir duty_[string map {. p} $target].dat] [list vth $vth]
+}
+
+# drain-gate stress
+proc ::waves::limit_vgox_v {dir target} {
+    list [switch_file $dir vgox.dat [list apply {{target cycle} {
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        ::waves::hump $target 0.05
+    }} $target] {::waves::gate 1.2}] {}
+}

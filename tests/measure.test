@@ -1,0 +1,284 @@
+# ==========================================================================================
+# measure.test: the figures of measure.tcl on waveforms worked by hand
+# ==========================================================================================
+source [file join [file dirname [info script]] common.tcl]
+package require alclass::measure
+source [case waves.tcl measure]
+set dir [scratch measure]
+
+# ---- options -----------------------------------------------------------------------------
+set f0    2.45e9
+set rl    50
+set vth   0.4774
+
+# figures and values of a file
+proc figures {path names args} {
+    ::alclass::measure::figures $path [dict merge \
+        [dict create f0 $::f0 rl $::rl vth $::vth pin_dbm 0 figures $names] $args]
+}
+
+proc values {path names args} {
+    set result [figures $path $names {*}$args]
+    lmap name $names {
+        expr {[dict exists $result values $name] ? [dict get $result values $name] : "none"}
+    }
+}
+
+# Numbers within 1e-6 relative, words equal. The floor of 1e-6 absolute covers the times'
+# ten digits in the file, which leave about 1e-8 on a figure that should be 0.
+proc tight {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {[string is double -strict $want] && [string is double -strict $got]} {
+            if {abs($got - $want) > max(1e-6 * abs($want), 1e-6)} {
+                return 0
+            }
+        } elseif {$want ne $got} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch tight tight
+
+# ---- output power ------------------------------------------------------------------------
+test measure-1 {a 1 V sine into 50 ohm: 1/(2 x 50) = 10 mW, 10 dBm} -body {
+    values [::waves::sine $dir sine.dat 1.0] {pout_dbm}
+} -match tight -result {10.0}
+
+test measure-2 {1 V at f0 plus 0.5 V at 2 f0: pout still 10 dBm where mean(v^2)/R_L reads 10.9691 dBm; h2 20 log10(0.5) = -6.0206 dBc} -body {
+    set path [::waves::sine $dir harmonic.dat 1.0 0.5]
+    set data [::alclass::measure::read $path]
+    lassign [::alclass::measure::window $f0 31 40] t0 t1
+    set t [dict get $data column time]
+    set square [lmap volts [dict get $data column v(out)] {expr {$volts * $volts}}]
+    set rms_dbm [expr {10 * log10([::alclass::measure::mean $t $square $t0 $t1] / $rl / 1e-3)}]
+    concat [values $path {pout_dbm h2_dbc}] $rms_dbm
+} -match tight -result {10.0 -6.02059991 10.9691001}
+
+# ---- supplies ----------------------------------------------------------------------------
+test measure-3 {10 mW out, VPA 1.25 V x 16 mA = 20 mW, VDD 1.2 V x 5 mA = 6 mW, 0 dBm in: efficiency 50 %, PAE 9/26 = 34.6154 %} -body {
+    values [::waves::supplies $dir supplies.dat 1.0 1.25 -0.016 1.2 -0.005] {drain_eff_pct pae_pct}
+} -match tight -result {50.0 34.6153846}
+
+test measure-4 {VPA absorbing 20 mW (i(vpa) +16 mA): no efficiency and no PAE, a note each} -body {
+    set result [figures [::waves::supplies $dir vpa_absorbs.dat 1.0 1.25 0.016 1.2 -0.005] {drain_eff_pct pae_pct}]
+    list [dict get $result values] [llength [dict get $result notes]] \
+        [string match "drain_eff_pct: *no power*" [lindex [dict get $result notes] 0]]
+} -result {{} 2 1}
+
+test measure-5 {VDD absorbing 6 mW (i(vdd) +5 mA): efficiency 50 %, and PAE a note, not 9/14 = 64.3 %} -body {
+    set result [figures [::waves::supplies $dir vdd_absorbs.dat 1.0 1.25 -0.016 1.2 0.005] {drain_eff_pct pae_pct}]
+    list [dict keys [dict get $result values]] [format %.6f [dict get $result values drain_eff_pct]] \
+        [llength [dict get $result notes]]
+} -result {drain_eff_pct 50.000000 1}
+
+# ---- drain peak --------------------------------------------------------------------------
+test measure-6 {peak 1.4 V in cycle 5 of the start-up, 1.0 V after: vpk 1.4 V} -body {
+    values [::waves::peak_before $dir peak_before.dat] {vpk_v}
+} -match tight -result {1.4}
+
+test measure-7 {peak 1.0 V on the carrier, 1.6 V before its start and 1.8 V after its stop: vpk 1.0 V} -body {
+    values [::waves::peak_outside $dir peak_outside.dat] {vpk_v}
+} -match tight -result {1.0}
+
+# ---- turn-on -----------------------------------------------------------------------------
+# turn-on through a falling drain
+test measure-8 {vth 0.3 V, below VDD/2: drain 0.4 x (1 - 0.3/1.2) = 0.3 V, von 30 %; at VDD/2 it would be 20 %} -body {
+    set path [::waves::turn_on_edge $dir turn_on_edge.dat]
+    concat [values $path {von_pct} vth 0.3] [values $path {von_pct} vth 0.6]
+} -match tight -result {30.0 20.0}
+
+test measure-9 {vth 0.9 V, above VDD/2: drain 0.4 x (1 - 0.9/1.2) = 0.1 V, von 10 %; at VDD/2 it would be 20 %} -body {
+    set path [file join $dir turn_on_edge.dat]
+    concat [values $path {von_pct} vth 0.9] [values $path {von_pct} vth 0.6]
+} -match tight -result {10.0 20.0}
+
+test measure-10 {drain falling 0.2 V a sample (T/20) before the turn-on at 0.9 V: 4 f0 V/s over 2 pi f0 x 1 V, 63.662 %} -body {
+    values [file join $dir turn_on_edge.dat] {slope_pct} vth 0.9
+} -match tight -result {63.6619772}
+
+test measure-11 {turn-ons 0.02 to 0.065 V, 0.12 V in cycle 31, 0.3 V in cycle 30: von 12 %} -body {
+    values [::waves::turn_on_worst $dir worst_31.dat 31] {von_pct}
+} -match tight -result {12.0}
+
+test measure-12 {turn-ons 0.02 to 0.06 V, 0.12 V in cycle 40, 0.3 V in cycle 30: von 12 %} -body {
+    values [::waves::turn_on_worst $dir worst_40.dat 40] {von_pct}
+} -match tight -result {12.0}
+
+test measure-13 {turn-ons at +0.1 V and once at -0.15 V: von counts the size, 15 %} -body {
+    values [::waves::turn_on_below $dir below.dat] {von_pct}
+} -match tight -result {15.0}
+
+# ---- gate edges and duty -----------------------------------------------------------------
+test measure-14 {rise over 4 samples in cycle 40, falls over 3: rise 0.8 x 4 T/20 = 65.3061 ps} -body {
+    values [::waves::edge_rise $dir edge_rise.dat] {edge_ps}
+} -match tight -result {65.3061224}
+
+test measure-15 {fall over 5 samples in cycle 31, rises over 3: fall 0.8 x 5 T/20 = 81.6327 ps} -body {
+    values [::waves::edge_fall $dir edge_fall.dat] {edge_ps}
+} -match tight -result {81.6326531}
+
+test measure-16 {gate above 0.3 V from sample 8.5 to 19.5 of 20: 55 %; above 0.9 V from 9.5 to 18.5: 45 %} -body {
+    set path [::waves::drive $dir drive.dat]
+    concat [values $path {duty_pct} vth 0.3] [values $path {duty_pct} vth 0.9]
+} -match tight -result {55.0 45.0}
+
+# ---- gate and input stress ---------------------------------------------------------------
+test measure-17 {input up to 1.35 V once, VDD - input at most 1.2 V: vgs_in 1.35 V} -body {
+    values [::waves::input_swing $dir input_high.dat high] {vgs_in_v}
+} -match tight -result {1.35}
+
+test measure-18 {input down to -0.25 V once after the carrier: VDD - input 1.45 V} -body {
+    values [::waves::input_swing $dir input_low.dat low] {vgs_in_v}
+} -match tight -result {1.45}
+
+test measure-19 {gate up to 1.45 V once, drain - gate at most 1.2 V: vgox 1.45 V} -body {
+    values [::waves::oxide $dir oxide_gate.dat gate] {vgox_v}
+} -match tight -result {1.45}
+
+test measure-20 {drain 1.5 V while the gate is at -0.1 V: vgox 1.6 V, not the drain's 1.5 V} -body {
+    values [::waves::oxide $dir oxide_drain.dat drain] {vgox_v}
+} -match tight -result {1.6}
+
+# ---- band --------------------------------------------------------------------------------
+test measure-21 {span of 1.0, 3.5 and 2.0 dBm, largest last and first: 2.5 dB both} -body {
+    list [::alclass::measure::span_db {1.0 2.0 3.5}] [::alclass::measure::span_db {3.5 2.0 1.0}]
+} -match tight -result {2.5 2.5}
+
+test measure-22 {five band files of 1, 2.5, 3, 2 and 0.5 dBm at their own f0: span 2.5 dB} -body {
+    file mkdir [file join $dir band]
+    set pouts [lmap ghz {2.30 2.375 2.45 2.525 2.60} dbm {1.0 2.5 3.0 2.0 0.5} {
+        lindex [values [::waves::band [file join $dir band] $ghz $dbm] {pout_dbm} f0 [expr {$ghz * 1e9}]] 0
+    }]
+    concat $pouts [::alclass::measure::span_db $pouts]
+} -match tight -result {1.0 2.5 3.0 2.0 0.5 2.5}
+
+# ---- settling ----------------------------------------------------------------------------
+test measure-23 {amplitude 1 V growing 10 mV a cycle: mean 1.245 V over 21-30, 1.345 V over 31-40, 0.67106 dB} -body {
+    values [::waves::growing $dir growing.dat] {settle_db}
+} -match tight -result {0.671058658}
+
+test measure-24 {steady 1 V out, turn-on drifting 2 mV a cycle: 8.8 % over 21-30, 10.8 % over 31-40, 2 points; 0 dB} -body {
+    values [::waves::turn_on_drift $dir drift.dat] {settle_von_pct settle_db von_pct}
+} -match tight -result {2.0 0.0 10.8}
+
+# ---- operating point ---------------------------------------------------------------------
+test measure-25 {VDD 2 uA and VPA 1.5 uA in the last row: 3.5 uA} -body {
+    values [::waves::idle $dir idle.dat -2e-6 -1.5e-6] {i_ua}
+} -match tight -result {3.5}
+
+test measure-25b {a row of 40 and 30 uA, then 2 and 1.5 uA: the last row, 3.5 uA} -body {
+    values [::waves::idle $dir idle_two.dat -2e-6 -1.5e-6 {-40e-6 -30e-6}] {i_ua}
+} -match tight -result {3.5}
+
+# ---- just past each limit ----------------------------------------------------------------
+set limits [::alclass::spec::get [::alclass::spec::read [file join $::root design spec.tcl]] limits]
+set measured {
+    drain_eff        drain_eff_pct
+    pae              pae_pct
+    pout             pout_dbm
+    flatness         span_db
+    turn_on          von_pct
+    peak_vds         vpk_v
+    idle_current     i_ua
+    input_vgs        vgs_in_v
+    settled          settle_db
+    settled_turn_on  settle_von_pct
+    duty             duty_pct
+    gate_oxide       vgox_v
+}
+
+# One percent past the limit, or 0.01 of its unit where one percent is less.
+proc past {bound value} {
+    set step [expr {max(0.01 * abs($value), 0.01)}]
+    expr {$bound eq "min" ? $value - $step : $value + $step}
+}
+
+test measure-26 {the limits hold the thirteen rows that measure computes} -body {
+    set rows {}
+    foreach {row bound value} $limits {
+        if {[dict exists $measured $row]} {
+            lappend rows $row/$bound
+        }
+    }
+    set rows
+} -result {drain_eff/min pae/min pout/min flatness/max turn_on/max peak_vds/max idle_current/max input_vgs/max settled/max settled_turn_on/max duty/min duty/max gate_oxide/max}
+
+foreach {row bound value} $limits {
+    if {![dict exists $measured $row]} {
+        continue
+    }
+    set figure [dict get $measured $row]
+    set x [past $bound $value]
+    test measure-limit-$row-$bound "$row $bound $value: $figure designed at $x reads $x and fails" -body {
+        set folder [file join $dir limit_$row\_$bound]
+        file mkdir $folder
+        lassign [::waves::limit_$figure $folder $x] path options
+        if {$figure eq "span_db"} {
+            set measured_value [::alclass::measure::span_db [lmap p $path ghz {2.30 2.375 2.45 2.525 2.60} {
+                lindex [values $p {pout_dbm} f0 [expr {$ghz * 1e9}]] 0
+            }]]
+        } else {
+            set measured_value [lindex [values $path [list $figure] {*}$options] 0]
+        }
+        list $measured_value [expr {$bound eq "min" ? $measured_value < $value : $measured_value > $value}]
+    } -match tight -result [list $x 1]
+}
+
+# ---- a switch that never turns on --------------------------------------------------------
+test measure-27 {gate up to 0.3 V under vth 0.4774 V: von 100 % with a note, no slope, the other figures as by hand} -body {
+    set result [figures [::waves::pa $dir dead.dat 0.3] \
+        {pout_dbm drain_eff_pct pae_pct vpk_v von_pct slope_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc duty_pct}]
+    set found [dict get $result values]
+    list [dict keys $found] [lmap name {von_pct pout_dbm drain_eff_pct pae_pct vpk_v vgs_in_v vgox_v h2_dbc duty_pct} {
+        format %.6g [dict get $found $name]
+    }] [lsort -unique [lmap note [dict get $result notes] {lindex [split $note :] 0}]] \
+        [string match "*no turn-on in cycles 31 to 40*" [dict get $result notes]]
+} -result {{pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc duty_pct} {100 10 50 34.6154 1 1.2 1 -20 0} {settle_von_pct slope_pct von_pct} 1}
+
+test measure-28 {lines: name = value lines, then the notes} -body {
+    set out [::alclass::measure::lines [figures [file join $dir dead.dat] {vpk_v von_pct}]]
+    list [lrange $out 0 1] [string match "note: von_pct: no turn-on in cycles 31 to 40*" [lindex $out 2]] [llength $out]
+} -result {{{vpk_v = 1} {von_pct = 100}} 1 3}
+
+# ---- errors ------------------------------------------------------------------------------
+test measure-29 {an empty file fails, naming it} -body {
+    figures [case empty.dat measure] {pout_dbm}
+} -returnCodes error -match glob -result "measure: */empty.dat: the file is empty"
+
+test measure-30 {a header and no rows fails} -body {
+    figures [case header_only.dat measure] {pout_dbm}
+} -returnCodes error -match glob -result "measure: */header_only.dat: the file holds a header and no rows"
+
+test measure-31 {a row with nan fails, naming its line} -body {
+    figures [case garbled.dat measure] {pout_dbm}
+} -returnCodes error -match glob -result "measure: */garbled.dat: line 4 is not a row of 2 numbers: *nan"
+
+test measure-32 {a row one number short fails, naming its line} -body {
+    figures [case short_row.dat measure] {von_pct}
+} -returnCodes error -match glob -result "measure: */short_row.dat: line 3 is not a row of 3 numbers: *"
+
+test measure-33 {time falling at line 5 fails} -body {
+    figures [case falling_time.dat measure] {pout_dbm}
+} -returnCodes error -match glob -result "measure: */falling_time.dat: time does not rise at line 5"
+
+test measure-34 {von from a file of time and v(out) fails, naming v(drain) and the file} -body {
+    figures [file join $dir sine.dat] {von_pct}
+} -returnCodes error -match glob -result "measure: */sine.dat: no column v(drain) (columns: time v(out))"
+
+test measure-35 {a missing file fails, naming it} -body {
+    figures [file join $dir absent.dat] {pout_dbm}
+} -returnCodes error -match glob -result "measure: */absent.dat: cannot read the file"
+
+test measure-36 {a carrier of 30 cycles fails for cycles 31 to 40} -body {
+    figures [::waves::short $dir short.dat] {pout_dbm}
+} -returnCodes error -match glob -result "measure: */short.dat: the run covers * not cycles 31 to 40 *"
+
+test measure-37 {an unknown figure fails} -body {
+    figures [file join $dir sine.dat] {pout_dbm gain_db}
+} -returnCodes error -match glob -result "measure: no figure named gain_db *"
+
+cleanupTests

@@ -1,0 +1,143 @@
+# ==========================================================================================
+# post.test: the benches' post script on hand-worked files
+# ==========================================================================================
+source [file join [file dirname [info script]] common.tcl]
+source [case waves.tcl measure]
+set dir [scratch post]
+
+# ---- bench files -------------------------------------------------------------------------
+::waves::pa     $dir pa.dat 1.2
+::waves::drive  $dir drive.dat
+::waves::idle   $dir idle.dat -2e-6 -1.5e-6
+foreach ghz {2.30 2.375 2.45 2.525 2.60} dbm {1.0 2.5 3.0 2.0 0.5} {
+    ::waves::band $dir $ghz $dbm
+}
+file mkdir [file join $dir empty]
+
+# one run of post.tcl
+# Only the given SIGNOFF_ variables are set for the child, and the environment is put back.
+proc post {bench settings} {
+    set saved {}
+    foreach key [array names ::env SIGNOFF_*] {
+        dict set saved $key $::env($key)
+        unset ::env($key)
+    }
+    set here [pwd]
+    try {
+        dict for {key value} $settings {
+            set ::env($key) $value
+        }
+        cd $::root
+        set status [catch {exec tclsh benches/post.tcl $bench 2>@1} out]
+        regsub {\nchild process exited abnormally$} $out {} out
+        if {$status} {
+            set status [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
+        }
+    } finally {
+        cd $here
+        foreach key [array names ::env SIGNOFF_*] {
+            unset ::env($key)
+        }
+        dict for {key value} $saved {
+            set ::env($key) $value
+        }
+    }
+    return [list $status $out]
+}
+
+# printed lines as dict
+proc printed {out} {
+    set found {}
+    foreach line [split $out \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# Numbers within 1e-5 relative, since post prints six digits; 1e-6 absolute near 0.
+proc printed_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {[string is double -strict $want] && [string is double -strict $got]} {
+            if {abs($got - $want) > max(1e-5 * abs($want), 1e-6)} {
+                return 0
+            }
+        } elseif {$want ne $got} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch printed printed_match
+
+# ---- benches -----------------------------------------------------------------------------
+# turn-on through a steep drain
+test post-1 {pa at tt: vth 0.4774 V, von 80 x (1 - 0.4774/0.6) = 16.3467 %; 10 dBm, 50 %, PAE 9/26, -20 dBc} -body {
+    lassign [post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt SIGNOFF_PIN_DBM 0]] status out
+    set lines [printed $out]
+    concat $status [dict keys $lines] [lmap name {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db
+                                                  settle_von_pct vgs_in_v vgox_v h2_dbc} {dict get $lines $name}]
+} -match printed -result {0 pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc
+    10 50 34.6154 1 16.3467 0 0 1.2 1.2 -20}
+
+test post-2 {pa at ss_hot: vth 0.4814 V, von 80 x (1 - 0.4814/0.6) = 15.8133 %} -body {
+    lassign [post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER ss_hot SIGNOFF_PIN_DBM 0]] status out
+    list $status [dict get [printed $out] von_pct]
+} -match printed -result {0 15.8133}
+
+test post-3 {band: 1, 2.5, 3, 2 and 0.5 dBm at 2.30 to 2.60 GHz, span 2.5 dB} -body {
+    lassign [post band [list SIGNOFF_DIR $dir]] status out
+    concat $status [printed $out]
+} -match printed -result {0 pout_dbm_2p30 1 pout_dbm_2p375 2.5 pout_dbm_2p45 3 pout_dbm_2p525 2 pout_dbm_2p60 0.5
+    pout_span_db 2.5}
+
+test post-4 {idle: VDD 2 uA and VPA 1.5 uA, 3.5 uA} -body {
+    lassign [post idle [list SIGNOFF_DIR $dir]] status out
+    list $status $out
+} -result {0 {i_ua = 3.5}}
+
+test post-5 {drive at tt: 10-90 % over 0.8 x 2 T/20 = 32.6531 ps, above 0.4774 V for (12 - 0.4774/0.3)/20 = 52.0433 %} -body {
+    lassign [post drive [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt]] status out
+    concat $status [printed $out]
+} -match printed -result {0 edge_ps 32.6531 duty_pct 52.0433}
+
+# ---- failures ----------------------------------------------------------------------------
+test post-6 {SIGNOFF_DIR unset fails} -body {
+    post pa [list SIGNOFF_CORNER tt SIGNOFF_PIN_DBM 0]
+} -result {1 {post: SIGNOFF_DIR is not set}}
+
+test post-7 {a folder without pa.dat fails, naming the file} -body {
+    post pa [list SIGNOFF_DIR [file join $dir empty] SIGNOFF_CORNER tt SIGNOFF_PIN_DBM 0]
+} -match glob -result {1 {measure: */empty/pa.dat: cannot read the file}}
+
+test post-8 {an unknown corner fails} -body {
+    post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt_warm SIGNOFF_PIN_DBM 0]
+} -match glob -result {1 {device table */device_lv_nmos.csv: 0 rows of vth at corner tt_warm, not one}}
+
+test post-9 {an unknown bench fails} -body {
+    post sweep [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt]
+} -match glob -result {1 {post: no bench named sweep*}}
+
+test post-10 {pa without SIGNOFF_PIN_DBM fails} -body {
+    post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt]
+} -result {1 {post: SIGNOFF_PIN_DBM is not set}}
+
+test post-11 {a band missing one file fails, naming it} -body {
+    file mkdir [file join $dir four]
+    foreach ghz {2.30 2.375 2.45 2.525} {
+        file copy -force [file join $dir band_$ghz.dat] [file join $dir four]
+    }
+    post band [list SIGNOFF_DIR [file join $dir four]]
+} -match glob -result {1 {measure: */four/band_2.60.dat: cannot read the file}}
+
+test post-12 {the environment is as it was after a run} -body {
+    set before [lsort [array get ::env SIGNOFF_*]]
+    post idle [list SIGNOFF_DIR $dir]
+    expr {[lsort [array get ::env SIGNOFF_*]] eq $before}
+} -result 1
+
+cleanupTests
