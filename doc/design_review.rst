@@ -93,9 +93,12 @@ message).
      - medium
      - Turn-on is where v(G) crosses the corner's threshold from the device table. G is labelled in the
        top cell.
-     - Issue 9: a measure test on two synthetic edges whose threshold and VDD/2 crossings come in
-       different orders. Plan item 6: G labelled in the top cell of classe_lv.
-     - open
+     - tests/measure.test, measure-8 and measure-9: two gate edges with the threshold below and above
+       VDD/2; von is the drain at the threshold crossing (30% and 10%), not at VDD/2 (20%).
+       tests/post.test, post-1 and post-2: the bench's post script takes the threshold of the corner
+       from the device table (tt and ss 85 C give different von). Plan item 6: G labelled in the top
+       cell of classe_lv.
+     - answered for the measurement. G's label comes with plan item 6.
    * - L3
      - k_pk rose from 4.05 to 4.60 with a faster edge and with C_s 37% lower. At ff_cold, VDD 1.32 V, cap
        bcs and pa_scale 1.1 the drain passes 1.5 V, and a row at the edge flips between commits.
@@ -103,20 +106,22 @@ message).
      - k_pk is the largest over every corner and VDD point, with the drain's wiring capacitance, and VPA =
        floor_10mV(1.425/(1.1 k_pk)). After extraction VPA may be lowered in 10 mV steps, at most three
        times, each step recorded.
-     - Issue 9: k_pk from Step 2 runs that start idle, with the feed at feed_rdc_frac 0, the largest over
-       the corners' capacitor values, and tests just past a 10 mV boundary and with unequal runs in both
-       orders. Plan item 7: peak_vds at ff_cold after extraction. Step 1 records a first choice with the
-       ideal k_pk of 3.56, which issue 9 replaces.
-     - open
+     - design/step2.txt (``make step2``, commit 722557f): k_pk from runs that start idle, feed_rdc_frac
+       0, each corner's C_ds and capacitor factor; 3.6922 at ff -40 C gives VPA 0.35 V, and the final
+       network peaks at 1.420 V at pa_scale 1.1. tests/step2.test: step2-11 (the largest k_pk first,
+       last and in the middle), step2-12 (k_pk rounded up), step2-13 (a k_pk just past the 10 mV
+       boundary of 0.35 V gives 0.34 V), step2-4 (the record's VPA by hand). Plan item 7: peak_vds at
+       ff_cold after extraction, and the VPA steps after extraction.
+     - answered for the supply choice. The peak after extraction comes with plan item 7.
    * - L4
      - With a shrunk driver no turn-on falls in the window, the post script exits, and signoff counts a
        crash and loses the pae figure.
      - medium
      - Each figure is computed on its own. No turn-on gives von_pct = 100 and a note. Only a failed
        simulation or an unreadable file is an error.
-     - Issue 9: a measure test with a waveform that never turns on. Plan item 7: the faults check passing
-       in the whole run.
-     - open
+     - tests/measure.test, measure-27: a gate that never reaches the threshold gives von_pct = 100, a
+       note line and every other figure. Plan item 7: the faults check passing in the whole run.
+     - answered for the measurement. The faults come with plan item 7.
    * - L5
      - ngspice keeps the last .param of a name without a warning, so a pa_scale default in an include
        runs the 9 supply points at nominal and the drain supply's +-10% is never simulated.
@@ -150,8 +155,10 @@ message).
      - An optimiser without a cap on its evaluations can run past the 5-minute sizing budget.
      - low
      - Step 2 makes at most 1,000 evaluations (about 0.1 s each).
-     - Issue 9: a test that the cap stops the optimiser and says so.
-     - open
+     - tests/step2.test, step2-1: a cap of 6 stops the search after 6 evaluations, and the record says
+       "stopped by the evaluation cap". step2-2: the committed run used 268 of its 1,000 evaluations
+       (about 55 s on one core).
+     - answered
    * - R1
      - No off state. With RFIN quiet G may rest high, and G at 1.2 V drew 27.9 mA from VPA through a
        10 nH feed (58.4 mA with 3 nH) against 5.2 mA while transmitting.
@@ -167,19 +174,24 @@ message).
      - high
      - Every bench starts idle. vpk_v is the maximum from carrier start to carrier stop, and k_pk is taken
        over the same span.
-     - Case 2 of section 2 shows the failure. Issue 9: a measure test whose largest drain value lies in
-       the start-up transient, and k_pk from runs that start idle. Plan item 5: row peak_vds on the pa
-       bench's whole timeline.
-     - held for the plan, open (pending rows classe_lv:spec:peak_vds and alclass:method:supply)
+     - Case 2 of section 2 shows the failure. tests/measure.test, measure-6 and measure-7: a peak in
+       cycle 5 is found, and peaks before carrier start and after carrier stop are not counted.
+       design/step2.txt: k_pk from runs that start idle over the whole carrier (the largest drain
+       voltage falls in cycle 9 at the ff corners). Plan item 5: row peak_vds on the pa bench's whole
+       timeline.
+     - answered for the measurement and the supply (pending row alclass:method:supply dropped); row
+       peak_vds stays open (classe_lv:spec:peak_vds)
    * - R3
      - The Q = 15 series model also drops DC, so k_pk read 4.22 where a 1 ohm choke gives 4.64 (peak
        1.518 V against 1.671 V, over the 1.5 V rating).
      - high
      - The feed inductor has its own DC resistance, with Q = 15 kept at f0. The peak row and the supply
        choice run at feed_rdc_frac 0, the efficiency rows at 1.
-     - Case 3 of section 2 shows the failure. Issue 9: the feed inductor's AC tests at feed_rdc_frac 0,
-       0.1 and 1, and the supply choice at feed_rdc_frac 0. Plan item 5: row peak_vds at feed_rdc_frac 0.
-     - held for the plan, open (pending rows alclass:method:supply and classe_lv:spec:peak_vds)
+     - Case 3 of section 2 shows the failure. tests/inductor.test, inductor-2 and inductor-3: Q = 15 at
+       2.45 GHz at feed_rdc_frac 0, 0.1 and 1, and the DC resistance of its formula. design/step2.txt:
+       k_pk at feed_rdc_frac 0. Plan item 5: row peak_vds at feed_rdc_frac 0.
+     - answered for the model and the supply (pending row alclass:method:supply dropped); row peak_vds
+       stays open (classe_lv:spec:peak_vds)
    * - R4
      - The RF drive level at RFIN was undefined, so the rows could pass only at a level the lab cannot
        supply, and a high level could overstress inv0.
@@ -196,9 +208,10 @@ message).
      - medium
      - Pout is taken from the one-bin DFT at f0 in the pout, drain efficiency, PAE, flatness and model
        error figures.
-     - Case 5 of section 2 shows the failure. Issue 9: a measure test with a known second harmonic, and
-       the second check of Pout against ngspice's fourier.
-     - held for the plan, open (pending row classe_lv:spec:pout)
+     - Case 5 of section 2 shows the failure. tests/measure.test, measure-2: a 1 V sine with 0.5 V at
+       2 f0 reads 10 dBm (mean(v^2)/R_L would read 10.97 dBm). tests/step2.test, step2-17: the one-bin DFT
+       against ngspice's fourier on the Step 2 network (1.9152 against 1.9151 mW).
+     - answered for the measurement; row pout stays open until the bench (classe_lv:spec:pout)
    * - T1
      - At +10 dBm (2 V open-circuit) inv0's input swung from -0.84 to 3.05 V at VDD 1.32 V (1.72 V even
        with a 50 ohm termination). A start from a rail added the swing to the rail (1.48 V already
@@ -234,16 +247,18 @@ message).
        so a settling row on Pout alone passes while the bias still drifts.
      - medium
      - Row settled_turn_on holds the turn-on of cycles 21 to 30 within 1 point of cycles 31 to 40.
-     - Issue 9: a measure test whose power is steady while its turn-on voltage drifts, which
-       settle_von_pct must flag. Plan item 5: row settled_turn_on on the pa bench.
-     - open
+     - tests/measure.test, measure-24: steady power (settle_db under 1e-7 dB) while the turn-on voltage
+       drifts by 2 points, which settle_von_pct reads; measure-23: a growing output that settle_db reads
+       (0.67 dB). Plan item 5: row settled_turn_on on the pa bench.
+     - answered for the measurement. The row comes with the pa bench (plan item 5).
    * - T5
      - The feed's shunt resistor (R_dc^2 + X^2)/(X/15 - R_dc) divides by zero at feed_rdc_frac 1, the
        default, and is negative at 1.2 (-11.6 kohm for 10 nH) without a warning.
      - low
      - The shunt is written as a conductance, zero at 1, and a feed_rdc_frac outside 0 to 1 is refused.
-     - Issue 9: inductor-model tests at feed_rdc_frac 0, 0.1 and 1, just past 1 and just below 0.
-     - open
+     - tests/inductor.test: inductor-2 and inductor-3 at feed_rdc_frac 0, 0.1 and 1; inductor-4 and
+       inductor-5 refuse 1.001 and -0.001, and ngspice's message names the rule.
+     - answered
    * - F1
      - Plain tapered-inverter drive of a 250 um switch (R_opt 30 ohm, 3.9 nH feed) gave 32.0% PAE at ss,
        85 C, VDD 1.32 V and VPA x 0.9 before extraction, with 2.38 mW of driver power against 1.89 mW

@@ -16,14 +16,14 @@ namespace eval ::alclass::layout {
     variable diff_dy        1.05
 
     # ---- clearances, each at least its rule in the SG13G2 Layout Rules -------------------------
-    variable bus_gap        0.30
-    variable seg_gap        1.00
-    variable gate_space     0.50
-    variable gate_w         1.00
-    variable cap_gap        1.50
-    variable island_space   0.60
-    variable island_h       2.00
-    variable bus_min        2.00
+    variable bus_gap        0.30   ;# segment box to either bus
+    variable seg_gap        1.00   ;# between segment boxes
+    variable gate_space     0.50   ;# gate spine to the first segment box
+    variable gate_w         1.00   ;# gate spine width
+    variable cap_gap        1.50   ;# last segment box to Csh's bottom plate
+    variable island_space   0.60   ;# Metal5 drain via island to Csh's bottom plate (M5.b 0.21)
+    variable island_h       2.00   ;# drain via island height, about ten TopVia1 cuts
+    variable bus_min        2.00   ;# narrowest bus, for its via arrays
 }
 
 # Rounds a length to Magic's 5 nm grid.

@@ -16,6 +16,9 @@ The release contains the following parts. Everything not built or not met yet is
 | design targets | design/spec.tcl | written here; held to the lock by tests/check/spec_lock.py |
 | Step 0, the switch finger's figures at the four corners | design/device_lv_nmos.csv | `alclass characterise` |
 | Step 1, the closed-form network, the first drain supply and the width checks | design/step1.txt | `alclass step1` |
+| Step 2, the network tuned with a 1 ohm switch, k_pk and the drain supply VPA | design/step2.txt | `alclass step2` |
+| measurement: every figure of the specification from ngspice `wrdata` files | tcl/alclass/measure.tcl, benches/post.tcl | written here |
+| inductors of Q = 15 at 2.45 GHz (series, and feed with its own DC resistance) | models/inductor_q15.spice | written here |
 | size record (initial sizes from the plan's feasibility deck) | design/classe_lv.design | written here; Step 3 will make it |
 | switch cell `classe_lv_sw`: 50 fingers of sg13_lv_nmos with its shunt cap_cmim Csh | netlist/classe_lv_sw.spice, layout/switch.tcl | `alclass netlist`, `alclass layout` |
 | sign-off wiring with three layout faults | signoff/classe_lv.toml, tests/faults | written here |
@@ -27,7 +30,7 @@ doc/checks.md, the review table in doc/design_review.rst and CI's time table in 
 
 The two main commands are these.
 
-    make          the main job: Steps 0 and 1 into build/design, netlists and layouts, then one whole
+    make          the main job: Steps 0 to 2 into build/design, netlists and layouts, then one whole
                   sign-off run
     make test     the tests (tclsh tests/all.tcl, last line 'N passed, N failed'), then the same build and
                   the same single sign-off run; this is what CI (.ci/run) calls
@@ -38,9 +41,10 @@ Other targets:
 |---|---|
 | `make characterise` | build/design/device_lv_nmos.csv (ngspice, one run a corner, in parallel up to the core count) |
 | `make step1` | build/design/step1.txt |
+| `make step2` | build/design/step2.txt (at most 1,000 ngspice runs, one at a time, about a minute) |
 | `make netlist` | build/netlist/classe_lv_sw.spice |
 | `make layout` | build/gds/classe_lv_sw.gds |
-| `make views` | renews the committed netlist/classe_lv_sw.spice, design/device_lv_nmos.csv and design/step1.txt from build/ |
+| `make views` | renews the committed netlist/classe_lv_sw.spice, design/device_lv_nmos.csv, design/step1.txt and design/step2.txt from build/ |
 | `make signoff` | one whole `signoff run signoff/classe_lv.toml` |
 
 `tclsh bin/alclass --help` lists the tool's commands and options. Every command refuses any kit but
@@ -53,7 +57,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 wraps nor tests its checks. `signoff run signoff/classe_lv.toml` judges the whole block, and only a last
 line `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending` a run ends `SIGNOFF OPEN` at best,
 and no release is cut. Its `rebuilt` check holds each committed generated file (the netlist, the device
-table and the Step 1 record) equal to the one that `make test` has just made from source.
+table and the Step 1 and Step 2 records) equal to the one that `make test` has just made from source.
 
 The layout tests draw the switch from other records as well. `signoff/classe_lv_sw_case.toml` serves
 them: for each record that draws, tests/layout.test builds its netlist and layout into build/case/NAME and
@@ -67,8 +71,9 @@ stops with a clear message when a machine tool is missing.
 
 | tool | for |
 |---|---|
-| tclsh 8.6 with tcltest (Debian tcl8.6) | bin/alclass, the package in tcl/alclass, the tests |
-| ngspice 45 | Step 0's device runs and the tests' second simulations |
+| tclsh 8.6 with tcltest (Debian tcl8.6) | bin/alclass, the package in tcl/alclass, benches/post.tcl, the tests |
+| tcllib (Debian tcllib), math::optimize | Step 2's Nelder-Mead search |
+| ngspice 45 | Step 0's device runs, Step 2's runs and the tests' second simulations |
 | Magic 8.3 with the kit's rc file and device generators | layout/switch.tcl, layout/build.tcl |
 | the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2) | devices, models, rules |
 | python3 (3.11, with tomllib) and sympy | tests/check/step1_sympy.py, tests/check/spec_lock.py |
@@ -79,10 +84,14 @@ stops with a clear message when a machine tool is missing.
 
 The repository is organised as follows.
 
-    bin/alclass            the command line (tclsh): characterise, step1, netlist, layout
+    bin/alclass            the command line (tclsh): characterise, step1, step2, netlist, layout
     tcl/alclass/           spice.tcl (ngspice runs), spec.tcl (the targets' reader), supply.tcl, device.tcl
-                           (Step 0), step1.tcl, record.tcl (the size record), kit.tcl, netlist.tcl
-    design/                spec.tcl, classe_lv.design, and the generated device_lv_nmos.csv and step1.txt
+                           (Step 0), step1.tcl, step2.tcl with its deck step2.sp, measure.tcl, record.tcl
+                           (the size record), kit.tcl, netlist.tcl
+    benches/               post.tcl, the sign-off benches' post script
+    models/                inductor_q15.spice
+    design/                spec.tcl, classe_lv.design, and the generated device_lv_nmos.csv, step1.txt and
+                           step2.txt
     layout/                switch.tcl (the switch cell), build.tcl (Magic's entry point)
     netlist/               classe_lv_sw.spice, generated from the record
     signoff/               classe_lv.toml, classe_lv_sw_case.toml (the layout tests' records), the
@@ -96,3 +105,29 @@ and `make -C tests/cases/review2` (the second review's cases). Each writes its r
 
 The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 `signoff/pending` started as the locked list and only drops or narrows rows.
+
+## 6. The switch cell classe_lv_sw
+
+The cell holds the class-E switch, one sg13_lv_nmos of the record's fingers drawn by the kit's generator
+with its substrate ring, and its shunt capacitance Csh, one cap_cmim (guard 0). Its ports are listed
+below in their order.
+
+| port | layer | function |
+|---|---|---|
+| D | Metal3 drain bus above the device | switch drain; Csh's top plate is led to it in TopMetal1 |
+| G | Metal2 spine left of the device | switch gate, joined to the generator's top and bottom gate bars |
+| VSS | Metal3 source bus below the device | source, substrate ring and Csh's bottom plate (Metal5) |
+
+The buses are as wide as the peak drain current of the record (switch_ipk_ma) needs at 2 mA per um of
+Metal3 (SG13G2 Process Specification, section 2.15), and never under 2 um.
+
+## 7. Benches' post script
+
+`tclsh benches/post.tcl BENCH` (pa, band, drive or idle) runs after a sign-off bench, from the project's
+root. It reads the bench's `wrdata` file in SIGNOFF_DIR (BENCH.dat; the band bench writes band_F.dat for F
+in 2.30, 2.375, 2.45, 2.525 and 2.60 GHz), the switch's threshold of SIGNOFF_CORNER from
+design/device_lv_nmos.csv and, for the pa bench, SIGNOFF_PIN_DBM. It prints `name = value` lines and
+`note:` lines, and exits 1 with a message naming the file on any error. The files must be written with
+`set wr_singlescale` and `set wr_vecnames`, and the columns are v(drain), v(g), v(out), v(in0), v(vpa),
+i(vpa), v(vdd) and i(vdd).
+

@@ -70,3 +70,48 @@ independent of alclass's Tcl. It makes the checks below (tests/spec.test, spec-8
 | binding rows of the block's benches | each bound has a target |
 | supply points | every VDD of the lock within the targets' range, every pa_scale among the targets' |
 | rating | the least rating at most the peak_vds limit |
+
+## 5. Measurement, a second simulation of each figure kind
+
+The figures of tcl/alclass/measure.tcl are checked twice. tests/measure.test and tests/post.test hold
+every figure to a hand value on waveforms defined in tests/cases/measure/waves.tcl (sines sampled on whole
+periods and straight segments, which the trapezoid rule integrates exactly), within 1e-6 relative. The
+table below compares each figure kind once more with a second simulation, on the final Step 2 network at
+tt and VPA 0.35 V (`tclsh tests/all.tcl step2.test` at commit 722557f, 2026-12-21).
+
+| figure | alclass | second figure | alclass value | second value | bound | test |
+|---|---|---|---|---|---|---|
+| Pout at f0 | one-bin DFT of v(OUT) over the run's last period | ngspice `fourier` of v(OUT), first harmonic | 1.9152 mW | 1.9151 mW | 1% | step2-17 |
+| drain efficiency | Pout at f0 over -mean(v(VPA) i(VPA)), cycles 31 to 40 | Pout at f0 over the losses: mean v(OUT)^2/R_L, the switch's v i and the inductors' i^2 R, by ngspice's `meas avg` | 67.22% | 67.10% | 1% | step2-18 |
+| vpk_v | largest sample of the linearised file, carrier start to stop | ngspice's `meas max` of the raw waveform over the same span | 1.14700 V | 1.14703 V | 0.5% | step2-19 |
+
+The same run shows the energy balance itself: the drain supply delivers 2.8492 mW and the load, the switch
+and the inductor resistances take 2.8536 mW (0.15% apart). A factor of 2 in the supply power, a swapped
+current sign or a Pout taken with its harmonics would each miss these bounds.
+
+## 6. The inductor models
+
+tests/inductor.test runs models/inductor_q15.spice in AC and DC (ngspice, 2026-12-21, at commit 722557f)
+and compares it with the formulas of doc/method.md, section 5.
+
+| quantity | simulated | formula | bound |
+|---|---|---|---|
+| Q of the series inductor at 2.45 GHz, 3.86 nH and 1 nH | 15.000 | 15 | 0.5% |
+| imag(Z) of the series inductor, 3.86 nH | 59.420 ohm | 59.420 ohm | 0.5% |
+| Q of the 10 nH feed at feed_rdc_frac 0, 0.1 and 1 | 15.000 | 15 | 0.5% |
+| DC resistance of the 10 nH feed at feed_rdc_frac 0.1 | 1.02584 ohm | 1.02625 ohm | 0.1% |
+| DC resistance of the 10 nH feed at feed_rdc_frac 1 | 10.2625 ohm | 10.2625 ohm | 0.1% |
+
+A plain L and R made 0.6% under Q = 15 fails the 0.5% comparison and one 0.4% under passes it
+(inductor-6). feed_rdc_frac 1.001 and -0.001 are refused (inductor-4, inductor-5).
+
+## 7. The Step 2 time step
+
+The rule of doc/ci-budget.md (the largest step whose figures lie within 1% of a 1 ps run, von taken in
+points of the peak) holds for the Step 2 deck at 3 ps. Test step2-20 runs the final network at both steps
+in every `make test`; its output at commit 722557f is given below.
+
+| step | von, % of the peak | vpk | Pout | drain efficiency |
+|---|---|---|---|---|
+| 3 ps | 0.014 | 1.14700 V | 2.8215 dBm | 67.22% |
+| 1 ps | 0.060 | 1.14732 V | 2.8263 dBm | 67.09% |

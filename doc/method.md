@@ -1,11 +1,12 @@
-# alclass method: Step 0 and Step 1
+# alclass method: Steps 0 to 2 and the drain supply
 
 The tool sizes classe_lv in the steps of "A Monolithic X-band Class-E Power Amplifier" (Tayrani), section
 II. Step 0 measures the switch device in the kit's models. Step 1 is the paper's closed form (section II,
 Step 1), with the readings given in section 3 below. The design targets are `design/spec.tcl`, which a
-test holds equal to or stricter than the locked specification. Every figure quoted on this page comes from
-`make characterise step1` at commit 9228673 (2026-12-21), and
-the same lines stand in design/device_lv_nmos.csv and design/step1.txt.
+test holds equal to or stricter than the locked specification. The figures of sections 1 to 3 come from
+`make characterise step1` at commit 9228673 (2026-12-21), and those of sections 6 and 7 from `make step2`
+at commit 722557f (2026-12-21). The same lines stand in design/device_lv_nmos.csv, design/step1.txt and
+design/step2.txt.
 
 ## 1. Step 0: the switch finger (`alclass characterise`)
 
@@ -98,8 +99,8 @@ Step 1 gives the network below at 2.45 GHz.
 | device C_ds of the record's 50 fingers at tt (cds_q) | 0.138 pF |
 | Csh = C_s - C_ds, before the drain wiring | 0.255 pF |
 
-The drain wiring of the switch cell adds about 139 fF from D to VSS (pex of classe_lv_sw), which Step 2
-counts in C_s.
+The drain wiring of the switch cell adds 157 fF (signoff's rc extraction of classe_lv_sw), which Step 2
+counts in C_s (section 6.2).
 
 ### 3.4 The switch width checks
 
@@ -116,3 +117,145 @@ The peak current is taken at the highest drain supply (pa_scale 1.1), where it i
 switch (the plan's feasibility deck) is 21% too narrow for the on-resistance check at Step 1's R_opt, so
 Step 3 must widen it (61 fingers would hold the bound). The width checks refuse the first design review's
 case (VPA 0.36 V, R_opt 35 ohm, 7 fingers of 5 um) on both bounds.
+
+## 4. Measurement (`tcl/alclass/measure.tcl`)
+
+Every figure of the specification is defined once, in alclass architecture, section 3, and computed by
+tcl/alclass/measure.tcl from the files that ngspice's `wrdata` writes (with `wr_singlescale` and
+`wr_vecnames`, so each column carries its vector's name). The tool's own runs and the sign-off benches'
+post script (benches/post.tcl) use the same procedures. The following readings are made where the
+definitions leave a choice.
+
+| figure | reading |
+|---|---|
+| supply power | -mean(v i), with ngspice's branch current positive into the source's + node |
+| pae_pct | a note and no figure when VPA delivers no power or VDD absorbs power |
+| von_pct | the drain voltage interpolated at the instant v(G) rises through the threshold |
+| slope_pct | Step 2 only: abs(dv(DRAIN)/dt) over the sample interval before that instant, over 2 pi f0 vpk_v, in percent; the switch pulls the drain down once it conducts, so the slope after turn-on is not used |
+| edge_ps | every 10% crossing in cycles 31 to 40 paired with the next 90% crossing of the same sense; 10% and 90% of the window's range of v(G) |
+| i_ua | the last row of an operating-point file, whose first column is not time |
+
+A figure that the waveform cannot give (no output at f0, a supply that delivers no power, no whole gate
+edge) is left out with a note line, and the others are still printed. Only von_pct prints a value without
+a turn-on, 100, because the specification defines it so. signoff counts a figure that is missing as a
+failure. The integrals use the trapezoid rule with the waveform interpolated at the window's edges, so a
+sine sampled on whole periods gives its exact amplitude.
+
+## 5. The inductor models (`models/inductor_q15.spice`)
+
+`ind_series` is L in series with R = 2 pi 2.45 GHz L / 15, used for L_s and L_g. `ind_feed` is L in
+series with R_dc = feed_rdc_frac x 2 pi 2.45 GHz L / 15, with a conductance G_p = (X/15 - R_dc) / (R_dc^2
++ X^2) across its two terminals, so that Q = 15 at 2.45 GHz for any feed_rdc_frac from 0 to 1. With G_p
+across the whole inductor the DC resistance is R_dc in parallel with 1/G_p, 0.04% under R_dc at
+feed_rdc_frac 0.1 and equal to it at 0 and 1. A feed_rdc_frac outside 0 to 1 makes ngspice stop with
+`unknown parameter (feed_rdc_frac_must_lie_from_0_to_1)`, because G_p would turn negative and supply
+power (tests/inductor.test).
+
+## 6. Step 2: the network tuned in the time domain (`alclass step2`)
+
+### 6.1 The deck
+
+Step 2 of "A Monolithic X-band Class-E Power Amplifier" (Tayrani), section II, tunes the load network in
+the time domain for zero switch voltage and zero slope at turn-on, with a one-ohm internal resistance in
+the switch. The deck (tcl/alclass/step2.sp) holds the parts listed below.
+
+| part | model |
+|---|---|
+| switch | ngspice's voltage-controlled switch, 1 ohm on, 1 Mohm off, threshold 0.5 V |
+| drive | an ideal pulse, 0 to 1 V with 5 ps edges, crossing 0.5 V at the start of every cycle and high for half the period |
+| shunt capacitance | the device's drain charge, the wiring (157 fF) and Csh |
+| L_s | `ind_series` |
+| feed | `ind_feed`, 3.9 nH (design/spec.tcl), feed_rdc_frac 1 for tuning and 0 for k_pk |
+| DC block Cb | 2 pF (design/spec.tcl) |
+| Cp and load | Cp across the 50 ohm load |
+
+The run follows the pa bench's timeline (2 idle periods with the switch off, 40 carrier cycles, 4 periods
+after the stop), at a 3 ps step (section 6.4). It integrates with Gear, because the trapezoid rule rang at
+the switch's instant transitions and stalled the time step.
+
+### 6.2 The shunt capacitance
+
+C_s of Step 1 is 0.393 pF. The device's C_ds of the record's 50 fingers at tt is 0.138 pF (cds_q), and the
+drain wiring of the switch cell is 157 fF: every capacitor from D to VSS (147.8 fF) and from D to G (9.5
+fF) in signoff's rc extraction of classe_lv_sw at commit d0026d6, the latter counted because the driver
+holds G at AC ground while the switch is off. The record holds this figure as drain_wiring_ff. The device
+and the wiring stay under C_s, so the drain straps keep their width. Where they exceed it, Step 2 stops and
+names the current rule of the straps (SG13G2 Process Specification, Rev. 1.2, section 2.15, Maximum
+Current Densities: JMAXM3, 2 mA per um of Metal3 width at 105 C for 11 years) with the peak current and
+the least strap width it allows (test step2-5).
+
+The device's C_ds(V_ds) enters the deck as a charge, the integral of a least-squares quadratic through
+the table's cds_ac points at V_gs 0, at each corner. The quadratic misses no point of the committed table
+by more than 0.16% at tt, and a table that it misses by more than 1% is refused. A table interpolated
+piecewise, and a capacitance given as C(V), both stalled ngspice's time step in trials, at the table's
+kinks and at hard turn-ons.
+
+### 6.3 The search
+
+tcllib math::optimize Nelder-Mead varies L_s, Cp and Csh from Step 1's values (Csh less the wiring), with
+a first simplex 10% from the start in each variable, and minimises
+
+    (von / vpk)^2 + (slope / (2 pi f0 vpk))^2
+
+at the worst turn-on of cycles 31 to 40. It stops when both terms are under 0.1% (the goal), at
+Nelder-Mead's own relative tolerance of 1e-4, or at the cap of 1,000 evaluations, which both tunings
+share. The record names which stopped it (test step2-1 stops one at a cap of 6).
+
+The feed inductor is not a variable. With it as a fourth variable, the two conditions leave one more
+value unbound, and a trial from Step 1's values stalled at an objective of 0.16 after 300 evaluations. With
+a fixed feed the search converged. The feed of 3.9 nH is the value of the plan's gate-drive study, whose
+DC resistance at Q = 15 costs less than a 10 nH choke, and a finite feed moves the network far from
+Step 1's. In a second trial a DC-lossless 100 nH feed, tuned over L_s and Csh alone, converged near Step
+1's Csh with 1.1 dBm out and a peak 3.68 times VPA at tt, against 3.05 dBm and 3.28 times VPA for the
+committed 3.9 nH network at 0.36 V. Both trials ran on the working tree before commit 722557f
+(2026-12-21) from scripts that were not kept, so their figures are not reproduced by a command here.
+
+### 6.4 Results
+
+The figures below are from `make step2` at commit 722557f (2026-12-21), as they stand in
+design/step2.txt; two runs gave the same file. The efficiency is the 1 ohm switch's, with the Q = 15
+inductors and feed_rdc_frac 1.
+
+| quantity | Step 1 start | tuned at 0.36 V | tuned again at 0.35 V |
+|---|---|---|---|
+| L_s | 3.857 nH | 5.353 nH | 5.352 nH |
+| Cp | 1.046 pF | 0.902 pF | 0.914 pF |
+| Csh | 0.098 pF | 0.626 pF | 0.628 pF |
+| von, in % of the peak | | 0.012 | 0.012 |
+| slope at turn-on, in % of 2 pi f0 vpk | | 0.20 | 0.20 |
+| peak drain voltage | | 1.181 V | 1.147 V |
+| Pout | | 3.05 dBm | 2.82 dBm |
+| drain efficiency | | 67.3% | 67.2% |
+| evaluations | | 184 | 84 |
+
+Both tunings stopped at Nelder-Mead's tolerance, 268 evaluations together, in about 55 s on one core.
+The time step was checked against a 1 ps run of the final network (test step2-20): von moves by 0.05
+points of the peak, the peak by 0.03%, Pout by 0.005 dB and the efficiency by 0.18%.
+
+## 7. The drain supply from k_pk
+
+k_pk is the peak drain voltage from carrier start to carrier stop over the drain supply at pa_scale 1.1,
+in runs of the Step 2 deck that start idle, with the feed DC-lossless (feed_rdc_frac 0), the network
+tuned at Step 1's supply, and each corner's C_ds fit and capacitor factor (the kit's cap_cpara of
+cornerCAP.lib: 0.9 for bcs, 1.1 for wcs, applied to Csh, Cp and Cb). The largest k_pk over the corners,
+rounded up to four decimals, sets
+
+    VPA = floor_10mV(1.425 V / (1.1 k_pk))
+
+from the rating of section 2. Step 2 then tunes the network again at that VPA and records k_pk of the final
+network. The ideal switch draws no gate power, so VDD does not enter these runs; the transistor-level pa
+bench holds the peak at every VDD point (row peak_vds).
+
+| corner | k_pk, network tuned at 0.36 V | k_pk, final network at 0.35 V |
+|---|---|---|
+| tt | 3.608 | 3.607 |
+| ff 85 C (bcs) | 3.690 | 3.686 |
+| ff -40 C (bcs) | 3.692 | 3.688 |
+| ss 85 C (wcs) | 3.525 | 3.525 |
+
+k_pk = 3.6922 at ff -40 C gives VPA = floor_10mV(0.3509 V) = 0.35 V, 10 mV under Step 1's first choice
+from the ideal 3.56. The final network's peak at pa_scale 1.1 is 3.6881 x 0.385 V = 1.420 V, under the
+1.425 V limit. The ff corners peak higher because their capacitors are 10% smaller. The largest drain
+voltage of these runs falls in the start-up transient (cycle 9 at the ff corners), before the measured
+window, which is why k_pk is taken from carrier start. After the carrier stops the drain rings down below
+0.98 V at every corner.
