@@ -22,13 +22,13 @@ vpa vpa 0 {vpa}
 xfeed vpa drain ind_feed l={l_feed} rdc_frac={rdc_frac}
 
 * ---- switch ------------------------------------------------------------------------------------
-* G crosses the switch's threshold (0.5 V) at the start of every carrier cycle, after two idle
-* periods, and is high for half of each period.
-vg g 0 pulse(0 1 {2*period - edge/2} {edge} {edge} {period/2 - edge} {period} @CYCLES@)
+* G crosses the switch's threshold (half its swing) at the start of every carrier cycle, after
+* two idle periods, and is high for half of each period.
+vg g 0 pulse(0 {2*@VT@} {2*period - edge/2} {edge} {edge} {period/2 - edge} {period} @CYCLES@)
 sw drain 0 g 0 switch_1ohm
 * An off resistance of 1 Gohm stalled the time step at a hard turn-on with a DC-lossless feed;
 * 1 Mohm draws 2 uW at 1.4 V.
-.model switch_1ohm sw vt=0.5 vh=0 ron=1 roff=1e6
+.model switch_1ohm sw vt=@VT@ vh=0 ron=@RON@ roff=1e6
 
 * ---- drain capacitance -------------------------------------------------------------------------
 * The device's drain charge, from a quadratic C_ds(V_ds) through the device table's points.

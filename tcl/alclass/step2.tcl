@@ -26,7 +26,7 @@ namespace eval ::alclass::step2 {
     variable max_evaluations  1000
     variable start_step       0.10
     variable ftol             1e-4
-    # Good enough: turn-on voltage and slope both under 0.1% of the peak.
+    # Good enough: the objective of a turn-on voltage and a slope of 0.1% of the peak each.
     variable objective_goal   2e-6
     # Name in the deck and unit. The feed inductor stays at the targets' value: with it as a fourth
     # variable the two conditions leave it unbound, and the search stalled (doc/method.md).
@@ -47,8 +47,8 @@ namespace eval ::alclass::step2 {
         {voltage-controlled switch (1 ohm on), driven by an ideal 50% pulse; the inductors are the}
         {Q = 15 models of models/inductor_q15.spice; the shunt capacitance is the device's C_ds(V_ds)}
         {from the device table, the drain wiring of the record and Csh. The objective is}
-        {(von/vpk)^2 + (slope/(omega vpk))^2 at the worst turn-on of cycles 31 to 40, both taken at}
-        {the drain just before the switch closes. tcllib math::optimize Nelder-Mead varies L_s, Cp}
+        {(von/vpk)^2 + (slope/(omega vpk))^2, each the largest at a turn-on of cycles 31 to 40 and}
+        {taken at the drain as the switch closes. tcllib math::optimize Nelder-Mead varies L_s, Cp}
         {and Csh from Step 1's values; the feed inductor is fixed at the targets' value.}
     }
 
@@ -181,6 +181,8 @@ proc ::alclass::step2::cds_fit {table corner fingers} {
 proc ::alclass::step2::deck {root p} {
     variable edge_s
     variable step_s
+    variable switch_ron
+    variable switch_vt
     set f [open [file join $root tcl alclass step2.sp]]
     set text [::read $f]
     close $f
@@ -189,7 +191,8 @@ proc ::alclass::step2::deck {root p} {
         + $::alclass::measure::after_periods) * $period}]
     set map [list @MODEL@ [file join $root models inductor_q15.spice] \
         @EDGE@ [format %.6g $edge_s] @STEP@ [format %.6g $step_s] @STOP@ [format %.6g $stop] \
-        @CYCLES@ [dict get $p cycles] @CDS@ [dict get $p cds]]
+        @CYCLES@ [dict get $p cycles] @CDS@ [dict get $p cds] \
+        @RON@ [format %.6g $switch_ron] @VT@ [format %.6g $switch_vt]]
     foreach key {vpa period l_feed rdc_frac l_series c_shunt c_wire c_block c_par r_load} {
         lappend map @[string toupper $key]@ [format %.9g [dict get $p $key]]
     }
@@ -251,7 +254,7 @@ proc ::alclass::step2::objective {kit root base p args} {
 }
 
 # Nelder-Mead from start (values of the variables) with at most cap evaluations. Returns a dict:
-# x, score, figures, evaluations, status (goal, converged or cap).
+# x, score, figures, evaluations, status (goal, converged, cap or iterations).
 proc ::alclass::step2::optimise {kit root base p start cap} {
     variable evaluations
     variable evaluation_cap
@@ -262,11 +265,12 @@ proc ::alclass::step2::optimise {kit root base p start cap} {
     set evaluation_cap $cap
     set best {}
     set scale [lmap x $start {expr {$start_step * $x}}]
-    set status converged
-    if {[catch {
+    if {![catch {
         ::math::optimize::nelderMead [list ::alclass::step2::objective $kit $root $base $p] $start \
             -scale $scale -ftol $ftol -maxiter [expr {10 * $cap}]
     } msg opts]} {
+        set status [expr {[dict get $msg status] eq "ok" ? "converged" : "iterations"}]
+    } else {
         switch -- [dict get $opts -errorcode] {
             {ALCLASS STEP2 CAP}  {set status cap}
             {ALCLASS STEP2 GOAL} {set status goal}
@@ -437,8 +441,9 @@ proc ::alclass::step2::result_lines {prefix r} {
             lappend lines [kv $prefix$name [dict get $v $name]]
         }
     }
-    set words [dict get {goal "the goal (turn-on voltage and slope under 0.1% of the peak)" \
-        converged "Nelder-Mead's own tolerance" cap "the evaluation cap"} [dict get $r status]]
+    set words [dict get {goal "the goal (an objective under 2e-6)" \
+        converged "Nelder-Mead's own tolerance" cap "the evaluation cap" \
+        iterations "Nelder-Mead's iteration limit"} [dict get $r status]]
     lappend lines [kv ${prefix}evaluations [dict get $r evaluations]] "# stopped by $words"
     return $lines
 }

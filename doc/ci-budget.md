@@ -56,7 +56,7 @@ Estimates are marked; the rest is measured (stand-in above, or CI below).
 | stage | count | one run (one core) | core-s | wall s on 2 cores |
 |---|---|---|---|---|
 | install, lock, tcltest | 1 | measured 46 s (tests, 2 cores, commit 2eb20a5) | 80 | 50 |
-| sizing, steps 0 to 3 (`make`) | 1 | Steps 0 and 1 measured under 1 s each (2 cores); Steps 2 and 3 plan's budget | - | 300 |
+| sizing, steps 0 to 3 (`make`) | 1 | Steps 0 and 1 measured under 1 s each, Step 2 48 s (2 cores, commit eb03de1); Step 3 plan's budget | - | 300 |
 | netlists, layouts, LEF, symbol, Verilog-A build | 1 | estimate 30 s | 30 | 30 |
 | Verilog-A fit sweep of the extracted netlist | 12 | 10 s (pa stand-in) | 120 | 60 |
 | drc, lvs, pex of classe_lv_sw and classe_lv | 1 | measured 20 s for the switch (2 cores); estimate 3x for the block | 60 | 60 |
@@ -77,22 +77,28 @@ the 3 ps step is what keeps CI within 60 minutes.
 
 `bash .ci/run` in a clean clone with shared/ beside it, CI=true, HOME unset, on 2 cores (`taskset -c 0,1`),
 2026-12-21. The stage lines come from `make test` (whole seconds) and the check times from signoff. The
-first column is commit 2eb20a5 (layout tests through signoff), the second commit 9228673 (the Step 1
-issue) and the third commit de448c2 (the switch-cell issue, HOME an empty folder).
+first column is commit eb03de1 (Step 2), the second commit 2eb20a5 (layout tests through signoff), the
+third commit 9228673 (the Step 1 issue) and the fourth commit de448c2 (the switch-cell issue, HOME an
+empty folder).
 
-| stage | commit 2eb20a5 | commit 9228673 | commit de448c2 |
-|---|---|---|---|
-| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
-| characterise (Step 0, four corners) | 0 s | 0 s | - |
-| step1 | 0 s | 0 s | - |
-| netlist | 0 s | 0 s | 0 s |
-| layout (Magic) | 0 s | 1 s | 2 s |
-| signoff run: drc | 9 s | 8 s | 13 s |
-| signoff run: lvs | 0 s | 0 s | 1 s |
-| signoff run: pex | 5 s | 3 s | 6 s |
-| signoff run: faults (three layout faults) | 14 s | 14 s | 23 s |
-| signoff run, whole | 24 s | 22 s | 37 s |
-| CI, whole | 71 s | 36 s | 46 s |
+| stage | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
+|---|---|---|---|---|
+| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
+| characterise (Step 0, four corners) | 1 s | 0 s | 0 s | - |
+| step1 | 0 s | 0 s | 0 s | - |
+| step2 (268 evaluations, then eight k_pk runs) | 48 s | - | - | - |
+| netlist | 0 s | 0 s | 0 s | 0 s |
+| layout (Magic) | 1 s | 0 s | 1 s | 2 s |
+| signoff run: drc | 8 s | 9 s | 8 s | 13 s |
+| signoff run: lvs | 0 s | 0 s | 0 s | 1 s |
+| signoff run: pex | 5 s | 5 s | 3 s | 6 s |
+| signoff run: faults (three layout faults) | 15 s | 14 s | 14 s | 23 s |
+| signoff run, whole | 24 s | 24 s | 22 s | 37 s |
+| CI, whole | 120 s | 71 s | 36 s | 46 s |
+
+Step 2 runs its evaluations one after another, so it takes the same 48 s on 2 cores as on one; the
+plan's budget for sizing (steps 0 to 3) is 300 s. Its cap of 1,000 evaluations at about 0.2 s each
+bounds it near 200 s.
 
 ## The layout tests before and after signoff judged them
 

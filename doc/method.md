@@ -193,13 +193,15 @@ kinks and at hard turn-ons.
 ### 6.3 The search
 
 tcllib math::optimize Nelder-Mead varies L_s, Cp and Csh from Step 1's values (Csh less the wiring), with
-a first simplex 10% from the start in each variable, and minimises
+a first simplex 10% from the start in each variable. The objective takes von, the largest drain voltage
+at a turn-on of cycles 31 to 40, and the largest drain slope just before one of them:
 
     (von / vpk)^2 + (slope / (2 pi f0 vpk))^2
 
-at the worst turn-on of cycles 31 to 40. It stops when both terms are under 0.1% (the goal), at
-Nelder-Mead's own relative tolerance of 1e-4, or at the cap of 1,000 evaluations, which both tunings
-share. The record names which stopped it (test step2-1 stops one at a cap of 6).
+The search stops at an objective under 2e-6 (the goal, as with both terms at 0.1%), at Nelder-Mead's own
+relative tolerance of 1e-4, at its iteration limit of ten times the cap, or at the cap of 1,000
+evaluations, which both tunings share. The record names which stopped it (test step2-1 stops one at a
+cap of 6).
 
 The feed inductor is not a variable. With it as a fourth variable, the two conditions leave one more
 value unbound, and a trial from Step 1's values stalled at an objective of 0.16 after 300 evaluations. With
