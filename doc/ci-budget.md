@@ -31,6 +31,10 @@ thread a run, runs one at a time (other simulations were running on other cores)
 | 6 ps | 6.4 | 1.0281 | 1.1556 | 0.3386 | +0.55% | -0.10% | -3.39% |
 | 8 ps | 5.5 | 1.0390 | 1.1549 | 0.3325 | +0.80% | -0.17% | -5.12% |
 
+The Step 2 deck (tcl/alclass/step2.sp) holds the same rule at 3 ps against a 1 ps run of its final
+network, with von taken in points of the peak because it is near zero there (doc/checks.md, section 7;
+test step2-20).
+
 The step is 3 ps: at 4 ps von moves 1.30%. (Held to 1% of the peak instead of its own value, von would
 allow 5 ps; Pout and the peak alone would allow 8 ps. The rule above is the one kept.)
 Band stand-in at 3 ps, the five frequencies 2.30, 2.375, 2.45, 2.525 and 2.60 GHz one after another: 36.0 s.
