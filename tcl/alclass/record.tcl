@@ -12,21 +12,30 @@ proc ::alclass::record::number {value} {
     return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
 }
 
-proc ::alclass::record::read {path} {
+# The lines of a text file that hold something, as line number and trimmed line; blank lines and
+# lines starting with '#' are left out. An unreadable file raises message.
+proc ::alclass::record::lines {path message} {
     if {![file readable $path]} {
-        error "record $path: cannot read the file"
+        error $message
     }
     set f [open $path r]
     set text [::read $f]
     close $f
-    set rec [dict create _path $path]
+    set out {}
     set n 0
     foreach line [split $text \n] {
         incr n
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend out $n $line
         }
+    }
+    return $out
+}
+
+proc ::alclass::record::read {path} {
+    set rec [dict create _path $path]
+    foreach {n line} [lines $path "record $path: cannot read the file"] {
         if {![regexp {^([a-z][a-z0-9_]*)\s+(\S+)$} $line -> key value]} {
             error "record $path, line $n: not a `key value` line: $line"
         }

@@ -60,20 +60,8 @@ namespace eval ::alclass::step2 {
 # ---- inputs ------------------------------------------------------------------------------------
 # The figures of a `name = value` record (design/step1.txt) as a dict; each must be a number.
 proc ::alclass::step2::read_figures {path} {
-    if {![file readable $path]} {
-        error "step2: $path: cannot read the file"
-    }
-    set f [open $path]
-    set text [::read $f]
-    close $f
     set out [dict create]
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {n line} [::alclass::record::lines $path "step2: $path: cannot read the file"] {
         if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value] \
                 || ![::alclass::record::number $value]} {
             error "step2: $path, line $n: not a `name = number` line: $line"
