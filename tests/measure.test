@@ -229,7 +229,7 @@ foreach {row bound value} $limits {
 }
 
 # ---- a switch that never turns on --------------------------------------------------------
-test measure-27 {gate up to 0.3 V under vth 0.4774 V: von 100 % with a note, no slope, the other figures as by hand} -body {
+test measure-27 {gate up to 0.3 V under vth 0.4774 V: von 100 % with a note, no slope and no settle_von_pct, the other figures as by hand} -body {
     set result [figures [::waves::pa $dir dead.dat 0.3] \
         {pout_dbm drain_eff_pct pae_pct vpk_v von_pct slope_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc duty_pct}]
     set found [dict get $result values]
@@ -237,7 +237,20 @@ test measure-27 {gate up to 0.3 V under vth 0.4774 V: von 100 % with a note, no 
         format %.6g [dict get $found $name]
     }] [lsort -unique [lmap note [dict get $result notes] {lindex [split $note :] 0}]] \
         [string match "*no turn-on in cycles 31 to 40*" [dict get $result notes]]
-} -result {{pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc duty_pct} {100 10 50 34.6154 1 1.2 1 -20 0} {settle_von_pct slope_pct von_pct} 1}
+} -result {{pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db vgs_in_v vgox_v h2_dbc duty_pct} {100 10 50 34.6154 1 1.2 1 -20 0} {settle_von_pct slope_pct von_pct} 1}
+
+test measure-27b {turn-ons only from cycle 31: settle_von_pct is left out with a note, not read as 100 points} -body {
+    ::waves::switch_file $dir late_gate.dat {apply {{cycle} {
+        if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
+        ::waves::hump 1.0 0.05
+    }}} {apply {{cycle} {
+        if {$cycle < 31} { return [::waves::quiet] }
+        ::waves::gate 1.2 $cycle
+    }}}
+    set result [figures [file join $dir late_gate.dat] {von_pct settle_von_pct}]
+    list [dict keys [dict get $result values]] [format %.6g [dict get $result values von_pct]] \
+        [string match "*settle_von_pct: no turn-on in cycles 21 to 30*" [dict get $result notes]]
+} -result {von_pct 5 1}
 
 test measure-28 {lines: name = value lines, then the notes} -body {
     set out [::alclass::measure::lines [figures [file join $dir dead.dat] {vpk_v von_pct}]]

@@ -507,11 +507,16 @@ proc ::alclass::measure::figures {path opts} {
                         dict set values $name $slope
                     }
                     settle_von_pct {
+                        # Two windows without a turn-on would read 100 - 100 = 0 and pass, so a
+                        # window without one leaves the figure out.
                         lassign [von_window $data $columns $f0 [{*}$get vth] $b0 $b1 $peak] early early_note
-                        foreach n [list $early_note $note] {
-                            if {$n ne ""} {
-                                lappend notes "settle_von_pct: $n"
+                        if {$early_note ne "" || $note ne ""} {
+                            foreach n [list $early_note $note] {
+                                if {$n ne ""} {
+                                    lappend notes "settle_von_pct: $n"
+                                }
                             }
+                            continue
                         }
                         dict set values $name [expr {abs($early - $von)}]
                     }

@@ -136,7 +136,7 @@ definitions leave a choice.
 | i_ua | the last row of an operating-point file, whose first column is not time |
 
 A figure that the waveform cannot give (no output at f0, a supply that delivers no power, no whole gate
-edge) is left out with a note line, and the others are still printed. Only von_pct prints a value without
+edge, a settling window of cycles 21 to 30 or 31 to 40 without a turn-on) is left out with a note line, and the others are still printed. Only von_pct prints a value without
 a turn-on, 100, because the specification defines it so. signoff counts a figure that is missing as a
 failure. The integrals use the trapezoid rule with the waveform interpolated at the window's edges, so a
 sine sampled on whole periods gives its exact amplitude.
