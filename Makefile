@@ -15,24 +15,27 @@ all: characterise step1 step2 netlist layout signoff
 
 # ---- sizing into build/design -------------------------------------------------------------
 # [[rebuilt]] holds each committed record in design/ equal to the one made here; `make views`
-# renews the committed copies after a change.
-characterise:
-	$(ALCLASS) characterise --kit $(KIT) --record $(RECORD) --spec $(SPEC) --out $(BUILT)/device_lv_nmos.csv
+# renews the committed copies after a change. Each record is a file target with its inputs, so
+# `make -j` characterises once and runs the steps in order.
+PKG            := tcl/alclass
+COMMON         := $(RECORD) $(SPEC) bin/alclass $(addprefix $(PKG)/,spec.tcl record.tcl kit.tcl spice.tcl supply.tcl)
 
-$(BUILT)/device_lv_nmos.csv:
-	$(MAKE) --no-print-directory characterise
+characterise: $(BUILT)/device_lv_nmos.csv
+step1: $(BUILT)/step1.txt
+step2: $(BUILT)/step2.txt
 
-step1: $(BUILT)/device_lv_nmos.csv
-	$(ALCLASS) step1 --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv --out $(BUILT)/step1.txt > /dev/null
-	@echo $(BUILT)/step1.txt
+$(BUILT)/device_lv_nmos.csv: $(COMMON) $(PKG)/device.tcl
+	$(ALCLASS) characterise --kit $(KIT) --record $(RECORD) --spec $(SPEC) --out $@
 
-$(BUILT)/step1.txt:
-	$(MAKE) --no-print-directory step1
+$(BUILT)/step1.txt: $(BUILT)/device_lv_nmos.csv $(PKG)/step1.tcl
+	$(ALCLASS) step1 --record $(RECORD) --spec $(SPEC) --device $< --out $@ > /dev/null
+	@echo $@
 
-step2: $(BUILT)/step1.txt
+# Step 2 prints its progress on stderr every 50 evaluations; the record itself goes to the file.
+$(BUILT)/step2.txt: $(BUILT)/step1.txt $(addprefix $(PKG)/,step2.tcl step2.sp measure.tcl) models/inductor_q15.spice
 	$(ALCLASS) step2 --kit $(KIT) --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv \
-		--step1 $(BUILT)/step1.txt --out $(BUILT)/step2.txt > /dev/null
-	@echo $(BUILT)/step2.txt
+		--step1 $< --out $@ > /dev/null
+	@echo $@
 
 # ---- views ---------------------------------------------------------------------------------
 netlist:
@@ -41,7 +44,7 @@ netlist:
 layout:
 	$(ALCLASS) layout --kit $(KIT) --record $(RECORD) --out build/gds/classe_lv_sw.gds
 
-views: netlist characterise step1 step2
+views: netlist $(BUILT)/step2.txt
 	cp build/netlist/classe_lv_sw.spice netlist/classe_lv_sw.spice
 	cp $(BUILT)/device_lv_nmos.csv $(BUILT)/step1.txt $(BUILT)/step2.txt design/
 

@@ -52,6 +52,13 @@ namespace eval ::alclass::spec {
         ss_hot  ss   85  wcs wcs
     }
 
+    # ---- parameters every corner sets, which a row's `at` overrides ------------------------
+    variable corner_params {
+        pa_scale       1.0
+        pin_dbm        -10
+        feed_rdc_frac  1.0
+    }
+
     # ---- limits the design is held to: row, bound, value ------------------------------------
     variable limits {
         drain_eff           min  40
@@ -68,6 +75,9 @@ namespace eval ::alclass::spec {
         duty                min  45
         duty                max  55
         gate_oxide          max  1.65
+        locked              max  1.0
+        quiet               max  20
+        isolation           max  -40
         turn_on_mismatch    max  10
         pae_mismatch        min  30
     }

@@ -17,12 +17,12 @@ proc table_variant {name from to} {
     write_file [file join $::dir $name] [string map [list $from $to] $text]
 }
 
-test device-1 {the bias points: VDD min and nominal on the gate, C_ds up to k_pk VPA in VPA/4 steps} -body {
+test device-1 {the bias points: VDD min and nominal on the gate, C_ds up to the rating in VPA/4 steps} -body {
     set c [::alclass::device::conditions $spec $rec]
-    list [dict get $c fingers] [dict get $c vpa_v] [dict get $c vpk_v] [dict get $c vgs_on] \
+    list [dict get $c fingers] [dict get $c vpa_v] [dict get $c vds_top] [dict get $c vgs_on] \
         [dict get $c vds_sat] [lrange [dict get $c cds_grid] 0 2] [lindex [dict get $c cds_grid] end] \
         [llength [dict get $c cgg_grid]]
-} -result {50 0.36 1.2816 {1.080 1.200} 1.200 {0.0000 0.0900 0.1800} 1.2816 13}
+} -result {50 0.36 1.5000 {1.080 1.200} 1.200 {0.0000 0.0900 0.1800} 1.5000 13}
 
 test device-2 {charge per volt by the trapezoid rule, against a hand calculation} -body {
     # C = 2 + V fF over 0 to 2 V: charge 4 + 2 = 6 fC, so 3 fF per volt; the grid is uneven
@@ -32,7 +32,7 @@ test device-2 {charge per volt by the trapezoid rule, against a hand calculation
 test device-3 {every corner of the targets has every figure in the committed table} -body {
     set missing {}
     foreach corner [::alclass::spec::corner_names $spec] {
-        foreach {figure vgs vds} {cds_q 0 1.2816 imax 1.08 1.2 imax 1.2 1.2 ron 1.08 0.05 ron 1.2 0.05
+        foreach {figure vgs vds} {cds_q 0 1.5 imax 1.08 1.2 imax 1.2 1.2 ron 1.08 0.05 ron 1.2 0.05
                                   cgg 1.2 0 vth - 0.36 cds_ac 0 0.36} {
             if {[catch {::alclass::device::get $committed $corner $figure $vgs $vds}]} {
                 lappend missing "$corner $figure"
@@ -44,7 +44,7 @@ test device-3 {every corner of the targets has every figure in the committed tab
 
 test device-4 {the committed table is per finger: the orders of magnitude of one 5 um finger at tt} -body {
     list [expr {[::alclass::device::get $committed tt imax 1.2 1.2] > 1 && [::alclass::device::get $committed tt imax 1.2 1.2] < 5}] \
-        [expr {[::alclass::device::get $committed tt cds_q 0 1.2816] > 1 && [::alclass::device::get $committed tt cds_q 0 1.2816] < 6}] \
+        [expr {[::alclass::device::get $committed tt cds_q 0 1.5] > 1 && [::alclass::device::get $committed tt cds_q 0 1.5] < 6}] \
         [expr {[::alclass::device::get $committed tt ron 1.08 0.05] > 50 && [::alclass::device::get $committed tt ron 1.08 0.05] < 500}]
 } -result {1 1 1}
 
@@ -103,7 +103,7 @@ set cond [::alclass::device::conditions $spec $rec]
 set ng [dict get $cond fingers]
 set vpa [dict get $cond vpa_v]
 set vth [::alclass::device::get $committed tt vth - $vpa]
-set map [list @PROCESS@ tt @TEMP@ 27 @VPK@ [dict get $cond vpk_v] \
+set map [list @PROCESS@ tt @TEMP@ 27 @VPK@ [dict get $cond vds_top] \
     @W@ [expr {$ng * [dict get $cond finger_w_um]}] @L@ [dict get $cond l_um] @NG@ $ng \
     @VDD@ [dict get $cond vdd_v] @VSAT@ [dict get $cond vds_sat] \
     @VGSLOW@ [lindex [dict get $cond vgs_on] 0] @VLOW@ [expr {$vpa - 0.01}] @VHIGH@ [expr {$vpa + 0.01}] \
@@ -119,7 +119,7 @@ proc differs {table_value second_value} {
 
 foreach {n what table_value second_value tol} [list \
     14 {C_ds charge per volt, AC integral against a transient ramp (2%)} \
-        [::alclass::device::get $committed tt cds_q 0 [dict get $cond vpk_v]] [expr {[dict get $second cds_q] * 1e15}] 2 \
+        [::alclass::device::get $committed tt cds_q 0 [dict get $cond vds_top]] [expr {[dict get $second cds_q] * 1e15}] 2 \
     15 {C_ds at VPA, AC against a 20 mV transient step (2%)} \
         [::alclass::device::get $committed tt cds_ac 0 $vpa] [expr {[dict get $second cds_ac_vpa] * 1e15}] 2 \
     16 {C_gg, AC integral against a transient gate ramp (2%)} \

@@ -58,13 +58,13 @@ test step1-4 {the record's switch: its width checks are printed, and a failed on
 } -result {1 1 1 1 1}
 
 test step1-5 {f0 just above the least f_max is refused, just below it passes} -body {
-    # the least f_max of the committed table is 20.912 GHz, at ss_hot
-    set above [spec_variant fast.tcl "f0_hz              2.45e9" "f0_hz              20.95e9"]
-    set below [spec_variant slow.tcl "f0_hz              2.45e9" "f0_hz              20.88e9"]
+    # the least f_max of the committed table is 21.318 GHz, at ss_hot
+    set above [spec_variant fast.tcl "f0_hz              2.45e9" "f0_hz              21.35e9"]
+    set below [spec_variant slow.tcl "f0_hz              2.45e9" "f0_hz              21.29e9"]
     set a [catch {::alclass::step1::compute [::alclass::spec::read $above] $table $rec} m1]
     set b [catch {::alclass::step1::compute [::alclass::spec::read $below] $table $rec}]
     list $a $m1 $b
-} -result {1 {step1: f0 20.95 GHz is above f_max 20.91 GHz at ss_hot: the device cannot switch in class E at this drain supply} 0}
+} -result {1 {step1: f0 21.35 GHz is above f_max 21.32 GHz at ss_hot: the device cannot switch in class E at this drain supply} 0}
 
 test step1-6 {the least f_max is found in both orders of the corners} -body {
     lmap name {inside.csv worst_tt.csv} {

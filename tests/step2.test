@@ -17,9 +17,10 @@ set s2     [::alclass::step2::read_figures $s2path]
 # The committed final network at tt and the chosen supply, as run parameters.
 proc final_params {} {
     set p [::alclass::step2::base_params ihp-sg13g2 $::spec $::table $::rec $::step1]
-    set p [::alclass::step2::apply_x $p [lmap key {final_l_series_nh final_c_par_pf final_c_shunt_pf} {
+    set p [::alclass::step2::apply_x $p [lmap key {final_l_series_nh final_c_shunt_pf} {
         dict get $::s2 $key
     }]]
+    dict set p c_par [expr {[dict get $::s2 final_c_par_pf] * 1e-12}]
     dict set p vpa [dict get $::s2 vpa_v]
     return $p
 }
@@ -53,12 +54,97 @@ proc cds_table {points} {
 }
 
 # ---- the evaluation cap ------------------------------------------------------------------
-test step2-1 {a cap of 6 evaluations stops the optimiser after 6, and the record says so} -body {
-    set s [::alclass::step2::compute ihp-sg13g2 $::root [file join $dir capped] $spec $table $rec $step1 6]
-    set text [::alclass::step2::report $s {a b}]
-    list [dict get $s first status] [dict get $s first evaluations] [dict get $s second evaluations] \
-        [regexp -line {^evaluations = 6$} $text] [regexp -line {^# stopped by the evaluation cap$} $text]
-} -result {cap 6 0 1 1}
+# What a command writes on stderr, taken by a channel transform while it runs.
+namespace eval capture {
+    variable text ""
+}
+proc capture::handler {cmd chan args} {
+    switch -- $cmd {
+        initialize {return {initialize finalize write}}
+        write {
+            append ::capture::text [lindex $args 0]
+            return ""
+        }
+    }
+}
+proc stderr_of {script} {
+    set ::capture::text ""
+    chan push stderr ::capture::handler
+    try {
+        uplevel 1 $script
+    } finally {
+        chan pop stderr
+    }
+    return $::capture::text
+}
+
+test step2-0 {a progress line every 50 evaluations of the whole Step 2, with the cap and the best objective} -body {
+    set ::alclass::step2::best [dict create score 0.00123]
+    lmap {label before count} {tune 0 49 tune 0 50 retune 20 30 retune 20 31} {
+        set ::alclass::step2::progress [dict create label $label offset $before cap 1000]
+        set ::alclass::step2::evaluations $count
+        string trim [stderr_of ::alclass::step2::report_progress]
+    }
+} -result {{} {step2: tune: 50 of 1000 evaluations, best objective 0.00123} {step2: retune: 50 of 1000 evaluations, best objective 0.00123} {}}
+
+test step2-1 {a cap of 6 evaluations stops the optimiser after 6; Step 2 then stops, untuned, and says so} -body {
+    set p [::alclass::step2::base_params ihp-sg13g2 $spec $table $rec $step1]
+    set r [::alclass::step2::optimise ihp-sg13g2 $::root [file join $dir capped] $p \
+        [::alclass::step2::x_of $p] 6]
+    set status [catch {::alclass::step2::compute ihp-sg13g2 $::root [file join $dir capped2] \
+        $spec $table $rec $step1 6} msg]
+    list [dict get $r status] [dict get $r evaluations] $status $msg
+} -match glob -result {cap 6 1 {step2: the tuning at Step 1's supply did not reach zero-voltage switching: best objective * over 0.0002 after 6 evaluations and 0 restarts (von *}}
+
+# A stand-in for the simulations: figures from a formula of L_s and Csh, so that the search's
+# restarts and its acceptance are tested without ngspice. The formula is read from ::surface.
+proc fake_simulate {kit root base runs} {
+    set out [dict create]
+    dict for {name p} $runs {
+        set x [expr {[dict get $p l_series] * 1e9}]
+        set y [expr {[dict get $p c_shunt] * 1e12}]
+        lassign [apply $::surface $x $y] von slope
+        dict set out $name [dict create values [dict create von_pct $von slope_pct $slope vpk_v 1.0 \
+            pout_dbm 0 drain_eff_pct 50]]
+    }
+    return $out
+}
+
+proc with_fake_simulate {script} {
+    rename ::alclass::step2::simulate ::alclass::step2::real_simulate
+    rename fake_simulate ::alclass::step2::simulate
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::alclass::step2::simulate fake_simulate
+        rename ::alclass::step2::real_simulate ::alclass::step2::simulate
+    }
+}
+
+test step2-1b {a search that stalls above the bound starts again from its best point, at most 4 times, then Step 2 stops} -body {
+    # no zero: the least objective is (5%)^2 = 2.5e-3, over the bound of 2e-4
+    set ::surface {{x y} {list [expr {5.0 + 10.0 * ($x - 5.0) ** 2}] [expr {10.0 * ($y - 0.6) ** 2}]}}
+    with_fake_simulate {
+        set r [::alclass::step2::optimise nokit $::root $dir {l_series 5e-9 c_shunt 0.5e-12} {4.0 0.5} 1000]
+    }
+    list [dict get $r restarts] [dict get $r status] [catch {::alclass::step2::accept $r "the test"} msg] \
+        [string range $msg 0 [string first " after" $msg]-1]
+} -result {4 converged 1 {step2: the test did not reach zero-voltage switching: best objective 0.0025 over 0.0002}}
+
+test step2-1c {a search that reaches the goal neither starts again nor stops Step 2} -body {
+    set ::surface {{x y} {list [expr {10.0 * abs($x - 5.0)}] [expr {10.0 * abs($y - 0.6)}]}}
+    with_fake_simulate {
+        set r [::alclass::step2::optimise nokit $::root $dir {l_series 5e-9 c_shunt 0.5e-12} {4.0 0.5} 1000]
+    }
+    list [dict get $r restarts] [dict get $r status] [::alclass::step2::accept $r "the test"]
+} -result {0 goal {}}
+
+test step2-1d {the acceptance bound: an objective just over 2e-4 stops Step 2, one just under passes} -body {
+    lmap score {2.01e-4 1.99e-4} {
+        catch {::alclass::step2::accept [dict create score $score evaluations 9 restarts 1 x {5 0.6} \
+            figures {von_pct 1.0 slope_pct 1.0}] "the test"}
+    }
+} -result {1 0}
 
 test step2-2 {the committed run stays under the cap of 1,000 evaluations, both tunings counted} -body {
     list [expr {[dict get $s2 total_evaluations] <= 1000}] [dict get $s2 max_evaluations] \

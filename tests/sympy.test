@@ -147,7 +147,7 @@ test sympy-8 {a garbled line of the device table cannot be read} -body {
 
 test sympy-9 {with tt's f_max the least, the committed fmax_least_ghz (ss_hot's) fails} -body {
     set table [variant [file join $design device_lv_nmos.csv] $dir/tt_least.csv \
-        tt,cds_q,0,1.2816,2.754,fF tt,cds_q,0,1.2816,3.8,fF]
+        tt,cds_q,0,1.5000,2.7,fF tt,cds_q,0,1.5000,3.8,fF]
     lassign [step1_sympy --device $table] code out
     list $code [expr {"fmax_least_ghz" in [failed $out]}] \
         [expr {[sympy_value $out fmax_least_ghz] == [sympy_value $out fmax_ghz_tt]

@@ -27,16 +27,17 @@ proc ::alclass::device::conditions {spec rec} {
     set fingers [::alclass::record::count $rec switch_fingers 2]
     set supply [::alclass::supply::choose $spec [::alclass::spec::get $spec k_pk_ideal]]
     set vpa [dict get $supply vpa_v]
-    set vpk [format %.4f [expr {$vpa * [::alclass::spec::get $spec k_pk_ideal]}]]
+    set top [format %.4f [lindex [::alclass::spec::rating $spec] 1]]
     set b [bias $spec]
     set vdd [dict get $b vgs_high]
 
-    # C_ds points every quarter of VPA up to the peak, and the peak itself
+    # C_ds points every quarter of VPA up to the rating, and the rating itself: the drain may
+    # swing to the rating, so no later step reads C_ds past the table.
     set grid {}
-    for {set k 0} {$k * $vpa / 4.0 < $vpk - 1e-6} {incr k} {
+    for {set k 0} {$k * $vpa / 4.0 < $top - 1e-6} {incr k} {
         lappend grid [format %.4f [expr {$k * $vpa / 4.0}]]
     }
-    lappend grid $vpk
+    lappend grid $top
     set gate_grid {}
     for {set k 0} {$k <= 12} {incr k} {
         lappend gate_grid [format %.4f [expr {$k * $vdd / 12.0}]]
@@ -48,7 +49,7 @@ proc ::alclass::device::conditions {spec rec} {
         l_um        [::alclass::record::get $rec switch_l_um] \
         f0_hz       [::alclass::spec::get $spec f0_hz] \
         vpa_v       $vpa \
-        vpk_v       $vpk \
+        vds_top     $top \
         vdd_v       $vdd \
         vgs_on      [list [dict get $b vgs_low] $vdd] \
         vds_sat     [dict get $b vds_sat] \
@@ -176,7 +177,7 @@ proc ::alclass::device::rows {corner cond fig} {
         incr k
     }
     set cq [charge_per_volt [dict get $cond cds_grid] $caps]
-    lappend rows [list $name cds_q 0 [dict get $cond vpk_v] [num [expr {$cq * 1e15}]] fF]
+    lappend rows [list $name cds_q 0 [dict get $cond vds_top] [num [expr {$cq * 1e15}]] fF]
     set k 0
     foreach vgs [dict get $cond vgs_on] {
         set i [expr {[dict get $fig imax_$k] / $ng}]

@@ -24,38 +24,41 @@ namespace eval ::alclass::spec {
         ron_max_of_ropt    number
         isat_margin        number
         corners            corners
+        corner_params      params
         limits             limits
     }
     variable processes {tt ff ss}
     variable passives  {typ bcs wcs}
+    variable corner_param_names {pa_scale pin_dbm feed_rdc_frac}
 }
 
 # The targets of a spec file as a dict, read in an interpreter of its own so that nothing of an
-# earlier file stays. A missing or unknown key and a value of the wrong kind are errors.
+# earlier file stays. A Tcl error in the file, an array, a missing or unknown key and a value of the
+# wrong kind are errors that name the file.
 proc ::alclass::spec::read {path} {
     variable keys
     if {![file readable $path]} {
         error "spec $path: cannot read the file"
     }
     set child [interp create]
-    set status [catch {
-        $child eval [list source $path]
-        set found [$child eval {info vars ::alclass::spec::*}]
-    } msg]
-    if {$status} {
-        interp delete $child
-        error "spec $path: $msg"
-    }
-    set spec [dict create _path $path]
-    foreach var $found {
-        set key [namespace tail $var]
-        if {![dict exists $keys $key]} {
-            interp delete $child
-            error "spec $path: unknown key $key"
+    try {
+        if {[catch {$child eval [list source $path]} msg]} {
+            error "spec $path: $msg"
         }
-        dict set spec $key [$child eval [list set $var]]
+        set spec [dict create _path $path]
+        foreach var [$child eval {info vars ::alclass::spec::*}] {
+            set key [namespace tail $var]
+            if {![dict exists $keys $key]} {
+                error "spec $path: unknown key $key"
+            }
+            if {[$child eval [list array exists $var]]} {
+                error "spec $path: key $key is an array, not a value"
+            }
+            dict set spec $key [$child eval [list set $var]]
+        }
+    } finally {
+        interp delete $child
     }
-    interp delete $child
     dict for {key kind} $keys {
         if {![dict exists $spec $key]} {
             error "spec $path: key $key is missing"
@@ -116,6 +119,21 @@ proc ::alclass::spec::check_corners {path key value} {
             error "spec $path, corner $name: unknown process or passive corner in '$process $res $cap'"
         }
         check_number $path "corner $name" $temp
+    }
+}
+
+proc ::alclass::spec::check_params {path key value} {
+    variable corner_param_names
+    if {![string is list $value] || [llength $value] != 2 * [llength $corner_param_names]} {
+        error "spec $path, key $key: not a list of [join $corner_param_names {, }] and their values"
+    }
+    set seen {}
+    foreach {name v} $value {
+        if {$name ni $corner_param_names || $name in $seen} {
+            error "spec $path, key $key: '$name' is unknown or given twice"
+        }
+        lappend seen $name
+        check_number $path "$key $name" $v
     }
 }
 

@@ -25,14 +25,19 @@ namespace eval ::alclass::step2 {
     # ---- optimiser ---------------------------------------------------------------------------------
     variable max_evaluations  1000
     variable start_step       0.10
+    variable restart_step     0.30
+    variable max_restarts     4
     variable ftol             1e-4
+    # A tuning is accepted under this objective, turn-on voltage and slope each about 1% of the
+    # peak; above it Step 2 stops with an error.
+    variable accept_objective 2e-4
     # Good enough: the objective of a turn-on voltage and a slope of 0.1% of the peak each.
     variable objective_goal   2e-6
-    # Name in the deck and unit. The feed inductor stays at the targets' value: with it as a fourth
-    # variable the two conditions leave it unbound, and the search stalled (doc/method.md).
+    # Name in the deck and unit. Two conditions bind two variables. The feed inductor stays at the
+    # targets' value and Cp at Step 1's: with either free, a one-parameter family of networks meets
+    # both conditions and the search ends anywhere on it (doc/method.md, section 6.3).
     variable variables {
         l_series  1e-9
-        c_par     1e-12
         c_shunt   1e-12
     }
 
@@ -48,13 +53,18 @@ namespace eval ::alclass::step2 {
         {Q = 15 models of models/inductor_q15.spice; the shunt capacitance is the device's C_ds(V_ds)}
         {from the device table, the drain wiring of the record and Csh. The objective is}
         {(von/vpk)^2 + (slope/(omega vpk))^2, each the largest at a turn-on of cycles 31 to 40 and}
-        {taken at the drain as the switch closes. tcllib math::optimize Nelder-Mead varies L_s, Cp}
-        {and Csh from Step 1's values; the feed inductor is fixed at the targets' value.}
+        {taken at the drain as the switch closes. tcllib math::optimize Nelder-Mead varies L_s and}
+        {Csh from Step 1's values and starts again, wider, from its best point when it stalls above}
+        {the acceptance bound; Cp stays at Step 1's value and the feed inductor at the targets'.}
     }
 
     variable evaluations      0
     variable evaluation_cap   0
     variable best             {}
+
+    # ---- progress on stderr --------------------------------------------------------------------
+    variable progress_every   50
+    variable progress         {label tune offset 0 cap 0}
 }
 
 # ---- inputs ------------------------------------------------------------------------------------
@@ -235,40 +245,92 @@ proc ::alclass::step2::objective {kit root base p args} {
     if {![llength $best] || $score < [dict get $best score]} {
         set best [dict create score $score x $args figures $v]
     }
+    report_progress
     if {$score < $objective_goal} {
         return -code error -errorcode {ALCLASS STEP2 GOAL} "goal reached"
     }
     return $score
 }
 
+# A line on stderr every progress_every evaluations: the count of the whole Step 2 so far
+# against its cap, and the best objective of the tuning under way.
+proc ::alclass::step2::report_progress {} {
+    variable evaluations
+    variable best
+    variable progress_every
+    variable progress
+    set done [expr {$evaluations + [dict get $progress offset]}]
+    if {$done % $progress_every == 0} {
+        puts stderr [format "step2: %s: %d of %d evaluations, best objective %.3g" \
+            [dict get $progress label] $done [dict get $progress cap] [dict get $best score]]
+    }
+}
+
 # Nelder-Mead from start (values of the variables) with at most cap evaluations. Returns a dict:
-# x, score, figures, evaluations, status (goal, converged, cap or iterations).
-proc ::alclass::step2::optimise {kit root base p start cap} {
+# x, score, figures, evaluations, status (goal, converged, cap or iterations). The label, the
+# evaluations made before and the whole cap serve the progress lines.
+proc ::alclass::step2::optimise {kit root base p start cap {label tune} {before 0} {total {}}} {
     variable evaluations
     variable evaluation_cap
     variable best
     variable start_step
+    variable restart_step
+    variable max_restarts
+    variable accept_objective
     variable ftol
+    variable progress
+    if {$total eq ""} {
+        set total $cap
+    }
+    set progress [dict create label $label offset $before cap $total]
     set evaluations 0
     set evaluation_cap $cap
     set best {}
-    set scale [lmap x $start {expr {$start_step * $x}}]
-    if {![catch {
-        ::math::optimize::nelderMead [list ::alclass::step2::objective $kit $root $base $p] $start \
-            -scale $scale -ftol $ftol -maxiter [expr {10 * $cap}]
-    } msg opts]} {
-        set status [expr {[dict get $msg status] eq "ok" ? "converged" : "iterations"}]
-    } else {
-        switch -- [dict get $opts -errorcode] {
-            {ALCLASS STEP2 CAP}  {set status cap}
-            {ALCLASS STEP2 GOAL} {set status goal}
-            default              {return -options $opts $msg}
+    set x $start
+    set step $start_step
+    set restarts -1
+    while 1 {
+        incr restarts
+        set scale [lmap v $x {expr {$step * $v}}]
+        if {![catch {
+            ::math::optimize::nelderMead [list ::alclass::step2::objective $kit $root $base $p] $x \
+                -scale $scale -ftol $ftol -maxiter [expr {10 * $cap}]
+        } msg opts]} {
+            set status [expr {[dict get $msg status] eq "ok" ? "converged" : "iterations"}]
+        } else {
+            switch -- [dict get $opts -errorcode] {
+                {ALCLASS STEP2 CAP}  {set status cap}
+                {ALCLASS STEP2 GOAL} {set status goal}
+                default              {return -options $opts $msg}
+            }
         }
+        if {![llength $best]} {
+            error "step2: the optimiser made no evaluation (cap $cap)"
+        }
+        # A simplex that shrank in a basin away from zero-voltage switching starts again, wider,
+        # from the best point so far.
+        if {$status in {goal cap} || [dict get $best score] <= $accept_objective
+                || $restarts >= $max_restarts} {
+            break
+        }
+        set x [dict get $best x]
+        set step $restart_step
     }
-    if {![llength $best]} {
-        error "step2: the optimiser made no evaluation (cap $cap)"
+    return [dict merge $best [dict create evaluations $evaluations status $status restarts $restarts]]
+}
+
+# A tuning whose best objective is over the acceptance bound has not found zero-voltage
+# switching, and no supply may be chosen from it.
+proc ::alclass::step2::accept {r what} {
+    variable accept_objective
+    if {[dict get $r score] > $accept_objective} {
+        set v [dict get $r figures]
+        error [format "step2: %s did not reach zero-voltage switching: best objective %.3g over %.3g\
+after %d evaluations and %d restarts (von %.3g%%, slope %s%% at L_s, Csh %s)" \
+            $what [dict get $r score] $accept_objective [dict get $r evaluations] [dict get $r restarts] \
+            [dict get $v von_pct] [expr {[dict exists $v slope_pct] ? [format %.3g [dict get $v slope_pct]] : "-"}] \
+            [lmap x [dict get $r x] {format %.4g $x}]]
     }
-    return [dict merge $best [dict create evaluations $evaluations status $status]]
 }
 
 # ---- Step 2 ------------------------------------------------------------------------------------
@@ -372,6 +434,7 @@ proc ::alclass::step2::compute {kit root base spec table rec step1 {cap {}}} {
 
     # tuning at Step 1's drain supply
     set first [optimise $kit $root [file join $base tune] $p $start $cap]
+    accept $first "the tuning at Step 1's supply"
     set p1 [apply_x $p [dict get $first x]]
 
     # drain supply from the largest k_pk over the corners
@@ -383,10 +446,12 @@ proc ::alclass::step2::compute {kit root base spec table rec step1 {cap {}}} {
     set p2 [dict replace $p1 vpa [dict get $supply vpa_v]]
     set left [expr {$cap - [dict get $first evaluations]}]
     if {$left > 0} {
-        set second [optimise $kit $root [file join $base retune] $p2 [dict get $first x] $left]
+        set second [optimise $kit $root [file join $base retune] $p2 [dict get $first x] $left \
+            retune [dict get $first evaluations] $cap]
     } else {
-        set second [dict create x [dict get $first x] figures {} evaluations 0 status cap score {}]
+        set second [dict replace $first figures {} evaluations 0 status cap restarts 0]
     }
+    accept $second "the tuning at the chosen supply"
     set p3 [apply_x $p2 [dict get $second x]]
     set peaks2 [peaks $kit $root [file join $base peak2] $spec $table $fingers $p3]
     lassign [largest $peaks2] worst2 k_pk2
@@ -420,9 +485,11 @@ proc ::alclass::step2::kv {name value} {
     return "$name = [format %.4g $value]"
 }
 
-proc ::alclass::step2::result_lines {prefix r} {
-    lassign [dict get $r x] ls cpar csh
-    set lines [list [kv ${prefix}l_series_nh $ls] [kv ${prefix}c_par_pf $cpar] [kv ${prefix}c_shunt_pf $csh]]
+proc ::alclass::step2::result_lines {prefix r p} {
+    set q [apply_x $p [dict get $r x]]
+    set lines [list [kv ${prefix}l_series_nh [expr {[dict get $q l_series] * 1e9}]] \
+        [kv ${prefix}c_par_pf [expr {[dict get $q c_par] * 1e12}]] \
+        [kv ${prefix}c_shunt_pf [expr {[dict get $q c_shunt] * 1e12}]]]
     set v [dict get $r figures]
     foreach name {von_pct slope_pct vpk_v pout_dbm drain_eff_pct} {
         if {[dict exists $v $name]} {
@@ -432,7 +499,8 @@ proc ::alclass::step2::result_lines {prefix r} {
     set words [dict get {goal "the goal (an objective under 2e-6)" \
         converged "Nelder-Mead's own tolerance" cap "the evaluation cap" \
         iterations "Nelder-Mead's iteration limit"} [dict get $r status]]
-    lappend lines [kv ${prefix}evaluations [dict get $r evaluations]] "# stopped by $words"
+    lappend lines [kv ${prefix}evaluations [dict get $r evaluations]] \
+        [kv ${prefix}restarts [dict get $r restarts]] "# stopped by $words"
     return $lines
 }
 
@@ -449,7 +517,9 @@ proc ::alclass::step2::report {s sources} {
     foreach r $readings {
         lappend lines "#   $r"
     }
-    lassign [dict get $s start] ls cpar csh
+    set ls [expr {[dict get $p l_series] * 1e9}]
+    set cpar [expr {[dict get $p c_par] * 1e12}]
+    set csh [expr {[dict get $p c_shunt] * 1e12}]
     lappend lines "" "# ---- shunt capacitance at tt: C_s of Step 1 = device C_ds + drain wiring + Csh" \
         [kv cs_pf [expr {[dict get $s cs_f] * 1e12}]] \
         [kv cds_device_pf [expr {[dict get $s cds_f] * 1e12}]] \
@@ -463,7 +533,7 @@ proc ::alclass::step2::report {s sources} {
         [kv start_l_series_nh $ls] [kv start_c_par_pf $cpar] [kv start_c_shunt_pf $csh] \
         [kv max_evaluations [dict get $s cap]] \
         "" "# ---- tuned at tt, VPA [dict get $p vpa] V of Step 1, feed_rdc_frac 1" \
-        {*}[result_lines "" [dict get $s first]]
+        {*}[result_lines "" [dict get $s first] $p]
     lappend lines "" "# ---- drain supply: k_pk = vpk / (VPA pa_scale_max) from carrier start to stop," \
         "#      idle first, feed_rdc_frac 0, each corner's C_ds and capacitor factor" \
         "# VPA = floor_10mV((1 - margin) rating / (pa_scale_max k_pk))" \
@@ -478,7 +548,7 @@ proc ::alclass::step2::report {s sources} {
         [kv pa_scale_max [dict get $sup pa_scale_max]] \
         [kv vpa_v [dict get $sup vpa_v]] \
         "" "# ---- tuned again at VPA [dict get $sup vpa_v] V, from the first result" \
-        {*}[result_lines "final_" [dict get $s second]]
+        {*}[result_lines "final_" [dict get $s second] $p]
     lappend lines "" "# ---- k_pk of the final network at VPA [dict get $sup vpa_v] V"
     dict for {corner kv} [dict get $s peaks2] {
         lappend lines [kv final_k_pk_$corner [lindex $kv 0]]

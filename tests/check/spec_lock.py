@@ -15,7 +15,7 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-BENCHES = ("pa.", "band.", "idle.", "drive.")
+BENCHES = ("pa.", "band.", "idle.", "drive.", "off.", "quiet.")
 
 
 class Unreadable(Exception):
@@ -28,12 +28,12 @@ def read_spec(path):
                          capture_output=True, text=True)
     if run.returncode != 0:
         raise Unreadable(f"spec {path}: {run.stderr.strip() or 'spec_dump.tcl failed'}")
-    spec = {"key": {}, "list": {}, "rating": {}, "corner": {}, "limit": {}}
+    spec = {"key": {}, "list": {}, "rating": {}, "corner": {}, "param": {}, "limit": {}}
     for n, line in enumerate(run.stdout.splitlines(), 1):
         words = line.split()
         try:
             kind = words[0]
-            if kind in ("key", "rating"):
+            if kind in ("key", "rating", "param"):
                 spec[kind][words[1]] = float(words[2])
             elif kind == "list":
                 spec[kind][words[1]] = [float(w) for w in words[2:]]
@@ -83,6 +83,16 @@ def compare(spec, limits):
                 and cap == c["cap"] and close(vdd, c["vdd"]))
         out.append((same, f"corner {name}: {process} {temp:g} C {res}/{cap} {vdd:g} V"
                           f" against {c['process']} {c['temp']:g} C {c['res']}/{c['cap']} {c['vdd']:g} V"))
+
+        # the parameters the corner sets: the same names and values
+        params = c.get("params", {})
+        for key in sorted(set(params) | set(spec["param"])):
+            if key not in spec["param"] or key not in params:
+                where = "the lock" if key in params else "the targets"
+                out.append((False, f"corner {name} param {key}: only in {where}"))
+                continue
+            out.append((close(spec["param"][key], params[key]),
+                        f"corner {name} param {key}: target {spec['param'][key]:g}, lock {params[key]:g}"))
 
     # limits: each target row exists and is equal or stricter; each binding bench row has one
     rows = {r["name"]: r for r in limits.get("spec", [])}

@@ -80,7 +80,7 @@ def read_spec(path):
             spec[kind][words[1]] = [exact(w, where) for w in words[2:]]
         elif kind == "corner" and len(words) == 6:
             spec["corners"].append(words[1])
-        elif kind == "limit" and len(words) == 4:
+        elif kind in ("limit", "param") and len(words) == 4 - (kind == "param"):
             continue
         else:
             raise Unreadable(f"{where}: not understood: {line}")
