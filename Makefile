@@ -38,14 +38,16 @@ $(BUILT)/step2.txt: $(BUILT)/step1.txt $(addprefix $(PKG)/,step2.tcl step2.sp me
 	@echo $@
 
 # ---- views ---------------------------------------------------------------------------------
+CELLS          := classe_lv_sw classe_lv_drv
+
 netlist:
-	$(ALCLASS) netlist --kit $(KIT) --record $(RECORD) --out build/netlist/classe_lv_sw.spice
+	$(foreach c,$(CELLS),$(ALCLASS) netlist --kit $(KIT) --record $(RECORD) --cell $(c) --out build/netlist/$(c).spice &&) true
 
 layout:
 	$(ALCLASS) layout --kit $(KIT) --record $(RECORD) --out build/gds/classe_lv_sw.gds
 
 views: netlist $(BUILT)/step2.txt
-	cp build/netlist/classe_lv_sw.spice netlist/classe_lv_sw.spice
+	cp $(foreach c,$(CELLS),build/netlist/$(c).spice) netlist/
 	cp $(BUILT)/device_lv_nmos.csv $(BUILT)/step1.txt $(BUILT)/step2.txt design/
 
 # ---- sign-off ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 package require alclass::record
 package require alclass::kit
+package require alclass::driver
 
 namespace eval ::alclass::netlist {}
 
@@ -31,10 +32,16 @@ proc ::alclass::netlist::switch_text {rec} {
         ""] \n]
 }
 
-# Reads the record and writes the switch netlist to out, after checking the kit.
-proc ::alclass::netlist::write_switch {kit recpath out} {
+# Reads the record and writes the netlist of cell (classe_lv_sw or classe_lv_drv) to out, after
+# checking the kit.
+proc ::alclass::netlist::write_cell {kit cell recpath out} {
     ::alclass::kit::check $kit
-    set text [switch_text [::alclass::record::read $recpath]]
+    set rec [::alclass::record::read $recpath]
+    switch -- $cell {
+        classe_lv_sw  {set text [switch_text $rec]}
+        classe_lv_drv {set text [::alclass::driver::netlist_text $rec]}
+        default       {error "netlist: no netlist of a cell named $cell (classe_lv_sw, classe_lv_drv)"}
+    }
     file mkdir [file dirname $out]
     set f [open $out w]
     puts -nonewline $f $text

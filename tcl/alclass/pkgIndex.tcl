@@ -12,6 +12,7 @@ foreach {name file} {
     alclass::step1    step1.tcl
     alclass::measure  measure.tcl
     alclass::step2    step2.tcl
+    alclass::driver   driver.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -1,0 +1,135 @@
+# ==========================================================================================
+# driver.tcl: the gate driver classe_lv_drv, its devices and netlist
+# ==========================================================================================
+
+package require alclass::record
+
+namespace eval ::alclass::driver {
+
+    # ---- ports ---------------------------------------------------------------------------------
+    variable ports {RFIN EN VDD VSS GL G}
+
+    # ---- enable devices, in fingers of the chain's finger width ---------------------------------
+    # A header and a footer twice the stage they gate keep the gated stage's trip point near a
+    # plain inverter's; inv0 and inv1 are gated alike, so they share one trip point.
+    variable gate_ratio      2
+    variable enable_n        1
+    variable enable_p        2
+    variable pass_fingers    1
+    variable pullup_fingers  1
+    variable feed_fingers    2
+}
+
+# One transistor: name, model, drain gate source bulk, fingers of width wf, length l.
+proc ::alclass::driver::mos {name model d g s b nf wf l} {
+    return [dict create name $name kind mos model $model pins [list $d $g $s $b] nf $nf \
+        w [expr {$nf * $wf}] l $l]
+}
+
+# One cap_cmim (top plate first) or one rppd (body last), w and l in um.
+proc ::alclass::driver::part {name model pins w l} {
+    return [dict create name $name kind [expr {$model eq "rppd" ? "res" : "cap"}] model $model \
+        pins $pins w $w l $l]
+}
+
+# Every device of the driver cell from the record, in netlist order. Internal nets: ENB (EN
+# inverted), IN0 (inv0's input), H0, F0, H1, F1 (header and footer nodes), FB (feedback), X0 to
+# X3 (stage outputs), RT (replica feed).
+proc ::alclass::driver::devices {rec} {
+    variable gate_ratio
+    variable enable_n
+    variable enable_p
+    variable pass_fingers
+    variable pullup_fingers
+    variable feed_fingers
+    set wf [::alclass::record::get $rec drv_finger_w_um]
+    set l [::alclass::record::get $rec drv_l_um]
+    foreach stage {0 1 2 3} {
+        set n($stage) [::alclass::record::count $rec drv_inv${stage}_n_fingers]
+        set p($stage) [::alclass::record::count $rec drv_inv${stage}_p_fingers]
+    }
+    set nmos sg13_lv_nmos
+    set pmos sg13_lv_pmos
+    set out {}
+
+    # enable
+    lappend out [mos Men_n $nmos ENB EN VSS VSS $enable_n $wf $l] \
+        [mos Men_p $pmos ENB EN VDD VDD $enable_p $wf $l]
+
+    # input coupling and keeper
+    lappend out [part Cin cap_cmim {RFIN IN0} [::alclass::record::get $rec drv_cin_w_um] \
+        [::alclass::record::get $rec drv_cin_l_um]]
+    set kw [::alclass::record::get $rec drv_keeper_w_um]
+    set kl [::alclass::record::get $rec drv_keeper_l_um]
+    lappend out [dict create name Mk_n kind mos model $nmos pins {IN0 IN0 VSS VSS} nf 1 w $kw l $kl] \
+        [dict create name Mk_p kind mos model $pmos pins {IN0 IN0 VDD VDD} nf 1 w $kw l $kl]
+
+    # inv0 and inv1, each with a header and a footer
+    foreach stage {0 1} in {IN0 X0} x {X0 X1} h {H0 H1} f {F0 F1} {
+        lappend out [mos M${stage}h $pmos $h ENB VDD VDD [expr {$gate_ratio * $p($stage)}] $wf $l] \
+            [mos M${stage}p $pmos $x $in $h VDD $p($stage) $wf $l] \
+            [mos M${stage}n $nmos $x $in $f VSS $n($stage) $wf $l] \
+            [mos M${stage}f $nmos $f EN VSS VSS [expr {$gate_ratio * $n($stage)}] $wf $l]
+    }
+
+    # feedback of inv0 through a pass gate that EN opens
+    lappend out [part Rfb rppd {X0 FB VSS} [::alclass::record::get $rec drv_rfb_w_um] \
+        [::alclass::record::get $rec drv_rfb_l_um]] \
+        [mos Mt_n $nmos FB EN IN0 VSS $pass_fingers $wf $l] \
+        [mos Mt_p $pmos FB ENB IN0 VDD $pass_fingers $wf $l]
+
+    # inv1's output rests high while EN is low
+    lappend out [mos M1u $pmos X1 EN VDD VDD $pullup_fingers $wf $l]
+
+    # inv2 and the skewed last stage inv3
+    foreach stage {2 3} in {X1 X2} x {X2 X3} {
+        lappend out [mos M${stage}p $pmos $x $in VDD VDD $p($stage) $wf $l] \
+            [mos M${stage}n $nmos $x $in VSS VSS $n($stage) $wf $l]
+    }
+
+    # gate coupling and the damping across L_g
+    lappend out [part Cc cap_cmim {X3 G} [::alclass::record::get $rec drv_cc_w_um] \
+        [::alclass::record::get $rec drv_cc_l_um]] \
+        [part Rd rppd {G GL VSS} [::alclass::record::get $rec drv_rd_w_um] \
+        [::alclass::record::get $rec drv_rd_l_um]]
+
+    # replica bias on GL, fed while EN is high and pulled low while it is low
+    set rf [::alclass::record::count $rec drv_replica_fingers]
+    set sw [::alclass::record::get $rec switch_finger_w_um]
+    lappend out [mos Mrs $pmos RT ENB VDD VDD $feed_fingers $wf $l] \
+        [part Rr rppd {RT GL VSS} [::alclass::record::get $rec drv_rr_w_um] \
+        [::alclass::record::get $rec drv_rr_l_um]] \
+        [mos Mr $nmos GL GL VSS VSS $rf $sw [::alclass::record::get $rec switch_l_um]] \
+        [mos Moff $nmos GL ENB VSS VSS [::alclass::record::count $rec drv_pulldown_fingers] $wf $l] \
+        [part Cb cap_cmim {GL VSS} [::alclass::record::get $rec drv_cb_w_um] \
+        [::alclass::record::get $rec drv_cb_l_um]]
+    return $out
+}
+
+# A length in um as a SPICE value with the u suffix, no float noise.
+proc ::alclass::driver::um {x} {
+    return "[format %.6g $x]u"
+}
+
+# The text of netlist/classe_lv_drv.spice for a record.
+proc ::alclass::driver::netlist_text {rec} {
+    variable ports
+    set lines [list \
+        "* classe_lv_drv: input buffer with gated enable, tapered chain and replica-biased resonant gate" \
+        "* Generated by tcl/alclass/driver.tcl (make netlist) from [dict get $rec _path]; do not edit." \
+        ".subckt classe_lv_drv $ports"]
+    foreach d [devices $rec] {
+        set pins [join [dict get $d pins]]
+        set w [um [dict get $d w]]
+        set l [um [dict get $d l]]
+        switch -- [dict get $d kind] {
+            mos {lappend lines "X[dict get $d name] $pins [dict get $d model] w=$w l=$l ng=[dict get $d nf]"}
+            cap {lappend lines "X[dict get $d name] $pins cap_cmim w=$w l=$l"}
+            res {lappend lines "X[dict get $d name] $pins rppd w=$w l=$l b=0"}
+        }
+    }
+    lappend lines ".ends classe_lv_drv" ""
+    return [join $lines \n]
+}
+
+package provide alclass::driver 0.1
