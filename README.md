@@ -41,7 +41,7 @@ Other targets:
 |---|---|
 | `make characterise` | build/design/device_lv_nmos.csv (ngspice, one run a corner, in parallel up to the core count) |
 | `make step1` | build/design/step1.txt |
-| `make step2` | build/design/step2.txt (at most 1,000 ngspice runs, one at a time, about a minute) |
+| `make step2` | build/design/step2.txt (at most 1,000 ngspice runs, one at a time, about two minutes; a progress line on stderr every 50 runs) |
 | `make netlist` | build/netlist/classe_lv_sw.spice |
 | `make layout` | build/gds/classe_lv_sw.gds |
 | `make views` | renews the committed netlist/classe_lv_sw.spice, design/device_lv_nmos.csv, design/step1.txt and design/step2.txt from build/ |
@@ -100,8 +100,9 @@ The repository is organised as follows.
     tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here), faults/ (deliberate
                            test bugs), check/ (Python and Tcl helpers that read built files)
 
-Two sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's timings)
-and `make -C tests/cases/review2` (the second review's cases). Each writes its runs under build/.
+Three sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
+timings), `make -C tests/cases/review2` (the second review's cases) and `make -C tests/cases/step2_trials`
+(Step 2's recorded trials of its variables, about 20 minutes). Each writes its runs under build/.
 
 The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 `signoff/pending` started as the locked list and only drops or narrows rows.

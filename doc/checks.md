@@ -9,12 +9,12 @@ a change that breaks one fails CI.
 
 The second simulation is tests/cases/device/second_simulation.sp, run by tests/device.test at tt with the
 committed record's switch (50 fingers of 5 um). It reaches each figure by an analysis other than the
-tool's. The figures below are per finger, from `tclsh tests/all.tcl device.test` at commit
-9228673 (2026-12-21).
+tool's. The figures below are per finger, from `tclsh tests/all.tcl` on the working tree of commit
+c19a400 (2026-12-22), with the table taken to the rating.
 
 | figure | tool's analysis | second analysis | tool's value | second value | difference | bound | test |
 |---|---|---|---|---|---|---|---|
-| cds_q, V_ds 0 to 1.2816 V | AC C(V) at 2.45 GHz, trapezoid integral | charge of a 5 ns transient ramp of the drain | 2.754 fF | 2.7545 fF | -0.02% | 2% | device-14 |
+| cds_q, V_ds 0 to 1.5 V | AC C(V) at 2.45 GHz, trapezoid integral | charge of a 5 ns transient ramp of the drain | 2.700 fF | 2.700 fF | 0.00% | 2% | device-14 |
 | cds_ac at V_ds 0.36 V | AC at 2.45 GHz | charge of a 20 mV transient step about 0.36 V | 2.904 fF | 2.928 fF | -0.81% | 2% | device-15 |
 | cgg, V_gs 0 to 1.2 V | AC C(V) at 2.45 GHz, trapezoid integral | charge of a 5 ns transient ramp of the gate | 6.471 fF | 6.470 fF | +0.01% | 2% | device-16 |
 | imax at V_gs 1.08 V | operating point | DC transfer sweep in 10 mV steps | 1.722 mA | 1.7223 mA | -0.02% | 0.5% | device-17 |
@@ -53,8 +53,8 @@ exact fractions and f_max's constant derived as 2 pi 2.862 0.5768/0.1836 = 56.49
 printed 56.5. Each figure must agree within 1%, and a figure of the record that the check does not
 recompute fails. The check also shows symbolically that the L-section of the paper's L and C turns any
 R = R_opt (1 + q^2) into Z_opt = (k0/(omega C_s)) e^(j theta0). tests/sympy.test runs it on the committed
-files and prints its output (`tclsh tests/all.tcl sympy.test`, at commit 9228673,
-2026-12-21): 37 figures agree, the largest difference is 0.011% (every f_max, from 56.5 against 56.494),
+files and prints its output (`tclsh tests/all.tcl sympy.test` on the working tree of commit c19a400,
+2026-12-22): 37 figures agree, the largest difference is 0.011% (every f_max, from 56.5 against 56.494),
 and the symbolic residue is 0. The test file also holds the cases around the bound: R_opt 1.05% off fails
 and 0.95% off passes.
 
@@ -66,6 +66,7 @@ independent of alclass's Tcl. It makes the checks below (tests/spec.test, spec-8
 | what | must hold |
 |---|---|
 | corners | the same names, processes, temperatures, passive corners and VDD |
+| corner parameters | pa_scale, pin_dbm and feed_rdc_frac of every corner equal to the targets' corner_params (a pa_scale of 1.001 or 0.999 fails, spec-13b) |
 | limits | each target equal to or stricter than its row of the lock |
 | binding rows of the block's benches | each bound has a target |
 | supply points | every VDD of the lock within the targets' range, every pa_scale among the targets' |
@@ -77,16 +78,16 @@ The figures of tcl/alclass/measure.tcl are checked twice. tests/measure.test and
 every figure to a hand value on waveforms defined in tests/cases/measure/waves.tcl (sines sampled on whole
 periods and straight segments, which the trapezoid rule integrates exactly), within 1e-6 relative. The
 table below compares each figure kind once more with a second simulation, on the final Step 2 network at
-tt and VPA 0.35 V (`tclsh tests/all.tcl step2.test` at commit 722557f, 2026-12-21).
+tt and VPA 0.35 V (`tclsh tests/all.tcl` on the working tree of commit c19a400, 2026-12-22).
 
 | figure | alclass | second figure | alclass value | second value | bound | test |
 |---|---|---|---|---|---|---|
-| Pout at f0 | one-bin DFT of v(OUT) over the run's last period | ngspice `fourier` of v(OUT), first harmonic | 1.9152 mW | 1.9151 mW | 1% | step2-17 |
-| drain efficiency | Pout at f0 over -mean(v(VPA) i(VPA)), cycles 31 to 40 | Pout at f0 over the losses: mean v(OUT)^2/R_L, the switch's v i and the inductors' i^2 R, by ngspice's `meas avg` | 67.22% | 67.10% | 1% | step2-18 |
-| vpk_v | largest sample of the linearised file, carrier start to stop | ngspice's `meas max` of the raw waveform over the same span | 1.14700 V | 1.14703 V | 0.5% | step2-19 |
+| Pout at f0 | one-bin DFT of v(OUT) over the run's last period | ngspice `fourier` of v(OUT), first harmonic | 1.9784 mW | 1.9782 mW | 1% | step2-17 |
+| drain efficiency | Pout at f0 over -mean(v(VPA) i(VPA)), cycles 31 to 40 | Pout at f0 over the losses: mean v(OUT)^2/R_L, the switch's v i and the inductors' i^2 R, by ngspice's `meas avg` | 66.28% | 66.18% | 1% | step2-18 |
+| vpk_v | largest sample of the linearised file, carrier start to stop | ngspice's `meas max` of the raw waveform over the same span | 1.13736 V | 1.13741 V | 0.5% | step2-19 |
 
-The same run shows the energy balance itself: the drain supply delivers 2.8492 mW and the load, the switch
-and the inductor resistances take 2.8536 mW (0.15% apart). A factor of 2 in the supply power, a swapped
+The same run shows the energy balance itself: the drain supply delivers 2.9846 mW and the load, the switch
+and the inductor resistances take 2.9891 mW (0.15% apart). A factor of 2 in the supply power, a swapped
 current sign or a Pout taken with its harmonics would each miss these bounds.
 
 ## 6. The inductor models
@@ -109,9 +110,9 @@ A plain L and R made 0.6% under Q = 15 fails the 0.5% comparison and one 0.4% un
 
 The rule of doc/ci-budget.md (the largest step whose figures lie within 1% of a 1 ps run, von taken in
 points of the peak) holds for the Step 2 deck at 3 ps. Test step2-20 runs the final network at both steps
-in every `make test`; its output at commit 722557f is given below.
+in every `make test`; its output on the working tree of commit c19a400 (2026-12-22) is given below.
 
 | step | von, % of the peak | vpk | Pout | drain efficiency |
 |---|---|---|---|---|
-| 3 ps | 0.014 | 1.14700 V | 2.8215 dBm | 67.22% |
-| 1 ps | 0.060 | 1.14732 V | 2.8263 dBm | 67.09% |
+| 3 ps | 0.015 | 1.13736 V | 2.9624 dBm | 66.28% |
+| 1 ps | 0.065 | 1.13758 V | 2.9674 dBm | 66.17% |

@@ -104,6 +104,25 @@ Step 2 runs its evaluations one after another, so it takes the same 48 s on 2 co
 plan's budget for sizing (steps 0 to 3) is 300 s. Its cap of 1,000 evaluations at about 0.2 s each
 bounds it near 200 s.
 
+## Sizing under make -j
+
+Each record of Steps 0 to 2 is a file target of the Makefile with its inputs, so `make -j` characterises
+once and runs the steps in order. `make -j4 step2` and a serial `make step2` were each run from an empty
+build/ in a clean clone of commit c19a400 on 2026-12-22, at the same time, on the 8-core machine. The
+characterisation ran once in each, both took 104 s of wall time, and the three records of both runs have
+the md5 sums below, equal to the committed ones.
+
+| record | md5 |
+|---|---|
+| design/device_lv_nmos.csv | b0821d30a20354b6aae50953ab767028 |
+| design/step1.txt | 802618922ff8e9afd0961698c2466509 |
+| design/step2.txt | 1706c2729855fa85bbc5862ceb3b38c0 |
+
+Step 2 now prints a progress line on stderr every 50 evaluations, and the Makefile shows it (only the
+record's echo on stdout goes to /dev/null). The step took 104 s from an empty build/ with 225
+evaluations, against 48 s with 268 at commit eb03de1; the clones shared the machine with other runs, so
+the two figures are not a like-for-like comparison of the code.
+
 ## The layout tests before and after signoff judged them
 
 The layout tests (`tclsh tests/all.tcl layout.test`) were timed as a whole process, five counted runs

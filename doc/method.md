@@ -3,9 +3,8 @@
 The tool sizes classe_lv in the steps of "A Monolithic X-band Class-E Power Amplifier" (Tayrani), section
 II. Step 0 measures the switch device in the kit's models. Step 1 is the paper's closed form (section II,
 Step 1), with the readings given in section 3 below. The design targets are `design/spec.tcl`, which a
-test holds equal to or stricter than the locked specification. The figures of sections 1 to 3 come from
-`make characterise step1` at commit 9228673 (2026-12-21), and those of sections 6 and 7 from `make step2`
-at commit 722557f (2026-12-21). The same lines stand in design/device_lv_nmos.csv, design/step1.txt and
+test holds equal to or stricter than the locked specification. The figures of sections 1 to 3 and 6 to 7 come
+from `make step2` at commit c19a400 (2026-12-22), which characterises, runs Step 1 and then Step 2. The same lines stand in design/device_lv_nmos.csv, design/step1.txt and
 design/step2.txt.
 
 ## 1. Step 0: the switch finger (`alclass characterise`)
@@ -23,18 +22,21 @@ below, each at the bias given.
 
 | figure | bias | how it is obtained |
 |---|---|---|
-| cds_ac | V_gs 0, V_ds from 0 to V_pk in steps of VPA/4 | small-signal, -Im(Y_dd)/omega at 2.45 GHz |
-| cds_q | V_gs 0, V_ds 0 to V_pk | the charge over 0 to V_pk per volt: the trapezoid integral of cds_ac over V_pk |
+| cds_ac | V_gs 0, V_ds from 0 to the rating, 1.5 V, in steps of VPA/4 | small-signal, -Im(Y_dd)/omega at 2.45 GHz |
+| cds_q | V_gs 0, V_ds 0 to 1.5 V | the charge over 0 to 1.5 V per volt: the trapezoid integral of cds_ac over 1.5 V |
 | imax | V_gs 1.08 V and 1.2 V, V_ds 1.2 V | operating point |
 | ron | V_gs 1.08 V and 1.2 V, V_ds 50 mV | V_ds over the drain current |
 | cgg | V_gs 0 to 1.2 V, V_ds 0 | gate charge per volt, the trapezoid integral of the small-signal C_gg at 2.45 GHz in 0.1 V steps |
 | vth | V_ds = VPA | the gate voltage where the drain current is 1% of imax at V_gs 1.2 V, V_ds 1.2 V (DC sweep in 1 mV steps) |
 
-V_pk is k_pk VPA, the peak of the ideal class-E drain voltage at the first supply choice of section 2
-(3.56 x 0.36 V = 1.2816 V). C_gg is taken with the drain at 0 V because the class-E switch turns on and
+The C_ds points reach the drain-source rating (section 2), because the drain may swing that far, and so
+no later step reads C_ds beyond the table. Until commit c19a400 they stopped at the ideal peak of the first
+supply choice (3.56 x 0.36 V = 1.2816 V), while Step 2's k_pk runs reached 1.42 V. The charge per volt of
+the longer range is 2.700 fF at tt against 2.754 fF over 0 to 1.2816 V (2.0% less), because C_ds falls
+with V_ds. C_gg is taken with the drain at 0 V because the class-E switch turns on and
 off while its drain voltage is near zero.
 
-Per finger at tt the table gives cds_q 2.754 fF, imax 1.722 mA at V_gs 1.08 V, ron 153.3 ohm at V_gs
+Per finger at tt the table gives cds_q 2.700 fF, imax 1.722 mA at V_gs 1.08 V, ron 153.3 ohm at V_gs
 1.08 V, cgg 6.471 fF and vth 0.477 V. The slowest corner, ss at 85 C, gives imax 1.304 mA and ron
 182.2 ohm at V_gs 1.08 V.
 
@@ -95,9 +97,9 @@ Step 1 gives the network below at 2.45 GHz.
 | Z_opt | 30.33 + j34.96 ohm |
 | series L (L_s) | 3.857 nH |
 | shunt C (Cp) | 1.046 pF |
-| least f_max, at ss 85 C | 20.9 GHz, so f0 = 2.45 GHz is feasible |
-| device C_ds of the record's 50 fingers at tt (cds_q) | 0.138 pF |
-| Csh = C_s - C_ds, before the drain wiring | 0.255 pF |
+| least f_max, at ss 85 C | 21.3 GHz, so f0 = 2.45 GHz is feasible |
+| device C_ds of the record's 50 fingers at tt (cds_q) | 0.135 pF |
+| Csh = C_s - C_ds, before the drain wiring | 0.258 pF |
 
 The drain wiring of the switch cell adds 157 fF (signoff's rc extraction of classe_lv_sw), which Step 2
 counts in C_s (section 6.2).
@@ -175,7 +177,7 @@ the switch's instant transitions and stalled the time step.
 
 ### 6.2 The shunt capacitance
 
-C_s of Step 1 is 0.393 pF. The device's C_ds of the record's 50 fingers at tt is 0.138 pF (cds_q), and the
+C_s of Step 1 is 0.393 pF. The device's C_ds of the record's 50 fingers at tt is 0.135 pF (cds_q), and the
 drain wiring of the switch cell is 157 fF: every capacitor from D to VSS (147.8 fF) and from D to G (9.5
 fF) in signoff's rc extraction of classe_lv_sw at commit d0026d6, the latter counted because the driver
 holds G at AC ground while the switch is off. The record holds this figure as drain_wiring_ff. The device
@@ -185,54 +187,79 @@ Current Densities: JMAXM3, 2 mA per um of Metal3 width at 105 C for 11 years) wi
 the least strap width it allows (test step2-5).
 
 The device's C_ds(V_ds) enters the deck as a charge, the integral of a least-squares quadratic through
-the table's cds_ac points at V_gs 0, at each corner. The quadratic misses no point of the committed table
-by more than 0.16% at tt, and a table that it misses by more than 1% is refused. A table interpolated
+the table's cds_ac points at V_gs 0 from 0 to 1.5 V, at each corner. The quadratic misses no point of the
+committed table by more than 0.20% at tt, and a table that it misses by more than 1% is refused. A table interpolated
 piecewise, and a capacitance given as C(V), both stalled ngspice's time step in trials, at the table's
 kinks and at hard turn-ons.
 
 ### 6.3 The search
 
-tcllib math::optimize Nelder-Mead varies L_s, Cp and Csh from Step 1's values (Csh less the wiring), with
-a first simplex 10% from the start in each variable. The objective takes von, the largest drain voltage
-at a turn-on of cycles 31 to 40, and the largest drain slope just before one of them:
+tcllib math::optimize Nelder-Mead varies L_s and Csh from Step 1's values (Csh less the wiring), with a
+first simplex 10% from the start in each variable. Cp stays at Step 1's value and the feed inductor at
+the targets'. The objective takes von, the largest drain voltage at a turn-on of cycles 31 to 40, and the
+largest drain slope just before one of them:
 
     (von / vpk)^2 + (slope / (2 pi f0 vpk))^2
 
-The search stops at an objective under 2e-6 (the goal, as with both terms at 0.1%), at Nelder-Mead's own
+Each search stops at an objective under 2e-6 (the goal, as with both terms at 0.1%), at Nelder-Mead's own
 relative tolerance of 1e-4, at its iteration limit of ten times the cap, or at the cap of 1,000
-evaluations, which both tunings share. The record names which stopped it (test step2-1 stops one at a
-cap of 6).
+evaluations, which both tunings share. A search that stops on the tolerance or the iteration limit with
+an objective over 2e-4 (each term near 1%) has stalled in a basin away from zero-voltage switching. It
+starts again from its best point with a first simplex 30% wide, at most four times. A tuning whose best
+objective is still over 2e-4 stops Step 2 with an error that gives von and the slope, because a drain
+supply chosen from an untuned network is meaningless (tests step2-1 to step2-1d). The record names what
+stopped each tuning and how often it started again. Step 2 prints a progress line on stderr every 50
+evaluations, with the count of both tunings against the cap and the best objective so far.
 
-The feed inductor is not a variable. With it as a fourth variable, the two conditions leave one more
-value unbound, and a trial from Step 1's values stalled at an objective of 0.16 after 300 evaluations. With
-a fixed feed the search converged. The feed of 3.9 nH is the value of the plan's gate-drive study, whose
-DC resistance at Q = 15 costs less than a 10 nH choke, and a finite feed moves the network far from
-Step 1's. In a second trial a DC-lossless 100 nH feed, tuned over L_s and Csh alone, converged near Step
-1's Csh with 1.1 dBm out and a peak 3.68 times VPA at tt, against 3.05 dBm and 3.28 times VPA for the
-committed 3.9 nH network at 0.36 V. Both trials ran on the working tree before commit 722557f
-(2026-12-21) from scripts that were not kept, so their figures are not reproduced by a command here.
+Two conditions bind two variables. With Cp or the feed free as well, a family of networks meets both
+conditions, and the search ends anywhere on it. The trials below show this. They are kept as
+tests/cases/step2_trials/trials.tcl and were rerun by `make -C tests/cases/step2_trials` at commit
+c19a400 (2026-12-22), and their output is tests/cases/step2_trials/trials.txt. Every trial starts from
+Step 1's network at tt and VPA 0.36 V.
+
+| trial | variables | result | Pout |
+|---|---|---|---|
+| 1 | L_s, Cp, Csh and the feed, cap 300 | converged on a 10.25 nH feed with Cp 0.079 pF, von 0.007% | 0.11 dBm |
+| 2 | L_s and Csh, a DC-lossless 100 nH feed | converged with Csh 0.111 pF, peak 3.68 times VPA | 1.11 dBm |
+| 3 | L_s, Cp and Csh, first simplex 5, 10, 20 and 30% | converged at Cp 3e-6, 5e-5, 0.372 and 0.569 pF | 2.34 to 2.67 dBm |
+| committed | L_s and Csh, 3.9 nH feed | Csh 0.656 pF, peak 3.25 times VPA | 3.21 dBm |
+
+Every search of trial 3 met both conditions (objective under 7e-6), yet Cp ended anywhere from 0 to
+0.57 pF with the size of the first simplex. With Cp free, Step 2's run from the renewed device table of
+commit c19a400 first stalled at an objective of 0.68 with Cp near 0, and the k_pk of that untuned network
+(6.14) gave a drain supply of 0.21 V. Cp therefore stays at Step 1's value, which keeps Step 1's
+impedance transformation, and the committed network gives more output power than any network of the
+trials. A finite 3.9 nH feed moves the network far from Step 1's (Csh 0.656 pF against 0.101 pF), and
+the free feed of trial 1 grew to 10 nH at 3.1 dB less power. The feed of 3.9 nH is the value of the
+plan's gate-drive study, whose DC resistance at Q = 15 costs less than a 10 nH choke.
 
 ### 6.4 Results
 
-The figures below are from `make step2` at commit 722557f (2026-12-21), as they stand in
-design/step2.txt; two runs gave the same file. The efficiency is the 1 ohm switch's, with the Q = 15
+The figures below are from `make step2` at commit c19a400 (2026-12-22), as they stand in
+design/step2.txt. A serial `make step2` and a `make -j4 step2`, each in a clean clone of that commit,
+gave the same three records (doc/ci-budget.md). The efficiency is the 1 ohm switch's, with the Q = 15
 inductors and feed_rdc_frac 1.
 
 | quantity | Step 1 start | tuned at 0.36 V | tuned again at 0.35 V |
 |---|---|---|---|
-| L_s | 3.857 nH | 5.353 nH | 5.352 nH |
-| Cp | 1.046 pF | 0.902 pF | 0.914 pF |
-| Csh | 0.098 pF | 0.626 pF | 0.628 pF |
-| von, in % of the peak | | 0.012 | 0.012 |
-| slope at turn-on, in % of 2 pi f0 vpk | | 0.20 | 0.20 |
-| peak drain voltage | | 1.181 V | 1.147 V |
-| Pout | | 3.05 dBm | 2.82 dBm |
-| drain efficiency | | 67.3% | 67.2% |
-| evaluations | | 184 | 84 |
+| L_s | 3.857 nH | 5.326 nH | 5.326 nH |
+| Cp | 1.046 pF | 1.046 pF | 1.046 pF |
+| Csh | 0.101 pF | 0.656 pF | 0.656 pF |
+| von, in % of the peak | | 0.019 | 0.017 |
+| slope at turn-on, in % of 2 pi f0 vpk | | 0.19 | 0.19 |
+| peak drain voltage | | 1.170 V | 1.137 V |
+| Pout | | 3.21 dBm | 2.96 dBm |
+| drain efficiency | | 66.3% | 66.3% |
+| evaluations | | 153 | 72 |
+| restarts | | 0 | 0 |
 
-Both tunings stopped at Nelder-Mead's tolerance, 268 evaluations together, in about 55 s on one core.
-The time step was checked against a 1 ps run of the final network (test step2-20): von moves by 0.05
-points of the peak, the peak by 0.03%, Pout by 0.005 dB and the efficiency by 0.18%.
+Both tunings stopped at Nelder-Mead's tolerance, 225 evaluations together, and `make step2` took 104 s
+from an empty build/ on one core. The time step was checked against a 1 ps run of the final network
+(test step2-20): von moves by 0.05 points of the peak, the peak by 0.02%, Pout by 0.005 dB and the
+efficiency by 0.17%.
+
+Against the network of commit 722557f (table to 1.28 V, Cp free: L_s 5.352 nH, Cp 0.914 pF, Csh 0.628
+pF, 2.82 dBm at 0.35 V), the committed network holds Cp at 1.046 pF and gives 0.14 dB more output power.
 
 ## 7. The drain supply from k_pk
 
@@ -250,14 +277,18 @@ bench holds the peak at every VDD point (row peak_vds).
 
 | corner | k_pk, network tuned at 0.36 V | k_pk, final network at 0.35 V |
 |---|---|---|
-| tt | 3.608 | 3.607 |
-| ff 85 C (bcs) | 3.690 | 3.686 |
-| ff -40 C (bcs) | 3.692 | 3.688 |
-| ss 85 C (wcs) | 3.525 | 3.525 |
+| tt | 3.596 | 3.595 |
+| ff 85 C (bcs) | 3.653 | 3.652 |
+| ff -40 C (bcs) | 3.654 | 3.654 |
+| ss 85 C (wcs) | 3.531 | 3.531 |
 
-k_pk = 3.6922 at ff -40 C gives VPA = floor_10mV(0.3509 V) = 0.35 V, 10 mV under Step 1's first choice
-from the ideal 3.56. The final network's peak at pa_scale 1.1 is 3.6881 x 0.385 V = 1.420 V, under the
-1.425 V limit. The ff corners peak higher because their capacitors are 10% smaller. The largest drain
-voltage of these runs falls in the start-up transient (cycle 9 at the ff corners), before the measured
-window, which is why k_pk is taken from carrier start. After the carrier stops the drain rings down below
-0.98 V at every corner.
+k_pk = 3.6545 at ff -40 C gives VPA = floor_10mV(0.3545 V) = 0.35 V, 10 mV under Step 1's first choice
+from the ideal 3.56. The final network's peak at pa_scale 1.1 is 3.6537 x 0.385 V = 1.407 V, under the
+1.425 V limit. With the device table taken to the rating (section 1), k_pk fell by 0.0377 from the 3.6922
+of commit 722557f and the final peak from 1.420 V to 1.407 V. VPA stays at 0.35 V.
+
+The ff corners peak higher because their capacitors are 10% smaller. In the final network's k_pk runs of
+the same `make step2` the largest drain voltage falls in the start-up transient (cycle 5) at tt and both
+ff corners, before the measured window, which is why k_pk is taken from carrier start; at ss 85 C it falls
+in cycle 39. After the carrier stops the drain rings down below 1.015 V at every corner (read from the
+runs' files under build/run/step2/peak2).
