@@ -79,26 +79,27 @@ the 3 ps step is what keeps CI within 60 minutes.
 
 ## CI as it is now
 
-`bash .ci/run` in a clean clone with shared/ beside it, CI=true, HOME unset, on 2 cores (`taskset -c 0,1`),
-2026-12-21. The stage lines come from `make test` (whole seconds) and the check times from signoff. The
-first column is commit eb03de1 (Step 2), the second commit 2eb20a5 (layout tests through signoff), the
+`bash .ci/run` in a clean clone with shared/ beside it, CI=true, HOME unset, on 2 cores (`taskset -c 0,1`).
+The stage lines come from `make test` (whole seconds) and the check times from signoff. The first column
+is commit 4eba4c5 (the repairs after Step 2, 2026-12-22; the other six cores ran Magic and ngspice jobs
+at the same time, so its times are high), the second commit eb03de1 (Step 2, 2026-12-21), the second commit 2eb20a5 (layout tests through signoff), the
 third commit 9228673 (the Step 1 issue) and the fourth commit de448c2 (the switch-cell issue, HOME an
 empty folder).
 
-| stage | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
-|---|---|---|---|---|
-| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
-| characterise (Step 0, four corners) | 1 s | 0 s | 0 s | - |
-| step1 | 0 s | 0 s | 0 s | - |
-| step2 (268 evaluations, then eight k_pk runs) | 48 s | - | - | - |
-| netlist | 0 s | 0 s | 0 s | 0 s |
-| layout (Magic) | 1 s | 0 s | 1 s | 2 s |
-| signoff run: drc | 8 s | 9 s | 8 s | 13 s |
-| signoff run: lvs | 0 s | 0 s | 0 s | 1 s |
-| signoff run: pex | 5 s | 5 s | 3 s | 6 s |
-| signoff run: faults (three layout faults) | 15 s | 14 s | 14 s | 23 s |
-| signoff run, whole | 24 s | 24 s | 22 s | 37 s |
-| CI, whole | 120 s | 71 s | 36 s | 46 s |
+| stage | commit 4eba4c5 | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
+|---|---|---|---|---|---|
+| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 133 s (211 tests) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
+| characterise (Step 0, four corners) | 1 s | 1 s | 0 s | 0 s | - |
+| step1 | 0 s | 0 s | 0 s | 0 s | - |
+| step2 (evaluations, then eight k_pk runs) | 111 s (225) | 48 s (268) | - | - | - |
+| netlist | 0 s | 0 s | 0 s | 0 s | 0 s |
+| layout (Magic) | 2 s | 1 s | 0 s | 1 s | 2 s |
+| signoff run: drc | 22 s | 8 s | 9 s | 8 s | 13 s |
+| signoff run: lvs | 1 s | 0 s | 0 s | 0 s | 1 s |
+| signoff run: pex | 13 s | 5 s | 5 s | 3 s | 6 s |
+| signoff run: faults (three layout faults) | 40 s | 15 s | 14 s | 14 s | 23 s |
+| signoff run, whole | 63 s | 24 s | 24 s | 22 s | 37 s |
+| CI, whole | 312 s | 120 s | 71 s | 36 s | 46 s |
 
 Step 2 runs its evaluations one after another, so it takes the same 48 s on 2 cores as on one; the
 plan's budget for sizing (steps 0 to 3) is 300 s. Its cap of 1,000 evaluations at about 0.2 s each
