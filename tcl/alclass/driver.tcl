@@ -3,6 +3,7 @@
 # ==========================================================================================
 
 package require alclass::record
+package require alclass::device
 
 namespace eval ::alclass::driver {
 
@@ -130,6 +131,72 @@ proc ::alclass::driver::netlist_text {rec} {
     }
     lappend lines ".ends classe_lv_drv" ""
     return [join $lines \n]
+}
+
+# ---- sizing figures ------------------------------------------------------------------------
+# The kit's cap_cmim per um2 and per um of edge at cap_typ (capacitors_mod.lib, cmim_core), and the
+# rppd sheet resistance at res_typ (cornerRES.lib), in F and ohm.
+namespace eval ::alclass::driver {
+    variable cmim_area_f    1.5e-15
+    variable cmim_edge_f    0.04e-15
+    variable rppd_sheet     260.0
+    variable rppd_dw_um     0.006
+    variable replica_frac   0.01
+}
+
+# The switch's gate capacitance at a corner: C_gg per finger from the device table times the
+# record's fingers, in F.
+proc ::alclass::driver::gate_load {table rec corner} {
+    set fingers [::alclass::record::count $rec switch_fingers]
+    return [expr {[::alclass::device::only $table $corner cgg] * 1e-15 * $fingers}]
+}
+
+# L_g in series with the bias node's decoupling cap c_bias resonates the gate capacitance c_gate
+# at f0: 1/(omega^2) (1/c_gate + 1/c_bias), in H.
+proc ::alclass::driver::l_gate {c_gate c_bias f0} {
+    if {$c_gate <= 0 || $c_bias <= 0 || $f0 <= 0} {
+        error "driver: L_g needs a positive gate load, bias capacitor and frequency"
+    }
+    set w [expr {2.0 * acos(-1) * $f0}]
+    return [expr {(1.0 / $c_gate + 1.0 / $c_bias) / ($w * $w)}]
+}
+
+# A square cap_cmim's capacitance (F) from its side (um), and the side (um, 5 nm grid) that gives c.
+proc ::alclass::driver::cmim_c {side} {
+    variable cmim_area_f
+    variable cmim_edge_f
+    return [expr {$cmim_area_f * $side * $side + $cmim_edge_f * 4.0 * $side}]
+}
+
+proc ::alclass::driver::cmim_side {c} {
+    variable cmim_area_f
+    variable cmim_edge_f
+    if {$c <= 0} {
+        error "driver: a cap_cmim needs a positive capacitance"
+    }
+    set b [expr {4.0 * $cmim_edge_f}]
+    set side [expr {(-$b + sqrt($b * $b + 4.0 * $cmim_area_f * $c)) / (2.0 * $cmim_area_f)}]
+    return [format %.3f [expr {round($side * 200.0) / 200.0}]]
+}
+
+# An rppd's length (um) for a resistance (ohm) at width w (um), from the sheet resistance.
+proc ::alclass::driver::rppd_length {r w} {
+    variable rppd_sheet
+    variable rppd_dw_um
+    if {$r <= 0 || $w <= 0} {
+        error "driver: an rppd needs a positive resistance and width"
+    }
+    return [format %.3f [expr {round($r * ($w + $rppd_dw_um) / $rppd_sheet * 200.0) / 200.0}]]
+}
+
+# The replica's current (A) at the switch's threshold current density, 1% of I_max per finger at
+# V_gs = VDD, and the feed resistance (ohm) that sets it from vdd with the gate at vth.
+proc ::alclass::driver::replica_feed {table corner fingers vdd} {
+    variable replica_frac
+    set imax [expr {[::alclass::device::get $table $corner imax $vdd $vdd] * 1e-3}]
+    set vth [::alclass::device::only $table $corner vth]
+    set i [expr {$replica_frac * $imax * $fingers}]
+    return [list $i [expr {($vdd - $vth) / $i}]]
 }
 
 package provide alclass::driver 0.1

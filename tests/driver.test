@@ -1,0 +1,114 @@
+# ==========================================================================================
+# driver.test: the driver cell's netlist and sizing figures
+# ==========================================================================================
+source [file join [file dirname [info script]] common.tcl]
+package require alclass::driver
+set dir [scratch driver]
+
+set rec   [::alclass::record::read [file join $::root design classe_lv.design]]
+set table [::alclass::device::read [file join $::root design device_lv_nmos.csv]]
+
+# The device lines of a netlist as lists of words.
+proc device_lines {text} {
+    lmap line [split $text \n] {
+        if {![string match X* $line]} continue
+        set line
+    }
+}
+
+# ---- netlist ---------------------------------------------------------------------------------
+test driver-1 {ports RFIN EN VDD VSS GL G in that order} -body {
+    regexp -line {^\.subckt (\S+) (.*)$} [::alclass::driver::netlist_text $rec] -> name ports
+    list $name $ports
+} -result {classe_lv_drv {RFIN EN VDD VSS GL G}}
+
+test driver-2 {only sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd, each name once} -body {
+    set lines [device_lines [::alclass::driver::netlist_text $rec]]
+    set models {}
+    set names {}
+    foreach words $lines {
+        lappend names [lindex $words 0]
+        set model [lsearch -inline -regexp $words {^(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd)$}]
+        if {$model eq ""} {
+            error "no allowed model in: $words"
+        }
+        lappend models $model
+    }
+    list [lsort -unique $models] [expr {[llength $names] == [llength [lsort -unique $names]]}]
+} -result {{cap_cmim rppd sg13_lv_nmos sg13_lv_pmos} 1}
+
+test driver-3 {the committed netlist is the one the committed record gives} -body {
+    set here [pwd]
+    cd $::root
+    set r [::alclass::record::read [file join design classe_lv.design]]
+    cd $here
+    string equal [read_file [file join $::root netlist classe_lv_drv.spice]] [::alclass::driver::netlist_text $r]
+} -result 1
+
+test driver-4 {a record without driver keys fails, naming the first key, and nothing is written} -body {
+    set r [alclass netlist --cell classe_lv_drv --record [case unequal.design] --out $dir/none.spice]
+    list {*}$r [file exists $dir/none.spice]
+} -match glob -result {1 {alclass: record */unequal.design: key drv_finger_w_um is missing} 0}
+
+test driver-5 {an unknown kit and an unknown cell are refused} -body {
+    list [alclass netlist --kit nokit --cell classe_lv_drv --out $dir/nokit.spice] \
+        [alclass netlist --cell classe_lv_amp --out $dir/amp.spice] [file exists $dir/nokit.spice]
+} -match glob -result {{1 {alclass: kit 'nokit' is not supported*}} {1 {alclass: netlist: no netlist of a cell named classe_lv_amp*}} 0}
+
+test driver-6 {the gated stages: header and footer twice the stage, on EN and its inverse} -body {
+    set lines [device_lines [::alclass::driver::netlist_text $rec]]
+    lmap name {XM0h XM0f} {lsearch -inline -index 0 $lines $name}
+} -result {{XM0h H0 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8} {XM0f F0 EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4}}
+
+# ---- sizing figures --------------------------------------------------------------------------
+# By hand: omega = 2 pi 2.45e9 = 1.539380e10 rad/s, omega^2 = 2.369692e20; the committed tt gate load
+# is 50 x 6.471 fF = 0.32355 pF, so 1/(omega^2 C_gg) = 1/(2.369692e20 x 3.2355e-13) = 13.043 nH.
+test driver-7 {L_g against a hand calculation of 1/(omega^2 C_gg), with a bias capacitor too large to count} -body {
+    set cg [::alclass::driver::gate_load $table $rec tt]
+    list [format %.5g $cg] [format %.3f [expr {[::alclass::driver::l_gate $cg 1.0 2.45e9] * 1e9}]]
+} -result {3.2355e-13 13.043}
+
+test driver-8 {the bias capacitor adds 1/(omega^2 C_b): 1 pF adds 4.22 nH} -body {
+    format %.3f [expr {([::alclass::driver::l_gate 3.2355e-13 1e-12 2.45e9] \
+        - [::alclass::driver::l_gate 3.2355e-13 1.0 2.45e9]) * 1e9}]
+} -result 4.220
+
+test driver-9 {unequal gate loads in both orders: the larger load gets the smaller L_g} -body {
+    lmap pair {{3.0e-13 4.0e-13} {4.0e-13 3.0e-13}} {
+        lassign $pair a b
+        expr {[::alclass::driver::l_gate $a 1e-12 2.45e9] > [::alclass::driver::l_gate $b 1e-12 2.45e9] ? "first" : "second"}
+    }
+} -result {first second}
+
+test driver-10 {a cap_cmim side for 1 pF gives 1 pF back within the 5 nm grid, and 26 um by hand: 1.5 x 676 + 0.04 x 104 fF} -body {
+    set side [::alclass::driver::cmim_side 1e-12]
+    list $side [expr {abs([::alclass::driver::cmim_c $side] - 1e-12) < 1e-15}] \
+        [format %.3f [expr {[::alclass::driver::cmim_c 26] * 1e15}]]
+} -result {25.765 1 1018.160}
+
+test driver-11 {an rppd's length by hand: 20 kohm at 0.5 um is 20000 x 0.506 / 260 um} -body {
+    ::alclass::driver::rppd_length 20000 0.5
+} -result 38.925
+
+test driver-12 {the replica's current is 1% of I_max per finger times its fingers, by hand at tt} -body {
+    lassign [::alclass::driver::replica_feed $table tt 4 1.2] i r
+    # I_max 2.272 mA per finger at V_gs 1.2 V: 4 x 22.72 uA; (1.2 - 0.4774 V) over it
+    list [format %.3f [expr {$i * 1e6}]] [format %.0f $r]
+} -result {90.880 7951}
+
+test driver-13 {zero or negative sizes are refused} -body {
+    lmap script {
+        {::alclass::driver::l_gate 0 1e-12 2.45e9}
+        {::alclass::driver::l_gate 3e-13 -1e-12 2.45e9}
+        {::alclass::driver::cmim_side 0}
+        {::alclass::driver::rppd_length 1000 0}
+    } {catch $script}
+} -result {1 1 1 1}
+
+test driver-14 {a device table without the corner's C_gg, or without the supply's I_max, fails naming the table} -body {
+    set short [dict remove $table {tt cgg 1.2000 0.0000}]
+    list [catch {::alclass::driver::gate_load $short $rec tt} m1] $m1 \
+        [catch {::alclass::driver::replica_feed $table tt 4 1.32} m2] $m2
+} -match glob -result {1 {device table */device_lv_nmos.csv: 0 rows of cgg at corner tt, not one} 1 {device table */device_lv_nmos.csv: no imax at corner tt, V_gs 1.32, V_ds 1.32}}
+
+cleanupTests
