@@ -9,9 +9,9 @@ SPEC           := design/spec.tcl
 SIGNOFF_CONFIG := signoff/classe_lv.toml
 BUILT          := build/design
 
-.PHONY: all characterise step1 step2 netlist views layout signoff test clean
+.PHONY: all characterise step1 step2 params netlist views layout signoff test clean
 
-all: characterise step1 step2 netlist layout signoff
+all: characterise step1 step2 params netlist layout signoff
 
 # ---- sizing into build/design -------------------------------------------------------------
 # [[rebuilt]] holds each committed record in design/ equal to the one made here; `make views`
@@ -37,6 +37,12 @@ $(BUILT)/step2.txt: $(BUILT)/step1.txt $(addprefix $(PKG)/,step2.tcl step2.sp me
 		--step1 $< --out $@ > /dev/null
 	@echo $@
 
+# The benches' parameters from Step 2's record and the driver's gate network.
+params: $(BUILT)/classe_lv.params.spice
+
+$(BUILT)/classe_lv.params.spice: $(BUILT)/step2.txt $(PKG)/driver.tcl
+	$(ALCLASS) params --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv --step2 $< --out $@
+
 # ---- views ---------------------------------------------------------------------------------
 CELLS          := classe_lv_sw classe_lv_drv
 
@@ -46,9 +52,9 @@ netlist:
 layout:
 	$(ALCLASS) layout --kit $(KIT) --record $(RECORD) --out build/gds/classe_lv_sw.gds
 
-views: netlist $(BUILT)/step2.txt
+views: netlist $(BUILT)/step2.txt $(BUILT)/classe_lv.params.spice
 	cp $(foreach c,$(CELLS),build/netlist/$(c).spice) netlist/
-	cp $(BUILT)/device_lv_nmos.csv $(BUILT)/step1.txt $(BUILT)/step2.txt design/
+	cp $(BUILT)/device_lv_nmos.csv $(BUILT)/step1.txt $(BUILT)/step2.txt $(BUILT)/classe_lv.params.spice design/
 
 # ---- sign-off ------------------------------------------------------------------------------
 # One whole run; only a last line SIGNOFF PASS is signed off.
@@ -66,6 +72,7 @@ test:
 	$(call timed,characterise,$(MAKE) --no-print-directory characterise)
 	$(call timed,step1,$(MAKE) --no-print-directory step1)
 	$(call timed,step2,$(MAKE) --no-print-directory step2)
+	$(call timed,params,$(MAKE) --no-print-directory params)
 	$(call timed,netlist,$(MAKE) --no-print-directory netlist)
 	$(call timed,layout,$(MAKE) --no-print-directory layout)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)

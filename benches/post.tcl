@@ -16,6 +16,7 @@ namespace eval ::post {
         pa     {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc}
         drive  {edge_ps duty_pct}
         idle   {i_ua}
+        off    {pout_dbm}
     }
 
     # ---- band bench: carrier frequencies in GHz, one file each ------------------------------
@@ -23,7 +24,7 @@ namespace eval ::post {
 }
 
 proc ::post::usage {} {
-    return "usage: tclsh benches/post.tcl BENCH (pa, band, drive or idle), from the project's root, with\
+    return "usage: tclsh benches/post.tcl BENCH (pa, band, drive, idle or off), from the project's root, with\
 SIGNOFF_DIR and SIGNOFF_CORNER set; reads SIGNOFF_DIR/BENCH.dat (band: band_F.dat for F in\
 [join $::post::band_ghz {, }] GHz)"
 }

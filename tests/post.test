@@ -134,6 +134,20 @@ test post-11 {a band missing one file fails, naming it} -body {
     post band [list SIGNOFF_DIR [file join $dir four]]
 } -match glob -result {1 {measure: */four/band_2.60.dat: cannot read the file}}
 
+# The off bench: 50 ohm and a sine of peak amplitude sqrt(2 x 50 x P) at f0, so P by hand.
+test post-13 {off: a sine of 1 mW x 10^-4.1 at f0 into 50 ohm reads -41 dBm, one of 10^-3.9 reads -39 dBm} -body {
+    lmap dbm {-41 -39} {
+        file mkdir [file join $dir off$dbm]
+        ::waves::sine [file join $dir off$dbm] off.dat [expr {sqrt(2.0 * 50 * 1e-3 * pow(10.0, $dbm / 10.0))}]
+        lassign [post off [list SIGNOFF_DIR [file join $dir off$dbm]]] status out
+        list $status [printed $out]
+    }
+} -match printed -result {{0 {pout_dbm -41}} {0 {pout_dbm -39}}}
+
+test post-14 {a folder without off.dat fails, naming the file} -body {
+    post off [list SIGNOFF_DIR [file join $dir empty]]
+} -match glob -result {1 {measure: */empty/off.dat: cannot read the file}}
+
 test post-12 {the environment is as it was after a run} -body {
     set before [lsort [array get ::env SIGNOFF_*]]
     post idle [list SIGNOFF_DIR $dir]

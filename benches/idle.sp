@@ -1,0 +1,31 @@
+classe_lv idle testbench
+* ==========================================================================================
+* idle.sp: supply current with EN low and RFIN quiet
+* ==========================================================================================
+
+* ---- supplies and inputs ------------------------------------------------------------------
+vdd vdd 0 {vdd}
+vpa vpa 0 {vpa_nom * pa_scale}
+ven en 0 0
+rs rfin 0 50
+
+* ---- driver, gate inductor and switch -------------------------------------------------------
+xdrv rfin en vdd 0 gl g classe_lv_drv
+xlg g gl ind_series l={l_gate}
+xsw drain g 0 classe_lv_sw
+
+* ---- feed and load network --------------------------------------------------------------------
+xfeed vpa drain ind_feed l={l_feed} rdc_frac={feed_rdc_frac}
+xls drain lx ind_series l={l_series}
+cb lx out {c_block}
+cp out 0 {c_par}
+rl out 0 50
+
+.control
+set num_threads=1
+op
+set wr_singlescale
+set wr_vecnames
+wrdata idle.dat i(vdd) i(vpa) v(g) v(xdrv.in0)
+.endc
+.end
