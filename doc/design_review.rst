@@ -156,8 +156,8 @@ message).
      - low
      - Step 2 makes at most 1,000 evaluations (about 0.1 s each).
      - tests/step2.test, step2-1: a cap of 6 stops the search after 6 evaluations, and the record says
-       "stopped by the evaluation cap". step2-2: the committed run used 268 of its 1,000 evaluations
-       (about 55 s on one core).
+       "stopped by the evaluation cap", and Step 2 then stops untuned. step2-2: the committed run used 225
+       of its 1,000 evaluations (104 s for `make step2` on one core at commit c19a400).
      - answered
    * - R1
      - No off state. With RFIN quiet G may rest high, and G at 1.2 V drew 27.9 mA from VPA through a
@@ -165,9 +165,10 @@ message).
      - high
      - Port EN. Low opens inv0's feedback, holds inv0's input near its bias with a keeper and holds G low.
        Row idle_current is at most 5 uA at every corner.
-     - Case 1 of section 2 shows the failure. Issue 10: the idle bench and row idle_current at every
-       corner after extraction.
-     - held for the plan, open (pending row alclass:cell:driver)
+     - Case 1 of section 2 shows the failure. benches/idle.sp through `signoff sim
+       signoff/classe_lv.toml idle --schematic` at commit c2e4b05: at most 1.62 uA at every corner on
+       the schematic (doc/driver.md, section 2). After extraction: open until the driver's layout exists.
+     - in part, open (pending rows classe_lv:spec:idle_current and alclass:cell:driver)
    * - R2
      - Starting from G high the drain reached 3.15 V in the first cycle against 1.52 V steady, and a peak
        taken over the last 10 cycles never sees it.
@@ -177,7 +178,7 @@ message).
      - Case 2 of section 2 shows the failure. tests/measure.test, measure-6 and measure-7: a peak in
        cycle 5 is found, and peaks before carrier start and after carrier stop are not counted.
        design/step2.txt: k_pk from runs that start idle over the whole carrier (the largest drain
-       voltage falls in cycle 9 at the ff corners). Plan item 5: row peak_vds on the pa bench's whole
+       voltage falls in cycle 5 at tt and the ff corners). Plan item 5: row peak_vds on the pa bench's whole
        timeline.
      - answered for the measurement and the supply (pending row alclass:method:supply dropped); row
        peak_vds stays open (classe_lv:spec:peak_vds)
@@ -266,10 +267,21 @@ message).
      - high
      - A resonant gate network with its inductor as the port pair GL and G gave 50.0% at the same point
        with 0.21 mW of driver power. L_f is a Step 2 variable, and row gate_oxide bounds the gate swing.
-     - Issue 10: the driver's supply power at the worst point in the driver cell's documentation, compared
-       with a hand calculation of the tank's loss. Plan item 7: the pae row after extraction at every
-       corner.
+     - Issue 16: the driver's supply power at the worst point in doc/driver.md, compared with a hand
+       calculation of the tank's loss (not built yet). Plan item 7: the pae row after extraction at
+       every corner.
      - open
+   * - S5
+     - Holding inv0's input at its bias with the feedback open leaves inv0 at its trip point (47 uA at tt
+       and 1.2 V for a 2/4 um inv0, 149 uA at ff 85 C and 1.32 V), and with EN low a -10 dBm carrier
+       reached 50 ohm at -5.9 dBm.
+     - medium
+     - EN power-gates inv0 and inv1 with a header and a footer, pulls inv1's output high so that the
+       chain rests at a rail, and takes GL, and so G, low; a keeper holds inv0's input near its bias.
+     - benches/idle.sp and benches/off.sp through `signoff sim ... --schematic` at commit c2e4b05: at
+       most 1.62 uA idle and at most -104.7 dBm at OUT with a 0 dBm carrier, at every corner on the
+       schematic (doc/driver.md, section 2). After extraction: open until the driver's layout exists.
+     - in part, open (pending rows classe_lv:spec:idle_current and classe_lv:spec:isolation)
 
 2. Second review cases
 ======================

@@ -11,5 +11,9 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | Step 2's objective holds the turn-on voltage and slope only, not the output power. Cp is held at Step 1's value, because with it free the search ended anywhere on a family of networks (2.34 to 2.67 dBm, Cp 0 to 0.57 pF in tests/cases/step2_trials), so the power follows from Step 1's impedance transformation; the committed network gives 2.96 dBm at 0.35 V with the ideal switch. | design/step2.txt | the Step 2 issue |
 | The drain wiring (157 fF) is a figure in the size record, taken from the extraction at commit d0026d6. It does not follow a change of the layout, and it is not scaled with the capacitor corner in the k_pk runs. | design/classe_lv.design | the Step 2 issue |
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
+| The driver's chain does not switch at ss 85 C and VDD 1.08 V with a -10 dBm carrier: duty 0% with inv1 directly coupled, 30.3% with inv1 AC-coupled and self-biased, 44.5% with inv0 and inv1 doubled (row duty asks 45 to 55%). The input stages have about 70 mV of gate drive at their trip point there. | tests/cases/driver_study/results.txt; doc/driver.md, section 3 | the driver issue |
+| The idle and off benches run at a fixed 2 ps step, which no convergence check against a 1 ps run has set yet (the rule of doc/ci-budget.md). | benches/off.sp | the driver issue |
+| The off bench's isolation (-104.7 dBm at worst) is the schematic's, which has no coupling between wires; the driver's layout does not exist yet, so no extracted figure stands. | doc/driver.md, section 2 | the driver issue |
+| The benches' network (Cb and Cp) is ideal capacitors in the bench and the switch cell's Csh is the record's 0.12 pF, not Step 2's 0.656 pF; Step 3 and the whole block's netlist replace both. | benches/idle.sp, benches/off.sp; tests/cases/driver_study | the driver issue |
 
 No test case fails at present (`tclsh tests/all.tcl`: every test passes).
