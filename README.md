@@ -21,6 +21,9 @@ The release contains the following parts. Everything not built or not met yet is
 | inductors of Q = 15 at 2.45 GHz (series, and feed with its own DC resistance) | models/inductor_q15.spice | written here |
 | size record (initial sizes from the plan's feasibility deck) | design/classe_lv.design | written here; Step 3 will make it |
 | switch cell `classe_lv_sw`: 50 fingers of sg13_lv_nmos with its shunt cap_cmim Csh | netlist/classe_lv_sw.spice, layout/switch.tcl | `alclass netlist`, `alclass layout` |
+| gate driver `classe_lv_drv`: gated input buffer, chain, replica-biased resonant gate (first sizes; no layout yet) | netlist/classe_lv_drv.spice, tcl/alclass/driver.tcl | `alclass netlist --cell classe_lv_drv` |
+| the benches' parameters: VPA, Step 2's network, L_g | design/classe_lv.params.spice | `alclass params` |
+| idle and off benches of the driver and switch | benches/idle.sp, benches/off.sp | written here |
 | sign-off wiring with three layout faults | signoff/classe_lv.toml, tests/faults | written here |
 
 The method and its readings of the paper are in doc/method.md, the second checks of every figure in
@@ -42,9 +45,10 @@ Other targets:
 | `make characterise` | build/design/device_lv_nmos.csv (ngspice, one run a corner, in parallel up to the core count) |
 | `make step1` | build/design/step1.txt |
 | `make step2` | build/design/step2.txt (at most 1,000 ngspice runs, one at a time, about two minutes; a progress line on stderr every 50 runs) |
-| `make netlist` | build/netlist/classe_lv_sw.spice |
+| `make params` | build/design/classe_lv.params.spice (the benches' parameters) |
+| `make netlist` | build/netlist/classe_lv_sw.spice and build/netlist/classe_lv_drv.spice |
 | `make layout` | build/gds/classe_lv_sw.gds |
-| `make views` | renews the committed netlist/classe_lv_sw.spice, design/device_lv_nmos.csv, design/step1.txt and design/step2.txt from build/ |
+| `make views` | renews the committed netlists, design/device_lv_nmos.csv, design/step1.txt, design/step2.txt and design/classe_lv.params.spice from build/ |
 | `make signoff` | one whole `signoff run signoff/classe_lv.toml` |
 
 `tclsh bin/alclass --help` lists the tool's commands and options. Every command refuses any kit but
@@ -102,7 +106,8 @@ The repository is organised as follows.
 
 Three sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
 timings), `make -C tests/cases/review2` (the second review's cases) and `make -C tests/cases/step2_trials`
-(Step 2's recorded trials of its variables, about 20 minutes). Each writes its runs under build/.
+(Step 2's recorded trials of its variables, about 20 minutes), and `make -C tests/cases/driver_study` (the
+driver's first points with the switch, doc/driver.md). Each writes its runs under build/.
 
 The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 `signoff/pending` started as the locked list and only drops or narrows rows.
@@ -124,7 +129,7 @@ Metal3 (SG13G2 Process Specification, section 2.15), and never under 2 um.
 
 ## 7. Benches' post script
 
-`tclsh benches/post.tcl BENCH` (pa, band, drive or idle) runs after a sign-off bench, from the project's
+`tclsh benches/post.tcl BENCH` (pa, band, drive, idle or off) runs after a sign-off bench, from the project's
 root. It reads the bench's `wrdata` file in SIGNOFF_DIR (BENCH.dat; the band bench writes band_F.dat for F
 in 2.30, 2.375, 2.45, 2.525 and 2.60 GHz), the switch's threshold of SIGNOFF_CORNER from
 design/device_lv_nmos.csv and, for the pa bench, SIGNOFF_PIN_DBM. It prints `name = value` lines and
