@@ -32,23 +32,6 @@ proc ac_coupled {rec} {
     return $out
 }
 
-# The netlist of a device list, as ::alclass::driver::netlist_text writes it.
-proc netlist {devices} {
-    set lines [list ".subckt classe_lv_drv $::alclass::driver::ports"]
-    foreach d $devices {
-        set pins [join [dict get $d pins]]
-        set w [::alclass::driver::um [dict get $d w]]
-        set l [::alclass::driver::um [dict get $d l]]
-        switch -- [dict get $d kind] {
-            mos {lappend lines "X[dict get $d name] $pins [dict get $d model] w=$w l=$l ng=[dict get $d nf]"}
-            cap {lappend lines "X[dict get $d name] $pins cap_cmim w=$w l=$l"}
-            res {lappend lines "X[dict get $d name] $pins rppd w=$w l=$l b=0"}
-        }
-    }
-    lappend lines ".ends classe_lv_drv" ""
-    return [join $lines \n]
-}
-
 # ---- points: name, corner, VDD, pin_dbm, L_g, topology, record overrides ----------------------
 set common {drv_inv3_p_fingers 4 drv_cc_w_um 14 drv_cc_l_um 14 drv_replica_fingers 4 drv_rr_l_um 16}
 set wide   {drv_inv0_n_fingers 4 drv_inv0_p_fingers 8 drv_inv1_n_fingers 4 drv_inv1_p_fingers 8}
@@ -76,7 +59,7 @@ foreach {name corner vdd pin lg topology over} $points {
     set devices [expr {$topology eq "ac" ? [ac_coupled $rec] : [::alclass::driver::devices $rec]}]
     set net [file join $base nets $name.spice]
     set f [open $net w]
-    puts $f [netlist $devices]
+    puts $f [::alclass::driver::subckt $devices {}]
     close $f
     lassign [dict get $corners $corner] process passive temp
     set amp [expr {sqrt(8.0 * 50 * 1e-3 * pow(10, $pin / 10.0))}]
