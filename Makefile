@@ -50,7 +50,7 @@ netlist:
 	$(foreach c,$(CELLS),$(ALCLASS) netlist --kit $(KIT) --record $(RECORD) --cell $(c) --out build/netlist/$(c).spice &&) true
 
 layout:
-	$(ALCLASS) layout --kit $(KIT) --record $(RECORD) --out build/gds/classe_lv_sw.gds
+	$(foreach c,$(CELLS),$(ALCLASS) layout --kit $(KIT) --record $(RECORD) --cell $(c) --out build/gds/$(c).gds &&) true
 
 views: netlist $(BUILT)/step2.txt $(BUILT)/classe_lv.params.spice
 	cp $(foreach c,$(CELLS),build/netlist/$(c).spice) netlist/

@@ -167,8 +167,8 @@ message).
        Row idle_current is at most 5 uA at every corner.
      - Case 1 of section 2 shows the failure. benches/idle.sp through `signoff sim
        signoff/classe_lv.toml idle --schematic` at commit c2e4b05: at most 1.62 uA at every corner on
-       the schematic (doc/driver.md, section 2). After extraction: open until the driver's layout exists.
-     - in part, open (pending rows classe_lv:spec:idle_current and alclass:cell:driver)
+       the schematic, and 1.624 uA on the cells' extracted netlists in signoff (doc/driver.md, section 2).
+     - answered for the driver and switch cells; the whole block's layout follows (plan item 6)
    * - R2
      - Starting from G high the drain reached 3.15 V in the first cycle against 1.52 V steady, and a peak
        taken over the last 10 cycles never sees it.
@@ -280,8 +280,9 @@ message).
        chain rests at a rail, and takes GL, and so G, low; a keeper holds inv0's input near its bias.
      - benches/idle.sp and benches/off.sp through `signoff sim ... --schematic` at commit c2e4b05: at
        most 1.62 uA idle and at most -104.7 dBm at OUT with a 0 dBm carrier, at every corner on the
-       schematic (doc/driver.md, section 2). After extraction: open until the driver's layout exists.
-     - in part, open (pending rows classe_lv:spec:idle_current and classe_lv:spec:isolation)
+       schematic; on the cells' extracted netlists in signoff at most 1.624 uA and -46.9 dBm (doc/driver.md,
+       section 2).
+     - answered for the driver and switch cells; the whole block's layout follows (plan item 6)
 
 2. Second review cases
 ======================

@@ -7,13 +7,18 @@
 proc ::alclass_build {} {
     set root $::env(ALCLASS_ROOT)
     source [file join $root tcl alclass record.tcl]
+    lappend ::auto_path [file join $root tcl alclass]
+    package require alclass::driver
     source [file join $root layout switch.tcl]
+    source [file join $root layout driver.tcl]
     set rec [::alclass::record::read $::env(ALCLASS_RECORD)]
     set cell classe_lv_sw
     if {[info exists ::env(ALCLASS_CELL)] && $::env(ALCLASS_CELL) ne ""} {
         set cell $::env(ALCLASS_CELL)
     }
-    if {$cell ne "classe_lv_sw"} {
+    set draw [dict create classe_lv_sw ::alclass::layout::draw_switch \
+        classe_lv_drv ::alclass::layout::draw_driver]
+    if {![dict exists $draw $cell]} {
         error "no layout script draws the cell $cell yet"
     }
     # A new cell in a new run folder: nothing is read from an earlier run.
@@ -21,7 +26,7 @@ proc ::alclass_build {} {
         error "$cell.mag exists in the run folder [pwd]; each run starts in an empty folder"
     }
     load $cell -silent
-    ::alclass::layout::draw_switch $rec
+    [dict get $draw $cell] $rec
     gds write $::env(ALCLASS_GDS)
     if {![file exists $::env(ALCLASS_GDS)] || [file size $::env(ALCLASS_GDS)] == 0} {
         error "Magic wrote no GDS to $::env(ALCLASS_GDS)"

@@ -1,0 +1,578 @@
+# ==========================================================================================
+# driver.tcl: the gate driver cell classe_lv_drv in Magic Tcl
+# ==========================================================================================
+
+namespace eval ::alclass::layout {
+
+    # ---- transistor rows -----------------------------------------------------------------------
+    # left to right, inv0 far from G
+    variable drv_prow       {Mrs Men_p Mk_p Mt_p M0h M0p M1h M1p M1u M2p M3p}
+    variable drv_nrow       {Mr Moff Men_n Mk_n Mt_n M0f M0n M1f M1n M2n M3n}
+
+    # ---- clearances, each at least its rule in the SG13G2 Layout Rules -------------------------
+    variable drv_diff_gap   0.80   ;# diffusion to the next device's, room for a gate column
+    variable drv_tap_space  0.45   ;# rail to the nearest poly (pSD.j 0.30 from the tap's pSD)
+    variable drv_rail_w     1.28   ;# VSS and VDD rails, Metal1
+    variable drv_pad_len    0.72   ;# via pads, Mn.d area 0.144 at 0.2 um
+    variable drv_col_space  0.45   ;# stub centres on one layer (Mn.a 0.2 + Mn.b 0.21)
+    variable drv_track_w    0.30   ;# Metal4 tracks
+    variable drv_track_gap  0.30
+    variable drv_row_margin 0.80   ;# transistor rows to the channel's tracks and resistors
+    variable drv_res_pitch  2.00   ;# resistor rows
+    variable drv_res_gap    1.50   ;# resistors in one row, end to end
+    variable drv_cap_gap    0.80   ;# Metal5 plate to an island or a lead (M5 wide spacing)
+    variable drv_island     1.64   ;# TopMetal1 lead and Metal5 island (TM1.a)
+    variable drv_spine_w    1.00   ;# G spine, Metal2
+}
+
+# ---- drawing helpers -----------------------------------------------------------------------
+
+# One via cut region at x y.
+proc ::alclass::layout::cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# The bounding box in um of the paint of types in the edit cell, or {} when there is none.
+proc ::alclass::layout::paint_box {types} {
+    select top cell
+    set all [box values]
+    box [lindex $all 0]um [lindex $all 1]um [lindex $all 2]um [lindex $all 3]um
+    select clear
+    select area $types
+    set b [select bbox]
+    select clear
+    if {[llength $b] != 4 || [lindex $b 0] >= [lindex $b 2]} {
+        return {}
+    }
+    return $b
+}
+
+# Generates one kit device, measures its def's paint (types per key, in the def's own
+# coordinates) and removes the instance again; returns a dict with def and the boxes.
+proc ::alclass::layout::generate {top gencell params measure} {
+    box 0um 0um 0um 0um
+    magic::gencell $gencell probe {*}$params
+    select cell probe
+    set def [instance list celldef]
+    delete
+    select clear
+    load $def
+    select top cell
+    set out [dict create def $def all [box values]]
+    select clear
+    foreach {key types} $measure {
+        set b [paint_box $types]
+        if {$b eq ""} {
+            load $top
+            error "generated $gencell ($params) has no $types"
+        }
+        dict set out $key $b
+    }
+    load $top
+    return $out
+}
+
+# Places def with its origin at x y (um) under the instance name, orient 0 or 90.
+proc ::alclass::layout::put {def name x y {orient 0}} {
+    units internal
+    set ix [expr {round($x * 200.0)}]
+    set iy [expr {round($y * 200.0)}]
+    if {$orient == 0} {
+        getcell $def child 0 0 parent $ix $iy
+    } else {
+        getcell $def $orient child 0 0 parent $ix $iy
+    }
+    identify $name
+    select clear
+    units microns
+}
+
+# A box moved by dx dy.
+proc ::alclass::layout::shift {b dx dy} {
+    lassign $b x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# A column x for a new stub on a layer's list of used columns, the nearest free one to x
+# stepping toward the direction dir (+1 or -1) within limit; {} when none is free.
+proc ::alclass::layout::free_column {used x dir limit} {
+    variable drv_col_space
+    for {set k 0} {$k < 2000} {incr k} {
+        set c [expr {$x + $dir * $k * 0.05}]
+        if {($dir > 0 && $c > $limit) || ($dir < 0 && $c < $limit)} {
+            return {}
+        }
+        set ok 1
+        foreach u $used {
+            if {abs($u - $c) < $drv_col_space} {
+                set ok 0
+                break
+            }
+        }
+        if {$ok} {
+            return [g $c]
+        }
+    }
+    return {}
+}
+
+# ---- transistors ---------------------------------------------------------------------------
+
+# Generates the transistor d (a dict of ::alclass::driver::devices) for its row; returns the
+# measured dict with the finger width wf.
+proc ::alclass::layout::drv_mos {top d} {
+    set nf [dict get $d nf]
+    set wf [expr {[dict get $d w] / $nf}]
+    set l [dict get $d l]
+    # Refuse a finger under 0.3 um off the 10 nm grid: the kit's PCells draw it without contacts.
+    if {$wf < 0.3 && abs($wf * 100.0 - round($wf * 100.0)) > 1e-6} {
+        error "[dict get $d name]: finger width $wf um is under 0.3 um and no multiple of 10 nm"
+    }
+    set wf [g $wf]
+    if {[dict get $d model] eq "sg13_lv_nmos"} {
+        set gate {topc 1 botc 0}
+        set measure {diff {ndiff,nfet,ndc} cont ndc poly {poly,nfet,pc} gate m2}
+    } else {
+        set gate {topc 0 botc 1}
+        set measure {diff {pdiff,pfet,pdc} cont pdc poly {poly,pfet,pc} gate m2}
+    }
+    # Leave a long gate's contact to drv_leads: the kit's spans the whole length and comes within
+    # 0.12 um of the strips' Metal1 where a narrow finger's diffusion widens (M1.b 0.18).
+    if {$l > 0.5} {
+        set gate {topc 0 botc 0}
+        set measure [lrange $measure 0 end-2]
+    }
+    set params [list w $wf l $l nf $nf m 1 guard 0 {*}$gate conn_gates 1 viasrc 0 viadrn 0 \
+        viagate 100 full_metal 1 doports 0]
+    set m [generate $top sg13g2::[dict get $d model] $params $measure]
+    dict set m wf $wf
+    return $m
+}
+
+# Draws the strip and gate leads of the placed transistor d (measured m, origin ox oy); returns
+# its stubs as {net x y} (y at the via stack) and paints supply strips to the rail's edge yr.
+proc ::alclass::layout::drv_leads {d m ox oy rail side yr} {
+    variable drv_pad_len
+    set nf [dict get $d nf]
+    lassign [dict get $d pins] pd pg ps pb
+    lassign [shift [dict get $m cont] $ox $oy] cx0 cy0 cx1 cy1
+    if {[dict exists $m gate]} {
+        lassign [shift [dict get $m gate] $ox $oy] gx0 gy0 gx1 gy1
+    } else {
+        # own gate contact and Metal2 pad
+        lassign [shift [dict get $m poly] $ox $oy] px0 py0 px1 py1
+        set xm [expr {($px0 + $px1) / 2.0}]
+        set sg [expr {$side eq "n" ? 1 : -1}]
+        set pe [expr {$side eq "n" ? $py1 : $py0}]
+        rect poly [expr {$xm - 0.15}] [expr {$pe - $sg * 0.01}] [expr {$xm + 0.15}] [expr {$pe + $sg * 0.45}]
+        rect pc [expr {$xm - 0.08}] [expr {$pe + $sg * 0.22}] [expr {$xm + 0.08}] [expr {$pe + $sg * 0.38}]
+        rect metal1 [expr {$xm - 0.15}] [expr {$pe + $sg * 0.16}] [expr {$xm + 0.15}] [expr {$pe + $sg * 0.75}]
+        cut via1 $xm [expr {$pe + $sg * 0.6}]
+        set gx0 [expr {$xm - 0.15}]
+        set gx1 [expr {$xm + 0.15}]
+        set gy0 [expr {$pe + $sg * 0.455}]
+        set gy1 [expr {$pe + $sg * 0.745}]
+        if {$gy0 > $gy1} {
+            lassign [list $gy1 $gy0] gy0 gy1
+        }
+        rect metal2 $gx0 $gy0 $gx1 $gy1
+    }
+    if {$pb ne $rail} {
+        error "[dict get $d name]: bulk $pb, but its row's tap is on $rail"
+    }
+    set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
+    set stubs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx0 + 0.08 + $k * $pitch}]
+        set net [expr {$k % 2 ? $ps : $pd}]
+        if {$net eq $rail} {
+            # supply strip
+            if {$side eq "n"} {
+                rect metal1 [expr {$x - 0.13}] [expr {$yr - 0.1}] [expr {$x + 0.13}] $cy1
+            } else {
+                rect metal1 [expr {$x - 0.13}] $cy0 [expr {$x + 0.13}] [expr {$yr + 0.1}]
+            }
+            continue
+        }
+        # via stack below the gate bar
+        if {$side eq "n"} {
+            set pt [expr {$gy0 - 0.21}]
+            set vy [expr {$pt - 0.15}]
+            rect metal1 [expr {$x - 0.13}] [expr {min($cy0, $pt - 0.3)}] [expr {$x + 0.13}] \
+                [expr {max($cy1, $pt)}]
+            rect metal2 [expr {$x - 0.1}] [expr {$pt - $drv_pad_len}] [expr {$x + 0.1}] $pt
+            cut via1 $x $vy
+            cut via2 $x $vy
+        } else {
+            set pb0 [expr {$gy1 + 0.21}]
+            set vy [expr {$pb0 + 0.15}]
+            rect metal1 [expr {$x - 0.13}] [expr {min($cy0, $pb0)}] [expr {$x + 0.13}] \
+                [expr {max($cy1, $pb0 + 0.3)}]
+            foreach layer {metal2 metal3 metal4} {
+                rect $layer [expr {$x - 0.1}] $pb0 [expr {$x + 0.1}] [expr {$pb0 + $drv_pad_len}]
+            }
+            foreach layer {via1 via2 via3 via4} {
+                cut $layer $x $vy
+            }
+        }
+        lappend stubs [list $net [g $x] $vy]
+    }
+    # gate column past the last strip
+    set xg [expr {$cx1 - 0.08 + 0.51}]
+    set yg [expr {($gy0 + $gy1) / 2.0}]
+    rect metal2 $gx0 $gy0 [expr {$xg + 0.1}] $gy1
+    cut via2 $xg $yg
+    if {$side eq "p"} {
+        foreach layer {metal3 metal4} {
+            rect $layer [expr {$xg - 0.1}] [expr {$yg - 0.15}] [expr {$xg + 0.1}] \
+                [expr {$yg - 0.15 + $drv_pad_len}]
+        }
+        cut via3 $xg $yg
+        cut via4 $xg $yg
+    }
+    lappend stubs [list $pg [g $xg] $yg]
+    return $stubs
+}
+
+# ---- the cell ------------------------------------------------------------------------------
+
+# Draws classe_lv_drv into the (new, empty) edit cell from the record rec; returns its box.
+proc ::alclass::layout::draw_driver {rec} {
+    variable drv_prow
+    variable drv_nrow
+    variable drv_diff_gap
+    variable drv_tap_space
+    variable drv_rail_w
+    variable drv_track_w
+    variable drv_track_gap
+    variable drv_row_margin
+    variable drv_res_pitch
+    variable drv_res_gap
+    variable drv_cap_gap
+    variable drv_island
+    variable drv_spine_w
+    units microns
+    snap internal
+    set top [cellname list self]
+
+    # devices from the record
+    set mos {}
+    foreach d [::alclass::driver::devices $rec] {
+        set dev([dict get $d name]) $d
+        if {[dict get $d kind] eq "mos"} {
+            lappend mos [dict get $d name]
+        }
+    }
+    if {[lsort [concat $drv_prow $drv_nrow]] ne [lsort $mos]} {
+        error "the driver's transistors are [lsort $mos]; the rows hold [lsort [concat $drv_prow $drv_nrow]]"
+    }
+    foreach name {Cin Cc Cb Rfb Rd Rr} {
+        if {![info exists dev($name)]} {
+            error "the driver has no device $name"
+        }
+    }
+    foreach name $mos {
+        set meas($name) [drv_mos $top $dev($name)]
+    }
+    foreach name {Cin Cc Cb} {
+        set meas($name) [generate $top sg13g2::cap_cmim [list w [dict get $dev($name) w] \
+            l [dict get $dev($name) l] nx 1 ny 1 dummy 0 guard 0] {m5 metal5 tm1 {metal6,mimcc}}]
+    }
+    foreach name {Rfb Rd Rr} {
+        set meas($name) [generate $top sg13g2::rppd [list w [dict get $dev($name) w] \
+            l [dict get $dev($name) l] m 1 nx 1 bar 0 guard 0 doports 0] \
+            {poly {pres,poly,pc} m2 metal2}]
+    }
+
+    # x: Cb, the rows, the cap column
+    lassign [dict get $meas(Cb) m5] a0 b0 a1 b1
+    set cb_w [expr {$a1 - $a0}]
+    set cb_h [expr {$b1 - $b0}]
+    set cb_ox [expr {-$a0}]
+    set cb_oy [expr {-$b0}]
+    set x_gl [expr {$cb_w + $drv_cap_gap + $drv_island / 2.0}]
+    set xb0 [expr {$x_gl + $drv_island / 2.0 + $drv_cap_gap + 0.5}]
+    foreach row [list $drv_nrow $drv_prow] {
+        set xc $xb0
+        foreach name $row {
+            lassign [dict get $meas($name) diff] dx0 dy0 dx1 dy1
+            set ox($name) [expr {$xc - $dx0}]
+            set xc [expr {$xc + ($dx1 - $dx0) + $drv_diff_gap}]
+        }
+        set xend($row) [expr {$xc - $drv_diff_gap + 0.6}]
+    }
+    set xb1 [expr {max($xend($drv_nrow), $xend($drv_prow))}]
+    # IN0 lead and X3 island
+    set x_in0 [expr {$xb1 + $drv_cap_gap + 0.5}]
+    set x_x3 [expr {$x_in0 + 0.5 + $drv_cap_gap + $drv_island / 2.0}]
+    set xk0 [expr {$x_x3 + $drv_island / 2.0 + $drv_cap_gap}]
+    lassign [dict get $meas(Cc) m5] a0 b0 a1 b1
+    set cc_w [expr {$a1 - $a0}]
+    set cc_h [expr {$b1 - $b0}]
+    lassign [dict get $meas(Cin) m5] a0 b0 a1 b1
+    set ci_w [expr {$a1 - $a0}]
+    set ci_h [expr {$b1 - $b0}]
+    # Move the cap column right when Rd is longer than the span: Rd ends at the G spine.
+    lassign [dict get $meas(Rd) poly] a0 b0 a1 b1
+    set rd_len [expr {$b1 - $b0}]
+    set xk0 [expr {max($xk0, 0.6 + $rd_len + 1.0 + $drv_spine_w - max($cc_w, $ci_w))}]
+    set xk1 [expr {$xk0 + max($cc_w, $ci_w)}]
+    set xs0 [expr {$xk1 - $drv_spine_w}]
+
+    # N row
+    set y_np [expr {$drv_rail_w + $drv_tap_space}]
+    set ncols {}
+    set terms {}
+    set ntop 0
+    foreach name $drv_nrow {
+        set m $meas($name)
+        set oy [expr {$y_np - [lindex [dict get $m poly] 1]}]
+        put [dict get $m def] $name $ox($name) $oy
+        foreach s [drv_leads $dev($name) $m $ox($name) $oy VSS n $drv_rail_w] {
+            lassign $s net x y
+            lappend ncols $x
+            lappend terms [list $net $x $y n]
+        }
+        set ntop [expr {max($ntop, [lindex [dict get $m all] 3] + $oy)}]
+    }
+
+    # resistors under the channel
+    set yr1 [expr {$ntop + $drv_row_margin + 0.6}]
+    set yr2 [expr {$yr1 + $drv_res_pitch}]
+    set extblock {}
+    set rplace [list Rd $yr1 [expr {$xs0 - 0.5 - $rd_len / 2.0}]]
+    lassign [dict get $meas(Rr) poly] a0 b0 a1 b1
+    set rr_len [expr {$b1 - $b0}]
+    lassign [dict get $meas(Rfb) poly] a0 b0 a1 b1
+    set rf_len [expr {$b1 - $b0}]
+    lappend rplace Rr $yr2 [expr {0.6 + $rr_len / 2.0}] \
+        Rfb $yr2 [expr {0.6 + $rr_len + $drv_res_gap + $rf_len / 2.0}]
+    set rcols $ncols
+    foreach {name y xc} $rplace {
+        set m $meas($name)
+        put [dict get $m def] $name $xc $y 90
+        lassign [dict get $m poly] a0 b0 a1 b1
+        set half [expr {($b1 - $b0) / 2.0}]
+        lappend extblock [expr {$xc - $half - 0.18}] [expr {$y - ($a1 - $a0) / 2.0 - 0.18}] \
+            [expr {$xc + $half + 0.18}] [expr {$y + ($a1 - $a0) / 2.0 + 0.18}]
+        lassign [dict get $m m2] a0 b0 a1 b1
+        set pad [expr {$b1 - 0.185}]
+        lassign [dict get $dev($name) pins] e1 e2
+        # Rd's G end at the spine
+        set ends [expr {$name eq "Rd" ? [list $e2 $e1] : [list $e1 $e2]}]
+        foreach net $ends dir {1 -1} {
+            set xe [expr {$xc - $dir * $pad}]
+            if {$net eq "G"} {
+                rect metal2 [expr {$xe - 0.15}] [expr {$y - 0.15}] $xs0 [expr {$y + 0.15}]
+                continue
+            }
+            set col [free_column $rcols $xe $dir $xc]
+            if {$col eq ""} {
+                error "no free Metal3 column for the $net end of $name"
+            }
+            lappend rcols $col
+            # jog, M2.d
+            set j0 [expr {min($xe, $col) - 0.15}]
+            set j1 [expr {max($xe, $col) + 0.15}]
+            if {$j1 - $j0 < 0.5 && $dir > 0} {
+                set j1 [expr {$j0 + 0.5}]
+            } elseif {$j1 - $j0 < 0.5} {
+                set j0 [expr {$j1 - 0.5}]
+            }
+            rect metal2 $j0 [expr {$y - 0.15}] $j1 [expr {$y + 0.15}]
+            cut via2 $col $y
+            lappend terms [list $net $col $y r]
+        }
+    }
+
+    # P columns and cap leads
+    # Take the P columns from x alone: the tracks are packed before the P row's y is known.
+    set pterms {}
+    foreach name $drv_prow {
+        set m $meas($name)
+        lassign [dict get $m cont] cx0 cy0 cx1 cy1
+        set nf [dict get $dev($name) nf]
+        set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
+        lassign [dict get $dev($name) pins] pd pg ps pb
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $ps : $pd}]
+            if {$net ne "VDD"} {
+                lappend pterms [list $net [g [expr {$ox($name) + $cx0 + 0.08 + $k * $pitch}]]]
+            }
+        }
+        lappend pterms [list $pg [g [expr {$ox($name) + $cx1 - 0.08 + 0.51}]]]
+    }
+    set cterms [list [list GL $x_gl] [list IN0 $x_in0] [list X3 $x_x3]]
+
+    # tracks, left edge first
+    foreach t $terms {
+        lappend xs([lindex $t 0]) [lindex $t 1]
+    }
+    foreach t [concat $pterms $cterms] {
+        lappend xs([lindex $t 0]) [lindex $t 1]
+    }
+    set spans {}
+    foreach net [array names xs] {
+        if {$net in {VDD VSS G RFIN}} {
+            error "net $net reached the channel"
+        }
+        set lo [expr {[tcl::mathfunc::min {*}$xs($net)] - 0.25}]
+        set hi [expr {[tcl::mathfunc::max {*}$xs($net)] + 0.25}]
+        lappend spans [list $net $lo $hi]
+    }
+    set ends {}
+    foreach s [lsort -real -index 1 $spans] {
+        lassign $s net lo hi
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + $drv_track_gap > $lo} {
+            incr k
+        }
+        if {$k == [llength $ends]} {
+            lappend ends $hi
+        } else {
+            lset ends $k $hi
+        }
+        set track($net) $k
+        set span($net) [list $lo $hi]
+    }
+    set pitch_t [expr {$drv_track_w + $drv_track_gap}]
+    set yt0 [expr {$ntop + $drv_row_margin}]
+    foreach net [array names track] {
+        set yt($net) [g [expr {$yt0 + $track($net) * $pitch_t + $drv_track_w / 2.0}]]
+        lassign $span($net) lo hi
+        rect metal4 $lo [expr {$yt($net) - $drv_track_w / 2.0}] $hi [expr {$yt($net) + $drv_track_w / 2.0}]
+    }
+    set ytop [expr {max($yt0 + [llength $ends] * $pitch_t, $yr2 + 1.0)}]
+
+    # P row
+    set hp 0
+    foreach name $drv_prow {
+        lassign [dict get $meas($name) all] a0 b0 a1 b1
+        set hp [expr {max($hp, [lindex [dict get $meas($name) poly] 3] - $b0)}]
+    }
+    set y_pp [expr {$ytop + $drv_row_margin + $hp}]
+    set yv0 [expr {$y_pp + $drv_tap_space}]
+    set yv1 [expr {$yv0 + $drv_rail_w}]
+    set pwell_bot 1e9
+    foreach name $drv_prow {
+        set m $meas($name)
+        set oy [expr {$y_pp - [lindex [dict get $m poly] 3]}]
+        put [dict get $m def] $name $ox($name) $oy
+        foreach s [drv_leads $dev($name) $m $ox($name) $oy VDD p $yv0] {
+            lassign $s net x y
+            lappend terms [list $net $x $y p]
+        }
+        set pwell_bot [expr {min($pwell_bot, [lindex [dict get $m diff] 1] + $oy - 0.5)}]
+    }
+    # one well over row and tap
+    rect nwell [expr {$xb0 - 0.7}] $pwell_bot [expr {$xb1 + 0.3}] [expr {$yv1 + 0.3}]
+
+    # stubs to the tracks
+    foreach t $terms {
+        lassign $t net x y kind
+        set ty $yt($net)
+        switch -- $kind {
+            n - r {
+                # M3.d
+                set s0 [expr {min($y, $ty) - 0.15}]
+                set s1 [expr {max($y, $ty) + 0.15}]
+                if {$s1 - $s0 < 0.75} {
+                    if {$y < $ty} {
+                        set s0 [expr {$s1 - 0.75}]
+                    } else {
+                        set s1 [expr {$s0 + 0.75}]
+                    }
+                }
+                rect metal3 [expr {$x - 0.1}] $s0 [expr {$x + 0.1}] $s1
+                cut via3 $x $ty
+            }
+            p {
+                rect metal5 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+                cut via4 $x $ty
+            }
+        }
+    }
+
+    # rails over their taps
+    set xr0 [expr {$cb_w - 8.2}]
+    rect metal1 $xr0 0 $xb1 $drv_rail_w
+    rect psd [expr {$xb0 - 0.4}] 0.2 [expr {$xb1 - 0.2}] [expr {$drv_rail_w - 0.2}]
+    rect psc [expr {$xb0 - 0.3}] 0.3 [expr {$xb1 - 0.3}] [expr {$drv_rail_w - 0.3}]
+    rect metal1 [expr {$xb0 - 0.6}] $yv0 $xb1 $yv1
+    rect nsd [expr {$xb0 - 0.4}] [expr {$yv0 + 0.2}] [expr {$xb1 - 0.2}] [expr {$yv1 - 0.2}]
+    rect nsc [expr {$xb0 - 0.3}] [expr {$yv0 + 0.3}] [expr {$xb1 - 0.3}] [expr {$yv1 - 0.3}]
+
+    # Cb: VSS and GL
+    # Keep the via stacks in the plates' outer 0.6 um: no via under the MIM.
+    set hc [expr {max($cb_h, $yv1)}]
+    put [dict get $meas(Cb) def] Cb $cb_ox $cb_oy
+    set sx0 [expr {$cb_w - 8.0}]
+    set sx1 [expr {$cb_w - 1.0}]
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer $sx0 0 $sx1 [expr {$drv_rail_w - 0.1}]
+    }
+    foreach layer {via1 via2 via3 via4} {
+        rect $layer [expr {$sx0 + 0.1}] 0.1 [expr {$sx1 - 0.1}] 0.5
+    }
+    set y $yt(GL)
+    set h [expr {$drv_island / 2.0}]
+    lassign [shift [dict get $meas(Cb) tm1] $cb_ox $cb_oy] t0 u0 t1 u1
+    rect metal6 [expr {$t1 - 2.0}] [expr {$y - $h}] [expr {$x_gl + $h}] [expr {$y + $h}]
+    rect metal5 [expr {$x_gl - $h}] [expr {$y - $h}] [expr {$x_gl + $h}] [expr {$y + $h}]
+    rect via5 [expr {$x_gl - 0.45}] [expr {$y - 0.45}] [expr {$x_gl + 0.45}] [expr {$y + 0.45}]
+    cut via4 $x_gl $y
+
+    # Cc: X3 and G
+    set cc_ox [expr {$xk1 - [lindex [dict get $meas(Cc) m5] 2]}]
+    set cc_oy [expr {-[lindex [dict get $meas(Cc) m5] 1]}]
+    put [dict get $meas(Cc) def] Cc $cc_ox $cc_oy
+    lassign [shift [dict get $meas(Cc) tm1] $cc_ox $cc_oy] t0 u0 t1 u1
+    set y $yt(X3)
+    if {$y - $h > $u1 - 1.0} {
+        error "track X3 at $y um lies above Cc's top plate ($u0 to $u1 um)"
+    }
+    rect metal6 [expr {$x_x3 - $h}] [expr {$y - $h}] [expr {$t0 + 2.0}] [expr {$y + $h}]
+    rect metal5 [expr {$x_x3 - $h}] [expr {$y - $h}] [expr {$x_x3 + $h}] [expr {$y + $h}]
+    rect via5 [expr {$x_x3 - 0.45}] [expr {$y - 0.45}] [expr {$x_x3 + 0.45}] [expr {$y + 0.45}]
+    cut via4 $x_x3 $y
+    # G spine on the right edge
+    set ys1 [expr {max($cc_h, $yr1 + 1.0)}]
+    rect metal2 $xs0 0 $xk1 $ys1
+    foreach layer {metal3 metal4} {
+        rect $layer $xs0 0.1 $xk1 [expr {$cc_h - 0.1}]
+    }
+    foreach layer {via2 via3 via4} {
+        rect $layer [expr {$xk1 - 0.5}] 0.2 [expr {$xk1 - 0.1}] [expr {$cc_h - 0.2}]
+    }
+
+    # Cin: IN0
+    set ci_y0 [expr {max($cc_h + $drv_cap_gap, $yt(X3) + $h + 1.64 - 0.8)}]
+    set ci_ox [expr {$xk1 - [lindex [dict get $meas(Cin) m5] 2]}]
+    set ci_oy [expr {$ci_y0 - [lindex [dict get $meas(Cin) m5] 1]}]
+    put [dict get $meas(Cin) def] Cin $ci_ox $ci_oy
+    set y $yt(IN0)
+    rect metal5 [expr {$x_in0 - 0.5}] [expr {$y - 0.3}] [expr {$x_in0 + 0.5}] [expr {$ci_y0 + 1.5}]
+    rect metal5 [expr {$x_in0 - 0.5}] [expr {$ci_y0 + 0.5}] [expr {$xk1 - $ci_w + 1.0}] \
+        [expr {$ci_y0 + 1.5}]
+    cut via4 $x_in0 $y
+    lassign [shift [dict get $meas(Cin) tm1] $ci_ox $ci_oy] t0 u0 t1 u1
+
+    # ports RFIN EN VDD VSS GL G
+    pin RFIN metal6 1 [expr {$t0 + 1.0}] [expr {$u0 + 1.0}] [expr {$t0 + 3.0}] [expr {$u0 + 3.0}]
+    lassign $span(EN) lo hi
+    pin EN metal4 2 $lo [expr {$yt(EN) - 0.15}] [expr {$lo + 0.5}] [expr {$yt(EN) + 0.15}]
+    pin VDD metal1 3 $xb0 $yv0 [expr {$xb0 + 2.0}] $yv1
+    pin VSS metal1 4 $xb0 0 [expr {$xb0 + 2.0}] $drv_rail_w
+    lassign $span(GL) lo hi
+    pin GL metal4 5 $lo [expr {$yt(GL) - 0.15}] [expr {$lo + 0.5}] [expr {$yt(GL) + 0.15}]
+    pin G metal2 6 $xs0 0.5 $xk1 1.5
+    lassign $span(IN0) lo hi
+    box [g $lo]um [g [expr {$yt(IN0) - 0.15}]]um [g [expr {$lo + 0.5}]]um [g [expr {$yt(IN0) + 0.15}]]um
+    uplevel #0 [list label IN0 c metal4]
+    # Add EXTBlock over each rppd as mask hints in internal units: Magic's GDS leaves the
+    # layer out, and it reads hints in the current units.
+    units internal
+    uplevel #0 [list property MASKHINTS_EXTBLOCK [join [lmap v $extblock {expr {round($v * 200.0)}}]]]
+    units microns
+    return [list 0 0 $xk1 [expr {max($hc, $ci_y0 + $ci_h)}]]
+}

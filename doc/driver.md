@@ -3,7 +3,7 @@
 The driver takes the carrier at RFIN and drives the switch's gate G through a resonant gate network. It
 is built from sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd only. Its devices and their sizes come from
 design/classe_lv.design through `::alclass::driver::devices` (tcl/alclass/driver.tcl), which writes
-netlist/classe_lv_drv.spice. The sizes in the record are first sizes from the plan's scratch driver
+netlist/classe_lv_drv.spice. The layout is drawn by layout/driver.tcl from the same device list. The sizes in the record are first sizes from the plan's scratch driver
 (finding F5), scaled to the record's 50-finger switch; the sizing by simulation that the driver issue asks
 for is not built yet (section 4).
 
@@ -54,9 +54,21 @@ The figures below are from `signoff sim signoff/classe_lv.toml idle --schematic`
 | ss 85 C | 0.61 uA | 5 uA | -105.0 dBm | -40 dBm |
 
 With EN low and the 0 dBm carrier, inv0's input swung from -0.30 to 0.97 V at ff 85 C and 1.08 V while G
-stayed within 50 uV of ground (the same run's off.dat). The schematic has no coupling between the cells'
-wires, so the isolation after extraction will be lower than these figures show; both rows stay pending
-until the layout exists.
+stayed within 50 uV of ground (the same run's off.dat).
+
+On the cells' extracted netlists (signoff's rc extraction of classe_lv_drv and classe_lv_sw, with the
+bench's ideal Cb, Cp and inductors), `signoff run signoff/classe_lv.toml --only spec` on the working tree
+that became commit 0a6e0c1 (2026-12-22) gave the figures below; both rows pass at every corner and VDD
+point.
+
+| row | worst figure | where | limit |
+|---|---|---|---|
+| idle_current | 1.624 uA | ff 85 C, VDD 1.32 V, VPA x 1.1 | 5 uA |
+| isolation | -46.9 dBm | ss 85 C, VDD 1.08 V, 0 dBm | -40 dBm |
+
+The isolation falls from -104.7 dBm on the schematic to -46.9 dBm, because the extracted wiring couples
+the carrier past the gated chain, so it holds by 6.9 dB. The whole block's layout will add its own
+wiring.
 
 ## 3. First points of the gate drive
 
@@ -95,7 +107,7 @@ The following parts of the driver issue are not built. Each stays in signoff/pen
 |---|---|
 | sizing by simulation (the smallest chain that holds the duty at every corner, VDD and drive level; the VDD power budget) | not built; the record holds first sizes |
 | the drive bench and row duty | not built; the study above shows duty 30% at ss 85 C, 1.08 V |
-| the layout of classe_lv_drv, its drc, lvs and pex | not built |
+| the layout of classe_lv_drv | built by layout/driver.tcl (89.5 x 27.2 um, 2433 um2): drc, lvs and pex pass; Rd sets its width and Cb its height |
 | soft start and the start-up gate-oxide figure (S3) | not built |
 | mismatch of inv0 and inv1 at ss 85 C (F5) | not run |
 | run time on extracted netlists (S2) | not measured |

@@ -13,7 +13,7 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
 | The driver's chain does not switch at ss 85 C and VDD 1.08 V with a -10 dBm carrier: duty 0% with inv1 directly coupled, 30.3% with inv1 AC-coupled and self-biased, 44.5% with inv0 and inv1 doubled (row duty asks 45 to 55%). The input stages have about 70 mV of gate drive at their trip point there. | tests/cases/driver_study/results.txt; doc/driver.md, section 3 | the driver issue |
 | The idle and off benches run at a fixed 2 ps step, which no convergence check against a 1 ps run has set yet (the rule of doc/ci-budget.md). | benches/off.sp | the driver issue |
-| The off bench's isolation (-104.7 dBm at worst) is the schematic's, which has no coupling between wires; the driver's layout does not exist yet, so no extracted figure stands. | doc/driver.md, section 2 | the driver issue |
+| Row isolation holds by 6.9 dB on the cells' extracted netlists (-46.9 dBm at ss 85 C, 1.08 V, against -104.7 dBm on the schematic), with the bench's ideal Cb, Cp and inductors; the whole block's wiring is not in it yet. The driver's X3 runs on one 0.3 um Metal4 track, which has not been checked against its peak current. | doc/driver.md, section 2; layout/driver.tcl | the driver issue |
 | The benches' network (Cb and Cp) is ideal capacitors in the bench and the switch cell's Csh is the record's 0.12 pF, not Step 2's 0.656 pF; Step 3 and the whole block's netlist replace both. | benches/idle.sp, benches/off.sp; tests/cases/driver_study | the driver issue |
 
 No test case fails at present (`tclsh tests/all.tcl`: every test passes).
