@@ -58,7 +58,7 @@ stayed within 50 uV of ground (the same run's off.dat).
 
 On the cells' extracted netlists (signoff's rc extraction of classe_lv_drv and classe_lv_sw, with the
 bench's ideal Cb, Cp and inductors), `signoff run signoff/classe_lv.toml --only spec` on the working tree
-that became commit 0a6e0c1 (2026-12-22) gave the figures below; both rows pass at every corner and VDD
+that became commit c101a08 (2026-12-22) gave the figures below; both rows pass at every corner and VDD
 point.
 
 | row | worst figure | where | limit |
