@@ -58,7 +58,7 @@ test driver-5 {an unknown kit and an unknown cell are refused} -body {
 test driver-6 {the gated stages: header and footer twice the stage, on EN and its inverse} -body {
     set lines [device_lines [::alclass::driver::netlist_text $rec]]
     lmap name {XM0h XM0f} {lsearch -inline -index 0 $lines $name}
-} -result {{XM0h H0 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8} {XM0f F0 EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4}}
+} -result {{XM0h H0 ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=32} {XM0f F0 EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16}}
 
 # ---- sizing figures --------------------------------------------------------------------------
 # By hand: omega = 2 pi 2.45e9 = 1.539380e10 rad/s, omega^2 = 2.369692e20; the committed tt gate load

@@ -17,7 +17,7 @@ namespace eval ::alclass::driver {
     variable enable_n        1
     variable enable_p        2
     variable pass_fingers    1
-    variable pullup_fingers  1
+    variable rest_fingers    1
     variable feed_fingers    2
 }
 
@@ -34,14 +34,14 @@ proc ::alclass::driver::part {name model pins w l} {
 }
 
 # Every device of the driver cell from the record, in netlist order. Internal nets: ENB (EN
-# inverted), IN0 (inv0's input), H0, F0, H1, F1 (header and footer nodes), FB (feedback), X0 to
-# X3 (stage outputs), RT (replica feed).
+# inverted), IN0 and IN1 (inv0's and inv1's inputs), H0, F0, H1, F1 (header and footer nodes), FB
+# (feedback), X0 to X3 (stage outputs), RT (replica feed), RB2 and RB (replica stack).
 proc ::alclass::driver::devices {rec} {
     variable gate_ratio
     variable enable_n
     variable enable_p
     variable pass_fingers
-    variable pullup_fingers
+    variable rest_fingers
     variable feed_fingers
     set wf [::alclass::record::get $rec drv_finger_w_um]
     set l [::alclass::record::get $rec drv_l_um]
@@ -66,7 +66,7 @@ proc ::alclass::driver::devices {rec} {
         [dict create name Mk_p kind mos model $pmos pins {IN0 IN0 VDD VDD} nf 1 w $kw l $kl]
 
     # inv0 and inv1, each with a header and a footer
-    foreach stage {0 1} in {IN0 X0} x {X0 X1} h {H0 H1} f {F0 F1} {
+    foreach stage {0 1} in {IN0 IN1} x {X0 X1} h {H0 H1} f {F0 F1} {
         lappend out [mos M${stage}h $pmos $h ENB VDD VDD [expr {$gate_ratio * $p($stage)}] $wf $l] \
             [mos M${stage}p $pmos $x $in $h VDD $p($stage) $wf $l] \
             [mos M${stage}n $nmos $x $in $f VSS $n($stage) $wf $l] \
@@ -79,8 +79,13 @@ proc ::alclass::driver::devices {rec} {
         [mos Mt_n $nmos FB EN IN0 VSS $pass_fingers $wf $l] \
         [mos Mt_p $pmos FB ENB IN0 VDD $pass_fingers $wf $l]
 
-    # inv1's output rests high while EN is low
-    lappend out [mos M1u $pmos X1 EN VDD VDD $pullup_fingers $wf $l]
+    # inv1 AC-coupled and self-biased, so that inv0's offset from inv1's trip point does not
+    # propagate; its output rests low while EN is low, so the last stage rests low too
+    lappend out [part C01 cap_cmim {X0 IN1} [::alclass::record::get $rec drv_c01_w_um] \
+        [::alclass::record::get $rec drv_c01_l_um]] \
+        [part Rfb1 rppd {X1 IN1 VSS} [::alclass::record::get $rec drv_rfb1_w_um] \
+        [::alclass::record::get $rec drv_rfb1_l_um]] \
+        [mos M1d $nmos X1 ENB VSS VSS $rest_fingers $wf $l]
 
     # inv2 and the skewed last stage inv3
     foreach stage {2 3} in {X1 X2} x {X2 X3} {
@@ -94,13 +99,21 @@ proc ::alclass::driver::devices {rec} {
         [part Rd rppd {G GL VSS} [::alclass::record::get $rec drv_rd_w_um] \
         [::alclass::record::get $rec drv_rd_l_um]]
 
-    # replica bias on GL, fed while EN is high and pulled low while it is low
-    set rf [::alclass::record::count $rec drv_replica_fingers]
+    # Replica bias on GL. Two replica diodes in a stack set RB2; a follower from RB2, loaded by
+    # its own replica diode, drives GL, so GL sits at the replica's voltage and charges Cb within
+    # a few carrier cycles after EN rises. EN low stops the feed and pulls RB2 and GL low.
+    set unit [::alclass::record::count $rec drv_replica_fingers]
+    set ratio [::alclass::record::count $rec drv_buffer_ratio]
     set sw [::alclass::record::get $rec switch_finger_w_um]
+    set sl [::alclass::record::get $rec switch_l_um]
     lappend out [mos Mrs $pmos RT ENB VDD VDD $feed_fingers $wf $l] \
-        [part Rr rppd {RT GL VSS} [::alclass::record::get $rec drv_rr_w_um] \
+        [part Rr rppd {RT RB2 VSS} [::alclass::record::get $rec drv_rr_w_um] \
         [::alclass::record::get $rec drv_rr_l_um]] \
-        [mos Mr $nmos GL GL VSS VSS $rf $sw [::alclass::record::get $rec switch_l_um]] \
+        [mos Mst $nmos RB2 RB2 RB VSS $unit $sw $sl] \
+        [mos Mr $nmos RB RB VSS VSS $unit $sw $sl] \
+        [mos Mfol $nmos VDD RB2 GL VSS [expr {$ratio * $unit}] $sw $sl] \
+        [mos Mbl $nmos GL GL VSS VSS [expr {$ratio * $unit}] $sw $sl] \
+        [mos Moff2 $nmos RB2 ENB VSS VSS [::alclass::record::count $rec drv_pulldown_fingers] $wf $l] \
         [mos Moff $nmos GL ENB VSS VSS [::alclass::record::count $rec drv_pulldown_fingers] $wf $l] \
         [part Cb cap_cmim {GL VSS} [::alclass::record::get $rec drv_cb_w_um] \
         [::alclass::record::get $rec drv_cb_l_um]]

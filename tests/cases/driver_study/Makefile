@@ -2,7 +2,7 @@
 # Makefile: reruns the driver's first study points
 # ==========================================================================================
 # make -C tests/cases/driver_study writes build/driver_study/results.txt at the top of the
-# checkout and prints it; ten ngspice runs in parallel, about a minute on 8 cores.
+# checkout and prints it; eleven ngspice runs in parallel, about a minute on 8 cores.
 
 HERE  := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 TOP   := $(abspath $(HERE)/../../..)
