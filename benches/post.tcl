@@ -14,9 +14,15 @@ namespace eval ::post {
     # ---- figures of each bench -------------------------------------------------------------
     variable figures {
         pa     {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc}
-        drive  {edge_ps duty_pct}
+        drive  {edge_ps duty_pct vgs_in_v vgox_v}
         idle   {i_ua}
         off    {pout_dbm}
+    }
+
+    # ---- columns that differ from measure.tcl's names ------------------------------------------
+    # The benches probe inv0's input inside the driver instance.
+    variable columns {
+        drive  {input v(xdrv.in0)}
     }
 
     # ---- band bench: carrier frequencies in GHz, one file each ------------------------------
@@ -79,6 +85,9 @@ proc ::post::main {argv} {
         error "post: no bench named $bench\n[usage]"
     }
     dict set opts figures [dict get $figures $bench]
+    if {[dict exists $::post::columns $bench]} {
+        dict set opts columns [dict get $::post::columns $bench]
+    }
     return [::alclass::measure::lines [::alclass::measure::figures [file join $dir $bench.dat] $opts]]
 }
 

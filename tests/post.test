@@ -100,10 +100,10 @@ test post-4 {idle: VDD 2 uA and VPA 1.5 uA, 3.5 uA} -body {
     list $status $out
 } -result {0 {i_ua = 3.5}}
 
-test post-5 {drive at tt: 10-90 % over 0.8 x 2 T/20 = 32.6531 ps, above 0.4774 V for (12 - 0.4774/0.3)/20 = 52.0433 %} -body {
+test post-5 {drive at tt: 10-90 % over 0.8 x 2 T/20 = 32.6531 ps, above 0.4774 V for (12 - 0.4774/0.3)/20 = 52.0433 %, inv0's input 1.2 - 0.55 V from VDD, the gate's 1.2 V peak over drain - gate} -body {
     lassign [post drive [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt]] status out
     concat $status [printed $out]
-} -match printed -result {0 edge_ps 32.6531 duty_pct 52.0433}
+} -match printed -result {0 edge_ps 32.6531 duty_pct 52.0433 vgs_in_v 0.65 vgox_v 1.2}
 
 # ---- failures ----------------------------------------------------------------------------
 test post-6 {SIGNOFF_DIR unset fails} -body {

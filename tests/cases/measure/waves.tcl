@@ -303,11 +303,14 @@ proc ::waves::edge_fall {dir name} {
         }}}]]
 }
 
-# standard drive
+# standard drive, with inv0's input probed in the driver and a steady drain
 proc ::waves::drive {dir name} {
     write [file join $dir $name] [dict create \
-        time  [times] \
-        v(g)  [trace {::waves::gate 1.2}]]
+        time         [times] \
+        v(g)         [trace {::waves::gate 1.2}] \
+        v(xdrv.in0)  [constant 0.55] \
+        v(vdd)       [constant $::waves::vdd] \
+        v(drain)     [constant 0.3]]
 }
 
 # input overshoot or undershoot
