@@ -111,4 +111,15 @@ test driver-14 {a device table without the corner's C_gg, or without the supply'
         [catch {::alclass::driver::replica_feed $table tt 4 1.32} m2] $m2
 } -match glob -result {1 {device table */device_lv_nmos.csv: 0 rows of cgg at corner tt, not one} 1 {device table */device_lv_nmos.csv: no imax at corner tt, V_gs 1.32, V_ds 1.32}}
 
+test driver-15 {alclass driver prints L_g at tt as the params file has it, and the rppd values by hand} -body {
+    lassign [alclass driver] status out
+    # Rr: 260 ohm/sq x 50 um / 0.506 um = 25.69 kohm
+    list $status [regexp -line {^l_gate_nh_tt = 17.19$} $out] [regexp -line {^rr_kohm = 25.69$} $out]
+} -result {0 1 1}
+
+test driver-16 {alclass driver with a device table that is no table fails, naming it} -body {
+    set bad [write_file [file join $dir garbled.csv] "corner,figure\ntt,cgg\n"]
+    alclass driver --device $bad
+} -match glob -result {1 {alclass: device table */garbled.csv, line 1: the header is not corner,figure,vgs_v,vds_v,value,unit}}
+
 cleanupTests

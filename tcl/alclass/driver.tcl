@@ -4,6 +4,7 @@
 
 package require alclass::record
 package require alclass::device
+package require alclass::spec
 
 namespace eval ::alclass::driver {
 
@@ -218,6 +219,45 @@ proc ::alclass::driver::replica_feed {table corner fingers vdd} {
     set vth [::alclass::device::only $table $corner vth]
     set i [expr {$replica_frac * $imax * $fingers}]
     return [list $i [expr {($vdd - $vth) / $i}]]
+}
+
+# An rppd's resistance (ohm) from its width and length (um), the inverse of rppd_length.
+proc ::alclass::driver::rppd_r {w l} {
+    variable rppd_sheet
+    variable rppd_dw_um
+    return [expr {$rppd_sheet * $l / ($w + $rppd_dw_um)}]
+}
+
+# The sizing figures of the record's driver, one `name = value` a line: the gate load and L_g at
+# each corner, the replica's target current and the stack current its feed gives (both diodes of
+# the stack at the corner's threshold), and the values of the caps and resistors.
+proc ::alclass::driver::report {spec table rec} {
+    set f0 [::alclass::spec::get $spec f0_hz]
+    set vdd [format %.3f [::alclass::spec::get $spec vdd_v]]
+    set c_bias [cmim_c [::alclass::record::get $rec drv_cb_w_um] [::alclass::record::get $rec drv_cb_l_um]]
+    set unit [::alclass::record::count $rec drv_replica_fingers]
+    set rr [rppd_r [::alclass::record::get $rec drv_rr_w_um] [::alclass::record::get $rec drv_rr_l_um]]
+    set lines [list "# driver sizing figures of [file tail [dict get $rec _path]] at VDD $vdd V, cap_typ and res_typ"]
+    foreach corner [::alclass::spec::corner_names $spec] {
+        set cg [gate_load $table $rec $corner]
+        lassign [replica_feed $table $corner $unit $vdd] i_target -
+        set vth [::alclass::device::only $table $corner vth]
+        lappend lines [format "c_gg_pf_%s = %.4g" $corner [expr {$cg * 1e12}]] \
+            [format "l_gate_nh_%s = %.4g" $corner [expr {[l_gate $cg $c_bias $f0] * 1e9}]] \
+            [format "replica_target_ua_%s = %.4g" $corner [expr {$i_target * 1e6}]] \
+            [format "replica_feed_ua_%s = %.4g" $corner [expr {($vdd - 2.0 * $vth) / $rr * 1e6}]]
+    }
+    foreach {name w l} {cin drv_cin_w_um drv_cin_l_um c01 drv_c01_w_um drv_c01_l_um cc drv_cc_w_um drv_cc_l_um
+                        cb drv_cb_w_um drv_cb_l_um} {
+        lappend lines [format "%s_pf = %.4g" $name \
+            [expr {[cmim_c [::alclass::record::get $rec $w] [::alclass::record::get $rec $l]] * 1e12}]]
+    }
+    foreach {name w l} {rfb drv_rfb_w_um drv_rfb_l_um rfb1 drv_rfb1_w_um drv_rfb1_l_um rd drv_rd_w_um drv_rd_l_um
+                        rr drv_rr_w_um drv_rr_l_um} {
+        lappend lines [format "%s_kohm = %.4g" $name \
+            [expr {[rppd_r [::alclass::record::get $rec $w] [::alclass::record::get $rec $l]] / 1e3}]]
+    }
+    return "[join $lines \n]\n"
 }
 
 # ---- bench parameters ----------------------------------------------------------------------
