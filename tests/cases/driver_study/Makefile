@@ -1,8 +1,9 @@
 # ==========================================================================================
 # Makefile: reruns the driver's first study points
 # ==========================================================================================
-# make -C tests/cases/driver_study writes build/driver_study/results.txt at the top of the
-# checkout and prints it; eleven ngspice runs in parallel, about a minute on 8 cores.
+# make -C tests/cases/driver_study writes build/driver_study/results.txt (the committed driver at
+# every corner) and build/driver_power/power.txt (its VDD power by stage and the gate tank's loss)
+# at the top of the checkout and prints them; 19 ngspice runs in parallel, about two minutes on 8 cores.
 
 HERE  := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 TOP   := $(abspath $(HERE)/../../..)
@@ -13,6 +14,9 @@ all:
 	rm -rf $(BUILD) && mkdir -p $(BUILD)
 	tclsh $(HERE)/study.tcl > $(BUILD)/results.txt.tmp && mv $(BUILD)/results.txt.tmp $(BUILD)/results.txt
 	@cat $(BUILD)/results.txt
+	mkdir -p $(TOP)/build/driver_power
+	tclsh $(HERE)/power.tcl > $(TOP)/build/driver_power/power.txt.tmp && mv $(TOP)/build/driver_power/power.txt.tmp $(TOP)/build/driver_power/power.txt
+	@cat $(TOP)/build/driver_power/power.txt
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(TOP)/build/driver_power

@@ -53,7 +53,7 @@ foreach {name corner vdd pin vpa rdc} $points {
     set amp [expr {sqrt(8.0 * 50 * 1e-3 * pow(10, $pin / 10.0))}]
     set deck [string map [list @PROC@ $process @PAS@ $passive @TEMP@ $temp @DRV@ $net \
         @MODEL@ [file join $root models inductor_q15.spice] @SWITCH@ [file join $root netlist classe_lv_sw.spice] \
-        @VDD@ $vdd @VPA@ $vpa @PERIOD@ [expr {1 / 2.45e9}] @AMP@ $amp @LG@ $lgate @RDC@ $rdc @CEXTRA@ 0.69p] $template]
+        @VDD@ $vdd @VPA@ $vpa @PERIOD@ [expr {1 / 2.45e9}] @AMP@ $amp @LG@ $lgate @RDC@ $rdc @CEXTRA@ 0] $template]
     lappend runs [dict create name $name deck $deck names {}]
 }
 ::alclass::spice::run_all ihp-sg13g2 [file join $base runs] $runs
