@@ -6,8 +6,8 @@ namespace eval ::alclass::layout {
 
     # ---- transistor rows -----------------------------------------------------------------------
     # left to right, inv0 far from G
-    variable drv_prow       {Mrs Men_p Mk_p Mt_p M0h M0p M1h M1p M1u M2p M3p}
-    variable drv_nrow       {Mr Moff Men_n Mk_n Mt_n M0f M0n M1f M1n M2n M3n}
+    variable drv_prow       {Mrs Men_p Mk_p Mt_p M0h M0p M1h M1p M2p M3p}
+    variable drv_nrow       {Mst Mr Mfol Mbl Moff2 Moff Men_n Mk_n Mt_n M0f M0n M1f M1n M1d M2n M3n}
 
     # ---- clearances, each at least its rule in the SG13G2 Layout Rules -------------------------
     variable drv_diff_gap   0.80   ;# diffusion to the next device's, room for a gate column
@@ -16,8 +16,10 @@ namespace eval ::alclass::layout {
     variable drv_pad_len    0.72   ;# via pads, Mn.d area 0.144 at 0.2 um
     variable drv_col_space  0.45   ;# stub centres on one layer (Mn.a 0.2 + Mn.b 0.21)
     variable drv_track_w    0.30   ;# Metal4 tracks
+    variable drv_x3_track_w 1.00   ;# X3, inv3's output current to Cc
     variable drv_track_gap  0.30
     variable drv_row_margin 0.80   ;# transistor rows to the channel's tracks and resistors
+    variable drv_top_gap    0.30   ;# VDD rail to C01's bottom plate
     variable drv_res_pitch  2.00   ;# resistor rows
     variable drv_res_gap    1.50   ;# resistors in one row, end to end
     variable drv_cap_gap    0.80   ;# Metal5 plate to an island or a lead (M5 wide spacing)
@@ -244,8 +246,11 @@ proc ::alclass::layout::draw_driver {rec} {
     variable drv_tap_space
     variable drv_rail_w
     variable drv_track_w
+    variable drv_x3_track_w
     variable drv_track_gap
     variable drv_row_margin
+    variable drv_top_gap
+    variable drv_pad_len
     variable drv_res_pitch
     variable drv_res_gap
     variable drv_cap_gap
@@ -257,16 +262,18 @@ proc ::alclass::layout::draw_driver {rec} {
 
     # devices from the record
     set mos {}
+    set res {}
     foreach d [::alclass::driver::devices $rec] {
         set dev([dict get $d name]) $d
-        if {[dict get $d kind] eq "mos"} {
-            lappend mos [dict get $d name]
+        switch -- [dict get $d kind] {
+            mos {lappend mos [dict get $d name]}
+            res {lappend res [dict get $d name]}
         }
     }
     if {[lsort [concat $drv_prow $drv_nrow]] ne [lsort $mos]} {
         error "the driver's transistors are [lsort $mos]; the rows hold [lsort [concat $drv_prow $drv_nrow]]"
     }
-    foreach name {Cin Cc Cb Rfb Rd Rr} {
+    foreach name {Cin C01 Cc Cb Rd} {
         if {![info exists dev($name)]} {
             error "the driver has no device $name"
         }
@@ -274,11 +281,11 @@ proc ::alclass::layout::draw_driver {rec} {
     foreach name $mos {
         set meas($name) [drv_mos $top $dev($name)]
     }
-    foreach name {Cin Cc Cb} {
+    foreach name {Cin C01 Cc Cb} {
         set meas($name) [generate $top sg13g2::cap_cmim [list w [dict get $dev($name) w] \
             l [dict get $dev($name) l] nx 1 ny 1 dummy 0 guard 0] {m5 metal5 tm1 {metal6,mimcc}}]
     }
-    foreach name {Rfb Rd Rr} {
+    foreach name $res {
         set meas($name) [generate $top sg13g2::rppd [list w [dict get $dev($name) w] \
             l [dict get $dev($name) l] m 1 nx 1 bar 0 guard 0 doports 0] \
             {poly {pres,poly,pc} m2 metal2}]
@@ -336,17 +343,25 @@ proc ::alclass::layout::draw_driver {rec} {
         set ntop [expr {max($ntop, [lindex [dict get $m all] 3] + $oy)}]
     }
 
-    # resistors under the channel
+    # resistors under the channel, Rd's row first
     set yr1 [expr {$ntop + $drv_row_margin + 0.6}]
-    set yr2 [expr {$yr1 + $drv_res_pitch}]
     set extblock {}
     set rplace [list Rd $yr1 [expr {$xs0 - 0.5 - $rd_len / 2.0}]]
-    lassign [dict get $meas(Rr) poly] a0 b0 a1 b1
-    set rr_len [expr {$b1 - $b0}]
-    lassign [dict get $meas(Rfb) poly] a0 b0 a1 b1
-    set rf_len [expr {$b1 - $b0}]
-    lappend rplace Rr $yr2 [expr {0.6 + $rr_len / 2.0}] \
-        Rfb $yr2 [expr {0.6 + $rr_len + $drv_res_gap + $rf_len / 2.0}]
+    set yrn [expr {$yr1 + $drv_res_pitch}]
+    set xr 0.6
+    foreach name $res {
+        if {$name eq "Rd"} {
+            continue
+        }
+        lassign [dict get $meas($name) poly] a0 b0 a1 b1
+        set len [expr {$b1 - $b0}]
+        if {$xr > 0.6 && $xr + $len > $xs0 - 1.0} {
+            set yrn [expr {$yrn + $drv_res_pitch}]
+            set xr 0.6
+        }
+        lappend rplace $name $yrn [expr {$xr + $len / 2.0}]
+        set xr [expr {$xr + $len + $drv_res_gap}]
+    }
     set rcols $ncols
     foreach {name y xc} $rplace {
         set m $meas($name)
@@ -404,20 +419,65 @@ proc ::alclass::layout::draw_driver {rec} {
     }
     set cterms [list [list GL $x_gl] [list IN0 $x_in0] [list X3 $x_x3]]
 
+    # Metal5 leads over the P row
+    set pcols [lmap t $pterms {lindex $t 1}]
+    set ucols {}
+    # C01: X0's island and IN1's lead
+    lassign [dict get $meas(C01) m5] a0 b0 a1 b1
+    set c01_w [expr {$a1 - $a0}]
+    set c01_h [expr {$b1 - $b0}]
+    set x0s {}
+    foreach t $pterms {
+        if {[lindex $t 0] eq "X0"} {
+            lappend x0s [lindex $t 1]
+        }
+    }
+    set c_x0 [free_column $pcols [tcl::mathfunc::max {*}$x0s] 1 $xb1]
+    if {$c_x0 eq ""} {
+        error "no free Metal5 column for X0's lead to C01"
+    }
+    lappend pcols $c_x0
+    set c01_x0 [expr {$c_x0 + $drv_island / 2.0 + $drv_cap_gap}]
+    set c_in1 [free_column $pcols [expr {$c01_x0 + 0.5}] 1 [expr {$c01_x0 + $c01_w - 0.5}]]
+    if {$c_in1 eq ""} {
+        error "no free Metal5 column under C01 for IN1's lead"
+    }
+    lappend pcols $c_in1
+    lappend ucols [list X0 $c_x0] [list IN1 $c_in1]
+    # the N row's VDD strips
+    set vdds {}
+    foreach t $terms {
+        if {[lindex $t 0] eq "VDD"} {
+            lappend vdds [lindex $t 1]
+        }
+    }
+    if {[llength $vdds]} {
+        set c_vdd [free_column $pcols [tcl::mathfunc::min {*}$vdds] 1 $xb1]
+        if {$c_vdd eq ""} {
+            error "no free Metal5 column for the N row's VDD tie"
+        }
+        lappend pcols $c_vdd
+        lappend ucols [list VDD $c_vdd]
+    }
+
     # tracks, left edge first
     foreach t $terms {
         lappend xs([lindex $t 0]) [lindex $t 1]
     }
-    foreach t [concat $pterms $cterms] {
+    foreach t [concat $pterms $cterms $ucols] {
         lappend xs([lindex $t 0]) [lindex $t 1]
     }
     set spans {}
     foreach net [array names xs] {
-        if {$net in {VDD VSS G RFIN}} {
+        if {$net in {VSS G RFIN}} {
             error "net $net reached the channel"
         }
         set lo [expr {[tcl::mathfunc::min {*}$xs($net)] - 0.25}]
         set hi [expr {[tcl::mathfunc::max {*}$xs($net)] + 0.25}]
+        # X3 into its island's whole width
+        if {$net eq "X3"} {
+            set hi [expr {max($hi, $x_x3 + $drv_island / 2.0)}]
+        }
         lappend spans [list $net $lo $hi]
     }
     set ends {}
@@ -435,14 +495,26 @@ proc ::alclass::layout::draw_driver {rec} {
         set track($net) $k
         set span($net) [list $lo $hi]
     }
-    set pitch_t [expr {$drv_track_w + $drv_track_gap}]
-    set yt0 [expr {$ntop + $drv_row_margin}]
+    # each lane as wide as its widest track
     foreach net [array names track] {
-        set yt($net) [g [expr {$yt0 + $track($net) * $pitch_t + $drv_track_w / 2.0}]]
-        lassign $span($net) lo hi
-        rect metal4 $lo [expr {$yt($net) - $drv_track_w / 2.0}] $hi [expr {$yt($net) + $drv_track_w / 2.0}]
+        set tw($net) [expr {$net eq "X3" ? $drv_x3_track_w : $drv_track_w}]
+        set k $track($net)
+        if {![info exists lane_w($k)] || $lane_w($k) < $tw($net)} {
+            set lane_w($k) $tw($net)
+        }
     }
-    set ytop [expr {max($yt0 + [llength $ends] * $pitch_t, $yr2 + 1.0)}]
+    set yt0 [expr {$ntop + $drv_row_margin}]
+    set yc $yt0
+    for {set k 0} {$k < [llength $ends]} {incr k} {
+        set lane_y($k) [expr {$yc + $lane_w($k) / 2.0}]
+        set yc [expr {$yc + $lane_w($k) + $drv_track_gap}]
+    }
+    foreach net [array names track] {
+        set yt($net) [g $lane_y($track($net))]
+        lassign $span($net) lo hi
+        rect metal4 $lo [expr {$yt($net) - $tw($net) / 2.0}] $hi [expr {$yt($net) + $tw($net) / 2.0}]
+    }
+    set ytop [expr {max($yc, $yrn + 1.0)}]
 
     # P row
     set hp 0
@@ -467,15 +539,51 @@ proc ::alclass::layout::draw_driver {rec} {
     # one well over row and tap
     rect nwell [expr {$xb0 - 0.7}] $pwell_bot [expr {$xb1 + 0.3}] [expr {$yv1 + 0.3}]
 
+    # C01 over the VDD rail
+    if {$c01_x0 + $c01_w > $xb1} {
+        error "C01 over the P row runs past the block's end ($xb1 um)"
+    }
+    set c01_y0 [expr {$yv1 + $drv_top_gap}]
+    set c01_ox [expr {$c01_x0 - [lindex [dict get $meas(C01) m5] 0]}]
+    set c01_oy [expr {$c01_y0 - [lindex [dict get $meas(C01) m5] 1]}]
+    put [dict get $meas(C01) def] C01 $c01_ox $c01_oy
+    lassign [shift [dict get $meas(C01) tm1] $c01_ox $c01_oy] t0 u0 t1 u1
+    set h [expr {$drv_island / 2.0}]
+    set y [expr {($u0 + $u1) / 2.0}]
+    rect metal6 [expr {$c_x0 - $h}] [expr {$y - $h}] [expr {$t0 + 2.0}] [expr {$y + $h}]
+    rect metal5 [expr {$c_x0 - $h}] [expr {$y - $h}] [expr {$c_x0 + $h}] [expr {$y + $h}]
+    rect via5 [expr {$c_x0 - 0.45}] [expr {$y - 0.45}] [expr {$c_x0 + 0.45}] [expr {$y + 0.45}]
+    lappend terms [list X0 $c_x0 $y p] [list IN1 $c_in1 [expr {$c01_y0 + 0.5}] p]
+    # VDD tie down to the rail
+    if {[info exists c_vdd]} {
+        set vy [expr {$yv0 + 0.25}]
+        foreach layer {metal2 metal3 metal4} {
+            rect $layer [expr {$c_vdd - 0.1}] [expr {$yv0 + 0.1}] [expr {$c_vdd + 0.1}] \
+                [expr {$yv0 + 0.1 + $drv_pad_len}]
+        }
+        foreach layer {via1 via2 via3 via4} {
+            cut $layer $c_vdd $vy
+        }
+        lappend terms [list VDD $c_vdd $vy p]
+    }
+
     # stubs to the tracks
     foreach t $terms {
         lassign $t net x y kind
         set ty $yt($net)
+        # two cuts on a wide track
+        set cuts [list $ty]
+        set e 0.15
+        if {$tw($net) > 2 * $drv_track_w} {
+            set d [expr {$tw($net) / 2.0 - 0.25}]
+            set cuts [list [expr {$ty - $d}] [expr {$ty + $d}]]
+            set e [expr {$d + 0.15}]
+        }
         switch -- $kind {
             n - r {
                 # M3.d
-                set s0 [expr {min($y, $ty) - 0.15}]
-                set s1 [expr {max($y, $ty) + 0.15}]
+                set s0 [expr {min($y - 0.15, $ty - $e)}]
+                set s1 [expr {max($y + 0.15, $ty + $e)}]
                 if {$s1 - $s0 < 0.75} {
                     if {$y < $ty} {
                         set s0 [expr {$s1 - 0.75}]
@@ -484,11 +592,15 @@ proc ::alclass::layout::draw_driver {rec} {
                     }
                 }
                 rect metal3 [expr {$x - 0.1}] $s0 [expr {$x + 0.1}] $s1
-                cut via3 $x $ty
+                foreach c $cuts {
+                    cut via3 $x $c
+                }
             }
             p {
-                rect metal5 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-                cut via4 $x $ty
+                rect metal5 [expr {$x - 0.1}] [expr {$ty - $e}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+                foreach c $cuts {
+                    cut via4 $x $c
+                }
             }
         }
     }
@@ -534,7 +646,8 @@ proc ::alclass::layout::draw_driver {rec} {
     rect metal6 [expr {$x_x3 - $h}] [expr {$y - $h}] [expr {$t0 + 2.0}] [expr {$y + $h}]
     rect metal5 [expr {$x_x3 - $h}] [expr {$y - $h}] [expr {$x_x3 + $h}] [expr {$y + $h}]
     rect via5 [expr {$x_x3 - 0.45}] [expr {$y - 0.45}] [expr {$x_x3 + 0.45}] [expr {$y + 0.45}]
-    cut via4 $x_x3 $y
+    set e [expr {$drv_x3_track_w / 2.0 - 0.1}]
+    rect via4 [expr {$x_x3 - $h + 0.2}] [expr {$y - $e}] [expr {$x_x3 + $h - 0.2}] [expr {$y + $e}]
     # G spine on the right edge
     set ys1 [expr {max($cc_h, $yr1 + 1.0)}]
     rect metal2 $xs0 0 $xk1 $ys1
@@ -574,5 +687,5 @@ proc ::alclass::layout::draw_driver {rec} {
     units internal
     uplevel #0 [list property MASKHINTS_EXTBLOCK [join [lmap v $extblock {expr {round($v * 200.0)}}]]]
     units microns
-    return [list 0 0 $xk1 [expr {max($hc, $ci_y0 + $ci_h)}]]
+    return [list 0 0 $xk1 [expr {max($hc, $ci_y0 + $ci_h, $c01_y0 + $c01_h)}]]
 }
