@@ -42,10 +42,11 @@ message).
      - Step 3 sizes the switch width and the taper for PAE at the worst point from C_gg, and prints the
        margins before layout. A worst-point PAE margin under 10% changes the design (F1 chose a resonant
        gate drive).
-     - Issue 10: the driver's supply power at the worst point against the C V^2 f of plain inverter drive
-       (the driver part). Plan item 5: the sizing report's worst-point PAE margin. Plan item 7: the pae
-       row after extraction at every corner.
-     - open
+     - doc/driver.md, section 4 (tests/cases/driver_study/power.tcl at commit 1797120): the resonant gate
+       drive draws 0.84 mW from VDD at ff 85 C and 1.32 V, against 1.46 mW that plain inverter drive
+       would spend on the gate alone (C_gg VDD^2 f0) and 1.02 mW out. Plan item 5: the sizing report's
+       worst-point PAE margin. Plan item 7: the pae row after extraction at every corner.
+     - the driver's part shown; open (the PAE margin)
    * - O3, B3
      - In a clean build the Verilog-A model is missing or fitted to the previous run, so the run must be
        made, the model refitted and the run made again.
@@ -199,10 +200,10 @@ message).
      - high
      - The RFIN range is stated in available power, now -10 to 0 dBm (after T1). Every row holds
        at -10 dBm (corner parameter pin_dbm), and the Pin of PAE is the available power.
-     - Case 4 of section 2 has no run. Issue 10: vgs_in_v at 0 dBm from the idle state at every corner
-       (``signoff sim --at pin_dbm=0``). Plan item 5: the rows at pin_dbm -10 and row input_vgs on the pa
-       bench.
-     - held for the plan, open (pending rows classe_lv:spec:pae and alclass:cell:driver)
+     - The drive bench (benches/drive.sp) reads vgs_in_v over the whole run from idle at -10 and 0 dBm
+       at every corner: at most 1.33 V on the schematic (doc/driver.md, section 3). Plan item 5: the rows
+       at pin_dbm -10 and row input_vgs on the pa bench.
+     - the driver's part shown; open (pending row classe_lv:spec:pae)
    * - R5
      - Pout as mean(v(OUT)^2)/R_L counted harmonics, 23.8% of the stand-in's power (7.2% for a tuned
        30 ohm design), so pout, drain_eff and pae read high.
@@ -220,9 +221,10 @@ message).
      - high
      - The RFIN range is -10 to 0 dBm (0.63 V amplitude, about 0.2 V of margin around a mid-rail bias).
        In idle a keeper holds inv0's input near its bias, never at a rail.
-     - Issue 10: vgs_in_v at 0 dBm over the whole run from the idle state at every corner. Plan item 5:
-       row input_vgs at 0 dBm.
-     - open
+     - The keeper holds inv0's input near its bias in idle (tests/cases/driver_study and the drive
+       bench): vgs_in_v at 0 dBm at most 1.33 V over the whole run from idle at every corner on the
+       schematic (doc/driver.md, section 3). Plan item 5: row input_vgs at 0 dBm on the pa bench.
+     - the driver's part shown; open (row input_vgs)
    * - T2
      - Only -10 dBm was checked, yet at the high drive the input rectified (bias 0.66 to 1.10 V, duty
        49.6 to 58.4%). With the ideal stage turn-on was 5.4% at 58% duty and 23.5% at 42%, and PAE with
@@ -230,9 +232,10 @@ message).
      - high
      - PAE is specified at -10 dBm. Rows turn_on_full_drive, peak_vds and duty also hold at 0 dBm and
        share their runs.
-     - Issue 10: row duty at -10 and at 0 dBm on the drive bench. Plan item 5: rows turn_on_full_drive and
-       peak_vds at pin_dbm 0 on the pa bench.
-     - open
+     - Row duty at -10 and at 0 dBm on the drive bench: 51.9 to 54.0% on the schematic, failing after
+       extraction (doc/driver.md, section 3). Plan item 5: rows turn_on_full_drive and peak_vds at
+       pin_dbm 0 on the pa bench.
+     - open (pending row classe_lv:spec:duty)
    * - T3
      - The budget left out the full 10 core-minutes of sizing, the fault rebuilds and the Verilog-A fit
        (about 90 core-minutes). Each crossing made a full corner would add about 15 and pass 60 minutes
@@ -267,10 +270,39 @@ message).
      - high
      - A resonant gate network with its inductor as the port pair GL and G gave 50.0% at the same point
        with 0.21 mW of driver power. L_f is a Step 2 variable, and row gate_oxide bounds the gate swing.
-     - Issue 16: the driver's supply power at the worst point in doc/driver.md, compared with a hand
-       calculation of the tank's loss (not built yet). Plan item 7: the pae row after extraction at
-       every corner.
-     - open
+     - doc/driver.md, section 4: the driver's VDD power by stage at ss and ff 85 C, 1.08 and 1.32 V, and
+       the gate tank's loss, 72 to 93 uW, within 0.6% of a hand calculation (doc/checks.md, section 8).
+       Plan item 7: the pae row after extraction at every corner.
+     - the driver's part shown; open (row pae)
+   * - S2
+     - The budget counted runs well under their caps, but extraction gives each device its own finger and
+       wiring: a scratch pa deck took 0.26 s as one 80-finger device and 9.6 s with every finger's R and
+       C and a split chain.
+     - high
+     - The run time on signoff's extracted netlists is measured once the driver and switch cells exist,
+       and the table is set from it; over 45 minutes on 2 cores, sign-off uses the project's own
+       extracted netlist with merged finger groups.
+     - doc/ci-budget.md, section "Benches on the extracted cells": one drive run on the cells' rc
+       extraction, timed at four time steps.
+     - measured; open (the table is over its 45-minute mark, doc/ci-budget.md)
+   * - S3
+     - The gate oxide is worst at start-up under its own row's conditions, which the tuning did not use
+       (1.698 V with a 2 kohm damping, 1.82 V undamped in cycles 2 and 3).
+     - medium
+     - A damping rppd across L_g sized for start-up; Step 3 checks peak and vgox under the rows'
+       conditions.
+     - tests/cases/driver_study, points start_hot and start_cold (ff 85 C and -40 C, VDD 1.32 V, 0 dBm,
+       VPA 0.385 V, DC-lossless feed): vgox_v 1.305 and 1.285 V over the whole run, under 1.5675 V
+       (doc/driver.md, section 3). Plan item 5: Step 3's constraint and row gate_oxide.
+     - the driver's part shown; open (row gate_oxide)
+   * - S4
+     - A fixed gate bias gave 58.9% duty at ff 85 C and 1.08 V; the width sweep sat at VDD 1.32 V.
+     - medium
+     - A replica gate bias that follows the threshold.
+     - GL from a replica stack and a follower (doc/driver.md, section 1): duty 51.9 to 54.0% at all 24
+       points of row duty on the schematic, 53.08 to 53.48% over 10 mismatch samples at ss 85 C, 1.08 V.
+       After extraction the row fails (section 3 of doc/driver.md). Plan item 5: the width sweep.
+     - the driver's part shown; open (pending row classe_lv:spec:duty)
    * - S5
      - Holding inv0's input at its bias with the feedback open leaves inv0 at its trip point (47 uA at tt
        and 1.2 V for a 2/4 um inv0, 149 uA at ff 85 C and 1.32 V), and with EN low a -10 dBm carrier
@@ -283,6 +315,19 @@ message).
        schematic; on the cells' extracted netlists in signoff at most 1.624 uA and -46.9 dBm (doc/driver.md,
        section 2).
      - answered for the driver and switch cells; the whole block's layout follows (plan item 6)
+   * - F3, F4, F5
+     - Scratch drivers met every row before extraction with almost no PAE margin (30.69, 31.49 and
+       35.25% at ff 85 C, 1.32 V, VPA x 0.9), their chains drawing 1.08, 0.87 and 0.54 mW; a chain of
+       mixed finger widths latched, and the start at ss 85 C, 1.08 V rested on inv0 and inv1 sharing a
+       trip point.
+     - high (F3, F4), medium (F5)
+     - The driver is sized against a VDD power budget, one finger width throughout, the last stage
+       skewed, the gate tuned to the switch's C_gg in series with Cb and damped, and the start at ss 85 C
+       shown under mismatch.
+     - doc/driver.md: one finger width, inv3 with the weaker pull-up, the start at ss 85 C, 1.08 V over
+       10 mismatch samples (every sample switched), and the VDD power by stage (0.84 mW at ff 85 C,
+       1.32 V, over the budget). Plan items 5 and 7: rows pae and turn_on after extraction.
+     - the driver's part shown; open (the power budget, rows pae and turn_on)
 
 2. Second review cases
 ======================

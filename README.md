@@ -21,9 +21,10 @@ The release contains the following parts. Everything not built or not met yet is
 | inductors of Q = 15 at 2.45 GHz (series, and feed with its own DC resistance) | models/inductor_q15.spice | written here |
 | size record (initial sizes from the plan's feasibility deck) | design/classe_lv.design | written here; Step 3 will make it |
 | switch cell `classe_lv_sw`: 50 fingers of sg13_lv_nmos with its shunt cap_cmim Csh | netlist/classe_lv_sw.spice, layout/switch.tcl | `alclass netlist`, `alclass layout` |
-| gate driver `classe_lv_drv`: gated input buffer, chain, replica-biased resonant gate (first sizes; no layout yet) | netlist/classe_lv_drv.spice, tcl/alclass/driver.tcl | `alclass netlist --cell classe_lv_drv` |
+| gate driver `classe_lv_drv`: gated input buffer, chain, replica-biased resonant gate | netlist/classe_lv_drv.spice, tcl/alclass/driver.tcl, layout/driver.tcl | `alclass netlist --cell classe_lv_drv`, `alclass layout --cell classe_lv_drv` |
+| the driver's sizing figures (gate load, L_g, replica, parts) | printed | `alclass driver` |
 | the benches' parameters: VPA, Step 2's network, L_g | design/classe_lv.params.spice | `alclass params` |
-| idle and off benches of the driver and switch | benches/idle.sp, benches/off.sp | written here |
+| idle, off and drive benches of the driver and switch | benches/idle.sp, benches/off.sp, benches/drive.sp | written here |
 | sign-off wiring with three layout faults | signoff/classe_lv.toml, tests/faults | written here |
 
 The method and its readings of the paper are in doc/method.md, the second checks of every figure in
@@ -47,7 +48,7 @@ Other targets:
 | `make step2` | build/design/step2.txt (at most 1,000 ngspice runs, one at a time, about two minutes; a progress line on stderr every 50 runs) |
 | `make params` | build/design/classe_lv.params.spice (the benches' parameters) |
 | `make netlist` | build/netlist/classe_lv_sw.spice and build/netlist/classe_lv_drv.spice |
-| `make layout` | build/gds/classe_lv_sw.gds |
+| `make layout` | build/gds/classe_lv_sw.gds and build/gds/classe_lv_drv.gds |
 | `make views` | renews the committed netlists, design/device_lv_nmos.csv, design/step1.txt, design/step2.txt and design/classe_lv.params.spice from build/ |
 | `make signoff` | one whole `signoff run signoff/classe_lv.toml` |
 

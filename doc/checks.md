@@ -116,3 +116,32 @@ in every `make test`; its output on the working tree of commit c19a400 (2026-12-
 |---|---|---|---|---|
 | 3 ps | 0.015 | 1.13736 V | 2.9624 dBm | 66.28% |
 | 1 ps | 0.065 | 1.13758 V | 2.9674 dBm | 66.17% |
+
+## 8. The driver's gate network
+
+The driver's sizing figures are checked by hand in tests/driver.test, and the gate tank's loss, on which
+the driver's power budget rests, against a hand calculation from the simulated waveform.
+
+| figure | tool | hand calculation | tool's value | hand value | test or run |
+|---|---|---|---|---|---|
+| L_g for C_gg alone at tt | `::alclass::driver::l_gate` | 1/(omega^2 C_gg) with omega^2 = 2.369692e20 and C_gg = 50 x 6.471 fF | 13.043 nH | 13.043 nH | driver-7 |
+| L_g's share of Cb (1 pF) | the same | 1/(omega^2 1 pF) | 4.220 nH | 4.220 nH | driver-8 |
+| cap_cmim of 26 x 26 um | `::alclass::driver::cmim_c` | 1.5 fF/um2 x 676 + 0.04 fF/um x 104 | 1018.160 fF | 1018.16 fF | driver-10 |
+| rppd length for 20 kohm at 0.5 um | `::alclass::driver::rppd_length` | 20 kohm x 0.506 um / 260 ohm | 38.925 um | 38.925 um | driver-11 |
+| replica target at tt, 4 fingers | `::alclass::driver::replica_feed` | 4 x 1% x 2.272 mA | 90.880 uA | 90.88 uA | driver-12 |
+
+The gate tank's loss is the power into L_g (its Q = 15 series resistance) and into the damping Rd.
+tests/cases/driver_study/power.tcl reads it from the run as the mean of v i over cycles 31 to 40, with a
+0 V source in series with L_g, and by hand from the fundamental V across the two as
+(V/(omega L_g))^2 R_s/2 + V^2/(2 R_d), R_s = omega L_g/15 = 17.641 ohm and R_d = 44.19 kohm (run of
+section 4 of doc/driver.md, commit 1797120, 2026-12-22).
+
+| point | V across L_g | simulated | by hand | difference |
+|---|---|---|---|---|
+| ss 85 C, 1.08 V | 0.7273 V | 73.08 uW | 72.62 uW | 0.6% |
+| ss 85 C, 1.32 V | 0.7968 V | 87.00 uW | 87.16 uW | -0.2% |
+| ff 85 C, 1.08 V | 0.7237 V | 72.00 uW | 71.91 uW | 0.1% |
+| ff 85 C, 1.32 V | 0.8232 V | 92.84 uW | 93.03 uW | -0.2% |
+
+A factor of 2 in either term, a peak taken for an RMS value or a current read with the wrong sign would
+each miss these by far more than the 0.6% seen.

@@ -1,11 +1,11 @@
 # classe_lv_drv: the gate driver
 
-The driver takes the carrier at RFIN and drives the switch's gate G through a resonant gate network. It
-is built from sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd only. Its devices and their sizes come from
-design/classe_lv.design through `::alclass::driver::devices` (tcl/alclass/driver.tcl), which writes
-netlist/classe_lv_drv.spice. The layout is drawn by layout/driver.tcl from the same device list. The sizes in the record are first sizes from the plan's scratch driver
-(finding F5), scaled to the record's 50-finger switch; the sizing by simulation that the driver issue asks
-for is not built yet (section 4).
+The driver takes the carrier at RFIN and drives the switch's gate G through a resonant gate network in
+the shunt form. It is built from sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd only. Its devices and
+their sizes come from design/classe_lv.design through `::alclass::driver::devices`
+(tcl/alclass/driver.tcl), which writes netlist/classe_lv_drv.spice, and layout/driver.tcl draws the
+cell from the same list. `alclass driver` prints the sizing figures of the record. The sizes were
+chosen in the study of section 3; a sizing search by simulation is not built (section 6).
 
 ## 1. Ports and circuit
 
@@ -14,101 +14,143 @@ The ports are listed below in their order.
 | port | function |
 |---|---|
 | RFIN | carrier from the 50 ohm generator, AC-coupled by Cin into inv0 |
-| EN | high transmits; low holds the chain at a rail, GL low and so G low |
-| VDD | supply of the chain and the replica, 1.2 V +-10% |
+| EN | high transmits; low holds the chain at a rail and GL, and so G, low |
+| VDD | supply of the chain and the bias, 1.2 V +-10% |
 | VSS | ground |
-| GL | the gate inductor's end away from G: the decoupled bias node (shunt form) |
+| GL | the gate inductor's end away from G: the decoupled bias node |
 | G | switch gate, fed through Cc from the last inverter |
 
-The chain has four stages. inv0 is self-biased through the rppd Rfb and a pass gate that EN opens, and it
-is power-gated by a header (on ENB) and a footer (on EN), each twice the stage's width. inv1 is gated the
-same way, so inv0 and inv1 share one trip point, and a pull-up on EN holds its output high while EN is
-low. inv2 and the last stage inv3 are plain inverters, and inv3's pull-up is the weaker device, as
-finding F5 found. inv0's input net IN0 is held near its bias point by a keeper (a diode-connected pair of
-0.15/2 um devices) and never tied to a rail.
+The chain has four stages, and every transistor of it has fingers of one width (0.5 um).
 
-L_g (a port pair, the Q = 15 model in every bench) runs from G to GL. The rppd Rd across it damps the gate
-tank. GL carries the bias from a replica, an sg13_lv_nmos of the switch's finger and length, fed from VDD
-through the rppd Rr and a PMOS switch on ENB, and decoupled by the cap_cmim Cb. With EN low the switch is
-off, an NMOS on ENB pulls GL low, and G follows through L_g.
+| stage | devices | role |
+|---|---|---|
+| inv0 | 8 n and 16 p fingers, a header on ENB and a footer on EN, each twice the stage | self-biased through the rppd Rfb (9.8 kohm) and a pass gate that EN opens; inv0's input IN0 is held near its bias by a keeper (0.15/2 um) while EN is low |
+| inv1 | 2 n and 4 p fingers, gated like inv0 | AC-coupled from inv0 by C01 (55 fF) and self-biased by Rfb1 (19.5 kohm); an NMOS on ENB holds its output low while EN is low |
+| inv2 | 3 n and 6 p fingers | plain inverter |
+| inv3 | 8 n and 4 p fingers | the last stage, its pull-up the weaker device (finding F5), into Cc (0.296 pF) |
+
+inv0 is wide and inv1 small, because a stage at its trip point has almost no gain at 2.45 GHz at ss
+85 C and VDD 1.08 V when it drives a stage of its own size: an AC analysis of a 0.5/1 um inverter into
+its twin gave 0.70, and the intrinsic limit of wide stages is about 0.95. A wide inv0 into a small inv1
+gave 2.3 to 3.3. inv1 is AC-coupled, so that the offset of inv0's output from inv1's trip point does not
+stop the chain (it did with inv1 directly coupled, section 3). With EN low the chain rests low, so that
+the last stage's first swing after EN rises lifts G rather than pulling it below ground.
+
+L_g (a port pair, the Q = 15 model in every bench) runs from G to GL, and the rppd Rd (44.2 kohm) across
+it damps the gate tank. GL is decoupled by the cap_cmim Cb (1.018 pF) and biased from a replica: two
+diode-connected sg13_lv_nmos of the switch's finger and length are stacked under a feed from VDD (the
+rppd Rr, 25.7 kohm, and a PMOS on ENB), and a follower of two such fingers from the stack's top drives GL
+against a diode of two more. GL therefore sits at the replica's voltage, which follows the threshold over
+process, temperature and VDD (finding S4), and the follower charges Cb within a few carrier cycles after
+EN rises. With EN low the feed stops and two NMOS on ENB pull the stack's top and GL low, so G follows
+through L_g.
 
 L_g resonates the switch's gate capacitance in series with Cb, L_g = (1/C_gg + 1/C_b)/omega^2
 (`::alclass::driver::l_gate`). For the record's 50 fingers at tt, C_gg is 0.3236 pF and 1/(omega^2 C_gg)
-is 13.04 nH, which tests/driver.test (driver-7) holds against a hand calculation; Cb of 26 x 26 um
-(1.018 pF) adds 4.22 nH, so design/classe_lv.params.spice gives l_gate = 17.19 nH.
+is 13.04 nH, which tests/driver.test (driver-7) holds against a hand calculation; Cb adds 4.22 nH, so
+design/classe_lv.params.spice gives l_gate = 17.19 nH.
 
-## 2. Idle and off state on the schematic
+## 2. Idle and off state
 
 The idle bench (benches/idle.sp) holds EN low with RFIN quiet and reads the supply current from VDD and
 VPA at the operating point (row idle_current, VPA x 1.1). The off bench (benches/off.sp) holds EN low while
 a 0 dBm carrier runs 40 cycles and reads the output power at 2.45 GHz over cycles 31 to 40 (row
 isolation). Both instantiate the driver and switch cells with Step 2's network and the Q = 15 inductors.
-The figures below are from `signoff sim signoff/classe_lv.toml idle --schematic` and `... off
---schematic` at commit c2e4b05 (2026-12-22), the largest over the three VDD points of each corner.
 
-| corner | idle current, largest | limit | output power with EN low, largest | limit |
+The figures below are the largest over the three VDD points of each corner, on the cells' extracted
+netlists in `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit 325e4d8
+(2026-12-22). Both rows pass at every corner.
+
+| corner | idle current | limit | output power with EN low | limit |
 |---|---|---|---|---|
-| tt | 0.96 uA | 5 uA | -104.7 dBm | -40 dBm |
-| ff 85 C | 1.62 uA | 5 uA | -105.1 dBm | -40 dBm |
-| ff -40 C | 1.61 uA | 5 uA | -105.3 dBm | -40 dBm |
-| ss 85 C | 0.61 uA | 5 uA | -105.0 dBm | -40 dBm |
+| tt | 0.958 uA | 5 uA | -66.2 dBm | -40 dBm |
+| ff 85 C | 1.658 uA | 5 uA | -66.6 dBm | -40 dBm |
+| ff -40 C | 1.613 uA | 5 uA | -67.6 dBm | -40 dBm |
+| ss 85 C | 0.609 uA | 5 uA | -64.4 dBm | -40 dBm |
 
-With EN low and the 0 dBm carrier, inv0's input swung from -0.30 to 0.97 V at ff 85 C and 1.08 V while G
-stayed within 50 uV of ground (the same run's off.dat).
+On the schematic the output power with EN low stays under -104 dBm, so the extracted wiring's coupling
+sets the isolation, which holds by 24.4 dB.
 
-On the cells' extracted netlists (signoff's rc extraction of classe_lv_drv and classe_lv_sw, with the
-bench's ideal Cb, Cp and inductors), `signoff run signoff/classe_lv.toml --only spec` on the working tree
-that became commit c101a08 (2026-12-22) gave the figures below; both rows pass at every corner and VDD
-point.
+## 3. Gate drive
 
-| row | worst figure | where | limit |
-|---|---|---|---|
-| idle_current | 1.624 uA | ff 85 C, VDD 1.32 V, VPA x 1.1 | 5 uA |
-| isolation | -46.9 dBm | ss 85 C, VDD 1.08 V, 0 dBm | -40 dBm |
+The drive bench (benches/drive.sp) runs the pa bench's timeline, idle first, and reads the duty of G
+above the corner's threshold over cycles 31 to 40 (row duty, at -10 and 0 dBm), the gate's edge, inv0's
+input against the rails and the gate oxide over the whole run.
 
-The isolation falls from -104.7 dBm on the schematic to -46.9 dBm, because the extracted wiring couples
-the carrier past the gated chain, so it holds by 6.9 dB. The whole block's layout will add its own
-wiring.
+On the schematic, `signoff sim signoff/classe_lv.toml drive --schematic` at commit dd8e3c7
+(2026-12-22) gave a duty of 51.9 to 54.0% over the 24 points of the row (four corners, three VDD
+points, -10 and 0 dBm), the largest at ff 85 C, 1.08 V and 0 dBm. inv0's input stayed within 1.33 V of
+either rail and the gate oxide under 1.15 V.
 
-## 3. First points of the gate drive
+On the cells' extracted netlists (the same run as section 2) the row fails: the duty reads 0% at 9 of the
+24 points and lies outside 45 to 55% at 17, with the chain still switching at ff 85 C, 1.2 and 1.32 V
+(45.1 to 51.8%). The wiring of the first layout loads the input stages' nodes far beyond their own
+capacitance: 60.8 fF on X0, 34.7 fF on X1, 33.1 fF on IN0 and 15.3 fF on IN1 in signoff's extraction,
+against a gain of only 2 to 3 at 2.45 GHz at ss 85 C and 1.08 V. The row stays pending with these
+figures until the layout is redrawn for short input nets.
 
-tests/cases/driver_study runs the driver with the switch cell, Step 2's network at VPA 0.35 V, a 17 nH
-L_g and the pa bench's timeline (`make -C tests/cases/driver_study`, at commit c2e4b05, 2026-12-22; its
-output is tests/cases/driver_study/results.txt). Step 2's Csh above the record's and the drain wiring
-enter as one ideal capacitor, because Step 3, which sizes the block's Csh, is not built. The points
-change the record's inv3 to 4 PMOS fingers, Cc to 14 x 14 um and the replica to 4 fingers. The "dc" points
-use the committed circuit; the "ac" points couple inv1 through 6 x 6 um and bias it by its own 20 kohm,
-as a trial. The figures are read as measure.tcl defines them.
+The chain's start at ss 85 C, VDD 1.08 V and -10 dBm was run with 10 mismatch samples (`signoff sim
+signoff/classe_lv.toml drive --schematic --corner ss_hot --samples 10 --at vdd=1.08 --at pin_dbm=-10` at
+commit dd8e3c7, 2026-12-22, signoff's fixed seeds). Every sample switched, with the duty from 53.08 to
+53.48% (sigma 0.14 points) and the gate oxide from 0.875 to 0.931 V.
 
-| point | corner, VDD, pin | duty | PAE | Pout | turn-on | VDD power |
+tests/cases/driver_study runs the committed driver with the switch cell, Step 2's network and the pa
+bench's timeline at 11 points (`make -C tests/cases/driver_study` at commit 1797120, 2026-12-22; the
+output is tests/cases/driver_study/results.txt). Its figures at the points that bound the rows are
+listed below. The turn-on and the PAE are those of Step 2's network on the transistor, which Step 3
+retunes (finding F2), so they say nothing yet about the tuned block.
+
+| point | duty | settle | vgox | PAE | turn-on | VDD power |
 |---|---|---|---|---|---|---|
-| dc_tt | tt, 1.2 V, -10 dBm | 48.2% | 29.5% | -1.46 dBm | 31.5% | 0.341 mW |
-| dc_ss_108 | ss 85 C, 1.08 V, -10 dBm | 0% | -69% | -75.9 dBm | none | 0.089 mW |
-| ac_tt | tt, 1.2 V, -10 dBm | 50.0% | 31.6% | -1.00 dBm | 31.8% | 0.313 mW |
-| ac_ff_hot | ff 85 C, 1.32 V, -10 dBm | 49.1% | 28.9% | -0.83 dBm | 31.3% | 0.592 mW |
-| ac_ff_cold | ff -40 C, 1.32 V, -10 dBm | 48.4% | 32.7% | -0.16 dBm | 28.1% | 0.570 mW |
-| ac_ss_108 | ss 85 C, 1.08 V, -10 dBm | 30.3% | -29% | -20.4 dBm | 83.4% | 0.112 mW |
-| ac_ss_132 | ss 85 C, 1.32 V, -10 dBm | 51.0% | 32.2% | -0.76 dBm | 29.5% | 0.371 mW |
-| acw_ss_108 | ss 85 C, 1.08 V, -10 dBm, inv0 and inv1 doubled | 44.5% | 1.3% | -9.52 dBm | 52.9% | 0.215 mW |
+| ss 85 C, 1.08 V, -10 dBm | 53.4% | 0.39 dB | 0.91 V | 28.8% | 33.6% | 0.181 mW |
+| ss 85 C, 1.08 V, 0 dBm | 53.1% | 0.04 dB | 0.90 V | | 33.6% | 0.231 mW |
+| ff 85 C, 1.08 V, -10 dBm | 53.9% | 0.00 dB | 0.97 V | 25.4% | 32.9% | 0.387 mW |
+| ff 85 C, 1.32 V, -10 dBm | 53.3% | 0.00 dB | 1.14 V | 27.8% | 22.4% | 0.841 mW |
+| start-up, ff 85 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 54.1% | | 1.305 V | | | |
+| start-up, ff -40 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 52.8% | | 1.285 V | | | |
 
-The points show three things. First, the chain does not switch at ss 85 C and VDD 1.08 V: at the trip
-point near VDD/2 the input stages have about 70 mV of gate drive over the threshold, and their gain at
-2.45 GHz is near 1. Doubling inv0 and inv1 brings the duty to 44.5%, still under the row's 45%. Second,
-with inv1 directly coupled, the offset of inv0's output from inv1's trip point stops the chain at that
-corner, which the AC-coupled inv1 avoids. Third, the turn-on of 28 to 44% where the chain switches is
-Step 2's network on the transistor, which Step 3 retunes (finding F2); the PAE of these points says
-nothing yet about the tuned block.
+The gate oxide at start-up stays under the tuning bound of 1.5675 V (0.95 x 1.65 V, finding S3) with
+the damping Rd and no further soft start: the bias on GL rises over the first cycles after EN, and the
+chain's first swing lifts G from ground. The largest figure falls at ff 85 C.
 
-## 4. Not built yet
+Earlier forms of the circuit were run by the same study at commit c2e4b05. With inv1 directly coupled and
+the chain resting high, the chain did not switch at ss 85 C and 1.08 V (duty 0%). With inv1 AC-coupled it
+reached 30.3%, and with inv0 and inv1 doubled 44.5%, because the bias on GL charged Cb from the replica's
+feed alone and was still rising at cycle 40.
 
-The following parts of the driver issue are not built. Each stays in signoff/pending or doc/misses.md.
+## 4. VDD power by stage
+
+tests/cases/driver_study/power.tcl gives each group of the driver its own supply and reads the power over
+cycles 31 to 40, with the carrier at -10 dBm and, for the standing part, with EN high and RFIN quiet (same
+run as section 3; the output is tests/cases/driver_study/power.txt). The table gives the power in uW.
+
+| point | inv0 | inv1 | inv2 | inv3 | bias | total | standing | Pout |
+|---|---|---|---|---|---|---|---|---|
+| ss 85 C, 1.08 V | 39.9 | 26.2 | 36.1 | 25.8 | 52.1 | 180.5 | 73.8 | 695.9 |
+| ss 85 C, 1.32 V | 114.5 | 64.3 | 56.2 | 124.5 | 115.3 | 475.8 | 282.8 | 974.0 |
+| ff 85 C, 1.08 V | 99.9 | 47.2 | 40.6 | 85.1 | 113.6 | 387.2 | 272.4 | 732.6 |
+| ff 85 C, 1.32 V | 273.7 | 80.2 | 62.8 | 201.3 | 221.3 | 841.0 | 742.7 | 1021.5 |
+
+At the worst PAE point, ff 85 C and 1.32 V, the driver draws 0.84 mW against 1.02 mW out, over the half
+of the output power that the driver issue sets as its budget (0.51 mW). Most of it is standing current:
+inv0 at its trip point and the bias follower, which the gate tank's ripple on GL drives harder than its
+quiescent current. Plain inverter drive of the same gate would spend C_gg VDD^2 f0 = 0.3417 pF x 1.32^2 x
+2.45 GHz = 1.46 mW at that corner, and the tank itself loses 93 uW (doc/checks.md, section 8). The
+budget is not met and stays listed in doc/misses.md.
+
+## 5. Layout
+
+layout/driver.tcl draws the cell in Magic from the device list, 102.7 x 27.2 um (2793 um2): Cb at the
+left, a PMOS row over an NMOS row with a channel of Metal4 tracks between them, the resistors under the
+channel, C01 above the VDD rail, and Cc and Cin in a column at the right, where G leaves on a Metal2 spine
+for the switch. inv3's output runs on a 1 um Metal4 track into Cc. EXTBlock (111/0) is written over each
+rppd through Magic's MASKHINTS property. drc, lvs and pex pass in CI's `signoff run`.
+
+## 6. Not built yet
 
 | part | state |
 |---|---|
-| sizing by simulation (the smallest chain that holds the duty at every corner, VDD and drive level; the VDD power budget) | not built; the record holds first sizes |
-| the drive bench and row duty | not built; the study above shows duty 30% at ss 85 C, 1.08 V |
-| the layout of classe_lv_drv | built by layout/driver.tcl (89.5 x 27.2 um, 2433 um2): drc, lvs and pex pass; Rd sets its width and Cb its height |
-| soft start and the start-up gate-oxide figure (S3) | not built |
-| mismatch of inv0 and inv1 at ss 85 C (F5) | not run |
-| run time on extracted netlists (S2) | not measured |
-| the VDD power split by stage against the output power and the tank's loss (O2, F1, F3) | not built |
+| sizing by simulation (the smallest chain that holds the duty at every corner, VDD and drive level, the VDD power budget) | not built; the record holds the sizes of section 3, and `alclass driver` prints their figures |
+| the VDD power budget of half the output power at the worst PAE point | not met: 0.84 mW against 0.51 mW (section 4) |
+| a soft start as a circuit of its own | not built; the start-up's gate oxide holds without it (section 3) |
+| row duty after extraction | not met: the first layout's wiring on X0, X1, IN0 and IN1 stops the chain (section 3) |
