@@ -34,8 +34,9 @@ rl out 0 50
 
 .control
 set num_threads=1
-* 46 periods of 2.45 GHz: 2 idle, 40 with the carrier, 4 after
-tran 2p 18.7755n 0 2p
+* 46 periods of 2.45 GHz: 2 idle, 40 with the carrier, 4 after. On the extracted cells a 4 ps step
+* holds the figures within 1% of a 1 ps run at half the time of 2 ps (doc/ci-budget.md).
+tran 4p 18.7755n 0 4p
 set wr_singlescale
 set wr_vecnames
 linearize v(drain) v(g) v(out) v(xdrv.in0)
