@@ -124,6 +124,33 @@ record's echo on stdout goes to /dev/null). The step took 104 s from an empty bu
 evaluations, against 48 s with 268 at commit eb03de1; the clones shared the machine with other runs, so
 the two figures are not a like-for-like comparison of the code.
 
+## Benches on the extracted cells
+
+signoff runs the idle, off and drive benches on the rc extraction of classe_lv_drv and classe_lv_sw
+(2770 resistors and capacitors in the two cells at commit 325e4d8). One drive run (ff 85 C, VDD 1.32 V,
+-10 dBm), taken from signoff's run folder and started with ngspice as signoff starts it, was timed at four
+time steps on 2026-12-22, four runs side by side on the 8-core machine. Its 4 ps deck was then timed
+alone, pinned to one core, in three runs (median 52.1 s, range 47.7 to 53.2 s).
+
+| step | wall s (side by side) | duty | vgox | edge | against 1 ps |
+|---|---|---|---|---|---|
+| 1 ps | 198 | 51.793% | 0.5813 V | 132.53 ps | |
+| 2 ps | 104 | 51.775% | 0.5811 V | 132.61 ps | under 0.1% |
+| 3 ps | 70 | 51.746% | 0.5808 V | 132.72 ps | under 0.2% |
+| 4 ps | 55 | 51.705% | 0.5803 V | 132.84 ps | under 0.25% |
+
+The off bench at ss 85 C, 1.08 V and 0 dBm read -64.362 dBm at 1 ps and -64.343 dBm at 4 ps (0.02 dB).
+The drive and off benches therefore run at 4 ps. The switch cell's extraction takes about half of a
+run's time: the same drive deck with the switch's schematic in place of its extraction took 77 s against
+141 s at 2 ps.
+
+At 52 s a run, the 36 drive and off runs and 12 idle operating points cost about 32 core-minutes, about
+16 minutes on 2 cores. The pa bench of the next issue (118 runs of the same size at the plan's count)
+would add about 102 core-minutes, and the band bench five times a pa run each, so the whole table of
+section "The whole run on 2 cores" passes 45 minutes on 2 cores by far on signoff's extraction (finding
+S2). The block is to be signed off on the project's own extracted netlist with the switch's fingers
+merged, compared with signoff's at one point, as the plan sets out; that is not built yet.
+
 ## The layout tests before and after signoff judged them
 
 The layout tests (`tclsh tests/all.tcl layout.test`) were timed as a whole process, five counted runs
