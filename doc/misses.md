@@ -11,9 +11,12 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | Step 2's objective holds the turn-on voltage and slope only, not the output power. Cp is held at Step 1's value, because with it free the search ended anywhere on a family of networks (2.34 to 2.67 dBm, Cp 0 to 0.57 pF in tests/cases/step2_trials), so the power follows from Step 1's impedance transformation; the committed network gives 2.96 dBm at 0.35 V with the ideal switch. | design/step2.txt | the Step 2 issue |
 | The drain wiring (157 fF) is a figure in the size record, taken from the extraction at commit d0026d6. It does not follow a change of the layout, and it is not scaled with the capacitor corner in the k_pk runs. | design/classe_lv.design | the Step 2 issue |
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
-| The driver's chain does not switch at ss 85 C and VDD 1.08 V with a -10 dBm carrier: duty 0% with inv1 directly coupled, 30.3% with inv1 AC-coupled and self-biased, 44.5% with inv0 and inv1 doubled (row duty asks 45 to 55%). The input stages have about 70 mV of gate drive at their trip point there. | tests/cases/driver_study/results.txt; doc/driver.md, section 3 | the driver issue |
-| The idle and off benches run at a fixed 2 ps step, which no convergence check against a 1 ps run has set yet (the rule of doc/ci-budget.md). | benches/off.sp | the driver issue |
-| Row isolation holds by 6.9 dB on the cells' extracted netlists (-46.9 dBm at ss 85 C, 1.08 V, against -104.7 dBm on the schematic), with the bench's ideal Cb, Cp and inductors; the whole block's wiring is not in it yet. The driver's X3 runs on one 0.3 um Metal4 track, which has not been checked against its peak current. | doc/driver.md, section 2; layout/driver.tcl | the driver issue |
-| The benches' network (Cb and Cp) is ideal capacitors in the bench and the switch cell's Csh is the record's 0.12 pF, not Step 2's 0.656 pF; Step 3 and the whole block's netlist replace both. | benches/idle.sp, benches/off.sp; tests/cases/driver_study | the driver issue |
+| Row duty fails on the cells' extracted netlists: 0% at 9 and outside 45 to 55% at 17 of 24 points, against 51.9 to 54.0% on the schematic. The first layout loads X0 (60.8 fF), X1 (34.7 fF), IN0 (33.1 fF) and IN1 (15.3 fF) with wiring. | signoff/pending (classe_lv:spec:duty); doc/driver.md, section 3 | the driver issue |
+| The driver's VDD power at ff 85 C and 1.32 V is 0.84 mW against 1.02 mW out, over the budget of half the output power (0.51 mW); inv0's standing current and the bias follower take most of it. | doc/driver.md, section 4 | the driver issue |
+| The driver's sizes are chosen by the study of doc/driver.md, not by a search in driver.tcl; `alclass driver` prints the figures of the record but does not write the record. | design/classe_lv.design | the driver issue |
+| At ss 85 C, 1.08 V and -10 dBm the driver study reads settle_db 0.39 dB on the schematic (cycles 21 to 30 against 31 to 40), over the 0.1 dB of row settled that the pa bench will judge. | tests/cases/driver_study/results.txt | the driver issue |
+| The whole run's table passes 45 minutes on 2 cores once the pa and band benches run on signoff's extraction (a drive run takes 52 s on one core); the project's own extracted netlist with merged fingers, which the plan names for this case, is not built. | doc/ci-budget.md | the driver issue |
+| The benches' network (Cb and Cp) is ideal capacitors in the bench, and the drain wiring of the record (157 fF) was measured with the old 8.9 um Csh, not the 20.86 um one the record now holds. | benches/*.sp; design/classe_lv.design | the driver issue |
+| The 4 ps step of the drive and off benches was checked against 1 ps at one point each on the extracted cells, by a run that is not a committed test. | doc/ci-budget.md | the driver issue |
 
 No test case fails at present (`tclsh tests/all.tcl`: every test passes).
