@@ -87,7 +87,16 @@ On the cells' extracted netlists (the same run as section 2) the row fails: the 
 (45.1 to 51.8%). The wiring of the first layout loads the input stages' nodes far beyond their own
 capacitance: 60.8 fF on X0, 34.7 fF on X1, 33.1 fF on IN0 and 15.3 fF on IN1 in signoff's extraction,
 against a gain of only 2 to 3 at 2.45 GHz at ss 85 C and 1.08 V. The row stays pending with these
-figures until the layout is redrawn for short input nets.
+figures.
+
+The study below shows how little wiring the input stages can carry. With 4 fF added from each of X0,
+IN0, X1, IN1 and X2 to VSS, the chain stops at ss 85 C, 1.08 V and -10 dBm (duty 0%); with 8 fF on each
+it stops at tt and 1.08 V (duty 40.6%, Pout -17.1 dBm) while ff 85 C and 1.32 V still runs (54.0%)
+(points ss_108_w4, tt_108_w4, tt_108_w8 and ff_hot_132_w8 of tests/cases/driver_study/results.txt, at
+commit 9b1d2f0). Wider first stages did not help in scratch runs, because their own drains load the same
+nodes. At ss 85 C and 1.08 V an inverter at its trip point has about 70 mV of gate drive, so the chain
+there has no margin for layout wiring, and closing row duty after extraction needs a different input
+stage or a gate network that holds the duty with a weak chain, not a tidier layout alone.
 
 The chain's start at ss 85 C, VDD 1.08 V and -10 dBm was run with 10 mismatch samples (`signoff sim
 signoff/classe_lv.toml drive --schematic --corner ss_hot --samples 10 --at vdd=1.08 --at pin_dbm=-10` at
