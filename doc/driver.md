@@ -92,9 +92,8 @@ figures.
 The study below shows how little wiring the input stages can carry. With 4 fF added from each of X0,
 IN0, X1, IN1 and X2 to VSS, the chain stops at ss 85 C, 1.08 V and -10 dBm (duty 0%); with 8 fF on each
 it stops at tt and 1.08 V (duty 40.6%, Pout -17.1 dBm) while ff 85 C and 1.32 V still runs (54.0%)
-(points ss_108_w4, tt_108_w4, tt_108_w8 and ff_hot_132_w8 of tests/cases/driver_study/results.txt, at
-commit 9b1d2f0). Wider first stages did not help in scratch runs, because their own drains load the same
-nodes. At ss 85 C and 1.08 V an inverter at its trip point has about 70 mV of gate drive, so the chain
+(points ss_108_w4, tt_108_w4, tt_108_w8 and ff_hot_132_w8 of tests/cases/driver_study/results.txt, on
+the working tree of commit 0baf14f). At ss 85 C and 1.08 V an inverter at its trip point has about 70 mV of gate drive, so the chain
 there has no margin for layout wiring, and closing row duty after extraction needs a different input
 stage or a gate network that holds the duty with a weak chain, not a tidier layout alone.
 
