@@ -89,13 +89,13 @@ capacitance: 60.8 fF on X0, 34.7 fF on X1, 33.1 fF on IN0 and 15.3 fF on IN1 in 
 against a gain of only 2 to 3 at 2.45 GHz at ss 85 C and 1.08 V. The row stays pending with these
 figures.
 
-The study below shows how little wiring the input stages can carry. With 4 fF added from each of X0,
-IN0, X1, IN1 and X2 to VSS, the chain stops at ss 85 C, 1.08 V and -10 dBm (duty 0%); with 8 fF on each
-it stops at tt and 1.08 V (duty 40.6%, Pout -17.1 dBm) while ff 85 C and 1.32 V still runs (54.0%)
-(points ss_108_w4, tt_108_w4, tt_108_w8 and ff_hot_132_w8 of tests/cases/driver_study/results.txt, on
-the working tree of commit 0baf14f). At ss 85 C and 1.08 V an inverter at its trip point has about 70 mV of gate drive, so the chain
-there has no margin for layout wiring, and closing row duty after extraction needs a different input
-stage or a gate network that holds the duty with a weak chain, not a tidier layout alone.
+The study below shows how little wiring the input stages can carry. With 4 fF added from each of X0, IN0,
+X1, IN1 and X2 to VSS, the chain stops at ss 85 C, 1.08 V and -10 dBm (duty 0%); with 8 fF on each it
+stops at tt and 1.08 V (duty 40.6%, Pout -17.1 dBm) while ff 85 C and 1.32 V still runs (54.0%) (points
+ss_108_w4, tt_108_w4, tt_108_w8 and ff_hot_132_w8 of tests/cases/driver_study/results.txt, on the working
+tree of commit 0baf14f). At ss 85 C and 1.08 V an inverter at its trip point has about 70 mV of gate
+drive, so the chain there has no margin for layout wiring, and closing row duty after extraction needs a
+different input stage or a gate network that holds the duty with a weak chain, not a tidier layout alone.
 
 The chain's start at ss 85 C, VDD 1.08 V and -10 dBm was run with 10 mismatch samples (`signoff sim
 signoff/classe_lv.toml drive --schematic --corner ss_hot --samples 10 --at vdd=1.08 --at pin_dbm=-10` at
