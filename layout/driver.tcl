@@ -5,13 +5,22 @@
 namespace eval ::alclass::layout {
 
     # ---- transistor rows -----------------------------------------------------------------------
-    # left to right, inv0 far from G
-    variable drv_prow       {Mrs Men_p Mk_p Mt_p M0h M0p M1h M1p M2p M3p}
-    variable drv_nrow       {Mst Mr Mfol Mbl Moff2 Moff Men_n Mk_n Mt_n M0f M0n M1f M1n M1d M2n M3n}
+    # Stages left to right, each a P row part and an N row part flush right in one column, so
+    # that a stage's nets stay inside its column; inv3 next to Cc and G.
+    variable drv_stages {
+        {Mrs}           {Mst Mr Mfol Mbl Moff2 Moff}
+        {Men_p}         {Men_n}
+        {M0h M0p}       {M0f M0n}
+        {Mt_p Mk_p}     {Mt_n Mk_n}
+        {M1h M1p}       {M1f M1n M1d}
+        {M2p}           {M2n}
+        {M3p}           {M3n}
+    }
 
     # ---- clearances, each at least its rule in the SG13G2 Layout Rules -------------------------
     variable drv_diff_gap   0.80   ;# diffusion to the next device's, room for a gate column
     variable drv_tap_space  0.45   ;# rail to the nearest poly (pSD.j 0.30 from the tap's pSD)
+    variable drv_strap_room 0.45   ;# more for a strap between row and rail (M1.b 0.18)
     variable drv_rail_w     1.28   ;# VSS and VDD rails, Metal1
     variable drv_pad_len    0.72   ;# via pads, Mn.d area 0.144 at 0.2 um
     variable drv_col_space  0.45   ;# stub centres on one layer (Mn.a 0.2 + Mn.b 0.21)
@@ -24,6 +33,7 @@ namespace eval ::alclass::layout {
     variable drv_res_gap    1.50   ;# resistors in one row, end to end
     variable drv_cap_gap    0.80   ;# Metal5 plate to an island or a lead (M5 wide spacing)
     variable drv_island     1.64   ;# TopMetal1 lead and Metal5 island (TM1.a)
+    variable drv_tm1_space  1.64   ;# TopMetal1 plate to a lead (TM1.b)
     variable drv_spine_w    1.00   ;# G spine, Metal2
 }
 
@@ -118,6 +128,50 @@ proc ::alclass::layout::free_column {used x dir limit} {
     return {}
 }
 
+# The smallest or largest (which: min or max) x of net's stubs among terms ({net x ...} each).
+proc ::alclass::layout::stub_x {terms net which} {
+    set xs {}
+    foreach t $terms {
+        if {[lindex $t 0] eq $net} {
+            lappend xs [lindex $t 1]
+        }
+    }
+    if {![llength $xs]} {
+        error "net $net has no stub in the P row"
+    }
+    return [tcl::mathfunc::$which {*}$xs]
+}
+
+# Draws a row's straps on Metal2 at y, a Metal2 space past the via stacks' pads (reach, the
+# outermost y of the stubs), from strips ({net x yend} each, yend the strip's far end) toward
+# the rail edge yr (side n or p); refuses a strap too near the rail or two that overlap.
+proc ::alclass::layout::draw_straps {strips reach yr side} {
+    set sg [expr {$side eq "n" ? -1 : 1}]
+    set y [expr {$reach + $sg * (0.21 + 0.15)}]
+    if {$sg * ($yr - $y) < 0.15 + 0.18} {
+        error "the $side row's straps at $y um come within M1.b of the rail at $yr um"
+    }
+    foreach s $strips {
+        lassign $s net x ye
+        rect metal1 [expr {$x - 0.13}] [expr {min($ye, $y - 0.15)}] [expr {$x + 0.13}] \
+            [expr {max($ye, $y + 0.15)}]
+        cut via1 $x $y
+        lappend sx($net) $x
+    }
+    set spans {}
+    foreach net [lsort [array names sx]] {
+        set lo [expr {[tcl::mathfunc::min {*}$sx($net)] - 0.15}]
+        set hi [expr {[tcl::mathfunc::max {*}$sx($net)] + 0.15}]
+        foreach {other a b} $spans {
+            if {$lo < $b + 0.3 && $hi > $a - 0.3} {
+                error "the straps of $net and $other overlap"
+            }
+        }
+        lappend spans $net $lo $hi
+        rect metal2 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
+    }
+}
+
 # ---- transistors ---------------------------------------------------------------------------
 
 # Generates the transistor d (a dict of ::alclass::driver::devices) for its row; returns the
@@ -153,7 +207,9 @@ proc ::alclass::layout::drv_mos {top d} {
 
 # Draws the strip and gate leads of the placed transistor d (measured m, origin ox oy); returns
 # its stubs as {net x y} (y at the via stack) and paints supply strips to the rail's edge yr.
-proc ::alclass::layout::drv_leads {d m ox oy rail side yr} {
+# The strips of a net in straps are left to draw_straps and come back as {net x y strap}, y at
+# the strip's far end from the rail.
+proc ::alclass::layout::drv_leads {d m ox oy rail side yr {straps {}}} {
     variable drv_pad_len
     set nf [dict get $d nf]
     lassign [dict get $d pins] pd pg ps pb
@@ -194,6 +250,10 @@ proc ::alclass::layout::drv_leads {d m ox oy rail side yr} {
             } else {
                 rect metal1 [expr {$x - 0.13}] $cy0 [expr {$x + 0.13}] [expr {$yr + 0.1}]
             }
+            continue
+        }
+        if {$net in $straps} {
+            lappend stubs [list $net [g $x] [expr {$side eq "n" ? $cy1 : $cy0}] strap]
             continue
         }
         # via stack below the gate bar
@@ -240,10 +300,10 @@ proc ::alclass::layout::drv_leads {d m ox oy rail side yr} {
 
 # Draws classe_lv_drv into the (new, empty) edit cell from the record rec; returns its box.
 proc ::alclass::layout::draw_driver {rec} {
-    variable drv_prow
-    variable drv_nrow
+    variable drv_stages
     variable drv_diff_gap
     variable drv_tap_space
+    variable drv_strap_room
     variable drv_rail_w
     variable drv_track_w
     variable drv_x3_track_w
@@ -255,6 +315,7 @@ proc ::alclass::layout::draw_driver {rec} {
     variable drv_res_gap
     variable drv_cap_gap
     variable drv_island
+    variable drv_tm1_space
     variable drv_spine_w
     units microns
     snap internal
@@ -270,6 +331,12 @@ proc ::alclass::layout::draw_driver {rec} {
             res {lappend res [dict get $d name]}
         }
     }
+    set drv_prow {}
+    set drv_nrow {}
+    foreach {p n} $drv_stages {
+        lappend drv_prow {*}$p
+        lappend drv_nrow {*}$n
+    }
     if {[lsort [concat $drv_prow $drv_nrow]] ne [lsort $mos]} {
         error "the driver's transistors are [lsort $mos]; the rows hold [lsort [concat $drv_prow $drv_nrow]]"
     }
@@ -280,6 +347,28 @@ proc ::alclass::layout::draw_driver {rec} {
     }
     foreach name $mos {
         set meas($name) [drv_mos $top $dev($name)]
+    }
+    # Strap beside its row a net that only one row's strips carry: it needs no track.
+    foreach name [array names dev] {
+        set pins [dict get $dev($name) pins]
+        if {[dict get $dev($name) kind] eq "mos"} {
+            set side [expr {$name in $drv_prow ? "p" : "n"}]
+            lappend strip([lindex $pins 0]) $side
+            lappend strip([lindex $pins 2]) $side
+            set other([lindex $pins 1]) 1
+        } else {
+            foreach net $pins {
+                set other($net) 1
+            }
+        }
+    }
+    set local(p) {}
+    set local(n) {}
+    foreach net [lsort [array names strip]] {
+        set sides [lsort -unique $strip($net)]
+        if {$net ni {VDD VSS} && ![info exists other($net)] && [llength $sides] == 1} {
+            lappend local($sides) $net
+        }
     }
     foreach name {Cin C01 Cc Cb} {
         set meas($name) [generate $top sg13g2::cap_cmim [list w [dict get $dev($name) w] \
@@ -299,19 +388,31 @@ proc ::alclass::layout::draw_driver {rec} {
     set cb_oy [expr {-$b0}]
     set x_gl [expr {$cb_w + $drv_cap_gap + $drv_island / 2.0}]
     set xb0 [expr {$x_gl + $drv_island / 2.0 + $drv_cap_gap + 0.5}]
-    foreach row [list $drv_nrow $drv_prow] {
-        set xc $xb0
-        foreach name $row {
-            lassign [dict get $meas($name) diff] dx0 dy0 dx1 dy1
-            set ox($name) [expr {$xc - $dx0}]
-            set xc [expr {$xc + ($dx1 - $dx0) + $drv_diff_gap}]
+    set xc $xb0
+    foreach {p n} $drv_stages {
+        # stage column, both parts flush right
+        set cw 0
+        foreach row [list $p $n] {
+            set wd($row) [expr {-$drv_diff_gap}]
+            foreach name $row {
+                lassign [dict get $meas($name) diff] dx0 dy0 dx1 dy1
+                set wd($row) [expr {$wd($row) + ($dx1 - $dx0) + $drv_diff_gap}]
+            }
+            set cw [expr {max($cw, $wd($row))}]
         }
-        set xend($row) [expr {$xc - $drv_diff_gap + 0.6}]
+        foreach row [list $p $n] {
+            set xd [expr {$xc + $cw - $wd($row)}]
+            foreach name $row {
+                lassign [dict get $meas($name) diff] dx0 dy0 dx1 dy1
+                set ox($name) [expr {$xd - $dx0}]
+                set xd [expr {$xd + ($dx1 - $dx0) + $drv_diff_gap}]
+            }
+        }
+        set xc [expr {$xc + $cw + $drv_diff_gap}]
     }
-    set xb1 [expr {max($xend($drv_nrow), $xend($drv_prow))}]
-    # IN0 lead and X3 island
-    set x_in0 [expr {$xb1 + $drv_cap_gap + 0.5}]
-    set x_x3 [expr {$x_in0 + 0.5 + $drv_cap_gap + $drv_island / 2.0}]
+    set xb1 [expr {$xc - $drv_diff_gap + 0.6}]
+    # X3 island
+    set x_x3 [expr {$xb1 + $drv_cap_gap + $drv_island / 2.0}]
     set xk0 [expr {$x_x3 + $drv_island / 2.0 + $drv_cap_gap}]
     lassign [dict get $meas(Cc) m5] a0 b0 a1 b1
     set cc_w [expr {$a1 - $a0}]
@@ -322,12 +423,14 @@ proc ::alclass::layout::draw_driver {rec} {
     # Move the cap column right when Rd is longer than the span: Rd ends at the G spine.
     lassign [dict get $meas(Rd) poly] a0 b0 a1 b1
     set rd_len [expr {$b1 - $b0}]
-    set xk0 [expr {max($xk0, 0.6 + $rd_len + 1.0 + $drv_spine_w - max($cc_w, $ci_w))}]
-    set xk1 [expr {$xk0 + max($cc_w, $ci_w)}]
+    set xk0 [expr {max($xk0, 0.6 + $rd_len + 1.0 + $drv_spine_w - $cc_w)}]
+    set xk1 [expr {$xk0 + $cc_w}]
     set xs0 [expr {$xk1 - $drv_spine_w}]
 
     # N row
-    set y_np [expr {$drv_rail_w + $drv_tap_space}]
+    set y_np [expr {$drv_rail_w + $drv_tap_space + ([llength $local(n)] ? $drv_strap_room : 0)}]
+    set strips {}
+    set reach 1e9
     set ncols {}
     set terms {}
     set ntop 0
@@ -335,33 +438,87 @@ proc ::alclass::layout::draw_driver {rec} {
         set m $meas($name)
         set oy [expr {$y_np - [lindex [dict get $m poly] 1]}]
         put [dict get $m def] $name $ox($name) $oy
-        foreach s [drv_leads $dev($name) $m $ox($name) $oy VSS n $drv_rail_w] {
-            lassign $s net x y
+        foreach s [drv_leads $dev($name) $m $ox($name) $oy VSS n $drv_rail_w $local(n)] {
+            lassign $s net x y kind
+            if {$kind eq "strap"} {
+                lappend strips $s
+                continue
+            }
+            set reach [expr {min($reach, $y + 0.15 - $drv_pad_len)}]
             lappend ncols $x
             lappend terms [list $net $x $y n]
         }
         set ntop [expr {max($ntop, [lindex [dict get $m all] 3] + $oy)}]
     }
+    draw_straps $strips $reach $drv_rail_w n
 
-    # resistors under the channel, Rd's row first
+    # P columns
+    # Take the P columns from x alone: the tracks are packed before the P row's y is known.
+    set pterms {}
+    foreach name $drv_prow {
+        set m $meas($name)
+        lassign [dict get $m cont] cx0 cy0 cx1 cy1
+        set nf [dict get $dev($name) nf]
+        set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
+        lassign [dict get $dev($name) pins] pd pg ps pb
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $ps : $pd}]
+            if {$net ne "VDD" && $net ni $local(p)} {
+                lappend pterms [list $net [g [expr {$ox($name) + $cx0 + 0.08 + $k * $pitch}]]]
+            }
+        }
+        lappend pterms [list $pg [g [expr {$ox($name) + $cx1 - 0.08 + 0.51}]]]
+    }
+
+    # Resistors under the channel, Rd's row first, each other one centred on its nets' stubs.
     set yr1 [expr {$ntop + $drv_row_margin + 0.6}]
     set extblock {}
     set rplace [list Rd $yr1 [expr {$xs0 - 0.5 - $rd_len / 2.0}]]
-    set yrn [expr {$yr1 + $drv_res_pitch}]
-    set xr 0.6
+    foreach t [concat $terms $pterms] {
+        lappend home([lindex $t 0]) [lindex $t 1]
+    }
+    set rrows {}
     foreach name $res {
         if {$name eq "Rd"} {
             continue
         }
         lassign [dict get $meas($name) poly] a0 b0 a1 b1
         set len [expr {$b1 - $b0}]
-        if {$xr > 0.6 && $xr + $len > $xs0 - 1.0} {
-            set yrn [expr {$yrn + $drv_res_pitch}]
-            set xr 0.6
+        set xm {}
+        foreach net [lrange [dict get $dev($name) pins] 0 1] {
+            if {[info exists home($net)]} {
+                lappend xm [expr {[tcl::mathop::+ {*}$home($net)] / [llength $home($net)]}]
+            }
         }
-        lappend rplace $name $yrn [expr {$xr + $len / 2.0}]
-        set xr [expr {$xr + $len + $drv_res_gap}]
+        if {[llength $xm]} {
+            set lo [expr {[tcl::mathop::+ {*}$xm] / [llength $xm] - $len / 2.0}]
+        } else {
+            set lo 0.6
+        }
+        set lo [expr {max(0.6, min($lo, $xs0 - 1.0 - $len))}]
+        set hi [expr {$lo + $len}]
+        # first row with room
+        set k 0
+        while {$k < [llength $rrows]} {
+            set ok 1
+            foreach {u0 u1} [lindex $rrows $k] {
+                if {$lo < $u1 + $drv_res_gap && $hi > $u0 - $drv_res_gap} {
+                    set ok 0
+                    break
+                }
+            }
+            if {$ok} {
+                break
+            }
+            incr k
+        }
+        if {$k == [llength $rrows]} {
+            lappend rrows {}
+        }
+        lset rrows $k [concat [lindex $rrows $k] [list $lo $hi]]
+        lappend rplace $name [expr {$yr1 + ($k + 1) * $drv_res_pitch}] [expr {$lo + $len / 2.0}]
     }
+    set yrn [expr {$yr1 + max(1, [llength $rrows]) * $drv_res_pitch}]
     set rcols $ncols
     foreach {name y xc} $rplace {
         set m $meas($name)
@@ -400,50 +557,47 @@ proc ::alclass::layout::draw_driver {rec} {
         }
     }
 
-    # P columns and cap leads
-    # Take the P columns from x alone: the tracks are packed before the P row's y is known.
-    set pterms {}
-    foreach name $drv_prow {
-        set m $meas($name)
-        lassign [dict get $m cont] cx0 cy0 cx1 cy1
-        set nf [dict get $dev($name) nf]
-        set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
-        lassign [dict get $dev($name) pins] pd pg ps pb
-        for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {$k % 2 ? $ps : $pd}]
-            if {$net ne "VDD"} {
-                lappend pterms [list $net [g [expr {$ox($name) + $cx0 + 0.08 + $k * $pitch}]]]
-            }
-        }
-        lappend pterms [list $pg [g [expr {$ox($name) + $cx1 - 0.08 + 0.51}]]]
-    }
-    set cterms [list [list GL $x_gl] [list IN0 $x_in0] [list X3 $x_x3]]
+    # cap leads
+    set cterms [list [list GL $x_gl] [list X3 $x_x3]]
 
     # Metal5 leads over the P row
     set pcols [lmap t $pterms {lindex $t 1}]
     set ucols {}
-    # C01: X0's island and IN1's lead
+    # Cin, X0's island and C01 left to right: IN0's lead first, at the first free column
+    # from its stubs, then X0's island a TopMetal1 space from Cin's top plate
     lassign [dict get $meas(C01) m5] a0 b0 a1 b1
     set c01_w [expr {$a1 - $a0}]
     set c01_h [expr {$b1 - $b0}]
-    set x0s {}
-    foreach t $pterms {
-        if {[lindex $t 0] eq "X0"} {
-            lappend x0s [lindex $t 1]
-        }
+    set c_in0 [free_column $pcols [stub_x $pterms IN0 min] 1 $xb1]
+    if {$c_in0 eq ""} {
+        error "no free Metal5 column for IN0's lead to Cin"
     }
-    set c_x0 [free_column $pcols [tcl::mathfunc::max {*}$x0s] 1 $xb1]
+    lappend pcols $c_in0
+    lassign [dict get $meas(Cin) m5] a0 b0 a1 b1
+    set ci_ox [expr {$c_in0 + 0.6 - $a1}]
+    set ci_x0 [expr {$ci_ox + $a0}]
+    if {$ci_x0 < $xb0} {
+        error "Cin over the P row runs past the block's start ($xb0 um)"
+    }
+    set want [expr {max($ci_ox + $a1 + $drv_cap_gap,
+        $ci_ox + [lindex [dict get $meas(Cin) tm1] 2] + $drv_tm1_space) + $drv_island / 2.0}]
+    set c_x0 [free_column $pcols $want 1 $xb1]
     if {$c_x0 eq ""} {
         error "no free Metal5 column for X0's lead to C01"
     }
     lappend pcols $c_x0
     set c01_x0 [expr {$c_x0 + $drv_island / 2.0 + $drv_cap_gap}]
-    set c_in1 [free_column $pcols [expr {$c01_x0 + 0.5}] 1 [expr {$c01_x0 + $c01_w - 0.5}]]
+    # IN1's lead under C01 as near its gate column as there is room
+    set want [expr {min([stub_x $pterms IN1 max], $c01_x0 + $c01_w - 0.5)}]
+    set c_in1 [free_column $pcols $want -1 [expr {$c01_x0 + 0.5}]]
+    if {$c_in1 eq ""} {
+        set c_in1 [free_column $pcols $want 1 [expr {$c01_x0 + $c01_w - 0.5}]]
+    }
     if {$c_in1 eq ""} {
         error "no free Metal5 column under C01 for IN1's lead"
     }
     lappend pcols $c_in1
-    lappend ucols [list X0 $c_x0] [list IN1 $c_in1]
+    lappend ucols [list X0 $c_x0] [list IN1 $c_in1] [list IN0 $c_in0]
     # the N row's VDD strips
     set vdds {}
     foreach t $terms {
@@ -480,20 +634,40 @@ proc ::alclass::layout::draw_driver {rec} {
         }
         lappend spans [list $net $lo $hi]
     }
-    set ends {}
-    foreach s [lsort -real -index 1 $spans] {
-        lassign $s net lo hi
-        set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] + $drv_track_gap > $lo} {
-            incr k
+    # N row nets in the lowest lanes, P row nets in the highest: a stub crosses few lanes.
+    foreach t $terms {
+        set side_n([lindex $t 0]) 1
+    }
+    foreach t [concat $pterms $ucols] {
+        set side_p([lindex $t 0]) 1
+    }
+    set nlanes 0
+    foreach class {n both p} {
+        set ends {}
+        foreach s [lsort -real -index 1 $spans] {
+            lassign $s net lo hi
+            set c both
+            if {[info exists side_n($net)] && ![info exists side_p($net)]} {
+                set c n
+            } elseif {[info exists side_p($net)] && ![info exists side_n($net)]} {
+                set c p
+            }
+            if {$c ne $class} {
+                continue
+            }
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] + $drv_track_gap > $lo} {
+                incr k
+            }
+            if {$k == [llength $ends]} {
+                lappend ends $hi
+            } else {
+                lset ends $k $hi
+            }
+            set track($net) [expr {$nlanes + $k}]
+            set span($net) [list $lo $hi]
         }
-        if {$k == [llength $ends]} {
-            lappend ends $hi
-        } else {
-            lset ends $k $hi
-        }
-        set track($net) $k
-        set span($net) [list $lo $hi]
+        incr nlanes [llength $ends]
     }
     # each lane as wide as its widest track
     foreach net [array names track] {
@@ -505,7 +679,7 @@ proc ::alclass::layout::draw_driver {rec} {
     }
     set yt0 [expr {$ntop + $drv_row_margin}]
     set yc $yt0
-    for {set k 0} {$k < [llength $ends]} {incr k} {
+    for {set k 0} {$k < $nlanes} {incr k} {
         set lane_y($k) [expr {$yc + $lane_w($k) / 2.0}]
         set yc [expr {$yc + $lane_w($k) + $drv_track_gap}]
     }
@@ -523,19 +697,27 @@ proc ::alclass::layout::draw_driver {rec} {
         set hp [expr {max($hp, [lindex [dict get $meas($name) poly] 3] - $b0)}]
     }
     set y_pp [expr {$ytop + $drv_row_margin + $hp}]
-    set yv0 [expr {$y_pp + $drv_tap_space}]
+    set yv0 [expr {$y_pp + $drv_tap_space + ([llength $local(p)] ? $drv_strap_room : 0)}]
+    set strips {}
+    set reach -1e9
     set yv1 [expr {$yv0 + $drv_rail_w}]
     set pwell_bot 1e9
     foreach name $drv_prow {
         set m $meas($name)
         set oy [expr {$y_pp - [lindex [dict get $m poly] 3]}]
         put [dict get $m def] $name $ox($name) $oy
-        foreach s [drv_leads $dev($name) $m $ox($name) $oy VDD p $yv0] {
-            lassign $s net x y
+        foreach s [drv_leads $dev($name) $m $ox($name) $oy VDD p $yv0 $local(p)] {
+            lassign $s net x y kind
+            if {$kind eq "strap"} {
+                lappend strips $s
+                continue
+            }
+            set reach [expr {max($reach, $y - 0.15 + $drv_pad_len)}]
             lappend terms [list $net $x $y p]
         }
         set pwell_bot [expr {min($pwell_bot, [lindex [dict get $m diff] 1] + $oy - 0.5)}]
     }
+    draw_straps $strips $reach $yv0 p
     # one well over row and tap
     rect nwell [expr {$xb0 - 0.7}] $pwell_bot [expr {$xb1 + 0.3}] [expr {$yv1 + 0.3}]
 
@@ -554,6 +736,11 @@ proc ::alclass::layout::draw_driver {rec} {
     rect metal5 [expr {$c_x0 - $h}] [expr {$y - $h}] [expr {$c_x0 + $h}] [expr {$y + $h}]
     rect via5 [expr {$c_x0 - 0.45}] [expr {$y - 0.45}] [expr {$c_x0 + 0.45}] [expr {$y + 0.45}]
     lappend terms [list X0 $c_x0 $y p] [list IN1 $c_in1 [expr {$c01_y0 + 0.5}] p]
+    # Cin beside it
+    set ci_y0 $c01_y0
+    set ci_oy [expr {$ci_y0 - [lindex [dict get $meas(Cin) m5] 1]}]
+    put [dict get $meas(Cin) def] Cin $ci_ox $ci_oy
+    lappend terms [list IN0 $c_in0 [expr {$ci_y0 + 0.5}] p]
     # VDD tie down to the rail
     if {[info exists c_vdd]} {
         set vy [expr {$yv0 + 0.25}]
@@ -658,16 +845,7 @@ proc ::alclass::layout::draw_driver {rec} {
         rect $layer [expr {$xk1 - 0.5}] 0.2 [expr {$xk1 - 0.1}] [expr {$cc_h - 0.2}]
     }
 
-    # Cin: IN0
-    set ci_y0 [expr {max($cc_h + $drv_cap_gap, $yt(X3) + $h + 1.64 - 0.8)}]
-    set ci_ox [expr {$xk1 - [lindex [dict get $meas(Cin) m5] 2]}]
-    set ci_oy [expr {$ci_y0 - [lindex [dict get $meas(Cin) m5] 1]}]
-    put [dict get $meas(Cin) def] Cin $ci_ox $ci_oy
-    set y $yt(IN0)
-    rect metal5 [expr {$x_in0 - 0.5}] [expr {$y - 0.3}] [expr {$x_in0 + 0.5}] [expr {$ci_y0 + 1.5}]
-    rect metal5 [expr {$x_in0 - 0.5}] [expr {$ci_y0 + 0.5}] [expr {$xk1 - $ci_w + 1.0}] \
-        [expr {$ci_y0 + 1.5}]
-    cut via4 $x_in0 $y
+    # Cin's top plate
     lassign [shift [dict get $meas(Cin) tm1] $ci_ox $ci_oy] t0 u0 t1 u1
 
     # ports RFIN EN VDD VSS GL G
