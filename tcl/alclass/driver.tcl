@@ -12,8 +12,7 @@ namespace eval ::alclass::driver {
     variable ports {RFIN EN VDD VSS GL G}
 
     # ---- enable devices, in fingers of the chain's finger width ---------------------------------
-    # A header and a footer twice the stage they gate keep the gated stage's trip point near a
-    # plain inverter's; inv0 and inv1 are gated alike, so they share one trip point.
+    # A header and a footer twice the stage they gate keep most of the gated stage's gain.
     variable gate_ratio      2
     variable enable_n        1
     variable enable_p        2
