@@ -168,7 +168,7 @@ message).
        Row idle_current is at most 5 uA at every corner.
      - Case 1 of section 2 shows the failure. benches/idle.sp through `signoff sim
        signoff/classe_lv.toml idle --schematic` at commit c2e4b05: at most 1.62 uA at every corner on
-       the schematic, and 1.624 uA on the cells' extracted netlists in signoff (doc/driver.md, section 2).
+       the schematic, and 1.658 uA on the cells' extracted netlists in signoff (doc/driver.md, section 2).
      - answered for the driver and switch cells; the whole block's layout follows (plan item 6)
    * - R2
      - Starting from G high the drain reached 3.15 V in the first cycle against 1.52 V steady, and a peak
@@ -301,7 +301,7 @@ message).
      - A replica gate bias that follows the threshold.
      - GL from a replica stack and a follower (doc/driver.md, section 1): duty 51.9 to 54.0% at all 24
        points of row duty on the schematic, 53.08 to 53.48% over 10 mismatch samples at ss 85 C, 1.08 V.
-       After extraction the row fails (section 3 of doc/driver.md). Plan item 5: the width sweep.
+       After extraction the row fails at 12 of 24 points (section 3 of doc/driver.md). Plan item 5: the width sweep.
      - the driver's part shown; open (pending row classe_lv:spec:duty)
    * - S5
      - Holding inv0's input at its bias with the feedback open leaves inv0 at its trip point (47 uA at tt
@@ -312,7 +312,7 @@ message).
        chain rests at a rail, and takes GL, and so G, low; a keeper holds inv0's input near its bias.
      - benches/idle.sp and benches/off.sp through `signoff sim ... --schematic` at commit c2e4b05: at
        most 1.62 uA idle and at most -104.7 dBm at OUT with a 0 dBm carrier, at every corner on the
-       schematic; on the cells' extracted netlists in signoff at most 1.624 uA and -46.9 dBm (doc/driver.md,
+       schematic; on the cells' extracted netlists in signoff at most 1.658 uA and -73.4 dBm (doc/driver.md,
        section 2).
      - answered for the driver and switch cells; the whole block's layout follows (plan item 6)
    * - F3, F4, F5

@@ -58,18 +58,18 @@ a 0 dBm carrier runs 40 cycles and reads the output power at 2.45 GHz over cycle
 isolation). Both instantiate the driver and switch cells with Step 2's network and the Q = 15 inductors.
 
 The figures below are the largest over the three VDD points of each corner, on the cells' extracted
-netlists in `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit 325e4d8
+netlists in `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit ac2d29e
 (2026-12-22). Both rows pass at every corner.
 
 | corner | idle current | limit | output power with EN low | limit |
 |---|---|---|---|---|
-| tt | 0.958 uA | 5 uA | -66.2 dBm | -40 dBm |
-| ff 85 C | 1.658 uA | 5 uA | -66.6 dBm | -40 dBm |
-| ff -40 C | 1.613 uA | 5 uA | -67.6 dBm | -40 dBm |
-| ss 85 C | 0.609 uA | 5 uA | -64.4 dBm | -40 dBm |
+| tt | 0.958 uA | 5 uA | -75.5 dBm | -40 dBm |
+| ff 85 C | 1.658 uA | 5 uA | -76.2 dBm | -40 dBm |
+| ff -40 C | 1.613 uA | 5 uA | -77.2 dBm | -40 dBm |
+| ss 85 C | 0.609 uA | 5 uA | -73.4 dBm | -40 dBm |
 
 On the schematic the output power with EN low stays under -104 dBm, so the extracted wiring's coupling
-sets the isolation, which holds by 24.4 dB.
+sets the isolation, which holds by 33.4 dB. The first layout (commit 325e4d8) gave -64.4 dBm at worst.
 
 ## 3. Gate drive
 
@@ -82,11 +82,12 @@ On the schematic, `signoff sim signoff/classe_lv.toml drive --schematic` at comm
 points, -10 and 0 dBm), the largest at ff 85 C, 1.08 V and 0 dBm. inv0's input stayed within 1.33 V of
 either rail and the gate oxide under 1.15 V.
 
-On the cells' extracted netlists (the same run as section 2) the row fails: the duty reads 0% at 9 of the
-24 points and lies outside 45 to 55% at 17, with the chain still switching at ff 85 C, 1.2 and 1.32 V
-(45.1 to 51.8%). The wiring of the first layout loads the input stages' nodes far beyond their own
-capacitance: 60.8 fF on X0, 34.7 fF on X1, 33.1 fF on IN0 and 15.3 fF on IN1 in signoff's extraction,
-against a gain of only 2 to 3 at 2.45 GHz at ss 85 C and 1.08 V. The row stays pending with these
+On the cells' extracted netlists (the same run as section 2) the row fails at 12 of the 24 points. The
+duty reads 0% at tt, 1.08 V, -10 dBm, at ss 85 C, 1.08 V at both drive levels and at ss 85 C, 1.2 V,
+-10 dBm, and lies from 42.7 to 51.5% at the ff points. The wiring loads the input stages' nodes beyond
+their own capacitance: in signoff's extraction of the committed layout X0 carries 17.2 fF, IN0 24.0 fF, X1
+19.2 fF, IN1 13.2 fF and X2 12.5 fF, against 60.8, 33.1, 34.7, 15.3 and 12.6 fF in the first layout of
+commit 325e4d8, which failed at 17 points. The row stays pending with these
 figures.
 
 The study below shows how little wiring the input stages can carry. With 4 fF added from each of X0, IN0,
@@ -148,10 +149,11 @@ budget is not met and stays listed in doc/misses.md.
 
 ## 5. Layout
 
-layout/driver.tcl draws the cell in Magic from the device list, 102.7 x 27.2 um (2793 um2): Cb at the
-left, a PMOS row over an NMOS row with a channel of Metal4 tracks between them, the resistors under the
-channel, C01 above the VDD rail, and Cc and Cin in a column at the right, where G leaves on a Metal2 spine
-for the switch. inv3's output runs on a 1 um Metal4 track into Cc. EXTBlock (111/0) is written over each
+layout/driver.tcl draws the cell in Magic from the device list, 112.5 x 29.7 um (3337 um2): Cb at the
+left, the stages in columns with each stage's PMOS over its NMOS and a channel of Metal4 tracks between
+the rows, the header and footer nodes strapped in Metal2 outside the channel, the resistors under the
+channel, Cin and C01 above the PMOS row beside inv0 and inv1, and Cc at the right, where G leaves on a
+Metal2 spine for the switch. inv3's output runs on a 1 um Metal4 track into Cc. EXTBlock (111/0) is written over each
 rppd through Magic's MASKHINTS property. drc, lvs and pex pass in CI's `signoff run`.
 
 ## 6. Not built yet
