@@ -2,8 +2,9 @@
 # Makefile: reruns the driver's first study points
 # ==========================================================================================
 # make -C tests/cases/driver_study writes build/driver_study/results.txt (the committed driver at
-# every corner) and build/driver_power/power.txt (its VDD power by stage and the gate tank's loss)
-# at the top of the checkout and prints them; 19 ngspice runs in parallel, about two minutes on 8 cores.
+# every corner), build/driver_power/power.txt (its VDD power by stage and the gate tank's loss) and
+# build/driver_gain.txt (the input stages' gain at ss 85 C, 1.08 V) at the top of the checkout and
+# prints them; about two minutes on 8 cores.
 
 HERE  := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 TOP   := $(abspath $(HERE)/../../..)
@@ -17,6 +18,8 @@ all:
 	mkdir -p $(TOP)/build/driver_power
 	tclsh $(HERE)/power.tcl > $(TOP)/build/driver_power/power.txt.tmp && mv $(TOP)/build/driver_power/power.txt.tmp $(TOP)/build/driver_power/power.txt
 	@cat $(TOP)/build/driver_power/power.txt
+	tclsh $(HERE)/gain.tcl > $(TOP)/build/driver_gain.txt
+	@cat $(TOP)/build/driver_gain.txt
 
 clean:
 	rm -rf $(BUILD) $(TOP)/build/driver_power

@@ -29,10 +29,10 @@ The chain has four stages, and every transistor of it has fingers of one width (
 | inv2 | 3 n and 6 p fingers | plain inverter |
 | inv3 | 8 n and 4 p fingers | the last stage, its pull-up the weaker device (finding F5), into Cc (0.296 pF) |
 
-inv0 is wide and inv1 small, because a stage at its trip point has almost no gain at 2.45 GHz at ss
-85 C and VDD 1.08 V when it drives a stage of its own size: an AC analysis of a 0.5/1 um inverter into
-its twin gave 0.70, and the intrinsic limit of wide stages is about 0.95. A wide inv0 into a small inv1
-gave 2.3 to 3.3. inv1 is AC-coupled, so that the offset of inv0's output from inv1's trip point does not
+inv0 is wide and inv1 small, because a stage at its trip point has no gain at 2.45 GHz at ss 85 C and
+VDD 1.08 V when it drives a stage of its own size: an AC analysis of an inverter into its twin gave 0.84
+to 0.93 for 1/2 to 4/8 fingers, and an 8/16-finger stage into a 1/2-finger one 2.63
+(tests/cases/driver_study/gain.tcl, output gain.txt, on the working tree of commit d986042). inv1 is AC-coupled, so that the offset of inv0's output from inv1's trip point does not
 stop the chain (it did with inv1 directly coupled, section 3). With EN low the chain rests low, so that
 the last stage's first swing after EN rises lifts G rather than pulling it below ground.
 
