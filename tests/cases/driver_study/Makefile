@@ -1,5 +1,5 @@
 # ==========================================================================================
-# Makefile: reruns the driver's first study points
+# Makefile: reruns the driver's study points
 # ==========================================================================================
 # make -C tests/cases/driver_study writes build/driver_study/results.txt (the committed driver at
 # every corner), build/driver_power/power.txt (its VDD power by stage and the gate tank's loss) and

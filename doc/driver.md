@@ -124,8 +124,8 @@ chain's first swing lifts G from ground. The largest figure falls at ff 85 C.
 
 Earlier forms of the circuit were run by the same study at commit c2e4b05. With inv1 directly coupled and
 the chain resting high, the chain did not switch at ss 85 C and 1.08 V (duty 0%). With inv1 AC-coupled it
-reached 30.3%, and with inv0 and inv1 doubled 44.5%, because the bias on GL charged Cb from the replica's
-feed alone and was still rising at cycle 40.
+reached 30.3%, and with inv0 and inv1 doubled 44.5%; in those forms the replica's feed alone charged Cb,
+with no follower.
 
 ## 4. VDD power by stage
 
