@@ -136,5 +136,5 @@ in 2.30, 2.375, 2.45, 2.525 and 2.60 GHz), the switch's threshold of SIGNOFF_COR
 design/device_lv_nmos.csv and, for the pa bench, SIGNOFF_PIN_DBM. It prints `name = value` lines and
 `note:` lines, and exits 1 with a message naming the file on any error. The files must be written with
 `set wr_singlescale` and `set wr_vecnames`, and the columns are v(drain), v(g), v(out), v(in0), v(vpa),
-i(vpa), v(vdd) and i(vdd).
+i(vpa), v(vdd) and i(vdd). The drive bench probes inv0's input inside the driver as v(xdrv.in0).
 
