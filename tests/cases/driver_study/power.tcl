@@ -4,16 +4,9 @@
 # ==========================================================================================
 
 set here [file dirname [file normalize [info script]]]
-set root [file normalize [file join $here .. .. ..]]
-lappend auto_path [file join $root tcl alclass]
-package require alclass::spice
-package require alclass::measure
-package require alclass::driver
-package require alclass::device
+source [file join $here common.tcl]
 
 set base    [file join $root build driver_power]
-set corners {tt {tt typ 27} ff_hot {ff bcs 85} ff_cold {ff bcs -40} ss_hot {ss wcs 85}}
-set table   [::alclass::device::read [file join $root design device_lv_nmos.csv]]
 set rec     [::alclass::record::read [file join $root design classe_lv.design]]
 set f0      2.45e9
 
@@ -48,12 +41,8 @@ proc split_devices {rec groups} {
     return $out
 }
 
-# L_g of the benches' parameters (design/classe_lv.params.spice)
-set f [open [file join $root design classe_lv.params.spice]]
-if {![regexp -line {^\.param l_gate\s*=\s*(\S+)n$} [read $f] -> lgate_nh]} {
-    error "power: no l_gate in nH in design/classe_lv.params.spice"
-}
-close $f
+# L_g of the benches' parameters
+set lgate_nh [l_gate_nh $root]
 
 set ::alclass::driver::ports [concat $::alclass::driver::ports [lmap {g n names} $groups {string toupper $n}]]
 file mkdir $base

@@ -1,27 +1,16 @@
 #!/usr/bin/env tclsh
 # ==========================================================================================
-# study.tcl: the driver's first points with the switch and network
+# study.tcl: the driver's points with the switch and network
 # ==========================================================================================
 
 set here [file dirname [file normalize [info script]]]
-set root [file normalize [file join $here .. .. ..]]
-lappend auto_path [file join $root tcl alclass]
-package require alclass::spice
-package require alclass::measure
-package require alclass::driver
-package require alclass::device
+source [file join $here common.tcl]
 
 set base    [file join $root build driver_study]
-set corners {tt {tt typ 27} ff_hot {ff bcs 85} ff_cold {ff bcs -40} ss_hot {ss wcs 85}}
-set table   [::alclass::device::read [file join $root design device_lv_nmos.csv]]
 set figures {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db vgs_in_v vgox_v duty_pct edge_ps}
 
-# L_g of the benches' parameters (design/classe_lv.params.spice)
-set f [open [file join $root design classe_lv.params.spice]]
-if {![regexp -line {^\.param l_gate\s*=\s*(\S+)$} [read $f] -> lgate]} {
-    error "study: no l_gate in design/classe_lv.params.spice"
-}
-close $f
+# L_g of the benches' parameters
+set lgate [l_gate_nh $root]n
 
 # ---- points: name, corner, VDD, pin_dbm, VPA, feed_rdc_frac, wiring ---------------------------
 # VPA 0.35 V is Step 2's; 0.385 V is its pa_scale 1.1, where the start-up's gate oxide is worst.
