@@ -293,7 +293,10 @@ message).
        conditions.
      - tests/cases/driver_study, points start_hot and start_cold (ff 85 C and -40 C, VDD 1.32 V, 0 dBm,
        VPA 0.385 V, DC-lossless feed): vgox_v 1.305 and 1.285 V over the whole run, under 1.5675 V
-       (doc/driver.md, section 3). Plan item 5: Step 3's constraint and row gate_oxide.
+       (doc/driver.md, section 3); signoff's drive bench under the same conditions (`signoff sim
+       ... drive --at pin_dbm=0 --at vdd=1.32 --at pa_scale=1.1 --at feed_rdc_frac=0`) gave 1.301 and
+       1.281 V on the schematic and 0.793 and 0.776 V on the extracted cells. Plan item 5: Step 3's
+       constraint and row gate_oxide.
      - the driver's part shown; open (row gate_oxide)
    * - S4
      - A fixed gate bias gave 58.9% duty at ff 85 C and 1.08 V; the width sweep sat at VDD 1.32 V.
@@ -301,7 +304,9 @@ message).
      - A replica gate bias that follows the threshold.
      - GL from a replica stack and a follower (doc/driver.md, section 1): duty 51.9 to 54.0% at all 24
        points of row duty on the schematic, 53.08 to 53.48% over 10 mismatch samples at ss 85 C, 1.08 V.
-       After extraction the row fails at 12 of 24 points (section 3 of doc/driver.md). Plan item 5: the width sweep.
+       After extraction the row fails at 12 of 24 points (section 3 of doc/driver.md), and
+       tests/cases/driver_study/wiring.tcl shows that no larger chain and no current-biased inv0 tried
+       holds the layout's wiring within the power budget. Plan item 5: the width sweep.
      - the driver's part shown; open (pending row classe_lv:spec:duty)
    * - S5
      - Holding inv0's input at its bias with the feedback open leaves inv0 at its trip point (47 uA at tt

@@ -3,8 +3,9 @@
 # ==========================================================================================
 # make -C tests/cases/driver_study writes build/driver_study/results.txt (the committed driver at
 # every corner), build/driver_power/power.txt (its VDD power by stage and the gate tank's loss) and
-# build/driver_gain.txt (the input stages' gain at ss 85 C, 1.08 V) at the top of the checkout and
-# prints them; about two minutes on 8 cores.
+# build/driver_gain.txt (the input stages' gain at ss 85 C, 1.08 V) and build/driver_wiring.txt (the
+# chain's start against wiring, by size and input stage) at the top of the checkout and prints them;
+# about five minutes on 8 cores.
 
 HERE  := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 TOP   := $(abspath $(HERE)/../../..)
@@ -20,6 +21,8 @@ all:
 	@cat $(TOP)/build/driver_power/power.txt
 	tclsh $(HERE)/gain.tcl > $(TOP)/build/driver_gain.txt
 	@cat $(TOP)/build/driver_gain.txt
+	tclsh $(HERE)/wiring.tcl > $(TOP)/build/driver_wiring.txt.tmp && mv $(TOP)/build/driver_wiring.txt.tmp $(TOP)/build/driver_wiring.txt
+	@cat $(TOP)/build/driver_wiring.txt
 
 clean:
-	rm -rf $(BUILD) $(TOP)/build/driver_power
+	rm -rf $(BUILD) $(TOP)/build/driver_power $(TOP)/build/driver_wiring

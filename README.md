@@ -105,10 +105,11 @@ The repository is organised as follows.
     tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here), faults/ (deliberate
                            test bugs), check/ (Python and Tcl helpers that read built files)
 
-Three sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
-timings), `make -C tests/cases/review2` (the second review's cases) and `make -C tests/cases/step2_trials`
-(Step 2's recorded trials of its variables, about 20 minutes), and `make -C tests/cases/driver_study` (the
-driver's first points with the switch, doc/driver.md). Each writes its runs under build/.
+Four sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
+timings), `make -C tests/cases/review2` (the second review's cases), `make -C tests/cases/step2_trials`
+(Step 2's recorded trials of its variables, about 20 minutes) and `make -C tests/cases/driver_study` (the
+driver's points with the switch, its power by stage, its input stages' gain and its start against wiring,
+doc/driver.md). Each writes its runs under build/.
 
 The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 `signoff/pending` started as the locked list and only drops or narrows rows.

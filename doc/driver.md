@@ -82,9 +82,21 @@ On the schematic, `signoff sim signoff/classe_lv.toml drive --schematic` at comm
 points, -10 and 0 dBm), the largest at ff 85 C, 1.08 V and 0 dBm. inv0's input stayed within 1.33 V of
 either rail and the gate oxide under 1.15 V.
 
-On the cells' extracted netlists (the same run as section 2) the row fails at 12 of the 24 points. The
-duty reads 0% at tt, 1.08 V, -10 dBm, at ss 85 C, 1.08 V at both drive levels and at ss 85 C, 1.2 V,
--10 dBm, and lies from 42.7 to 51.5% at the ff points. The wiring loads the input stages' nodes beyond
+On the cells' extracted netlists the row fails at 12 of the 24 points (`signoff run
+signoff/classe_lv.toml --only spec` on the working tree of commit 445f12d, 2026-12-22). The table lists
+the 12 points outside 45 to 55%.
+
+| corner | VDD | -10 dBm | 0 dBm |
+|---|---|---|---|
+| tt | 1.08 V | 0% | 5.1% |
+| tt | 1.2 V | 26.1% | 44.9% |
+| ff 85 C | 1.08 V | 42.7% | |
+| ff -40 C | 1.08 V | 1.6% | 42.7% |
+| ss 85 C | 1.08 V | 0% | 0% |
+| ss 85 C | 1.2 V | 0% | 33.1% |
+| ss 85 C | 1.32 V | 39.9% | |
+
+The other 12 points lie from 45.5 to 51.5%. The wiring loads the input stages' nodes beyond
 their own capacitance: in signoff's extraction of the committed layout X0 carries 17.2 fF, IN0 24.0 fF, X1
 19.2 fF, IN1 13.2 fF and X2 12.5 fF, against 60.8, 33.1, 34.7, 15.3 and 12.6 fF in the first layout of
 commit 325e4d8, which failed at 17 points. The row stays pending with these
@@ -97,6 +109,32 @@ ss_108_w4, tt_108_w4, tt_108_w8 and ff_hot_132_w8 of tests/cases/driver_study/re
 tree of commit 0baf14f). At ss 85 C and 1.08 V an inverter at its trip point has about 70 mV of gate
 drive, so the chain there has no margin for layout wiring, and closing row duty after extraction needs a
 different input stage or a gate network that holds the duty with a weak chain, not a tidier layout alone.
+
+tests/cases/driver_study/wiring.tcl tries larger chains and a current-biased input stage against the
+same wiring, from 0 to 20 fF on each of X0, IN0, X1, IN1 and X2 (`make -C tests/cases/driver_study`,
+output tests/cases/driver_study/wiring.txt, on the working tree of commit 445f12d, 2026-12-22, with the
+follower of two fingers). The chains x2 to x4 scale inv1 to inv3 by 2 to 3, and x3 and x4 inv0, Cin and
+C01 as well. In the chain classab, inv0's PMOS gate is AC-coupled from RFIN and biased from a PMOS mirror
+whose reference is an rppd switched by EN, so that inv0 draws a set current (about 90 uA at ss 85 C,
+1.08 V) instead of its trip-point current, with the stages after it as in x3. The table gives the
+largest wiring at which every one of the points ss 85 C 1.08 V at -10 and 0 dBm and tt 1.08 V at -10 dBm
+keeps the duty within 45 to 55%, and the VDD power at ff 85 C, 1.32 V, -10 dBm with no wiring.
+
+| chain | wiring held | first failure | VDD power at ff 85 C, 1.32 V |
+|---|---|---|---|
+| committed | under 3 fF | 28.3% at ss 85 C, 1.08 V, -10 dBm with 3 fF | 0.841 mW |
+| x2 | 3 fF | 22.8% at ss 85 C, 1.08 V, -10 dBm with 6 fF | 1.011 mW |
+| x3 | 6 fF | 39.2% at ss 85 C, 1.08 V, -10 dBm with 10 fF | 1.366 mW |
+| x4 | 3 fF | 36.4% at ss 85 C, 1.08 V, -10 dBm with 6 fF | 1.763 mW |
+| classab | 10 fF | 21.0% at ss 85 C, 1.08 V, 0 dBm with 20 fF | 1.364 mW |
+
+A larger inv0 loads IN0 through Cin, so x4 holds less wiring than x3 for 0.4 mW more. The current-biased
+inv0 holds the most wiring, but with the larger stages after it the chain draws 2.7 times the budget of
+section 4. No form tried holds the 12.5 to 24 fF of the committed layout, and none that holds 3 fF stays
+within the budget. Row duty after extraction therefore needs both a layout whose input nodes carry a few
+fF (each stage's PMOS over its NMOS with the drains joined across a gap of a few um, instead of the
+channel of tracks and resistors that each finger's stub now crosses) and input stages whose current is set
+by a bias rather than by their trip point. Neither is built yet.
 
 The chain's start at ss 85 C, VDD 1.08 V and -10 dBm was run with 10 mismatch samples (`signoff sim
 signoff/classe_lv.toml drive --schematic --corner ss_hot --samples 10 --at vdd=1.08 --at pin_dbm=-10` at
@@ -121,6 +159,20 @@ retunes (finding F2), so they say nothing yet about the tuned block.
 The gate oxide at start-up stays under the tuning bound of 1.5675 V (0.95 x 1.65 V, finding S3) with
 the damping Rd and no further soft start: the bias on GL rises over the first cycles after EN, and the
 chain's first swing lifts G from ground. The largest figure falls at ff 85 C.
+
+The same start-up was run through signoff's drive bench under the conditions of the driver issue
+(`signoff sim signoff/classe_lv.toml drive --corner C --at pin_dbm=0 --at vdd=1.32 --at pa_scale=1.1
+--at feed_rdc_frac=0`, with and without --schematic, on the working tree of commit 445f12d,
+2026-12-22). The bench's vgox_v is the largest gate oxide voltage over the whole run from idle.
+
+| corner | netlists | vgox | duty |
+|---|---|---|---|
+| ff 85 C | schematic | 1.301 V | 54.0% |
+| ff 85 C | extracted cells | 0.793 V | 51.9% |
+| ff -40 C | schematic | 1.281 V | 52.8% |
+| ff -40 C | extracted cells | 0.776 V | 49.4% |
+
+The extracted chain drives G with a smaller swing, so the schematic bounds the gate oxide at start-up.
 
 Earlier forms of the circuit were run by the same study at commit c2e4b05. With inv1 directly coupled and
 the chain resting high, the chain did not switch at ss 85 C and 1.08 V (duty 0%). With inv1 AC-coupled it
@@ -163,4 +215,4 @@ rppd through Magic's MASKHINTS property. drc, lvs and pex pass in CI's `signoff 
 | sizing by simulation (the smallest chain that holds the duty at every corner, VDD and drive level, the VDD power budget) | not built; the record holds the sizes of section 3, and `alclass driver` prints their figures |
 | the VDD power budget of half the output power at the worst PAE point | not met: 0.84 mW against 0.51 mW (section 4) |
 | a soft start as a circuit of its own | not built; the start-up's gate oxide holds without it (section 3) |
-| row duty after extraction | not met: the first layout's wiring on X0, X1, IN0 and IN1 stops the chain (section 3) |
+| row duty after extraction | not met at 12 of 24 points: the layout's 12.5 to 24 fF on the input stages' nodes stops the chain, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |

@@ -11,7 +11,7 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | Step 2's objective holds the turn-on voltage and slope only, not the output power. Cp is held at Step 1's value, because with it free the search ended anywhere on a family of networks (2.34 to 2.67 dBm, Cp 0 to 0.57 pF in tests/cases/step2_trials), so the power follows from Step 1's impedance transformation; the committed network gives 2.96 dBm at 0.35 V with the ideal switch. | design/step2.txt | the Step 2 issue |
 | The drain wiring (157 fF) is a figure in the size record, taken from the extraction at commit d0026d6. It does not follow a change of the layout, and it is not scaled with the capacitor corner in the k_pk runs. | design/classe_lv.design | the Step 2 issue |
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
-| Row duty fails on the cells' extracted netlists at 12 of 24 points (0% at tt 1.08 V -10 dBm and at ss 85 C 1.08 V), against 51.9 to 54.0% on the schematic. The input stages carry 17.2 (X0), 24.0 (IN0), 19.2 (X1), 13.2 (IN1) and 12.5 fF (X2) of wiring, and the study shows them stopping at ss 85 C, 1.08 V with 4 fF on each. | signoff/pending (classe_lv:spec:duty); doc/driver.md, section 3 | the driver issue |
+| Row duty fails on the cells' extracted netlists at 12 of 24 points (0% at tt 1.08 V -10 dBm, at ss 85 C 1.08 V and at ss 85 C 1.2 V -10 dBm), against 51.9 to 54.0% on the schematic. The input stages carry 17.2 (X0), 24.0 (IN0), 19.2 (X1), 13.2 (IN1) and 12.5 fF (X2) of wiring. In the wiring study the committed chain stops at ss 85 C, 1.08 V, -10 dBm with 3 fF on each node, chains up to 3 times larger hold at most 6 fF for 1.0 to 1.8 mW at ff 85 C, 1.32 V, and a current-biased inv0 holds 10 fF for 1.36 mW. | signoff/pending (classe_lv:spec:duty); doc/driver.md, section 3; tests/cases/driver_study/wiring.txt | the driver issue |
 | The driver's VDD power at ff 85 C and 1.32 V is 0.84 mW against 1.02 mW out, over the budget of half the output power (0.51 mW); inv0's standing current and the bias follower take most of it. | doc/driver.md, section 4 | the driver issue |
 | The driver's sizes are chosen by the study of doc/driver.md, not by a search in driver.tcl; `alclass driver` prints the figures of the record but does not write the record. | design/classe_lv.design | the driver issue |
 | At ss 85 C, 1.08 V and -10 dBm the driver study reads settle_db 0.39 dB on the schematic (cycles 21 to 30 against 31 to 40), over the 0.1 dB of row settled that the pa bench will judge. | tests/cases/driver_study/results.txt | the driver issue |
