@@ -122,4 +122,56 @@ test driver-16 {alclass driver with a device table that is no table fails, namin
     alclass driver --device $bad
 } -match glob -result {1 {alclass: device table */garbled.csv, line 1: the header is not corner,figure,vgs_v,vds_v,value,unit}}
 
+# ---- chain sizing ----------------------------------------------------------------------------
+test driver-17 {unequal gate loads in both orders: the larger load gets the larger chain, inv0 held} -body {
+    set cg [::alclass::driver::gate_load $table $rec tt]
+    lmap pair [list [list $cg [expr {2 * $cg}]] [list [expr {2 * $cg}] $cg]] {
+        lassign $pair a b
+        set ca [::alclass::driver::chain $table $rec $a 1]
+        set cb [::alclass::driver::chain $table $rec $b 1]
+        list [expr {[dict get $ca drv_inv3_n_fingers] > [dict get $cb drv_inv3_n_fingers] ? "first" : "second"}] \
+            [expr {[dict get $ca drv_inv0_n_fingers] == [dict get $cb drv_inv0_n_fingers]}]
+    }
+} -result {{second 1} {first 1}}
+
+test driver-18 {the record's own gate load at scale 1 gives the record's chain; scale 1.5 rounds up by hand} -body {
+    set cg [::alclass::driver::gate_load $table $rec tt]
+    set one [::alclass::driver::chain $table $rec $cg 1]
+    set big [::alclass::driver::chain $table $rec $cg 1.5]
+    # inv2: 3 x 1.5 = 4.5 -> 5 and 6 x 1.5 = 9 fingers; inv3: 8 x 1.5 = 12 and 4 x 1.5 = 6
+    list [expr {[dict get $one drv_inv1_n_fingers] == [dict get $rec drv_inv1_n_fingers]}] \
+        [dict get $big drv_inv2_n_fingers] [dict get $big drv_inv2_p_fingers] \
+        [dict get $big drv_inv3_n_fingers] [dict get $big drv_inv3_p_fingers]
+} -result {1 5 9 12 6}
+
+test driver-19 {a duty just past either limit is a miss, one on the limit is not} -body {
+    ::alclass::driver::duty_misses {a 44.9 b 45 c 55 d 55.1 e 50} 45 55
+} -result {a 44.9 d 55.1}
+
+test driver-20 {a duty that is no number fails, naming its point} -body {
+    ::alclass::driver::duty_misses {a 50 b nan} 45 55
+} -returnCodes error -result {driver: duty 'nan' at b is not a number}
+
+test driver-21 {candidates in both orders: the first that holds every point is picked} -body {
+    set good {p1 50 p2 52}
+    set bad {p1 50 p2 44.9}
+    list [::alclass::driver::pick [list small $bad large $good] 45 55] \
+        [::alclass::driver::pick [list small $good large $bad] 45 55]
+} -result {large small}
+
+test driver-22 {no candidate that holds fails, naming each one's misses} -body {
+    ::alclass::driver::pick {small {p1 0 p2 50} large {p1 55.1 p2 50}} 45 55
+} -returnCodes error -result "driver: no chain holds the duty\nsmall: 1 points outside 45 to 55%, first p1 at 0%\nlarge: 1 points outside 45 to 55%, first p1 at 55.1%"
+
+test driver-23 {the duty points: four corners, three supplies and two drive levels} -body {
+    set spec [::alclass::spec::read [file join $::root design spec.tcl]]
+    set points [::alclass::driver::duty_points $spec]
+    list [llength $points] [dict get [lindex $points 0] vdd] [dict get [lindex $points end] vdd] \
+        [lsort -unique [lmap p $points {dict get $p pin_dbm}]]
+} -result {24 1.080 1.320 {-10 0}}
+
+test driver-24 {alclass chain refuses garbled wiring and a missing parameters file before it runs} -body {
+    list [alclass chain --wiring -1] [alclass chain --wiring 0 --params [file join $dir none.spice]]
+} -match glob -result {{1 {alclass: driver: wiring '-1' fF is not a number of at least 0}} {1 {alclass: chain: cannot read the benches' parameters */none.spice}}}
+
 cleanupTests

@@ -5,6 +5,8 @@
 package require alclass::record
 package require alclass::device
 package require alclass::spec
+package require alclass::spice
+package require alclass::measure
 
 namespace eval ::alclass::driver {
 
@@ -257,6 +259,185 @@ proc ::alclass::driver::report {spec table rec} {
             [expr {[rppd_r [::alclass::record::get $rec $w] [::alclass::record::get $rec $l]] / 1e3}]]
     }
     return "[join $lines \n]\n"
+}
+
+# ---- chain sizing by simulation ---------------------------------------------------------------
+# inv1 to inv3 grow with the gate load and a scale. inv0 is held, because its gates load Cin and
+# so set the swing that reaches it.
+namespace eval ::alclass::driver {
+    variable chain_scales   {1 1.5 2 3}
+    variable sized_stages   {1 2 3}
+    variable wired_nodes    {X0 IN0 X1 IN1 X2}
+    variable duty_pins      {-10 0}
+}
+
+# The chain's finger counts (driver keys) for a gate load c_gate (F) at a scale: the record's inv1
+# to inv3 times scale and c_gate over the record's own gate load at tt, rounded up, and the
+# record's inv0.
+proc ::alclass::driver::chain {table rec c_gate scale} {
+    variable sized_stages
+    if {$c_gate <= 0 || $scale <= 0} {
+        error "driver: a chain needs a positive gate load and scale"
+    }
+    set ratio [expr {$c_gate / [gate_load $table $rec tt]}]
+    set out [dict create]
+    foreach stage {0 1 2 3} {
+        foreach side {n p} {
+            set key drv_inv${stage}_${side}_fingers
+            set nf [::alclass::record::count $rec $key]
+            if {$stage in $sized_stages} {
+                set nf [expr {int(ceil($nf * $ratio * $scale - 1e-9))}]
+            }
+            dict set out $key $nf
+        }
+    }
+    return $out
+}
+
+# The points of a list of {point duty ...} whose duty lies outside lo to hi, each as {point duty}.
+proc ::alclass::driver::duty_misses {results lo hi} {
+    set out {}
+    foreach {point duty} $results {
+        if {![::alclass::record::number $duty]} {
+            error "driver: duty '$duty' at $point is not a number"
+        }
+        if {$duty < $lo || $duty > $hi} {
+            lappend out $point $duty
+        }
+    }
+    return $out
+}
+
+# The label of the first candidate ({label results} each, smallest first) whose every duty lies
+# within lo to hi; an error naming each candidate's misses when none does.
+proc ::alclass::driver::pick {candidates lo hi} {
+    if {![llength $candidates]} {
+        error "driver: no chain to pick from"
+    }
+    set why {}
+    foreach {label results} $candidates {
+        set misses [duty_misses $results $lo $hi]
+        if {![llength $misses]} {
+            return $label
+        }
+        lappend why "$label: [expr {[llength $misses] / 2}] points outside $lo to $hi%, first [lindex $misses 0] at [lindex $misses 1]%"
+    }
+    error "driver: no chain holds the duty\n[join $why \n]"
+}
+
+# The duty points: every corner, the lowest, nominal and highest VDD, and each drive level.
+proc ::alclass::driver::duty_points {spec} {
+    variable duty_pins
+    set out {}
+    foreach corner [::alclass::spec::corners $spec] {
+        foreach vdd [list [::alclass::spec::vdd_min $spec] [::alclass::spec::get $spec vdd_v] \
+                [::alclass::spec::vdd_max $spec]] {
+            foreach pin $duty_pins {
+                lappend out [dict merge $corner [dict create vdd [format %.3f $vdd] pin_dbm $pin]]
+            }
+        }
+    }
+    return $out
+}
+
+# The drive deck (tcl/alclass/drive.sp) of a driver netlist at a point.
+proc ::alclass::driver::drive_deck {root params netlist point f0} {
+    set f [open [file join $root tcl alclass drive.sp]]
+    set text [::read $f]
+    close $f
+    set amp [expr {sqrt(8.0 * 50 * 1e-3 * pow(10, [dict get $point pin_dbm] / 10.0))}]
+    return [string map [list @PROCESS@ [dict get $point process] @CAP@ [dict get $point cap] \
+        @RES@ [dict get $point res] @TEMP@ [dict get $point temp] \
+        @MODEL@ [file join $root models inductor_q15.spice] @PARAMS@ [file normalize $params] \
+        @DRIVER@ [file normalize $netlist] @SWITCH@ [file join $root netlist classe_lv_sw.spice] \
+        @VDD@ [dict get $point vdd] @PERIOD@ [expr {1.0 / $f0}] @AMP@ [format %.6g $amp]] $text]
+}
+
+# Sizes the chain for the record's switch: each scale in turn, smallest first, runs the drive deck
+# at every duty point with wiring_ff on each of the input stages' nodes, until one holds the duty
+# row at all of them. Returns a dict: lines (the figures, one a line) and keys (the chosen chain).
+proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_ff} {
+    variable chain_scales
+    variable wired_nodes
+    if {![::alclass::record::number $wiring_ff] || $wiring_ff < 0} {
+        error "driver: wiring '$wiring_ff' fF is not a number of at least 0"
+    }
+    set lo [::alclass::spec::limit $spec duty min]
+    set hi [::alclass::spec::limit $spec duty max]
+    set c_gate [gate_load $table $rec tt]
+    set f0 [::alclass::spec::get $spec f0_hz]
+    set points [duty_points $spec]
+    set lines [list "# driver chain sizing: duty over cycles 31 to 40 at every corner, VDD and drive level," \
+        "# with $wiring_ff fF on each of $wired_nodes; the VDD power at the highest VDD and -10 dBm"]
+    set candidates {}
+    foreach scale $chain_scales {
+        set keys [chain $table $rec $c_gate $scale]
+        set sized [dict merge $rec $keys]
+        set devices [devices $sized]
+        if {$wiring_ff > 0} {
+            set side [cmim_side [expr {$wiring_ff * 1e-15}]]
+            foreach node $wired_nodes {
+                lappend devices [part Cw$node cap_cmim [list $node VSS] $side $side]
+            }
+        }
+        set label scale_$scale
+        file mkdir [file join $base $label]
+        set netlist [file join $base $label classe_lv_drv.spice]
+        set f [open $netlist w]
+        puts $f [subckt $devices [list "* classe_lv_drv at chain scale $scale"]]
+        close $f
+        set runs {}
+        set k 0
+        foreach point $points {
+            lappend runs [dict create name p[incr k] deck [drive_deck $root $params $netlist $point $f0] names {}]
+        }
+        ::alclass::spice::run_all $kit [file join $base $label runs] $runs
+        set results {}
+        set power {}
+        set k 0
+        foreach point $points {
+            set path [file join $base $label runs p[incr k] drive.dat]
+            set corner [dict get $point name]
+            set r [::alclass::measure::figures $path [dict create f0 $f0 \
+                vth [::alclass::device::only $table $corner vth] figures {duty_pct}]]
+            set name "$corner [dict get $point vdd] V [dict get $point pin_dbm] dBm"
+            lappend results $name [format %.4g [dict get $r values duty_pct]]
+            if {[dict get $point vdd] == [format %.3f [::alclass::spec::vdd_max $spec]] &&
+                    [dict get $point pin_dbm] == -10} {
+                set data [::alclass::measure::read $path]
+                lassign [::alclass::measure::window_in $data $f0 31 40] t0 t1
+                lappend power $corner [expr {1e3 * [::alclass::measure::supply_power $data \
+                    {vdd_v v(vdd) vdd_i i(vdd)} $t0 $t1 vdd_v vdd_i]}]
+            }
+        }
+        set duties [dict values $results]
+        lappend lines [format "scale %s: %s; duty %.4g to %.4g%%; %d of %d points outside %s to %s%%" $scale \
+            [join [lmap {key value} $keys {string cat "$key=$value"}] " "] \
+            [tcl::mathfunc::min {*}$duties] [tcl::mathfunc::max {*}$duties] \
+            [expr {[llength [duty_misses $results $lo $hi]] / 2}] [llength $points] $lo $hi]
+        foreach {corner mw} $power {
+            lappend lines [format "  VDD power at %s, %.3f V, -10 dBm: %.3f mW" $corner \
+                [::alclass::spec::vdd_max $spec] $mw]
+        }
+        foreach {point duty} $results {
+            lappend lines [format "  %-24s duty %s%%%s" $point $duty \
+                [expr {$duty < $lo || $duty > $hi ? " (outside)" : ""}]]
+        }
+        lappend candidates $label $results
+        if {![llength [duty_misses $results $lo $hi]]} {
+            break
+        }
+    }
+    if {[catch {pick $candidates $lo $hi} chosen]} {
+        error "[join $lines \n]\n$chosen"
+    }
+    set scale [string range $chosen 6 end]
+    set keys [chain $table $rec $c_gate $scale]
+    lappend lines "chosen: scale $scale"
+    foreach {key value} $keys {
+        lappend lines "$key $value"
+    }
+    return [dict create lines $lines keys $keys]
 }
 
 # ---- bench parameters ----------------------------------------------------------------------

@@ -164,6 +164,16 @@ proc ::alclass::spec::rating {spec} {
     return $best
 }
 
+# The value of a row's limit (bound min or max) from the spec's limits.
+proc ::alclass::spec::limit {spec row bound} {
+    foreach {name b value} [get $spec limits] {
+        if {$name eq $row && $b eq $bound} {
+            return $value
+        }
+    }
+    error "spec [dict get $spec _path]: no $bound limit of row $row"
+}
+
 # The corners as a list of dicts.
 proc ::alclass::spec::corners {spec} {
     set out {}

@@ -23,6 +23,7 @@ The release contains the following parts. Everything not built or not met yet is
 | switch cell `classe_lv_sw`: 50 fingers of sg13_lv_nmos with its shunt cap_cmim Csh | netlist/classe_lv_sw.spice, layout/switch.tcl | `alclass netlist`, `alclass layout` |
 | gate driver `classe_lv_drv`: gated input buffer, chain, replica-biased resonant gate | netlist/classe_lv_drv.spice, tcl/alclass/driver.tcl, layout/driver.tcl | `alclass netlist --cell classe_lv_drv`, `alclass layout --cell classe_lv_drv` |
 | the driver's sizing figures (gate load, L_g, replica, parts) | printed | `alclass driver` |
+| the driver chain's size by simulation against the layout's wiring (fails while no scale holds row duty) | printed | `alclass chain` |
 | the benches' parameters: VPA, Step 2's network, L_g | design/classe_lv.params.spice | `alclass params` |
 | idle, off and drive benches of the driver and switch | benches/idle.sp, benches/off.sp, benches/drive.sp | written here |
 | sign-off wiring with three layout faults | signoff/classe_lv.toml, tests/faults | written here |

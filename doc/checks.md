@@ -145,3 +145,22 @@ section 4 of doc/driver.md, commit 1797120, 2026-12-22).
 
 A factor of 2 in either term, a peak taken for an RMS value or a current read with the wrong sign would
 each miss these by far more than the 0.6% seen.
+
+## 9. The driver's chain sizing
+
+`alclass chain` reads two figure kinds from its own drive deck (tcl/alclass/drive.sp): the duty of G
+above the corner's threshold and the VDD power at the highest VDD. Each was compared at one or two points
+with a second simulation, `alclass chain --wiring 0` against signoff's drive bench on the schematic for
+the duty (`signoff sim signoff/classe_lv.toml drive --schematic --corner C --at pin_dbm=P --at vdd=V`)
+and against tests/cases/driver_study/power.tcl (a 2 ps step, the supplies split by stage) for the
+power, on the working tree of commit dedad4e, 2026-12-22.
+
+| figure | point | alclass chain | second simulation | difference |
+|---|---|---|---|---|
+| duty | ss 85 C, 1.08 V, -10 dBm | 53.3% | 53.296% | 0.0 points |
+| duty | ff 85 C, 1.08 V, 0 dBm | 53.87% | 53.875% | 0.0 points |
+| VDD power | ff 85 C, 1.32 V, -10 dBm | 0.840 mW | 0.841 mW | -0.1% |
+
+tests/driver.test (driver-19) holds the duty check to the row's limits with a case just past each one.
+A duty read on the wrong edge or against another corner's threshold moves the figure by several points,
+and a power read with a factor of 2 or the wrong sign would miss by far more than 0.1%.

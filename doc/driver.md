@@ -5,7 +5,8 @@ the shunt form. It is built from sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd o
 their sizes come from design/classe_lv.design through `::alclass::driver::devices`
 (tcl/alclass/driver.tcl), which writes netlist/classe_lv_drv.spice, and layout/driver.tcl draws the
 cell from the same list. `alclass driver` prints the sizing figures of the record. The sizes were
-chosen in the study of section 3; a sizing search by simulation is not built (section 6).
+chosen in the study of section 3, and `alclass chain` (section 6) searches for the smallest chain that
+holds row duty by simulation.
 
 ## 1. Ports and circuit
 
@@ -208,11 +209,37 @@ channel, Cin and C01 above the PMOS row beside inv0 and inv1, and Cc at the righ
 Metal2 spine for the switch. inv3's output runs on a 1 um Metal4 track into Cc. EXTBlock (111/0) is written over each
 rppd through Magic's MASKHINTS property. drc, lvs and pex pass in CI's `signoff run`.
 
-## 6. Not built yet
+## 6. Chain sizing
+
+`alclass chain` sizes the chain by simulation. inv1 to inv3 grow with the switch's gate load (C_gg
+at tt times its fingers, over the record's own) and with a scale of 1, 1.5, 2 and 3 in turn, rounded up
+to whole fingers; inv0 is held, because its gates load Cin. For each scale, smallest first, it runs
+tcl/alclass/drive.sp (the drive bench's timeline with the switch cell and Step 2's network) at the 24
+points of row duty, with a cap_cmim of the record's wiring allowance drv_wiring_ff from each of X0, IN0,
+X1, IN1 and X2 to VSS. The first scale whose duty lies within the row's 45 to 55% at every point is
+chosen and its keys are printed. When none holds, the command fails and names each scale's misses.
+
+The allowance is 12.5 fF, the least of the five nodes' wiring in signoff's extraction of the committed
+layout. The results below are from `alclass chain` and `alclass chain --wiring 0` on the working tree
+of commit dedad4e (2026-12-22). The power is the VDD power at ff 85 C, 1.32 V and -10 dBm.
+
+| scale | inv1 to inv3 (n/p fingers) | with 12.5 fF | power | with no wiring |
+|---|---|---|---|---|
+| 1 | 2/4, 3/6, 8/4 | 4 points outside, 0% at tt 1.08 V -10 dBm and ss 85 C 1.08 V | 0.915 mW | every point within (51.87 to 53.87%), 0.840 mW |
+| 1.5 | 3/6, 5/9, 12/6 | 8.99% at ss 85 C, 1.08 V, -10 dBm | 1.065 mW | not run |
+| 2 | 4/8, 6/12, 16/8 | 0% at ss 85 C, 1.08 V, -10 dBm | 1.187 mW | not run |
+| 3 | 6/12, 9/18, 24/12 | 24.6% at ss 85 C, 1.08 V, -10 dBm | 1.407 mW | not run |
+
+With no wiring the record's chain is chosen. With the layout's allowance no scale holds, so the command
+fails, and the record keeps the chain of section 3. The lumped allowance is milder than the extracted
+layout, which fails at 12 points (section 3). The chain's figures are compared with a second
+simulation in doc/checks.md, section 9.
+
+## 7. Not built yet
 
 | part | state |
 |---|---|
-| sizing by simulation (the smallest chain that holds the duty at every corner, VDD and drive level, the VDD power budget) | not built; the record holds the sizes of section 3, and `alclass driver` prints their figures |
+| sizing of the rest by simulation (the VDD power budget, the input stages' least standing current, inv0 and Rfb for the bias to settle in 20 cycles, Cin for -10 dBm at ss 85 C) | not built; `alclass chain` sizes inv1 to inv3 only (section 6), and the record holds the other sizes of section 3 |
 | the VDD power budget of half the output power at the worst PAE point | not met: 0.84 mW against 0.51 mW (section 4) |
 | a soft start as a circuit of its own | not built; the start-up's gate oxide holds without it (section 3) |
 | row duty after extraction | not met at 12 of 24 points: the layout's 12.5 to 24 fF on the input stages' nodes stops the chain, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |

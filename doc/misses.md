@@ -13,7 +13,7 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
 | Row duty fails on the cells' extracted netlists at 12 of 24 points (0% at tt 1.08 V -10 dBm, at ss 85 C 1.08 V and at ss 85 C 1.2 V -10 dBm), against 51.9 to 54.0% on the schematic. The input stages carry 17.2 (X0), 24.0 (IN0), 19.2 (X1), 13.2 (IN1) and 12.5 fF (X2) of wiring. In the wiring study the committed chain stops at ss 85 C, 1.08 V, -10 dBm with 3 fF on each node, chains up to 3 times larger hold at most 6 fF for 1.0 to 1.8 mW at ff 85 C, 1.32 V, and a current-biased inv0 holds 10 fF for 1.36 mW. | signoff/pending (classe_lv:spec:duty); doc/driver.md, section 3; tests/cases/driver_study/wiring.txt | the driver issue |
 | The driver's VDD power at ff 85 C and 1.32 V is 0.84 mW against 1.02 mW out, over the budget of half the output power (0.51 mW); inv0's standing current and the bias follower take most of it. | doc/driver.md, section 4 | the driver issue |
-| The driver's sizes are chosen by the study of doc/driver.md, not by a search in driver.tcl; `alclass driver` prints the figures of the record but does not write the record. | design/classe_lv.design | the driver issue |
+| The driver's sizes are chosen by the study of doc/driver.md, section 3. `alclass chain` searches inv1 to inv3 by simulation and prints the chosen keys, but it does not write the record, and with the layout's wiring allowance (12.5 fF) no scale from 1 to 3 holds row duty at ss 85 C, 1.08 V, -10 dBm. | design/classe_lv.design; doc/driver.md, section 6 | the driver issue |
 | At ss 85 C, 1.08 V and -10 dBm the driver study reads settle_db 0.39 dB on the schematic (cycles 21 to 30 against 31 to 40), over the 0.1 dB of row settled that the pa bench will judge. | tests/cases/driver_study/results.txt | the driver issue |
 | The whole run's table passes 45 minutes on 2 cores once the pa and band benches run on signoff's extraction (a drive run takes 52 s on one core); the project's own extracted netlist with merged fingers, which the plan names for this case, is not built. | doc/ci-budget.md | the driver issue |
 | The benches' network (Cb and Cp) is ideal capacitors in the bench, and the drain wiring of the record (157 fF) was measured with the old 8.9 um Csh, not the 20.86 um one the record now holds. | benches/*.sp; design/classe_lv.design | the driver issue |
