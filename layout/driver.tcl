@@ -205,6 +205,30 @@ proc ::alclass::layout::drv_mos {top d} {
     return $m
 }
 
+# The net that a transistor's strips alone carry to the channel, when it is the only such net and
+# has two strips or more, with the strip that takes its one stub: {net k}, or {} when every strip
+# keeps its own stub.
+proc ::alclass::layout::drv_joined {d rail straps} {
+    set nf [dict get $d nf]
+    lassign [dict get $d pins] pd pg ps pb
+    set nets [lsort -unique [lmap net [list $pd $ps] {
+        expr {$net eq $rail || $net in $straps ? [continue] : $net}
+    }]]
+    if {[llength $nets] != 1} {
+        return {}
+    }
+    set ks {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {($k % 2 ? $ps : $pd) eq [lindex $nets 0]} {
+            lappend ks $k
+        }
+    }
+    if {[llength $ks] < 2} {
+        return {}
+    }
+    return [list [lindex $nets 0] [lindex $ks [expr {[llength $ks] / 2}]]]
+}
+
 # Draws the strip and gate leads of the placed transistor d (measured m, origin ox oy); returns
 # its stubs as {net x y} (y at the via stack) and paints supply strips to the rail's edge yr.
 # The strips of a net in straps are left to draw_straps and come back as {net x y strap}, y at
@@ -240,6 +264,10 @@ proc ::alclass::layout::drv_leads {d m ox oy rail side yr {straps {}}} {
     }
     set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
     set stubs {}
+    # A joined net's strips meet on a bar at their via stacks: Metal3 on the N side, Metal4 on the P
+    # side, and only the middle strip goes on to the channel.
+    lassign [drv_joined $d $rail $straps] joined kmid
+    set bar {}
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx0 + 0.08 + $k * $pitch}]
         set net [expr {$k % 2 ? $ps : $pd}]
@@ -273,11 +301,25 @@ proc ::alclass::layout::drv_leads {d m ox oy rail side yr {straps {}}} {
             foreach layer {metal2 metal3 metal4} {
                 rect $layer [expr {$x - 0.1}] $pb0 [expr {$x + 0.1}] [expr {$pb0 + $drv_pad_len}]
             }
-            foreach layer {via1 via2 via3 via4} {
+            foreach layer {via1 via2 via3} {
                 cut $layer $x $vy
+            }
+            if {$net ne $joined || $k == $kmid} {
+                cut via4 $x $vy
+            }
+        }
+        if {$net eq $joined} {
+            lappend bar $x
+            if {$k != $kmid} {
+                continue
             }
         }
         lappend stubs [list $net [g $x] $vy]
+    }
+    if {[llength $bar]} {
+        set layer [expr {$side eq "n" ? "metal3" : "metal4"}]
+        rect $layer [expr {[tcl::mathfunc::min {*}$bar] - 0.1}] [expr {$vy - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$bar] + 0.1}] [expr {$vy + 0.15}]
     }
     # gate column past the last strip
     set xg [expr {$cx1 - 0.08 + 0.51}]
@@ -461,8 +503,12 @@ proc ::alclass::layout::draw_driver {rec} {
         set nf [dict get $dev($name) nf]
         set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
         lassign [dict get $dev($name) pins] pd pg ps pb
+        lassign [drv_joined $dev($name) VDD $local(p)] joined kmid
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $ps : $pd}]
+            if {$net eq $joined && $k != $kmid} {
+                continue
+            }
             if {$net ne "VDD" && $net ni $local(p)} {
                 lappend pterms [list $net [g [expr {$ox($name) + $cx0 + 0.08 + $k * $pitch}]]]
             }
