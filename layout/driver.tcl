@@ -31,6 +31,7 @@ namespace eval ::alclass::layout {
     variable drv_top_gap    0.30   ;# VDD rail to C01's bottom plate
     variable drv_res_pitch  2.00   ;# resistor rows
     variable drv_res_gap    1.50   ;# resistors in one row, end to end
+    variable drv_res_fold   {Rfb Rfb1}   ;# drawn as two halves in series, both ends on one side
     variable drv_cap_gap    0.80   ;# Metal5 plate to an island or a lead (M5 wide spacing)
     variable drv_island     1.64   ;# TopMetal1 lead and Metal5 island (TM1.a)
     variable drv_tm1_space  1.64   ;# TopMetal1 plate to a lead (TM1.b)
@@ -355,6 +356,7 @@ proc ::alclass::layout::draw_driver {rec} {
     variable drv_pad_len
     variable drv_res_pitch
     variable drv_res_gap
+    variable drv_res_fold
     variable drv_cap_gap
     variable drv_island
     variable drv_tm1_space
@@ -416,10 +418,18 @@ proc ::alclass::layout::draw_driver {rec} {
         set meas($name) [generate $top sg13g2::cap_cmim [list w [dict get $dev($name) w] \
             l [dict get $dev($name) l] nx 1 ny 1 dummy 0 guard 0] {m5 metal5 tm1 {metal6,mimcc}}]
     }
+    # A folded resistor's halves are whole um long: the kit's rppd extracts a half-um length short.
     foreach name $res {
-        set meas($name) [generate $top sg13g2::rppd [list w [dict get $dev($name) w] \
-            l [dict get $dev($name) l] m 1 nx 1 bar 0 guard 0 doports 0] \
-            {poly {pres,poly,pc} m2 metal2}]
+        set l [dict get $dev($name) l]
+        set halves [expr {$name in $drv_res_fold ? [list [expr {ceil($l / 2.0)}] \
+            [expr {$l - ceil($l / 2.0)}]] : [list $l]}]
+        foreach part [list $name ${name}_1] l $halves {
+            if {$l eq ""} {
+                continue
+            }
+            set meas($part) [generate $top sg13g2::rppd [list w [dict get $dev($name) w] \
+                l [g $l] m 1 nx 1 bar 0 guard 0 doports 0] {poly {pres,poly,pc} m2 metal2}]
+        }
     }
 
     # x: Cb, the rows, the cap column
@@ -516,10 +526,12 @@ proc ::alclass::layout::draw_driver {rec} {
         lappend pterms [list $pg [g [expr {$ox($name) + $cx1 - 0.08 + 0.51}]]]
     }
 
-    # Resistors under the channel, Rd's row first, each other one centred on its nets' stubs.
+    # Resistors under the channel, Rd's row first, each other one centred on its nets' stubs. A
+    # folded one takes two rows, its halves joined at their right ends, with both nets' ends at the
+    # left near their stubs, so neither net's track runs the resistor's length.
     set yr1 [expr {$ntop + $drv_row_margin + 0.6}]
     set extblock {}
-    set rplace [list Rd $yr1 [expr {$xs0 - 0.5 - $rd_len / 2.0}]]
+    set rplace [list Rd $yr1 [expr {$xs0 - 0.5 - $rd_len / 2.0}] 1]
     foreach t [concat $terms $pterms] {
         lappend home([lindex $t 0]) [lindex $t 1]
     }
@@ -536,21 +548,25 @@ proc ::alclass::layout::draw_driver {rec} {
                 lappend xm [expr {[tcl::mathop::+ {*}$home($net)] / [llength $home($net)]}]
             }
         }
+        set nseg [expr {$name in $drv_res_fold ? 2 : 1}]
         if {[llength $xm]} {
-            set lo [expr {[tcl::mathop::+ {*}$xm] / [llength $xm] - $len / 2.0}]
+            set mid [expr {[tcl::mathop::+ {*}$xm] / [llength $xm]}]
+            set lo [expr {$nseg > 1 ? $mid - 1.0 : $mid - $len / 2.0}]
         } else {
             set lo 0.6
         }
         set lo [expr {max(0.6, min($lo, $xs0 - 1.0 - $len))}]
         set hi [expr {$lo + $len}]
-        # first row with room
+        # first rows with room
         set k 0
-        while {$k < [llength $rrows]} {
+        while 1 {
             set ok 1
-            foreach {u0 u1} [lindex $rrows $k] {
-                if {$lo < $u1 + $drv_res_gap && $hi > $u0 - $drv_res_gap} {
-                    set ok 0
-                    break
+            for {set j $k} {$j < $k + $nseg && $j < [llength $rrows]} {incr j} {
+                foreach {u0 u1} [lindex $rrows $j] {
+                    if {$lo < $u1 + $drv_res_gap && $hi > $u0 - $drv_res_gap} {
+                        set ok 0
+                        break
+                    }
                 }
             }
             if {$ok} {
@@ -558,28 +574,46 @@ proc ::alclass::layout::draw_driver {rec} {
             }
             incr k
         }
-        if {$k == [llength $rrows]} {
-            lappend rrows {}
+        for {set j $k} {$j < $k + $nseg} {incr j} {
+            while {$j >= [llength $rrows]} {
+                lappend rrows {}
+            }
+            lset rrows $j [concat [lindex $rrows $j] [list $lo $hi]]
         }
-        lset rrows $k [concat [lindex $rrows $k] [list $lo $hi]]
-        lappend rplace $name [expr {$yr1 + ($k + 1) * $drv_res_pitch}] [expr {$lo + $len / 2.0}]
+        lappend rplace $name [expr {$yr1 + ($k + 1) * $drv_res_pitch}] [expr {$lo + $len / 2.0}] $nseg
     }
     set yrn [expr {$yr1 + max(1, [llength $rrows]) * $drv_res_pitch}]
     set rcols $ncols
-    foreach {name y xc} $rplace {
-        set m $meas($name)
-        put [dict get $m def] $name $xc $y 90
-        lassign [dict get $m poly] a0 b0 a1 b1
-        set half [expr {($b1 - $b0) / 2.0}]
-        lappend extblock [expr {$xc - $half - 0.18}] [expr {$y - ($a1 - $a0) / 2.0 - 0.18}] \
-            [expr {$xc + $half + 0.18}] [expr {$y + ($a1 - $a0) / 2.0 + 0.18}]
-        lassign [dict get $m m2] a0 b0 a1 b1
-        set pad [expr {$b1 - 0.185}]
+    foreach {name y0 xc nseg} $rplace {
+        lassign [dict get $meas($name) m2] c0 d0 c1 d1
+        set pad [expr {$d1 - 0.185}]
+        # the second half, if shorter, flush with the first at the joined right end
+        set lefts {}
+        for {set j 0} {$j < $nseg} {incr j} {
+            set part [expr {$j ? "${name}_$j" : $name}]
+            set y [expr {$y0 + $j * $drv_res_pitch}]
+            lassign [dict get $meas($part) m2] e0 f0 e1 f1
+            set xp [expr {$xc + $pad - ($f1 - 0.185)}]
+            put [dict get $meas($part) def] $part $xp $y 90
+            lassign [dict get $meas($part) poly] p0 q0 p1 q1
+            set hp [expr {($q1 - $q0) / 2.0}]
+            lappend extblock [expr {$xp - $hp - 0.18}] [expr {$y - ($p1 - $p0) / 2.0 - 0.18}] \
+                [expr {$xp + $hp + 0.18}] [expr {$y + ($p1 - $p0) / 2.0 + 0.18}]
+            lappend lefts [expr {$xp - ($f1 - 0.185)}]
+        }
         lassign [dict get $dev($name) pins] e1 e2
-        # Rd's G end at the spine
+        # Rd's G end at the spine; a folded resistor's halves joined on the right
         set ends [expr {$name eq "Rd" ? [list $e2 $e1] : [list $e1 $e2]}]
-        foreach net $ends dir {1 -1} {
-            set xe [expr {$xc - $dir * $pad}]
+        set dirs {1 -1}
+        set ys [list $y0 $y0]
+        if {$nseg > 1} {
+            set dirs {1 1}
+            set ys [list $y0 [expr {$y0 + $drv_res_pitch}]]
+            rect metal2 [expr {$xc + $pad - 0.15}] [expr {$y0 - 0.15}] [expr {$xc + $pad + 0.15}] \
+                [expr {$y0 + $drv_res_pitch + 0.15}]
+        }
+        foreach net $ends dir $dirs y $ys left [lrange [concat $lefts $lefts] end-1 end] {
+            set xe [expr {$dir > 0 ? $left : $xc + $pad}]
             if {$net eq "G"} {
                 rect metal2 [expr {$xe - 0.15}] [expr {$y - 0.15}] $xs0 [expr {$y + 0.15}]
                 continue
