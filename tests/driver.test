@@ -135,11 +135,13 @@ test driver-17 {unequal gate loads in both orders: the larger load gets the larg
 } -result {{second 1} {first 1}}
 
 test driver-18 {the record's own gate load at scale 1 gives the record's chain; scale 1.5 rounds up by hand} -body {
-    set cg [::alclass::driver::gate_load $table $rec tt]
-    set one [::alclass::driver::chain $table $rec $cg 1]
-    set big [::alclass::driver::chain $table $rec $cg 1.5]
+    set small [dict merge $rec {drv_inv1_n_fingers 2 drv_inv1_p_fingers 4 drv_inv2_n_fingers 3
+        drv_inv2_p_fingers 6 drv_inv3_n_fingers 8 drv_inv3_p_fingers 4}]
+    set cg [::alclass::driver::gate_load $table $small tt]
+    set one [::alclass::driver::chain $table $small $cg 1]
+    set big [::alclass::driver::chain $table $small $cg 1.5]
     # inv2: 3 x 1.5 = 4.5 -> 5 and 6 x 1.5 = 9 fingers; inv3: 8 x 1.5 = 12 and 4 x 1.5 = 6
-    list [expr {[dict get $one drv_inv1_n_fingers] == [dict get $rec drv_inv1_n_fingers]}] \
+    list [expr {[dict get $one drv_inv1_n_fingers] == 2}] \
         [dict get $big drv_inv2_n_fingers] [dict get $big drv_inv2_p_fingers] \
         [dict get $big drv_inv3_n_fingers] [dict get $big drv_inv3_p_fingers]
 } -result {1 5 9 12 6}
