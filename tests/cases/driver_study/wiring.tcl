@@ -12,11 +12,12 @@ set lgate   [l_gate_nh $root]n
 set figures {duty_pct vgox_v}
 
 # ---- chains: name, fingers of inv0 to inv3 (n p each), Cin and C01 sides in um, input stage ----
-# committed: the record's sizes. x2 to x4 scale the stages after inv0, then inv0 and the caps too.
+# first: the chain of the first two layouts. x2 to x4 scale its stages after inv0, then inv0 and the
+# caps too.
 # classab: inv0's PMOS gate on its own net PG0, AC-coupled from RFIN and biased from a PMOS
 # mirror whose reference is an rppd to an NMOS switch on EN, so that inv0 draws a set current.
 set chains {
-    committed {8 16 2 4 3 6 8 4}      8  6  inverter
+    first     {8 16 2 4 3 6 8 4}      8  6  inverter
     x2        {8 16 4 8 6 12 12 6}    8  6  inverter
     x3        {16 32 8 16 8 16 16 8}  10 9  inverter
     x4        {24 48 12 24 12 24 24 12} 12 12 inverter
@@ -34,18 +35,16 @@ set points {
 # wiring: fF from each of X0, IN0, X1, IN1 and X2 (and PG0) to VSS, as a cap_cmim
 set wirings {0 3 6 10 20}
 
-# The record's driver with the chain's fingers, Cin and C01, and the input stage.
+# The record's driver with the chain's fingers (the headers and footers follow them), Cin and C01,
+# and the input stage.
 proc chain_devices {rec fingers cin c01 stage} {
-    set names {M0n M0p M1n M1p M2n M2p M3n M3p}
+    foreach {stage_n stage_p} $fingers k {0 1 2 3} {
+        dict set rec drv_inv${k}_n_fingers $stage_n
+        dict set rec drv_inv${k}_p_fingers $stage_p
+    }
     set out {}
     foreach d [::alclass::driver::devices $rec] {
         set name [dict get $d name]
-        set k [lsearch $names $name]
-        if {$k >= 0} {
-            set nf [lindex $fingers $k]
-            dict set d nf $nf
-            dict set d w [expr {$nf * [::alclass::record::get $rec drv_finger_w_um]}]
-        }
         if {$name eq "Cin" || $name eq "C01"} {
             set side [expr {$name eq "Cin" ? $cin : $c01}]
             dict set d w $side

@@ -134,17 +134,17 @@ The gate tank's loss is the power into L_g (its Q = 15 series resistance) and in
 tests/cases/driver_study/power.tcl reads it from the run as the mean of v i over cycles 31 to 40, with a
 0 V source in series with L_g, and by hand from the fundamental V across the two as
 (V/(omega L_g))^2 R_s/2 + V^2/(2 R_d), R_s = omega L_g/15 = 17.641 ohm and R_d = 44.19 kohm (run of
-section 4 of doc/driver.md, commit 1797120, 2026-12-22).
+section 4 of doc/driver.md, commit ff1a64f, 2026-12-22).
 
 | point | V across L_g | simulated | by hand | difference |
 |---|---|---|---|---|
-| ss 85 C, 1.08 V | 0.7273 V | 73.08 uW | 72.62 uW | 0.6% |
-| ss 85 C, 1.32 V | 0.7968 V | 87.00 uW | 87.16 uW | -0.2% |
-| ff 85 C, 1.08 V | 0.7237 V | 72.00 uW | 71.91 uW | 0.1% |
-| ff 85 C, 1.32 V | 0.8232 V | 92.84 uW | 93.03 uW | -0.2% |
+| ss 85 C, 1.08 V | 0.7440 V | 76.14 uW | 75.99 uW | 0.2% |
+| ss 85 C, 1.32 V | 0.8364 V | 95.77 uW | 96.04 uW | -0.3% |
+| ff 85 C, 1.08 V | 0.7540 V | 77.99 uW | 78.04 uW | -0.1% |
+| ff 85 C, 1.32 V | 0.8688 V | 103.30 uW | 103.61 uW | -0.3% |
 
 A factor of 2 in either term, a peak taken for an RMS value or a current read with the wrong sign would
-each miss these by far more than the 0.6% seen.
+each miss these by far more than the 0.3% seen.
 
 ## 9. The driver's chain sizing
 
