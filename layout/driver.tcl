@@ -32,6 +32,7 @@ namespace eval ::alclass::layout {
     variable drv_res_pitch  2.00   ;# resistor rows
     variable drv_res_gap    1.50   ;# resistors in one row, end to end
     variable drv_res_fold   {Rfb Rfb1}   ;# drawn as two halves in series, both ends on one side
+    variable drv_spread     {X3}         ;# inv3's output current keeps a stub on every strip
     variable drv_cap_gap    0.80   ;# Metal5 plate to an island or a lead (M5 wide spacing)
     variable drv_island     1.64   ;# TopMetal1 lead and Metal5 island (TM1.a)
     variable drv_tm1_space  1.64   ;# TopMetal1 plate to a lead (TM1.b)
@@ -208,14 +209,16 @@ proc ::alclass::layout::drv_mos {top d} {
 
 # The net that a transistor's strips alone carry to the channel, when it is the only such net and
 # has two strips or more, with the strip that takes its one stub: {net k}, or {} when every strip
-# keeps its own stub.
+# keeps its own stub. The last stage's output is never joined: its peak current into Cc is spread
+# over every strip's via stack.
 proc ::alclass::layout::drv_joined {d rail straps} {
+    variable drv_spread
     set nf [dict get $d nf]
     lassign [dict get $d pins] pd pg ps pb
     set nets [lsort -unique [lmap net [list $pd $ps] {
         expr {$net eq $rail || $net in $straps ? [continue] : $net}
     }]]
-    if {[llength $nets] != 1} {
+    if {[llength $nets] != 1 || [lindex $nets 0] in $drv_spread} {
         return {}
     }
     set ks {}

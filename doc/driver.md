@@ -61,19 +61,20 @@ a 0 dBm carrier runs 40 cycles and reads the output power at 2.45 GHz over cycle
 isolation). Both instantiate the driver and switch cells with Step 2's network and the Q = 15 inductors.
 
 The figures below are the largest over the three VDD points of each corner, on the cells' extracted
-netlists in `signoff run signoff/classe_lv.toml --only drc,lvs,pex,spec` at commit ff1a64f
-(2026-12-22). Both rows pass at every corner.
+netlists in `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit d7adb1e
+with inv3's output spread over every strip (section 5), which is the committed layout (2026-12-22).
+Both rows pass at every corner.
 
 | corner | idle current | limit | output power with EN low | limit |
 |---|---|---|---|---|
-| tt | 0.958 uA | 5 uA | -102.3 dBm | -40 dBm |
-| ff 85 C | 1.674 uA | 5 uA | -98.5 dBm | -40 dBm |
-| ff -40 C | 1.614 uA | 5 uA | -99.1 dBm | -40 dBm |
-| ss 85 C | 0.609 uA | 5 uA | -106.5 dBm | -40 dBm |
+| tt | 0.958 uA | 5 uA | -114.3 dBm | -40 dBm |
+| ff 85 C | 1.674 uA | 5 uA | -106.2 dBm | -40 dBm |
+| ff -40 C | 1.614 uA | 5 uA | -104.9 dBm | -40 dBm |
+| ss 85 C | 0.609 uA | 5 uA | -102.7 dBm | -40 dBm |
 
-On the schematic the output power with EN low stays under -104 dBm, so the extracted wiring's coupling
-sets the isolation at the fast corners, which holds by 58.5 dB. The first layout (commit 325e4d8) gave
--64.4 dBm at worst and the layout of commit 445f12d -73.4 dBm.
+On the schematic the output power with EN low stays under -104 dBm, and the row holds by 62.7 dB. The
+first layout (commit 325e4d8) gave -64.4 dBm at worst and the layout of commit 445f12d -73.4 dBm, where
+the extracted wiring's coupling set the isolation.
 
 ## 3. Gate drive
 
@@ -86,10 +87,9 @@ On the schematic, `signoff sim signoff/classe_lv.toml drive --schematic` at comm
 points, -10 and 0 dBm), the largest at ff 85 C, 1.08 V and 0 dBm. inv0's input stayed within 1.33 V of
 either rail and the gate oxide under 1.21 V.
 
-On the cells' extracted netlists the row fails at 3 of the 24 points (`signoff run
-signoff/classe_lv.toml --only drc,lvs,pex,spec` at commit ff1a64f, 2026-12-22): 39.8% at tt, 1.08 V,
--10 dBm, 0% at ss 85 C, 1.08 V, -10 dBm and 43.3% at ss 85 C, 1.08 V, 0 dBm. The other 21 points lie
-from 46.1 to 50.3%. The row stays pending with these figures. Each layout and chain was run the same
+On the cells' extracted netlists the row fails at 3 of the 24 points (the run of section 2): 36.9% at
+tt, 1.08 V, -10 dBm, 0% at ss 85 C, 1.08 V, -10 dBm and 40.9% at ss 85 C, 1.08 V, 0 dBm. The other 21
+points lie from 45.4 to 50.2%. The row stays pending with these figures. Each layout and chain was run the same
 way, and the table gives the points outside 45 to 55% for each.
 
 | layout and chain | points outside | worst points |
@@ -100,7 +100,8 @@ way, and the table gives the points outside 45 to 55% for each.
 | commit 96a4c69, Rfb and Rfb1 folded | 6 | 0% at tt 1.08 V and ss 85 C 1.08 V, -10 dBm; 20.1% at ss 85 C 1.08 V 0 dBm |
 | the same with inv1 to inv3 at scale 2 | 4 | 0% at ss 85 C 1.08 V -10 dBm |
 | the same with scale 1.5 and C01 of 8 um | 3 | 3.6% at ss 85 C 1.08 V -10 dBm |
-| commit ff1a64f, scale 1.5 | 3 | 0% at ss 85 C 1.08 V -10 dBm |
+| commit ff1a64f, scale 1.5 | 3 | 0% at ss 85 C 1.08 V -10 dBm; 39.8% at tt 1.08 V -10 dBm |
+| the same with inv3's output spread (committed) | 3 | 0% at ss 85 C 1.08 V -10 dBm; 36.9% at tt 1.08 V -10 dBm |
 | the same with inv1 to inv3 at scale 3 (6/12, 10/18, 24/12) | 1 | 31.5% at ss 85 C 1.08 V -10 dBm |
 
 The chain at scale 3 leaves only the start at ss 85 C, 1.08 V, -10 dBm outside, but draws 1.41 mW at ff
@@ -141,7 +142,7 @@ the largest wiring at which every one of the points ss 85 C 1.08 V at -10 and 0 
 
 A larger inv0 loads IN0 through Cin, so x4 holds no more wiring than x3 for 0.5 mW more. The
 current-biased inv0 holds all 20 fF, but with the larger stages after it the chain draws 2.5 times the
-budget of section 4. The chains that hold the committed layout's wiring (7.8 to 19.5 fF, section 5)
+budget of section 4. The chains that hold the committed layout's wiring (7.6 to 19.4 fF, section 5)
 draw 1.4 mW or more, and those within 0.2 mW of the committed chain's power hold 3 fF. Row duty after
 extraction within the power budget therefore needs both a layout whose input nodes carry a few fF (each
 stage's PMOS over its NMOS with the drains joined across a gap of a few um, instead of the channel that
@@ -222,7 +223,9 @@ Metal2 spine for the switch. inv3's output runs on a 1 um Metal4 track into Cc.
 
 Two rules keep the input stages' wiring short. Where a transistor carries one net to the channel beside
 a rail or a strapped net, its strips of that net meet on a bar at their via stacks (Metal3 in the N row,
-Metal4 in the P row), and only the middle strip goes on to the channel. Rfb and Rfb1 are each drawn as
+Metal4 in the P row), and only the middle strip goes on to the channel. inv3's output X3 is the
+exception: its peak current into Cc (about 8 mA for 0.3 pF and a 1.3 V edge of 50 ps) keeps a stub on
+every strip. Rfb and Rfb1 are each drawn as
 two rppd halves of whole um (a half-um length extracts short) in adjacent rows, joined at their right
 ends, so that both nets' ends lie beside their stubs and no track runs the resistor's length; LVS
 merges the halves. The table gives each node's capacitance in signoff's rc extraction, all of it to
@@ -231,11 +234,11 @@ of section 1).
 
 | node | commit 325e4d8 | commit 445f12d | committed |
 |---|---|---|---|
-| X0 | 60.8 fF | 17.2 fF | 12.0 fF |
-| IN0 | 33.1 fF | 24.0 fF | 19.5 fF |
-| X1 | 34.7 fF | 19.2 fF | 10.7 fF |
-| IN1 | 15.3 fF | 13.2 fF | 7.8 fF |
-| X2 | 12.6 fF | 12.5 fF | 10.5 fF |
+| X0 | 60.8 fF | 17.2 fF | 10.8 fF |
+| IN0 | 33.1 fF | 24.0 fF | 19.4 fF |
+| X1 | 34.7 fF | 19.2 fF | 12.0 fF |
+| IN1 | 15.3 fF | 13.2 fF | 7.6 fF |
+| X2 | 12.6 fF | 12.5 fF | 12.9 fF |
 
  EXTBlock (111/0) is written over each
 rppd through Magic's MASKHINTS property. drc, lvs and pex pass in CI's `signoff run`.
@@ -275,4 +278,4 @@ doc/checks.md, section 9.
 | sizing of the rest by simulation (the VDD power budget, the input stages' least standing current, inv0 and Rfb for the bias to settle in 20 cycles, Cin for -10 dBm at ss 85 C) | not built; `alclass chain` sizes inv1 to inv3 only (section 6), and the record holds the other sizes of section 3 |
 | the VDD power budget of half the output power at the worst PAE point | not met: 0.98 mW against 0.55 mW (section 4) |
 | a soft start as a circuit of its own | not built; the start-up's gate oxide holds without it (section 3) |
-| row duty after extraction | not met at 3 of 24 points (0% at ss 85 C, 1.08 V, -10 dBm): the layout's 7.8 to 19.5 fF on the input stages' nodes stops the chain's start there, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |
+| row duty after extraction | not met at 3 of 24 points (0% at ss 85 C, 1.08 V, -10 dBm): the layout's 7.6 to 19.4 fF on the input stages' nodes stops the chain's start there, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |
