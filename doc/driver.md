@@ -213,6 +213,12 @@ its quiescent current. Plain inverter drive of the same gate would spend C_gg VD
 1.32^2 x 2.45 GHz = 1.46 mW at that corner, and the tank itself loses 103 uW (doc/checks.md, section
 8). The budget is not met and stays listed in doc/misses.md.
 
+A follower and load of one finger each (drv_buffer_ratio 1) drew 0.87 mW at that point in a scratch run
+on the schematic that was not kept. On the extracted cells (`signoff run signoff/classe_lv.toml --only
+spec` on the working tree of commit 1c0a7be with drv_buffer_ratio 1, 2026-12-22) it added a fourth
+point outside row duty (44.1% at ss 85 C, 1.2 V, -10 dBm) and lowered the others, so the record keeps
+two fingers.
+
 ## 5. Layout
 
 layout/driver.tcl draws the cell in Magic from the device list, 119.1 x 27.7 um (3295 um2): Cb at the
