@@ -9,7 +9,7 @@ namespace eval ::alclass::layout {
     # that a stage's nets stay inside its column; inv3 next to Cc and G.
     variable drv_stages {
         {Mrs}           {Mst Mr Mfol Mbl Moff2 Moff}
-        {Men_p}         {Men_n}
+        {Men_p Mpb}     {Men_n Mpe}
         {M0h M0p}       {M0f M0n}
         {Mt_p Mk_p}     {Mt_n Mk_n}
         {M1h M1p}       {M1f M1n M1d}
@@ -387,7 +387,7 @@ proc ::alclass::layout::draw_driver {rec} {
     if {[lsort [concat $drv_prow $drv_nrow]] ne [lsort $mos]} {
         error "the driver's transistors are [lsort $mos]; the rows hold [lsort [concat $drv_prow $drv_nrow]]"
     }
-    foreach name {Cin C01 Cc Cb Rd} {
+    foreach name {Cin Cpg C01 Cc Cb Rd} {
         if {![info exists dev($name)]} {
             error "the driver has no device $name"
         }
@@ -417,7 +417,7 @@ proc ::alclass::layout::draw_driver {rec} {
             lappend local($sides) $net
         }
     }
-    foreach name {Cin C01 Cc Cb} {
+    foreach name {Cin Cpg C01 Cc Cb} {
         set meas($name) [generate $top sg13g2::cap_cmim [list w [dict get $dev($name) w] \
             l [dict get $dev($name) l] nx 1 ny 1 dummy 0 guard 0] {m5 metal5 tm1 {metal6,mimcc}}]
     }
@@ -680,7 +680,19 @@ proc ::alclass::layout::draw_driver {rec} {
         error "no free Metal5 column under C01 for IN1's lead"
     }
     lappend pcols $c_in1
-    lappend ucols [list X0 $c_x0] [list IN1 $c_in1] [list IN0 $c_in0]
+    # Cpg left of Cin, its PG0 lead 0.6 um inside its plate's right edge
+    lassign [dict get $meas(Cpg) m5] a0 b0 a1 b1
+    set c_pg [free_column $pcols [expr {$ci_x0 - $drv_cap_gap - 0.6}] -1 [expr {$xb0 + 0.6}]]
+    if {$c_pg eq ""} {
+        error "no free Metal5 column for PG0's lead to Cpg"
+    }
+    lappend pcols $c_pg
+    set cp_ox [expr {$c_pg + 0.6 - $a1}]
+    set cp_h [expr {$b1 - $b0}]
+    if {$cp_ox + $a0 < $xb0} {
+        error "Cpg over the P row runs past the block's start ($xb0 um)"
+    }
+    lappend ucols [list X0 $c_x0] [list IN1 $c_in1] [list IN0 $c_in0] [list PG0 $c_pg]
     # the N row's VDD strips
     set vdds {}
     foreach t $terms {
@@ -824,6 +836,13 @@ proc ::alclass::layout::draw_driver {rec} {
     set ci_oy [expr {$ci_y0 - [lindex [dict get $meas(Cin) m5] 1]}]
     put [dict get $meas(Cin) def] Cin $ci_ox $ci_oy
     lappend terms [list IN0 $c_in0 [expr {$ci_y0 + 0.5}] p]
+    # Cpg beside Cin, their top plates (RFIN) joined on TopMetal1
+    set cp_oy [expr {$ci_y0 - [lindex [dict get $meas(Cpg) m5] 1]}]
+    put [dict get $meas(Cpg) def] Cpg $cp_ox $cp_oy
+    lappend terms [list PG0 $c_pg [expr {$ci_y0 + 0.5}] p]
+    lassign [shift [dict get $meas(Cpg) tm1] $cp_ox $cp_oy] t0 u0 t1 u1
+    set tin0 [lindex [shift [dict get $meas(Cin) tm1] $ci_ox $ci_oy] 0]
+    rect metal6 [expr {$t1 - 1.0}] [expr {$u0 + 1.0}] [expr {$tin0 + 1.0}] [expr {$u0 + 3.0}]
     # VDD tie down to the rail
     if {[info exists c_vdd]} {
         set vy [expr {$yv0 + 0.25}]
@@ -948,5 +967,5 @@ proc ::alclass::layout::draw_driver {rec} {
     units internal
     uplevel #0 [list property MASKHINTS_EXTBLOCK [join [lmap v $extblock {expr {round($v * 200.0)}}]]]
     units microns
-    return [list 0 0 $xk1 [expr {max($hc, $ci_y0 + $ci_h, $c01_y0 + $c01_h)}]]
+    return [list 0 0 $xk1 [expr {max($hc, $ci_y0 + $ci_h, $ci_y0 + $cp_h, $c01_y0 + $c01_h)}]]
 }

@@ -36,8 +36,9 @@ proc ::alclass::driver::part {name model pins w l} {
 }
 
 # Every device of the driver cell from the record, in netlist order. Internal nets: ENB (EN
-# inverted), IN0 and IN1 (inv0's and inv1's inputs), H0, F0, H1, F1 (header and footer nodes), FB
-# (feedback), X0 to X3 (stage outputs), RT (replica feed), RB2 and RB (replica stack).
+# inverted), IN0 and IN1 (inv0's and inv1's inputs), PG0 (inv0's PMOS gate), PB and PE (its bias
+# reference), H0, F0, H1, F1 (header and footer nodes), FB (feedback), X0 to X3 (stage outputs), RT
+# (replica feed), RB2 and RB (replica stack).
 proc ::alclass::driver::devices {rec} {
     variable gate_ratio
     variable enable_n
@@ -67,13 +68,26 @@ proc ::alclass::driver::devices {rec} {
     lappend out [dict create name Mk_n kind mos model $nmos pins {IN0 IN0 VSS VSS} nf 1 w $kw l $kl] \
         [dict create name Mk_p kind mos model $pmos pins {IN0 IN0 VDD VDD} nf 1 w $kw l $kl]
 
-    # inv0 and inv1, each with a header and a footer
-    foreach stage {0 1} in {IN0 IN1} x {X0 X1} h {H0 H1} f {F0 F1} {
+    # inv0 and inv1, each with a header and a footer; inv0's PMOS gate is PG0 (below)
+    foreach stage {0 1} in {IN0 IN1} pg {PG0 IN1} x {X0 X1} h {H0 H1} f {F0 F1} {
         lappend out [mos M${stage}h $pmos $h ENB VDD VDD [expr {$gate_ratio * $p($stage)}] $wf $l] \
-            [mos M${stage}p $pmos $x $in $h VDD $p($stage) $wf $l] \
+            [mos M${stage}p $pmos $x $pg $h VDD $p($stage) $wf $l] \
             [mos M${stage}n $nmos $x $in $f VSS $n($stage) $wf $l] \
             [mos M${stage}f $nmos $f EN VSS VSS [expr {$gate_ratio * $n($stage)}] $wf $l]
     }
+
+    # inv0's PMOS current from a mirror: its gate PG0 takes the carrier through Cpg and the bias PB
+    # of a diode-connected PMOS through Rpg, so inv0 draws a set current, not its trip-point current,
+    # which grows fivefold from ss 85 C, 1.08 V to ff 85 C, 1.32 V. EN low stops the reference, and
+    # PB, PG0 and so inv0's PMOS rise to VDD.
+    lappend out [mos Mpb $pmos PB PB VDD VDD [::alclass::record::count $rec drv_ref_fingers] $wf $l] \
+        [part Rpb rppd {PB PE VSS} [::alclass::record::get $rec drv_rpb_w_um] \
+        [::alclass::record::get $rec drv_rpb_l_um]] \
+        [mos Mpe $nmos PE EN VSS VSS $enable_p $wf $l] \
+        [part Cpg cap_cmim {RFIN PG0} [::alclass::record::get $rec drv_cpg_w_um] \
+        [::alclass::record::get $rec drv_cpg_l_um]] \
+        [part Rpg rppd {PB PG0 VSS} [::alclass::record::get $rec drv_rpg_w_um] \
+        [::alclass::record::get $rec drv_rpg_l_um]]
 
     # feedback of inv0 through a pass gate that EN opens
     lappend out [part Rfb rppd {X0 FB VSS} [::alclass::record::get $rec drv_rfb_w_um] \

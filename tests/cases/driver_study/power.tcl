@@ -14,7 +14,7 @@ set f0      2.45e9
 set groups {
     enable  vdd_en {Men_p}
     keeper  vdd_k  {Mk_p}
-    inv0    vdd_0  {M0h}
+    inv0    vdd_0  {M0h Mpb}
     inv1    vdd_1  {M1h}
     inv2    vdd_2  {M2p}
     inv3    vdd_3  {M3p}
