@@ -25,10 +25,18 @@ The chain has four stages, and every transistor of it has fingers of one width (
 
 | stage | devices | role |
 |---|---|---|
-| inv0 | 8 n and 16 p fingers, a header on ENB and a footer on EN, each twice the stage | self-biased through the rppd Rfb (9.8 kohm) and a pass gate that EN opens; inv0's input IN0 is held near its bias by a keeper (0.15/2 um) while EN is low |
+| inv0 | 8 n and 16 p fingers, a header on ENB and a footer on EN, each twice the stage | self-biased through the rppd Rfb (9.8 kohm) and a pass gate that EN opens; its PMOS gate PG0 is biased from a mirror (below); inv0's input IN0 is held near its bias by a keeper (0.15/2 um) while EN is low |
 | inv1 | 3 n and 6 p fingers, gated like inv0 | AC-coupled from inv0 by C01 (55 fF) and self-biased by Rfb1 (19.5 kohm); an NMOS on ENB holds its output low while EN is low |
 | inv2 | 5 n and 9 p fingers | plain inverter |
 | inv3 | 12 n and 6 p fingers | the last stage, its pull-up the weaker device (finding F5), into Cc (0.296 pF) |
+
+inv0's PMOS does not share the NMOS's gate. Its gate PG0 takes the carrier from RFIN through the
+cap_cmim Cpg (96 fF) and its bias through the rppd Rpg (19.5 kohm) from PB, the gate of a
+diode-connected PMOS of 8 fingers (Mpb) whose current the rppd Rpb (9.8 kohm) to an NMOS on EN sets. inv0
+therefore draws about twice Mpb's current instead of its trip-point current, which at ss 85 C and
+1.08 V leaves its devices about 70 mV of gate drive and grows fivefold to ff 85 C and 1.32 V; the
+self-bias through Rfb then sets IN0 where the NMOS carries that current. With EN low the reference stops,
+and PB, PG0 and so the PMOS rise to VDD.
 
 inv0 is wide and inv1 small, because a stage at its trip point has no gain at 2.45 GHz at ss 85 C and
 VDD 1.08 V when it drives a stage of its own size: an AC analysis of an inverter into its twin gave 0.84
@@ -61,18 +69,18 @@ a 0 dBm carrier runs 40 cycles and reads the output power at 2.45 GHz over cycle
 isolation). Both instantiate the driver and switch cells with Step 2's network and the Q = 15 inductors.
 
 The figures below are the largest over the three VDD points of each corner, on the cells' extracted
-netlists in `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit d7adb1e
-with inv3's output spread over every strip (section 5), which is the committed layout (2026-12-22).
-Both rows pass at every corner.
+netlists in `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit 4699642, which
+is the committed driver (2026-12-22). Both rows pass at every corner.
 
 | corner | idle current | limit | output power with EN low | limit |
 |---|---|---|---|---|
-| tt | 0.958 uA | 5 uA | -114.3 dBm | -40 dBm |
-| ff 85 C | 1.674 uA | 5 uA | -106.2 dBm | -40 dBm |
-| ff -40 C | 1.614 uA | 5 uA | -104.9 dBm | -40 dBm |
-| ss 85 C | 0.609 uA | 5 uA | -102.7 dBm | -40 dBm |
+| tt | 0.958 uA | 5 uA | -104.3 dBm | -40 dBm |
+| ff 85 C | 1.675 uA | 5 uA | -107.5 dBm | -40 dBm |
+| ff -40 C | 1.614 uA | 5 uA | -103.9 dBm | -40 dBm |
+| ss 85 C | 0.609 uA | 5 uA | -97.1 dBm | -40 dBm |
 
-On the schematic the output power with EN low stays under -104 dBm, and the row holds by 62.7 dB. The
+On the schematic the output power with EN low stays under -104 dBm and the idle current under 1.68 uA
+(`signoff sim signoff/classe_lv.toml off --schematic` and `idle --schematic` at commit 4699642). The
 first layout (commit 325e4d8) gave -64.4 dBm at worst and the layout of commit 445f12d -73.4 dBm, where
 the extracted wiring's coupling set the isolation.
 
@@ -82,14 +90,16 @@ The drive bench (benches/drive.sp) runs the pa bench's timeline, idle first, and
 above the corner's threshold over cycles 31 to 40 (row duty, at -10 and 0 dBm), the gate's edge, inv0's
 input against the rails and the gate oxide over the whole run.
 
-On the schematic, `signoff sim signoff/classe_lv.toml drive --schematic` at commit ff1a64f
-(2026-12-22) gave a duty of 50.99 to 53.09% over the 24 points of the row (four corners, three VDD
-points, -10 and 0 dBm), the largest at ff 85 C, 1.08 V and 0 dBm. inv0's input stayed within 1.33 V of
-either rail and the gate oxide under 1.21 V.
+On the schematic, `signoff sim signoff/classe_lv.toml drive --schematic` at commit 4699642
+(2026-12-22) gave a duty of 51.40 to 53.21% over the 24 points of the row (four corners, three VDD
+points, -10 and 0 dBm), the largest at ff 85 C, 1.08 V and 0 dBm. inv0's input stayed within 1.453 V of
+either rail, 47 mV inside row input_vgs, and the gate oxide under 1.23 V. The mirror sets IN0's bias
+lower than inv0's trip point did (1.309 V before), so a 0 dBm carrier takes IN0 further below
+ground.
 
-On the cells' extracted netlists the row fails at 3 of the 24 points (the run of section 2): 36.9% at
-tt, 1.08 V, -10 dBm, 0% at ss 85 C, 1.08 V, -10 dBm and 40.9% at ss 85 C, 1.08 V, 0 dBm. The other 21
-points lie from 45.4 to 50.2%. The row stays pending with these figures. Each layout and chain was run the same
+On the cells' extracted netlists the row fails at 3 of the 24 points (the run of section 2): 40.9% at
+tt, 1.08 V, -10 dBm, 38.6% at ss 85 C, 1.08 V, -10 dBm and 42.0% at ss 85 C, 1.08 V, 0 dBm. The other 21
+points lie from 45.4 to 50.5%. The row stays pending with these figures. Each layout and chain was run the same
 way, and the table gives the points outside 45 to 55% for each.
 
 | layout and chain | points outside | worst points |
@@ -101,7 +111,9 @@ way, and the table gives the points outside 45 to 55% for each.
 | the same with inv1 to inv3 at scale 2 | 4 | 0% at ss 85 C 1.08 V -10 dBm |
 | the same with scale 1.5 and C01 of 8 um | 3 | 3.6% at ss 85 C 1.08 V -10 dBm |
 | commit ff1a64f, scale 1.5 | 3 | 0% at ss 85 C 1.08 V -10 dBm; 39.8% at tt 1.08 V -10 dBm |
-| the same with inv3's output spread (committed) | 3 | 0% at ss 85 C 1.08 V -10 dBm; 36.9% at tt 1.08 V -10 dBm |
+| commit 1c0a7be, inv3's output spread over every strip | 3 | 0% at ss 85 C 1.08 V -10 dBm; 36.9% at tt 1.08 V -10 dBm |
+| commit 4699642, inv0's PMOS current from a mirror (committed) | 3 | 38.6% at ss 85 C 1.08 V -10 dBm; 40.9% at tt 1.08 V -10 dBm |
+| the same with Rpb of 12 um (6.2 kohm, 1.6 times the current) | 3 | 37.0% at ss 85 C 1.08 V -10 dBm; 42.1% at ss 85 C 1.08 V 0 dBm |
 | the same with inv1 to inv3 at scale 3 (6/12, 10/18, 24/12) | 1 | 31.5% at ss 85 C 1.08 V -10 dBm |
 
 The chain at scale 3 leaves only the start at ss 85 C, 1.08 V, -10 dBm outside, but draws 1.41 mW at ff
@@ -111,12 +123,13 @@ are relative to the first chain (inv1 2/4, inv2 3/6, inv3 8/4), and the first th
 used it.
 
 The wiring loads the input stages' nodes beyond their own capacitance (section 5 gives each node's
-figure). The start at ss 85 C, 1.08 V and -10 dBm, where an inverter at its trip point has about 70 mV
-of gate drive, is the point that no layout or chain tried has reached.
+figure). With inv0 at its trip point the chain did not start at ss 85 C, 1.08 V and -10 dBm on any
+layout; with its current set by the mirror it starts there, but G's swing stays too small for the duty
+to reach 45% at the three points, all at VDD 1.08 V.
 
 The study below shows how little wiring the input stages can carry. With 4 fF added from each of X0, IN0,
-X1, IN1 and X2 to VSS, the chain at ss 85 C, 1.08 V and -10 dBm still switches (duty 54.1%) but has
-not settled by cycles 21 to 30 (settle 6.2 dB), and with 8 fF on each it runs at tt and 1.08 V (53.9%)
+X1, IN1 and X2 to VSS, the chain at ss 85 C, 1.08 V and -10 dBm still switches (duty 53.8%) but has
+not settled by cycles 21 to 30 (settle 1.14 dB), and with 8 fF on each it runs at tt and 1.08 V (53.7%)
 (points ss_108_w4, tt_108_w4, tt_108_w8 and ff_hot_132_w8 of tests/cases/driver_study/results.txt,
 same run). With the first chain (inv1 2/4, inv2 3/6, inv3 8/4) 4 fF stopped the chain at ss 85 C,
 1.08 V (commit 0baf14f). At ss 85 C and 1.08 V an inverter at its trip point has about 70 mV of gate
@@ -142,7 +155,7 @@ the largest wiring at which every one of the points ss 85 C 1.08 V at -10 and 0 
 
 A larger inv0 loads IN0 through Cin, so x4 holds no more wiring than x3 for 0.5 mW more. The
 current-biased inv0 holds all 20 fF, but with the larger stages after it the chain draws 2.5 times the
-budget of section 4. The chains that hold the committed layout's wiring (7.6 to 19.4 fF, section 5)
+budget of section 4. The chains that hold the committed layout's wiring (9.3 to 18.6 fF, section 5)
 draw 1.4 mW or more, and those within 0.2 mW of the committed chain's power hold 3 fF. Row duty after
 extraction within the power budget therefore needs both a layout whose input nodes carry a few fF (each
 stage's PMOS over its NMOS with the drains joined across a gap of a few um, instead of the channel that
@@ -151,23 +164,23 @@ Neither is built yet.
 
 The chain's start at ss 85 C, VDD 1.08 V and -10 dBm was run with 10 mismatch samples (`signoff sim
 signoff/classe_lv.toml drive --schematic --corner ss_hot --samples 10 --at vdd=1.08 --at pin_dbm=-10` at
-commit ff1a64f, 2026-12-22, signoff's fixed seeds). Every sample switched, with the duty from 52.59 to
-53.18% (sigma 0.16 points) and the gate oxide from 0.907 to 0.932 V.
+commit 4699642, 2026-12-22, signoff's fixed seeds). Every sample switched, with the duty from 52.20 to
+53.28% (sigma 0.29 points) and the gate oxide from 0.909 to 0.939 V.
 
 tests/cases/driver_study runs the committed driver with the switch cell, Step 2's network and the pa
-bench's timeline at 11 points (`make -C tests/cases/driver_study` at commit ff1a64f, 2026-12-22; the
+bench's timeline at 11 points (study.tcl and power.tcl of tests/cases/driver_study at commit 4699642, 2026-12-22; the
 output is tests/cases/driver_study/results.txt). Its figures at the points that bound the rows are
 listed below. The turn-on and the PAE are those of Step 2's network on the transistor, which Step 3
 retunes (finding F2), so they say nothing yet about the tuned block.
 
 | point | duty | settle | vgox | PAE | turn-on | VDD power |
 |---|---|---|---|---|---|---|
-| ss 85 C, 1.08 V, -10 dBm | 53.1% | 0.02 dB | 0.92 V | 29.2% | 32.5% | 0.227 mW |
-| ss 85 C, 1.08 V, 0 dBm | 52.7% | 0.01 dB | 0.93 V | | 32.1% | 0.288 mW |
-| ff 85 C, 1.08 V, -10 dBm | 53.1% | 0.00 dB | 1.03 V | 26.3% | 31.1% | 0.462 mW |
-| ff 85 C, 1.32 V, -10 dBm | 52.4% | 0.00 dB | 1.21 V | 28.2% | 21.3% | 0.978 mW |
-| start-up, ff 85 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 53.0% | | 1.368 V | | | |
-| start-up, ff -40 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 51.8% | | 1.339 V | | | |
+| ss 85 C, 1.08 V, -10 dBm | 52.9% | 0.05 dB | 0.93 V | 28.6% | 31.9% | 0.301 mW |
+| ss 85 C, 1.08 V, 0 dBm | 52.7% | 0.02 dB | 0.92 V | | 32.0% | 0.336 mW |
+| ff 85 C, 1.08 V, -10 dBm | 53.1% | 0.00 dB | 1.02 V | 25.8% | 31.0% | 0.517 mW |
+| ff 85 C, 1.32 V, -10 dBm | 53.0% | 0.00 dB | 1.19 V | 28.3% | 20.7% | 0.987 mW |
+| start-up, ff 85 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 53.6% | | 1.385 V | | | |
+| start-up, ff -40 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 52.2% | | 1.354 V | | | |
 
 The gate oxide at start-up stays under the tuning bound of 1.5675 V (0.95 x 1.65 V, finding S3) with
 the damping Rd and no further soft start: the bias on GL rises over the first cycles after EN, and the
@@ -175,15 +188,15 @@ chain's first swing lifts G from ground. The largest figure falls at ff 85 C.
 
 The same start-up was run through signoff's drive bench under the conditions of the driver issue
 (`signoff sim signoff/classe_lv.toml drive --corner C --at pin_dbm=0 --at vdd=1.32 --at pa_scale=1.1
---at feed_rdc_frac=0`, with and without --schematic, at commit ff1a64f, 2026-12-22). The bench's
+--at feed_rdc_frac=0`, with and without --schematic, at commit 4699642, 2026-12-22). The bench's
 vgox_v is the largest gate oxide voltage over the whole run from idle.
 
 | corner | netlists | vgox | duty |
 |---|---|---|---|
-| ff 85 C | schematic | 1.364 V | 52.9% |
-| ff 85 C | extracted cells | 0.932 V | 50.6% |
-| ff -40 C | schematic | 1.336 V | 51.7% |
-| ff -40 C | extracted cells | 0.907 V | 48.8% |
+| ff 85 C | schematic | 1.382 V | 53.5% |
+| ff 85 C | extracted cells | 0.917 V | 50.8% |
+| ff -40 C | schematic | 1.350 V | 52.2% |
+| ff -40 C | extracted cells | 0.876 V | 48.9% |
 
 The extracted chain drives G with a smaller swing, so the schematic bounds the gate oxide at start-up.
 
@@ -200,18 +213,21 @@ run as section 3; the output is tests/cases/driver_study/power.txt). The table g
 
 | point | inv0 | inv1 | inv2 | inv3 | bias | total | standing | Pout |
 |---|---|---|---|---|---|---|---|---|
-| ss 85 C, 1.08 V | 40.8 | 35.6 | 55.5 | 40.1 | 54.2 | 226.7 | 88.6 | 727.4 |
-| ss 85 C, 1.32 V | 118.0 | 86.1 | 84.4 | 171.8 | 121.1 | 582.4 | 379.2 | 1045.3 |
-| ff 85 C, 1.08 V | 102.3 | 63.4 | 60.8 | 116.1 | 118.7 | 462.1 | 353.9 | 795.4 |
-| ff 85 C, 1.32 V | 276.2 | 107.3 | 94.7 | 264.4 | 234.2 | 978.4 | 984.7 | 1094.0 |
+| ss 85 C, 1.08 V | 100.0 | 43.5 | 57.0 | 46.6 | 53.3 | 300.8 | 155.4 | 737.5 |
+| ss 85 C, 1.32 V | 190.7 | 86.9 | 84.4 | 172.1 | 121.0 | 656.0 | 463.9 | 1046.3 |
+| ff 85 C, 1.08 V | 156.6 | 63.9 | 60.7 | 115.4 | 119.2 | 516.8 | 414.6 | 798.5 |
+| ff 85 C, 1.32 V | 287.5 | 107.2 | 94.7 | 256.5 | 239.0 | 986.8 | 973.3 | 1107.6 |
 
-At the worst PAE point, ff 85 C and 1.32 V, the driver draws 0.98 mW against 1.09 mW out, over the half
-of the output power that the driver issue sets as its budget (0.55 mW); the chain of the first layouts
-drew 0.84 mW there. Most of it is standing current: inv0 at its trip point, inv2 and inv3 at theirs
-when the carrier is quiet, and the bias follower, which the gate tank's ripple on GL drives harder than
-its quiescent current. Plain inverter drive of the same gate would spend C_gg VDD^2 f0 = 0.3417 pF x
-1.32^2 x 2.45 GHz = 1.46 mW at that corner, and the tank itself loses 103 uW (doc/checks.md, section
-8). The budget is not met and stays listed in doc/misses.md.
+inv0's figure holds its mirror's reference (Mpb). At the worst PAE point, ff 85 C and 1.32 V, the driver
+draws 0.99 mW against 1.11 mW out, over the half of the output power that the driver issue sets as its
+budget (0.55 mW). The mirror's reference is an rppd from VDD, so inv0's set current rises with VDD and
+the corner as well: it raises inv0's power at ss 85 C, 1.08 V from 41 to 100 uW, where the chain needed
+it, and leaves it at ff 85 C, 1.32 V about where the trip point had it (276 uW). Most of the rest is
+standing current (inv2 and inv3 at their trip points when the carrier is quiet) and the bias follower,
+which the gate tank's ripple on GL drives harder than its quiescent current. Plain inverter drive of the
+same gate would spend C_gg VDD^2 f0 = 0.3417 pF x 1.32^2 x 2.45 GHz = 1.46 mW at that corner, and the
+tank itself loses 107 uW (doc/checks.md, section 8). The budget is not met and stays listed in
+doc/misses.md.
 
 A follower and load of one finger each (drv_buffer_ratio 1) drew 0.87 mW at that point in a scratch run
 on the schematic that was not kept. On the extracted cells (`signoff run signoff/classe_lv.toml --only
@@ -221,11 +237,11 @@ two fingers.
 
 ## 5. Layout
 
-layout/driver.tcl draws the cell in Magic from the device list, 119.1 x 27.7 um (3295 um2): Cb at the
+layout/driver.tcl draws the cell in Magic from the device list, 124.3 x 31.7 um (3935 um2): Cb at the
 left, the stages in columns with each stage's PMOS over its NMOS and a channel of Metal4 tracks between
 the rows, the header and footer nodes strapped in Metal2 outside the channel, the resistors under the
-channel, Cin and C01 above the PMOS row beside inv0 and inv1, and Cc at the right, where G leaves on a
-Metal2 spine for the switch. inv3's output runs on a 1 um Metal4 track into Cc.
+channel, Cpg, Cin and C01 above the PMOS row beside inv0 and inv1 (Cpg's and Cin's top plates, both
+RFIN, joined on TopMetal1), and Cc at the right, where G leaves on a Metal2 spine for the switch. inv3's output runs on a 1 um Metal4 track into Cc.
 
 Two rules keep the input stages' wiring short. Where a transistor carries one net to the channel beside
 a rail or a strapped net, its strips of that net meet on a bar at their via stacks (Metal3 in the N row,
@@ -240,11 +256,15 @@ of section 1).
 
 | node | commit 325e4d8 | commit 445f12d | committed |
 |---|---|---|---|
-| X0 | 60.8 fF | 17.2 fF | 10.8 fF |
-| IN0 | 33.1 fF | 24.0 fF | 19.4 fF |
-| X1 | 34.7 fF | 19.2 fF | 12.0 fF |
-| IN1 | 15.3 fF | 13.2 fF | 7.6 fF |
-| X2 | 12.6 fF | 12.5 fF | 12.9 fF |
+| X0 | 60.8 fF | 17.2 fF | 12.4 fF |
+| IN0 | 33.1 fF | 24.0 fF | 18.6 fF |
+| X1 | 34.7 fF | 19.2 fF | 12.8 fF |
+| IN1 | 15.3 fF | 13.2 fF | 9.3 fF |
+| X2 | 12.6 fF | 12.5 fF | 13.9 fF |
+| PG0 | | | 12.9 fF |
+
+Rpg is drawn whole: folded as well, Magic wrote only one of the nine EXTBlock boxes into the GDS and
+LVS found one rppd, for a cause not found (doc/misses.md).
 
  EXTBlock (111/0) is written over each
 rppd through Magic's MASKHINTS property. drc, lvs and pex pass in CI's `signoff run`.
@@ -259,9 +279,10 @@ points of row duty, with a cap_cmim of the record's wiring allowance drv_wiring_
 X1, IN1 and X2 to VSS. The first scale whose duty lies within the row's 45 to 55% at every point is
 chosen and its keys are printed. When none holds, the command fails and names each scale's misses.
 
-The allowance is 12.1 fF, the mean of the five nodes' wiring in signoff's extraction of the committed
-layout (section 5). The results below are from `alclass chain` and `alclass chain --wiring 0` at commit
-ff1a64f (2026-12-22), with the record's chain as scale 1. The power is the VDD power at ff 85 C, 1.32 V
+The results below are from `alclass chain` and `alclass chain --wiring 0` at commit ff1a64f
+(2026-12-22), with that commit's chain as scale 1 and inv0 still at its trip point. The allowance was
+then 12.1 fF, the mean of the five nodes' wiring in the extraction of that layout; the record now holds
+13.4 fF from the committed layout (section 5). The power is the VDD power at ff 85 C, 1.32 V
 and -10 dBm with the allowance.
 
 | scale | inv1 to inv3 (n/p fingers) | with 12.1 fF | power |
@@ -282,6 +303,6 @@ doc/checks.md, section 9.
 | part | state |
 |---|---|
 | sizing of the rest by simulation (the VDD power budget, the input stages' least standing current, inv0 and Rfb for the bias to settle in 20 cycles, Cin for -10 dBm at ss 85 C) | not built; `alclass chain` sizes inv1 to inv3 only (section 6), and the record holds the other sizes of section 3 |
-| the VDD power budget of half the output power at the worst PAE point | not met: 0.98 mW against 0.55 mW (section 4) |
+| the VDD power budget of half the output power at the worst PAE point | not met: 0.99 mW against 0.55 mW (section 4) |
 | a soft start as a circuit of its own | not built; the start-up's gate oxide holds without it (section 3) |
-| row duty after extraction | not met at 3 of 24 points (0% at ss 85 C, 1.08 V, -10 dBm): the layout's 7.6 to 19.4 fF on the input stages' nodes stops the chain's start there, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |
+| row duty after extraction | not met at 3 of 24 points, all at VDD 1.08 V (38.6% at ss 85 C, 1.08 V, -10 dBm): the layout's 9.3 to 18.6 fF on the input stages' nodes leaves G's swing too small there, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |
