@@ -23,3 +23,15 @@ proc l_gate_nh {root} {
     }
     return $value
 }
+
+# The figures of one run's tb.dat at a corner and drive level, and its VDD power over cycles 31 to
+# 40: {values pvdd_w data t0 t1}.
+proc run_figures {path corner pin figures} {
+    global table
+    set r [::alclass::measure::figures $path [dict create f0 2.45e9 rl 50 pin_dbm $pin \
+        vth [::alclass::device::only $table $corner vth] columns {input v(xdrv.in0)} figures $figures]]
+    set data [::alclass::measure::read $path]
+    lassign [::alclass::measure::window_in $data 2.45e9 31 40] t0 t1
+    set pvdd [::alclass::measure::supply_power $data {vdd_v v(vdd) vdd_i i(vdd)} $t0 $t1 vdd_v vdd_i]
+    return [list [dict get $r values] $pvdd $data $t0 $t1]
+}

@@ -114,6 +114,7 @@ way, and the table gives the points outside 45 to 55% for each.
 | commit 1c0a7be, inv3's output spread over every strip | 3 | 0% at ss 85 C 1.08 V -10 dBm; 36.9% at tt 1.08 V -10 dBm |
 | commit 4699642, inv0's PMOS current from a mirror (committed) | 3 | 38.6% at ss 85 C 1.08 V -10 dBm; 40.9% at tt 1.08 V -10 dBm |
 | the same with Rpb of 12 um (6.2 kohm, 1.6 times the current) | 3 | 37.0% at ss 85 C 1.08 V -10 dBm; 42.1% at ss 85 C 1.08 V 0 dBm |
+| the same with inv1 to inv3 at scale 2 (4/8, 6/12, 16/8) | 4 | 29.9% at ss 85 C 1.08 V -10 dBm; 38.1% at tt 1.08 V -10 dBm |
 | the same with inv1 to inv3 at scale 3 (6/12, 10/18, 24/12) | 1 | 31.5% at ss 85 C 1.08 V -10 dBm |
 
 The chain at scale 3 leaves only the start at ss 85 C, 1.08 V, -10 dBm outside, but draws 1.41 mW at ff
