@@ -42,9 +42,9 @@ message).
      - Step 3 sizes the switch width and the taper for PAE at the worst point from C_gg, and prints the
        margins before layout. A worst-point PAE margin under 10% changes the design (F1 chose a resonant
        gate drive).
-     - doc/driver.md, section 4 (tests/cases/driver_study/power.tcl at commit 4699642): the resonant gate
-       drive draws 0.99 mW from VDD at ff 85 C and 1.32 V, against 1.46 mW that plain inverter drive
-       would spend on the gate alone (C_gg VDD^2 f0) and 1.11 mW out. Plan item 5: the sizing report's
+     - doc/driver.md, section 4 (tests/cases/driver_study/power.tcl at commit fef7900): the resonant gate
+       drive draws 1.04 mW from VDD at ff 85 C and 1.32 V, against 1.46 mW that plain inverter drive
+       would spend on the gate alone (C_gg VDD^2 f0) and 1.15 mW out. Plan item 5: the sizing report's
        worst-point PAE margin. Plan item 7: the pae row after extraction at every corner.
      - the driver's part shown; open (the PAE margin)
    * - O3, B3
@@ -232,7 +232,7 @@ message).
      - high
      - PAE is specified at -10 dBm. Rows turn_on_full_drive, peak_vds and duty also hold at 0 dBm and
        share their runs.
-     - Row duty at -10 and at 0 dBm on the drive bench: 51.40 to 53.21% on the schematic, failing at 3
+     - Row duty at -10 and at 0 dBm on the drive bench: 51.63 to 53.36% on the schematic, failing at 1
        of 24 points after extraction (doc/driver.md, section 3). Plan item 5: rows turn_on_full_drive and peak_vds at
        pin_dbm 0 on the pa bench.
      - open (pending row classe_lv:spec:duty)
@@ -271,7 +271,7 @@ message).
      - A resonant gate network with its inductor as the port pair GL and G gave 50.0% at the same point
        with 0.21 mW of driver power. L_f is a Step 2 variable, and row gate_oxide bounds the gate swing.
      - doc/driver.md, section 4: the driver's VDD power by stage at ss and ff 85 C, 1.08 and 1.32 V, and
-       the gate tank's loss, 76 to 107 uW, within 0.7% of a hand calculation (doc/checks.md, section 8).
+       the gate tank's loss, 81 to 119 uW, within 0.7% of a hand calculation (doc/checks.md, section 8).
        Plan item 7: the pae row after extraction at every corner.
      - the driver's part shown; open (row pae)
    * - S2
@@ -292,19 +292,19 @@ message).
      - A damping rppd across L_g sized for start-up; Step 3 checks peak and vgox under the rows'
        conditions.
      - tests/cases/driver_study, points start_hot and start_cold (ff 85 C and -40 C, VDD 1.32 V, 0 dBm,
-       VPA 0.385 V, DC-lossless feed): vgox_v 1.385 and 1.354 V over the whole run, under 1.5675 V
+       VPA 0.385 V, DC-lossless feed): vgox_v 1.425 and 1.392 V over the whole run, under 1.5675 V
        (doc/driver.md, section 3); signoff's drive bench under the same conditions (`signoff sim
-       ... drive --at pin_dbm=0 --at vdd=1.32 --at pa_scale=1.1 --at feed_rdc_frac=0`) gave 1.382 and
-       1.350 V on the schematic and 0.917 and 0.876 V on the extracted cells. Plan item 5: Step 3's
+       ... drive --at pin_dbm=0 --at vdd=1.32 --at pa_scale=1.1 --at feed_rdc_frac=0`) gave 1.422 and
+       1.389 V on the schematic and 0.993 and 0.958 V on the extracted cells. Plan item 5: Step 3's
        constraint and row gate_oxide.
      - the driver's part shown; open (row gate_oxide)
    * - S4
      - A fixed gate bias gave 58.9% duty at ff 85 C and 1.08 V; the width sweep sat at VDD 1.32 V.
      - medium
      - A replica gate bias that follows the threshold.
-     - GL from a replica stack and a follower (doc/driver.md, section 1): duty 51.40 to 53.21% at all 24
-       points of row duty on the schematic, 52.20 to 53.28% over 10 mismatch samples at ss 85 C, 1.08 V.
-       After extraction the row fails at 3 of 24 points (section 3 of doc/driver.md), and
+     - GL from a replica stack and a follower (doc/driver.md, section 1): duty 51.63 to 53.36% at all 24
+       points of row duty on the schematic, 52.32 to 53.40% over 10 mismatch samples at ss 85 C, 1.08 V.
+       After extraction the row fails at 1 of 24 points (section 3 of doc/driver.md), and
        tests/cases/driver_study/wiring.tcl shows that no larger chain and no current-biased inv0 tried
        holds the layout's wiring within the power budget. Plan item 5: the width sweep.
      - the driver's part shown; open (pending row classe_lv:spec:duty)
@@ -330,7 +330,7 @@ message).
        skewed, the gate tuned to the switch's C_gg in series with Cb and damped, and the start at ss 85 C
        shown under mismatch.
      - doc/driver.md: one finger width, inv3 with the weaker pull-up, the start at ss 85 C, 1.08 V over
-       10 mismatch samples (every sample switched), and the VDD power by stage (0.99 mW at ff 85 C,
+       10 mismatch samples (every sample switched), and the VDD power by stage (1.04 mW at ff 85 C,
        1.32 V, over the budget). Plan items 5 and 7: rows pae and turn_on after extraction.
      - the driver's part shown; open (the power budget, rows pae and turn_on)
 

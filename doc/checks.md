@@ -134,14 +134,14 @@ The gate tank's loss is the power into L_g (its Q = 15 series resistance) and in
 tests/cases/driver_study/power.tcl reads it from the run as the mean of v i over cycles 31 to 40, with a
 0 V source in series with L_g, and by hand from the fundamental V across the two as
 (V/(omega L_g))^2 R_s/2 + V^2/(2 R_d), R_s = omega L_g/15 = 17.641 ohm and R_d = 44.19 kohm (run of
-section 4 of doc/driver.md, commit 4699642, 2026-12-22).
+section 4 of doc/driver.md, commit fef7900, 2026-12-22).
 
 | point | V across L_g | simulated | by hand | difference |
 |---|---|---|---|---|
-| ss 85 C, 1.08 V | 0.7425 V | 76.18 uW | 75.68 uW | 0.7% |
-| ss 85 C, 1.32 V | 0.8370 V | 95.46 uW | 96.17 uW | -0.7% |
-| ff 85 C, 1.08 V | 0.7571 V | 78.61 uW | 78.69 uW | -0.1% |
-| ff 85 C, 1.32 V | 0.8852 V | 107.30 uW | 107.58 uW | -0.3% |
+| ss 85 C, 1.08 V | 0.7666 V | 81.19 uW | 80.68 uW | 0.6% |
+| ss 85 C, 1.32 V | 0.8918 V | 108.38 uW | 109.17 uW | -0.7% |
+| ff 85 C, 1.08 V | 0.7944 V | 86.56 uW | 86.63 uW | -0.1% |
+| ff 85 C, 1.32 V | 0.9321 V | 119.00 uW | 119.28 uW | -0.2% |
 
 A factor of 2 in either term, a peak taken for an RMS value or a current read with the wrong sign would
 each miss these by far more than the 0.7% seen.

@@ -28,7 +28,7 @@ The chain has four stages, and every transistor of it has fingers of one width (
 | inv0 | 8 n and 16 p fingers, a header on ENB and a footer on EN, each twice the stage | self-biased through the rppd Rfb (9.8 kohm) and a pass gate that EN opens; its PMOS gate PG0 is biased from a mirror (below); inv0's input IN0 is held near its bias by a keeper (0.15/2 um) while EN is low |
 | inv1 | 3 n and 6 p fingers, gated like inv0 | AC-coupled from inv0 by C01 (55 fF) and self-biased by Rfb1 (19.5 kohm); an NMOS on ENB holds its output low while EN is low |
 | inv2 | 5 n and 9 p fingers | plain inverter |
-| inv3 | 12 n and 6 p fingers | the last stage, its pull-up the weaker device (finding F5), into Cc (0.296 pF) |
+| inv3 | 12 n and 9 p fingers | the last stage, its pull-up the weaker device (finding F5), into Cc (0.296 pF) |
 
 inv0's PMOS does not share the NMOS's gate. Its gate PG0 takes the carrier from RFIN through the
 cap_cmim Cpg (96 fF) and its bias through the rppd Rpg (19.5 kohm) from PB, the gate of a
@@ -43,7 +43,8 @@ VDD 1.08 V when it drives a stage of its own size: an AC analysis of an inverter
 to 0.93 for 1/2 to 4/8 fingers, and an 8/16-finger stage into a 1/2-finger one 2.63
 (tests/cases/driver_study/gain.tcl, output gain.txt, on the working tree of commit d986042). inv1 to
 inv3 are 1.5 times the chain of the first layouts (2/4, 3/6 and 8/4 fingers), the scale that held row
-duty at the most points after extraction (section 6). inv1 is AC-coupled, so that the offset of inv0's output from inv1's trip point does not
+duty at the most points after extraction, with inv3's pull-up raised from 6 to 9 fingers, which raised
+G's swing at VDD 1.08 V (section 3). inv1 is AC-coupled, so that the offset of inv0's output from inv1's trip point does not
 stop the chain (it did with inv1 directly coupled, section 3). With EN low the chain rests low, so that
 the last stage's first swing after EN rises lifts G rather than pulling it below ground.
 
@@ -69,18 +70,18 @@ a 0 dBm carrier runs 40 cycles and reads the output power at 2.45 GHz over cycle
 isolation). Both instantiate the driver and switch cells with Step 2's network and the Q = 15 inductors.
 
 The figures below are the largest over the three VDD points of each corner, on the cells' extracted
-netlists in `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit 4699642, which
-is the committed driver (2026-12-22). Both rows pass at every corner.
+netlists in `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit fef7900, the
+committed driver (2026-12-22). Both rows pass at every corner.
 
 | corner | idle current | limit | output power with EN low | limit |
 |---|---|---|---|---|
-| tt | 0.958 uA | 5 uA | -104.3 dBm | -40 dBm |
-| ff 85 C | 1.675 uA | 5 uA | -107.5 dBm | -40 dBm |
-| ff -40 C | 1.614 uA | 5 uA | -103.9 dBm | -40 dBm |
-| ss 85 C | 0.609 uA | 5 uA | -97.1 dBm | -40 dBm |
+| tt | 0.958 uA | 5 uA | -103.7 dBm | -40 dBm |
+| ff 85 C | 1.682 uA | 5 uA | -108.7 dBm | -40 dBm |
+| ff -40 C | 1.614 uA | 5 uA | -104.4 dBm | -40 dBm |
+| ss 85 C | 0.610 uA | 5 uA | -96.6 dBm | -40 dBm |
 
 On the schematic the output power with EN low stays under -104 dBm and the idle current under 1.68 uA
-(`signoff sim signoff/classe_lv.toml off --schematic` and `idle --schematic` at commit 4699642). The
+(`signoff sim signoff/classe_lv.toml off --schematic` and `idle --schematic` at commit fef7900). The
 first layout (commit 325e4d8) gave -64.4 dBm at worst and the layout of commit 445f12d -73.4 dBm, where
 the extracted wiring's coupling set the isolation.
 
@@ -90,16 +91,16 @@ The drive bench (benches/drive.sp) runs the pa bench's timeline, idle first, and
 above the corner's threshold over cycles 31 to 40 (row duty, at -10 and 0 dBm), the gate's edge, inv0's
 input against the rails and the gate oxide over the whole run.
 
-On the schematic, `signoff sim signoff/classe_lv.toml drive --schematic` at commit 4699642
-(2026-12-22) gave a duty of 51.40 to 53.21% over the 24 points of the row (four corners, three VDD
+On the schematic, `signoff sim signoff/classe_lv.toml drive --schematic` at commit fef7900
+(2026-12-22) gave a duty of 51.63 to 53.36% over the 24 points of the row (four corners, three VDD
 points, -10 and 0 dBm), the largest at ff 85 C, 1.08 V and 0 dBm. inv0's input stayed within 1.453 V of
-either rail, 47 mV inside row input_vgs, and the gate oxide under 1.23 V. The mirror sets IN0's bias
+either rail, 47 mV inside row input_vgs, and the gate oxide under 1.27 V. The mirror sets IN0's bias
 lower than inv0's trip point did (1.309 V before), so a 0 dBm carrier takes IN0 further below
 ground.
 
-On the cells' extracted netlists the row fails at 3 of the 24 points (the run of section 2): 40.9% at
-tt, 1.08 V, -10 dBm, 38.6% at ss 85 C, 1.08 V, -10 dBm and 42.0% at ss 85 C, 1.08 V, 0 dBm. The other 21
-points lie from 45.4 to 50.5%. The row stays pending with these figures. Each layout and chain was run the same
+On the cells' extracted netlists the row fails at 1 of the 24 points (the run of section 2): 44.1% at
+tt, 1.08 V, -10 dBm. The other 23 points lie from 45.3 to 51.1%, the lowest at ss 85 C, 1.08 V (45.3% at
+0 dBm and 46.2% at -10 dBm). The row stays pending with these figures. Each layout and chain was run the same
 way, and the table gives the points outside 45 to 55% for each.
 
 | layout and chain | points outside | worst points |
@@ -112,9 +113,12 @@ way, and the table gives the points outside 45 to 55% for each.
 | the same with scale 1.5 and C01 of 8 um | 3 | 3.6% at ss 85 C 1.08 V -10 dBm |
 | commit ff1a64f, scale 1.5 | 3 | 0% at ss 85 C 1.08 V -10 dBm; 39.8% at tt 1.08 V -10 dBm |
 | commit 1c0a7be, inv3's output spread over every strip | 3 | 0% at ss 85 C 1.08 V -10 dBm; 36.9% at tt 1.08 V -10 dBm |
-| commit 4699642, inv0's PMOS current from a mirror (committed) | 3 | 38.6% at ss 85 C 1.08 V -10 dBm; 40.9% at tt 1.08 V -10 dBm |
+| commit 4699642, inv0's PMOS current from a mirror | 3 | 38.6% at ss 85 C 1.08 V -10 dBm; 40.9% at tt 1.08 V -10 dBm |
 | the same with Rpb of 12 um (6.2 kohm, 1.6 times the current) | 3 | 37.0% at ss 85 C 1.08 V -10 dBm; 42.1% at ss 85 C 1.08 V 0 dBm |
 | the same with inv1 to inv3 at scale 2 (4/8, 6/12, 16/8) | 4 | 29.9% at ss 85 C 1.08 V -10 dBm; 38.1% at tt 1.08 V -10 dBm |
+| commit fef7900, inv3's pull-up of 9 fingers (committed) | 1 | 44.1% at tt 1.08 V -10 dBm |
+| the same with a pull-up of 12 fingers | 1 | 43.7% at tt 1.08 V -10 dBm |
+| the same with 9 fingers and Rpb of 12 um | 1 | 40.8% at ss 85 C 1.08 V -10 dBm |
 | the same with inv1 to inv3 at scale 3 (6/12, 10/18, 24/12) | 1 | 31.5% at ss 85 C 1.08 V -10 dBm |
 
 The chain at scale 3 leaves only the start at ss 85 C, 1.08 V, -10 dBm outside, but draws 1.41 mW at ff
@@ -125,12 +129,12 @@ used it.
 
 The wiring loads the input stages' nodes beyond their own capacitance (section 5 gives each node's
 figure). With inv0 at its trip point the chain did not start at ss 85 C, 1.08 V and -10 dBm on any
-layout; with its current set by the mirror it starts there, but G's swing stays too small for the duty
-to reach 45% at the three points, all at VDD 1.08 V.
+layout. With its current set by the mirror it starts there, and a stronger pull-up in inv3 raises G's
+swing at VDD 1.08 V enough for all but tt, 1.08 V, -10 dBm, where the duty stays 0.9 points short.
 
 The study below shows how little wiring the input stages can carry. With 4 fF added from each of X0, IN0,
-X1, IN1 and X2 to VSS, the chain at ss 85 C, 1.08 V and -10 dBm still switches (duty 53.8%) but has
-not settled by cycles 21 to 30 (settle 1.14 dB), and with 8 fF on each it runs at tt and 1.08 V (53.7%)
+X1, IN1 and X2 to VSS, the chain at ss 85 C, 1.08 V and -10 dBm still switches (duty 53.9%) but has
+not settled by cycles 21 to 30 (settle 0.53 dB), and with 8 fF on each it runs at tt and 1.08 V (53.8%)
 (points ss_108_w4, tt_108_w4, tt_108_w8 and ff_hot_132_w8 of tests/cases/driver_study/results.txt,
 same run). With the first chain (inv1 2/4, inv2 3/6, inv3 8/4) 4 fF stopped the chain at ss 85 C,
 1.08 V (commit 0baf14f). At ss 85 C and 1.08 V an inverter at its trip point has about 70 mV of gate
@@ -165,23 +169,23 @@ Neither is built yet.
 
 The chain's start at ss 85 C, VDD 1.08 V and -10 dBm was run with 10 mismatch samples (`signoff sim
 signoff/classe_lv.toml drive --schematic --corner ss_hot --samples 10 --at vdd=1.08 --at pin_dbm=-10` at
-commit 4699642, 2026-12-22, signoff's fixed seeds). Every sample switched, with the duty from 52.20 to
-53.28% (sigma 0.29 points) and the gate oxide from 0.909 to 0.939 V.
+commit fef7900, 2026-12-22, signoff's fixed seeds). Every sample switched, with the duty from 52.32 to
+53.40% (sigma 0.29 points) and the gate oxide from 0.947 to 0.963 V.
 
 tests/cases/driver_study runs the committed driver with the switch cell, Step 2's network and the pa
-bench's timeline at 11 points (study.tcl and power.tcl of tests/cases/driver_study at commit 4699642, 2026-12-22; the
+bench's timeline at 11 points (study.tcl and power.tcl of tests/cases/driver_study at commit fef7900, 2026-12-22; the
 output is tests/cases/driver_study/results.txt). Its figures at the points that bound the rows are
 listed below. The turn-on and the PAE are those of Step 2's network on the transistor, which Step 3
 retunes (finding F2), so they say nothing yet about the tuned block.
 
 | point | duty | settle | vgox | PAE | turn-on | VDD power |
 |---|---|---|---|---|---|---|
-| ss 85 C, 1.08 V, -10 dBm | 52.9% | 0.05 dB | 0.93 V | 28.6% | 31.9% | 0.301 mW |
-| ss 85 C, 1.08 V, 0 dBm | 52.7% | 0.02 dB | 0.92 V | | 32.0% | 0.336 mW |
-| ff 85 C, 1.08 V, -10 dBm | 53.1% | 0.00 dB | 1.02 V | 25.8% | 31.0% | 0.517 mW |
-| ff 85 C, 1.32 V, -10 dBm | 53.0% | 0.00 dB | 1.19 V | 28.3% | 20.7% | 0.987 mW |
-| start-up, ff 85 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 53.6% | | 1.385 V | | | |
-| start-up, ff -40 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 52.2% | | 1.354 V | | | |
+| ss 85 C, 1.08 V, -10 dBm | 53.0% | 0.10 dB | 0.95 V | 29.1% | 31.1% | 0.311 mW |
+| ss 85 C, 1.08 V, 0 dBm | 52.9% | 0.01 dB | 0.96 V | | 31.2% | 0.347 mW |
+| ff 85 C, 1.08 V, -10 dBm | 53.3% | 0.00 dB | 1.07 V | 26.6% | 30.2% | 0.541 mW |
+| ff 85 C, 1.32 V, -10 dBm | 53.2% | 0.00 dB | 1.24 V | 28.6% | 20.2% | 1.040 mW |
+| start-up, ff 85 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 53.7% | | 1.425 V | | | |
+| start-up, ff -40 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 52.5% | | 1.392 V | | | |
 
 The gate oxide at start-up stays under the tuning bound of 1.5675 V (0.95 x 1.65 V, finding S3) with
 the damping Rd and no further soft start: the bias on GL rises over the first cycles after EN, and the
@@ -189,15 +193,15 @@ chain's first swing lifts G from ground. The largest figure falls at ff 85 C.
 
 The same start-up was run through signoff's drive bench under the conditions of the driver issue
 (`signoff sim signoff/classe_lv.toml drive --corner C --at pin_dbm=0 --at vdd=1.32 --at pa_scale=1.1
---at feed_rdc_frac=0`, with and without --schematic, at commit 4699642, 2026-12-22). The bench's
+--at feed_rdc_frac=0`, with and without --schematic, at commit fef7900, 2026-12-22). The bench's
 vgox_v is the largest gate oxide voltage over the whole run from idle.
 
 | corner | netlists | vgox | duty |
 |---|---|---|---|
-| ff 85 C | schematic | 1.382 V | 53.5% |
-| ff 85 C | extracted cells | 0.917 V | 50.8% |
-| ff -40 C | schematic | 1.350 V | 52.2% |
-| ff -40 C | extracted cells | 0.876 V | 48.9% |
+| ff 85 C | schematic | 1.422 V | 53.7% |
+| ff 85 C | extracted cells | 0.993 V | 51.5% |
+| ff -40 C | schematic | 1.389 V | 52.4% |
+| ff -40 C | extracted cells | 0.958 V | 49.8% |
 
 The extracted chain drives G with a smaller swing, so the schematic bounds the gate oxide at start-up.
 
@@ -214,20 +218,20 @@ run as section 3; the output is tests/cases/driver_study/power.txt). The table g
 
 | point | inv0 | inv1 | inv2 | inv3 | bias | total | standing | Pout |
 |---|---|---|---|---|---|---|---|---|
-| ss 85 C, 1.08 V | 100.0 | 43.5 | 57.0 | 46.6 | 53.3 | 300.8 | 155.4 | 737.5 |
-| ss 85 C, 1.32 V | 190.7 | 86.9 | 84.4 | 172.1 | 121.0 | 656.0 | 463.9 | 1046.3 |
-| ff 85 C, 1.08 V | 156.6 | 63.9 | 60.7 | 115.4 | 119.2 | 516.8 | 414.6 | 798.5 |
-| ff 85 C, 1.32 V | 287.5 | 107.2 | 94.7 | 256.5 | 239.0 | 986.8 | 973.3 | 1107.6 |
+| ss 85 C, 1.08 V | 100.1 | 43.2 | 63.5 | 47.7 | 55.7 | 310.5 | 156.6 | 766.0 |
+| ss 85 C, 1.32 V | 190.7 | 86.8 | 94.7 | 189.0 | 129.5 | 691.7 | 487.4 | 1096.5 |
+| ff 85 C, 1.08 V | 156.7 | 63.9 | 68.1 | 125.6 | 125.9 | 540.9 | 420.8 | 841.9 |
+| ff 85 C, 1.32 V | 287.5 | 107.2 | 104.8 | 285.0 | 253.3 | 1039.7 | 991.9 | 1147.4 |
 
 inv0's figure holds its mirror's reference (Mpb). At the worst PAE point, ff 85 C and 1.32 V, the driver
-draws 0.99 mW against 1.11 mW out, over the half of the output power that the driver issue sets as its
-budget (0.55 mW). The mirror's reference is an rppd from VDD, so inv0's set current rises with VDD and
+draws 1.04 mW against 1.15 mW out, over the half of the output power that the driver issue sets as its
+budget (0.57 mW). The mirror's reference is an rppd from VDD, so inv0's set current rises with VDD and
 the corner as well: it raises inv0's power at ss 85 C, 1.08 V from 41 to 100 uW, where the chain needed
 it, and leaves it at ff 85 C, 1.32 V about where the trip point had it (276 uW). Most of the rest is
 standing current (inv2 and inv3 at their trip points when the carrier is quiet) and the bias follower,
 which the gate tank's ripple on GL drives harder than its quiescent current. Plain inverter drive of the
 same gate would spend C_gg VDD^2 f0 = 0.3417 pF x 1.32^2 x 2.45 GHz = 1.46 mW at that corner, and the
-tank itself loses 107 uW (doc/checks.md, section 8). The budget is not met and stays listed in
+tank itself loses 119 uW (doc/checks.md, section 8). The budget is not met and stays listed in
 doc/misses.md.
 
 A follower and load of one finger each (drv_buffer_ratio 1) drew 0.87 mW at that point in a scratch run
@@ -259,9 +263,9 @@ of section 1).
 |---|---|---|---|
 | X0 | 60.8 fF | 17.2 fF | 12.4 fF |
 | IN0 | 33.1 fF | 24.0 fF | 18.6 fF |
-| X1 | 34.7 fF | 19.2 fF | 12.8 fF |
+| X1 | 34.7 fF | 19.2 fF | 12.9 fF |
 | IN1 | 15.3 fF | 13.2 fF | 9.3 fF |
-| X2 | 12.6 fF | 12.5 fF | 13.9 fF |
+| X2 | 12.6 fF | 12.5 fF | 13.8 fF |
 | PG0 | | | 12.9 fF |
 
 Rpg is drawn whole: folded as well, Magic wrote only one of the nine EXTBlock boxes into the GDS and
@@ -304,6 +308,6 @@ doc/checks.md, section 9.
 | part | state |
 |---|---|
 | sizing of the rest by simulation (the VDD power budget, the input stages' least standing current, inv0 and Rfb for the bias to settle in 20 cycles, Cin for -10 dBm at ss 85 C) | not built; `alclass chain` sizes inv1 to inv3 only (section 6), and the record holds the other sizes of section 3 |
-| the VDD power budget of half the output power at the worst PAE point | not met: 0.99 mW against 0.55 mW (section 4) |
+| the VDD power budget of half the output power at the worst PAE point | not met: 1.04 mW against 0.57 mW (section 4) |
 | a soft start as a circuit of its own | not built; the start-up's gate oxide holds without it (section 3) |
-| row duty after extraction | not met at 3 of 24 points, all at VDD 1.08 V (38.6% at ss 85 C, 1.08 V, -10 dBm): the layout's 9.3 to 18.6 fF on the input stages' nodes leaves G's swing too small there, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |
+| row duty after extraction | not met at 1 of 24 points (44.1% at tt, 1.08 V, -10 dBm): the layout's 9.3 to 18.6 fF on the input stages' nodes leaves G's swing too small there, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |
