@@ -176,4 +176,13 @@ test driver-24 {alclass chain refuses garbled wiring and a missing parameters fi
     list [alclass chain --wiring -1] [alclass chain --wiring 0 --params [file join $dir none.spice]]
 } -match glob -result {{1 {alclass: driver: wiring '-1' fF is not a number of at least 0}} {1 {alclass: chain: cannot read the benches' parameters */none.spice}}}
 
+test driver-25 {the wiring stand-in: one cap_cmim of the given fF (within the 5 nm grid) on each node, none for no wiring} -body {
+    set base [::alclass::driver::devices $rec]
+    set wired [::alclass::driver::with_wiring $base {X0 IN1} 10]
+    set added [lrange $wired [llength $base] end]
+    list [llength [::alclass::driver::with_wiring $base {X0 IN1} 0]] [expr {[llength $wired] - [llength $base]}] \
+        [lmap d $added {dict get $d pins}] \
+        [expr {abs([::alclass::driver::cmim_c [dict get [lindex $added 0] w]] * 1e15 - 10.0) < 0.05}]
+} -result [list [llength [::alclass::driver::devices $rec]] 2 {{X0 VSS} {IN1 VSS}} 1]
+
 cleanupTests

@@ -339,6 +339,18 @@ proc ::alclass::driver::pick {candidates lo hi} {
     error "driver: no chain holds the duty\n[join $why \n]"
 }
 
+# A device list with a cap_cmim of wiring_ff (fF) from each of nodes to VSS, as a stand-in for the
+# layout's wiring; the list unchanged for no wiring.
+proc ::alclass::driver::with_wiring {devices nodes wiring_ff} {
+    if {$wiring_ff > 0} {
+        set side [cmim_side [expr {$wiring_ff * 1e-15}]]
+        foreach node $nodes {
+            lappend devices [part Cw$node cap_cmim [list $node VSS] $side $side]
+        }
+    }
+    return $devices
+}
+
 # The duty points: every corner, the lowest, nominal and highest VDD, and each drive level.
 proc ::alclass::driver::duty_points {spec} {
     variable duty_pins
@@ -384,16 +396,11 @@ proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_f
     set lines [list "# driver chain sizing: duty over cycles 31 to 40 at every corner, VDD and drive level," \
         "# with $wiring_ff fF on each of $wired_nodes; the VDD power at the highest VDD and -10 dBm"]
     set candidates {}
+    set chosen_keys {}
     foreach scale $chain_scales {
         set keys [chain $table $rec $c_gate $scale]
-        set sized [dict merge $rec $keys]
-        set devices [devices $sized]
-        if {$wiring_ff > 0} {
-            set side [cmim_side [expr {$wiring_ff * 1e-15}]]
-            foreach node $wired_nodes {
-                lappend devices [part Cw$node cap_cmim [list $node VSS] $side $side]
-            }
-        }
+        dict set chosen_keys $scale $keys
+        set devices [with_wiring [devices [dict merge $rec $keys]] $wired_nodes $wiring_ff]
         set label scale_$scale
         file mkdir [file join $base $label]
         set netlist [file join $base $label classe_lv_drv.spice]
@@ -425,10 +432,11 @@ proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_f
             }
         }
         set duties [dict values $results]
+        set misses [duty_misses $results $lo $hi]
         lappend lines [format "scale %s: %s; duty %.4g to %.4g%%; %d of %d points outside %s to %s%%" $scale \
             [join [lmap {key value} $keys {string cat "$key=$value"}] " "] \
             [tcl::mathfunc::min {*}$duties] [tcl::mathfunc::max {*}$duties] \
-            [expr {[llength [duty_misses $results $lo $hi]] / 2}] [llength $points] $lo $hi]
+            [expr {[llength $misses] / 2}] [llength $points] $lo $hi]
         foreach {corner mw} $power {
             lappend lines [format "  VDD power at %s, %.3f V, -10 dBm: %.3f mW" $corner \
                 [::alclass::spec::vdd_max $spec] $mw]
@@ -437,16 +445,15 @@ proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_f
             lappend lines [format "  %-24s duty %s%%%s" $point $duty \
                 [expr {$duty < $lo || $duty > $hi ? " (outside)" : ""}]]
         }
-        lappend candidates $label $results
-        if {![llength [duty_misses $results $lo $hi]]} {
+        lappend candidates $scale $results
+        if {![llength $misses]} {
             break
         }
     }
-    if {[catch {pick $candidates $lo $hi} chosen]} {
-        error "[join $lines \n]\n$chosen"
+    if {[catch {pick $candidates $lo $hi} scale]} {
+        error "[join $lines \n]\n$scale"
     }
-    set scale [string range $chosen 6 end]
-    set keys [chain $table $rec $c_gate $scale]
+    set keys [dict get $chosen_keys $scale]
     lappend lines "chosen: scale $scale"
     foreach {key value} $keys {
         lappend lines "$key $value"

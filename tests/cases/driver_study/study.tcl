@@ -41,13 +41,7 @@ set runs {}
 file mkdir [file join $base nets]
 set rec [::alclass::record::read [file join $root design classe_lv.design]]
 foreach {name corner vdd pin vpa rdc wiring} $points {
-    set devices [::alclass::driver::devices $rec]
-    if {$wiring > 0} {
-        set side [::alclass::driver::cmim_side [expr {$wiring * 1e-15}]]
-        foreach node {X0 IN0 X1 IN1 X2} {
-            lappend devices [::alclass::driver::part Cw$node cap_cmim [list $node VSS] $side $side]
-        }
-    }
+    set devices [::alclass::driver::with_wiring [::alclass::driver::devices $rec] {X0 IN0 X1 IN1 X2} $wiring]
     set net [file join $base nets $name.spice]
     set f [open $net w]
     puts $f [::alclass::driver::subckt $devices {}]

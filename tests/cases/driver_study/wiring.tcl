@@ -74,17 +74,8 @@ set meta {}
 file mkdir [file join $base nets]
 foreach {chain fingers cin c01 stage} $chains {
     foreach wiring $wirings {
-        set devices [chain_devices $rec $fingers $cin $c01 $stage]
-        if {$wiring > 0} {
-            set side [::alclass::driver::cmim_side [expr {$wiring * 1e-15}]]
-            set nodes {X0 IN0 X1 IN1 X2}
-            if {$stage eq "classab"} {
-                lappend nodes PG0
-            }
-            foreach node $nodes {
-                lappend devices [::alclass::driver::part Cw$node cap_cmim [list $node VSS] $side $side]
-            }
-        }
+        set nodes [expr {$stage eq "classab" ? {X0 IN0 X1 IN1 X2 PG0} : {X0 IN0 X1 IN1 X2}}]
+        set devices [::alclass::driver::with_wiring [chain_devices $rec $fingers $cin $c01 $stage] $nodes $wiring]
         set net [file join $base nets ${chain}_w$wiring.spice]
         set f [open $net w]
         puts $f [::alclass::driver::subckt $devices {}]

@@ -300,8 +300,11 @@ With no wiring the record's chain holds every point (50.99 to 53.09%) at 0.977 m
 the allowance the command chooses scale 2, three times the first chain. On the extracted layout that
 chain still fails at ss 85 C, 1.08 V, -10 dBm (section 3), because the lumped allowance leaves out the
 couplings between a stage's input and output and the larger stages' own wiring, and the record keeps
-the chain of scale 1.5 for the PAE row. The chain's figures are compared with a second simulation in
-doc/checks.md, section 9.
+the chain of scale 1.5 for the PAE row. With the committed driver (inv0's mirror and inv3's pull-up of 9
+fingers) and the record's allowance of 13.4 fF, `alclass chain` chooses the record's own chain: every
+point lies within 52.35 to 54.35%, at 1.131 mW at ff 85 C, 1.32 V (on the working tree of commit a7199e5
+with the with_wiring helper, 2026-12-22). On the extracted layout that chain still fails at one point
+(section 3). The chain's figures are compared with a second simulation in doc/checks.md, section 9.
 
 ## 7. Not built yet
 

@@ -13,7 +13,7 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
 | Row duty fails on the cells' extracted netlists at 1 of 24 points (44.1% at tt, 1.08 V, -10 dBm), against 51.63 to 53.36% on the schematic, and ss 85 C, 1.08 V holds by 0.3 points at 0 dBm (45.3%). The input stages' nodes carry 9.3 to 18.6 fF of wiring. In the wiring study the first chain stops at ss 85 C, 1.08 V, -10 dBm with 3 fF on each node, and the chains that hold 10 fF or more draw 1.4 mW or more at ff 85 C, 1.32 V. | signoff/pending (classe_lv:spec:duty); doc/driver.md, section 3; tests/cases/driver_study/wiring.txt | the driver issue |
 | The driver's VDD power at ff 85 C and 1.32 V is 1.04 mW against 1.15 mW out, over the budget of half the output power (0.57 mW); inv0's mirror, whose rppd reference rises with VDD, the standing current of inv2 and inv3 and the bias follower take most of it. | doc/driver.md, section 4 | the driver issue |
-| The driver's sizes are chosen by the study of doc/driver.md, section 3, and by trials on the extracted layout. `alclass chain` searches inv1 to inv3 by simulation and prints the chosen keys, but it does not write the record; with the lumped wiring allowance it chooses three times the first chain, which on the extracted layout still fails at ss 85 C, 1.08 V, -10 dBm, because the allowance leaves out the stages' input-output couplings and the larger stages' own wiring. | design/classe_lv.design; doc/driver.md, section 6 | the driver issue |
+| The driver's sizes are chosen by the study of doc/driver.md, section 3, and by trials on the extracted layout. `alclass chain` searches inv1 to inv3 by simulation and prints the chosen keys, but it does not write the record. Its lumped wiring allowance is milder than the extraction: with 13.4 fF it holds the committed chain at every point, while the extracted layout fails at one, because the allowance leaves out the stages' input-output couplings and the stages' own wiring. | design/classe_lv.design; doc/driver.md, section 6 | the driver issue |
 | On the schematic with 4 fF added on each input-stage node, the start at ss 85 C, 1.08 V, -10 dBm switches but has not settled by cycles 21 to 30 (settle_db 0.53 dB against 0.1 dB), and with no wiring it reads 0.104 dB, just over row settled, which the pa bench will judge after extraction. | tests/cases/driver_study/results.txt (ss_108, ss_108_w4) | the driver issue |
 | With Rpg folded like Rfb and Rfb1, Magic wrote one of the nine EXTBlock boxes of the MASKHINTS property into the GDS, and LVS found one rppd of six; with Rpg whole all eight are written. The cause was not found, so a later fold or resistor may lose its EXTBlock the same way (LVS would fail). | layout/driver.tcl (drv_res_fold) | the driver issue |
 | With inv0's PMOS current from the mirror, a 0 dBm carrier takes IN0 to 1.453 V from VDD on the schematic (ff 85 C, 1.32 V), 47 mV inside row input_vgs (1.5 V), which the pa bench will judge after extraction. | doc/driver.md, section 3; tests/cases/driver_study/results.txt (ff_hot_132_0) | the driver issue |
