@@ -257,7 +257,8 @@ two rppd halves of whole um (a half-um length extracts short) in adjacent rows, 
 ends, so that both nets' ends lie beside their stubs and no track runs the resistor's length; LVS
 merges the halves. The table gives each node's capacitance in signoff's rc extraction, all of it to
 other nets, for the first layout, the layout before these rules and the committed one (with the chain
-of section 1).
+of section 1; `signoff extract signoff/classe_lv.toml classe_lv_drv` at commit fef7900, 2026-12-22,
+summing every capacitor on the node).
 
 | node | commit 325e4d8 | commit 445f12d | committed |
 |---|---|---|---|
