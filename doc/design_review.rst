@@ -295,8 +295,10 @@ message).
        VPA 0.385 V, DC-lossless feed): vgox_v 1.425 and 1.392 V over the whole run, under 1.5675 V
        (doc/driver.md, section 3); signoff's drive bench under the same conditions (`signoff sim
        ... drive --at pin_dbm=0 --at vdd=1.32 --at pa_scale=1.1 --at feed_rdc_frac=0`) gave 1.422 and
-       1.389 V on the schematic and 0.993 and 0.958 V on the extracted cells. Plan item 5: Step 3's
-       constraint and row gate_oxide.
+       1.389 V on the schematic and 0.993 and 0.958 V on the extracted cells. Cycle by cycle
+       (tests/cases/driver_study/startup.txt) the start exceeds the gate oxide of cycles 31 to 40 by 13
+       and 19 mV (start_excess_v; tests measure-20a to measure-20f), against 0.5 V in the scratch block.
+       Plan item 5: Step 3's constraint and row gate_oxide.
      - the driver's part shown; open (row gate_oxide)
    * - S4
      - A fixed gate bias gave 58.9% duty at ff 85 C and 1.08 V; the width sweep sat at VDD 1.32 V.
@@ -331,7 +333,9 @@ message).
        shown under mismatch.
      - doc/driver.md: one finger width, inv3 with the weaker pull-up, the start at ss 85 C, 1.08 V over
        10 mismatch samples (every sample switched), and the VDD power by stage (1.04 mW at ff 85 C,
-       1.32 V, over the budget). Plan items 5 and 7: rows pae and turn_on after extraction.
+       1.32 V, over the budget); `alclass chain` prints each chain's power against the budget (1.131 mW
+       against 0.560 mW with the layout's wiring allowance, section 6). Plan items 5 and 7: rows pae and
+       turn_on after extraction.
      - the driver's part shown; open (the power budget, rows pae and turn_on)
 
 2. Second review cases

@@ -185,4 +185,14 @@ test driver-25 {the wiring stand-in: one cap_cmim of the given fF (within the 5 
         [expr {abs([::alclass::driver::cmim_c [dict get [lindex $added 0] w]] * 1e15 - 10.0) < 0.05}]
 } -result [list [llength [::alclass::driver::devices $rec]] 2 {{X0 VSS} {IN1 VSS}} 1]
 
+test driver-26 {the power budget: half of Pout; just over it is over, on it is not, in both orders of size} -body {
+    list [::alclass::driver::power_budget 0.5 1.0] [::alclass::driver::power_budget 0.501 1.0] \
+        [::alclass::driver::power_budget 1.04 1.147] [::alclass::driver::power_budget 0.2 1.147]
+} -result {{0.5 0} {0.5 1} {0.5735 1} {0.5735 0}}
+
+test driver-27 {a power that is no number or negative fails, naming it} -body {
+    list [catch {::alclass::driver::power_budget abc 1.0} a] $a \
+        [catch {::alclass::driver::power_budget 0.5 -1} b] $b
+} -result {1 {driver: VDD power 'abc' mW is not a number of at least 0} 1 {driver: output power '-1' mW is not a number of at least 0}}
+
 cleanupTests

@@ -143,6 +143,37 @@ test measure-20 {drain 1.5 V while the gate is at -0.1 V: vgox 1.6 V, not the dr
     values [::waves::oxide $dir oxide_drain.dat drain] {vgox_v}
 } -match tight -result {1.6}
 
+# start_excess_v: the gate oxide before cycle 31 less its largest in cycles 31 to 40. The steady
+# cycles read 1.2 V, so a 1.45 V gate or a 1.6 V drain-gate in one cycle moves it by 0.25 or 0.4 V,
+# with the sign of the window it falls in.
+test measure-20a {gate 1.45 V in cycle 12, 1.2 V in cycles 31 to 40: the start's excess 0.25 V} -body {
+    values [::waves::oxide $dir oxide_gate.dat gate] {start_excess_v}
+} -match tight -result {0.25}
+
+test measure-20b {gate 1.45 V in cycle 31 instead: -0.25 V, the same swing in the other order} -body {
+    values [::waves::oxide $dir oxide_gate_31.dat gate 31] {start_excess_v}
+} -match tight -result {-0.25}
+
+test measure-20c {drain - gate 1.6 V in cycle 30, the last before the window: 0.4 V} -body {
+    values [::waves::oxide $dir oxide_drain_30.dat drain 30] {start_excess_v}
+} -match tight -result {0.4}
+
+test measure-20d {drain - gate 1.6 V in cycle 35: -0.4 V} -body {
+    values [::waves::oxide $dir oxide_drain_35.dat drain 35] {start_excess_v}
+} -match tight -result {-0.4}
+
+test measure-20e {no gate column: start_excess_v fails and names the column} -body {
+    ::waves::write [file join $dir oxide_nogate.dat] [dict create time [::waves::times] \
+        v(drain) [::waves::constant 0.3]]
+    values [file join $dir oxide_nogate.dat] {start_excess_v}
+} -returnCodes error -match glob -result {*no column v(g)*}
+
+test measure-20f {a run that stops in cycle 35: start_excess_v fails, never reads a part window} -body {
+    ::waves::write [file join $dir oxide_short.dat] [dict create time [::waves::times {} 36] \
+        v(drain) [::waves::constant 0.3 36] v(g) [::waves::constant 0.0 36]]
+    values [file join $dir oxide_short.dat] {start_excess_v}
+} -returnCodes error -match glob -result {*not cycles 31 to 40*}
+
 # ---- band --------------------------------------------------------------------------------
 test measure-21 {span of 1.0, 3.5 and 2.0 dBm, largest last and first: 2.5 dB both} -body {
     list [::alclass::measure::span_db {1.0 2.0 3.5}] [::alclass::measure::span_db {3.5 2.0 1.0}]

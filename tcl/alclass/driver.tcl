@@ -339,6 +339,23 @@ proc ::alclass::driver::pick {candidates lo hi} {
     error "driver: no chain holds the duty\n[join $why \n]"
 }
 
+# The VDD power budget: the driver may draw at most budget_frac of the output power. Returns the
+# budget (mW) and whether pvdd_mw exceeds it.
+namespace eval ::alclass::driver {
+    variable budget_frac    0.5
+}
+
+proc ::alclass::driver::power_budget {pvdd_mw pout_mw} {
+    variable budget_frac
+    foreach {name value} [list VDD $pvdd_mw output $pout_mw] {
+        if {![::alclass::record::number $value] || $value < 0} {
+            error "driver: $name power '$value' mW is not a number of at least 0"
+        }
+    }
+    set budget [expr {$budget_frac * $pout_mw}]
+    return [list $budget [expr {$pvdd_mw > $budget}]]
+}
+
 # A device list with a cap_cmim of wiring_ff (fF) from each of nodes to VSS, as a stand-in for the
 # layout's wiring; the list unchanged for no wiring.
 proc ::alclass::driver::with_wiring {devices nodes wiring_ff} {
@@ -394,7 +411,8 @@ proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_f
     set f0 [::alclass::spec::get $spec f0_hz]
     set points [duty_points $spec]
     set lines [list "# driver chain sizing: duty over cycles 31 to 40 at every corner, VDD and drive level," \
-        "# with $wiring_ff fF on each of $wired_nodes; the VDD power at the highest VDD and -10 dBm"]
+        "# with $wiring_ff fF on each of $wired_nodes; the VDD power at the highest VDD and -10 dBm, VPA" \
+        "# nominal, against its budget; the budget is printed, not used to pick"]
     set candidates {}
     set chosen_keys {}
     foreach scale $chain_scales {
@@ -428,7 +446,8 @@ proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_f
                 set data [::alclass::measure::read $path]
                 lassign [::alclass::measure::window_in $data $f0 31 40] t0 t1
                 lappend power $corner [expr {1e3 * [::alclass::measure::supply_power $data \
-                    {vdd_v v(vdd) vdd_i i(vdd)} $t0 $t1 vdd_v vdd_i]}]
+                    {vdd_v v(vdd) vdd_i i(vdd)} $t0 $t1 vdd_v vdd_i]}] \
+                    [expr {1e3 * [::alclass::measure::pout_w $data {out v(out)} $f0 [::alclass::spec::get $spec rl_ohm] 31 40]}]
             }
         }
         set duties [dict values $results]
@@ -437,9 +456,10 @@ proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_f
             [join [lmap {key value} $keys {string cat "$key=$value"}] " "] \
             [tcl::mathfunc::min {*}$duties] [tcl::mathfunc::max {*}$duties] \
             [expr {[llength $misses] / 2}] [llength $points] $lo $hi]
-        foreach {corner mw} $power {
-            lappend lines [format "  VDD power at %s, %.3f V, -10 dBm: %.3f mW" $corner \
-                [::alclass::spec::vdd_max $spec] $mw]
+        foreach {corner mw pout} $power {
+            lassign [power_budget $mw $pout] budget over
+            lappend lines [format "  VDD power at %s, %.3f V, -10 dBm: %.3f mW, budget %.3f mW (half of Pout %.3f mW)%s" \
+                $corner [::alclass::spec::vdd_max $spec] $mw $budget $pout [expr {$over ? " (over)" : ""}]]
         }
         foreach {point duty} $results {
             lappend lines [format "  %-24s duty %s%%%s" $point $duty \

@@ -39,6 +39,7 @@ namespace eval ::alclass::measure {
         settle_von_pct  {drain gate}
         vgs_in_v        {input vdd_v}
         vgox_v          {drain gate}
+        start_excess_v  {drain gate}
         h2_dbc          {out}
         edge_ps         {gate}
         duty_pct        {gate}
@@ -310,14 +311,20 @@ proc ::alclass::measure::von_window {data columns f0 vth first last vpk} {
     return [list [expr {100.0 * $best / $vpk}] {} [expr {100.0 * $slope / ($omega * $vpk)}]]
 }
 
-# Largest of an expression over every sample of the run.
-proc ::alclass::measure::run_max {data columns roles body} {
+# Largest of an expression over every sample of the run, or over the samples from t0 to t1.
+proc ::alclass::measure::run_max {data columns roles body {t0 -Inf} {t1 Inf}} {
     set lists [lmap role $roles {column $data [dict get $columns $role]}]
+    set t [times $data]
     set best -Inf
     set n [llength [lindex $lists 0]]
     for {set i 0} {$i < $n} {incr i} {
+        set ti [lindex $t $i]
+        if {$ti < $t0 || $ti > $t1} continue
         set v [apply [list $roles [list expr $body]] {*}[lmap l $lists {lindex $l $i}]]
         set best [expr {max($best, $v)}]
+    }
+    if {$best == -Inf} {
+        error "measure: [dict get $data path]: no sample from $t0 to $t1 s"
     }
     return $best
 }
@@ -527,6 +534,14 @@ proc ::alclass::measure::figures {path opts} {
             }
             vgox_v {
                 dict set values $name [run_max $data $columns {drain gate} {max($gate, $drain - $gate)}]
+            }
+            start_excess_v {
+                # The gate oxide before the last window less its largest in that window, above 0
+                # when the start sets the peak.
+                lassign [window_in $data [{*}$get f0] $l0 $l1] t0 t1
+                set start [run_max $data $columns {drain gate} {max($gate, $drain - $gate)} -Inf $t0]
+                set steady [run_max $data $columns {drain gate} {max($gate, $drain - $gate)} $t0 $t1]
+                dict set values $name [expr {$start - $steady}]
             }
             edge_ps {
                 set e [edge $data $columns [{*}$get f0] $l0 $l1]

@@ -2,7 +2,8 @@
 # Makefile: reruns the driver's study points
 # ==========================================================================================
 # make -C tests/cases/driver_study writes build/driver_study/results.txt (the committed driver at
-# every corner), build/driver_power/power.txt (its VDD power by stage and the gate tank's loss) and
+# every corner), build/driver_study/startup.txt (its start-up cycle by cycle),
+# build/driver_power/power.txt (its VDD power by stage and the gate tank's loss) and
 # build/driver_gain.txt (the input stages' gain at ss 85 C, 1.08 V) and build/driver_wiring.txt (the
 # chain's start against wiring, by size and input stage) at the top of the checkout and prints them;
 # about five minutes on 8 cores.
@@ -16,6 +17,8 @@ all:
 	rm -rf $(BUILD) && mkdir -p $(BUILD)
 	tclsh $(HERE)/study.tcl > $(BUILD)/results.txt.tmp && mv $(BUILD)/results.txt.tmp $(BUILD)/results.txt
 	@cat $(BUILD)/results.txt
+	tclsh $(HERE)/startup.tcl > $(BUILD)/startup.txt.tmp && mv $(BUILD)/startup.txt.tmp $(BUILD)/startup.txt
+	@cat $(BUILD)/startup.txt
 	mkdir -p $(TOP)/build/driver_power
 	tclsh $(HERE)/power.tcl > $(TOP)/build/driver_power/power.txt.tmp && mv $(TOP)/build/driver_power/power.txt.tmp $(TOP)/build/driver_power/power.txt
 	@cat $(TOP)/build/driver_power/power.txt

@@ -327,16 +327,16 @@ proc ::waves::input_swing {dir name side} {
 
 # gate or drain-gate stress
 # The gate dips to -0.1 V under the 1.5 V drain peak, so drain - gate exceeds the drain.
-proc ::waves::oxide {dir name side} {
-    switch_file $dir $name [list apply {{side cycle} {
+proc ::waves::oxide {dir name side {at 12}} {
+    switch_file $dir $name [list apply {{side at cycle} {
         if {$cycle < 1 || $cycle > 40} { return [::waves::quiet] }
-        if {$side eq "drain" && $cycle == 12} { return [::waves::hump 1.5 0.05] }
+        if {$side eq "drain" && $cycle == $at} { return [::waves::hump 1.5 0.05] }
         ::waves::hump 1.2 0.05
-    }} $side] [list apply {{side cycle} {
-        if {$cycle == 12 && $side eq "gate"} { return {0 0 8 0 10 1.45 12 1.2 18 1.2 20 0} }
-        if {$cycle == 12} { return {0 0 2 0 4 -0.1 6 0 8 0 10 1.2 18 1.2 20 0} }
+    }} $side $at] [list apply {{side at cycle} {
+        if {$cycle == $at && $side eq "gate"} { return {0 0 8 0 10 1.45 12 1.2 18 1.2 20 0} }
+        if {$cycle == $at} { return {0 0 2 0 4 -0.1 6 0 8 0 10 1.2 18 1.2 20 0} }
         ::waves::gate 1.2 $cycle
-    }} $side]
+    }} $side $at]
 }
 
 # whole pa file

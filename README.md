@@ -109,8 +109,8 @@ The repository is organised as follows.
 Four sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
 timings), `make -C tests/cases/review2` (the second review's cases), `make -C tests/cases/step2_trials`
 (Step 2's recorded trials of its variables, about 20 minutes) and `make -C tests/cases/driver_study` (the
-driver's points with the switch, its power by stage, its input stages' gain and its start against wiring,
-doc/driver.md). Each writes its runs under build/.
+driver's points with the switch, its start-up cycle by cycle, its power by stage, its input stages'
+gain and its start against wiring, doc/driver.md). Each writes its runs under build/.
 
 The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 `signoff/pending` started as the locked list and only drops or narrows rows.

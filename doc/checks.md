@@ -90,6 +90,10 @@ The same run shows the energy balance itself: the drain supply delivers 2.9846 m
 and the inductor resistances take 2.9891 mW (0.15% apart). A factor of 2 in the supply power, a swapped
 current sign or a Pout taken with its harmonics would each miss these bounds.
 
+start_excess_v, the driver's start-up figure (doc/driver.md, section 3), has no second simulation. Tests
+measure-20a to measure-20d hold it to hand values of +-0.25 and +-0.4 V, with the larger stress before
+cycle 31 and inside cycles 31 to 40 in turn, so a swapped sense would change the sign.
+
 ## 6. The inductor models
 
 tests/inductor.test runs models/inductor_q15.spice in AC and DC (ngspice, 2026-12-21, at commit 722557f)
@@ -160,6 +164,21 @@ power, on the working tree of commit dedad4e, 2026-12-22.
 | duty | ss 85 C, 1.08 V, -10 dBm | 53.3% | 53.296% | 0.0 points |
 | duty | ff 85 C, 1.08 V, 0 dBm | 53.87% | 53.875% | 0.0 points |
 | VDD power | ff 85 C, 1.32 V, -10 dBm | 0.840 mW | 0.841 mW | -0.1% |
+
+The budget line that `alclass chain` now prints adds a third figure kind, the output power at f0 over
+cycles 31 to 40. `alclass chain --wiring 0` on the working tree of commit 235302f (2026-12-22) was
+compared at one point with tests/cases/driver_study/power.tcl, whose committed output
+(tests/cases/driver_study/power.txt, run at commit fef7900) has the same driver. power.tcl runs a 2 ps
+step and splits the supplies by stage; the chain's deck runs a 4 ps step.
+
+| figure | point | alclass chain | second simulation | difference |
+|---|---|---|---|---|
+| Pout | ff 85 C, 1.32 V, -10 dBm | 1.147 mW | 1.1474 mW | 0.0% |
+| VDD power | ff 85 C, 1.32 V, -10 dBm | 1.038 mW | 1.0397 mW | -0.2% |
+
+A Pout read as peak-to-peak or into 25 ohm would differ by a factor of 2 or 4. A budget taken as the
+whole output power would read 1.038 mW as within it at ff 85 C; test driver-26 puts 0.501 mW against
+1.0 mW out over the budget.
 
 tests/driver.test (driver-19) holds the duty check to the row's limits with a case just past each one.
 A duty read on the wrong edge or against another corner's threshold moves the figure by several points,

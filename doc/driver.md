@@ -187,9 +187,22 @@ retunes (finding F2), so they say nothing yet about the tuned block.
 | start-up, ff 85 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 53.7% | | 1.425 V | | | |
 | start-up, ff -40 C, 1.32 V, 0 dBm, VPA 0.385 V, DC-lossless feed | 52.5% | | 1.392 V | | | |
 
-The gate oxide at start-up stays under the tuning bound of 1.5675 V (0.95 x 1.65 V, finding S3) with
-the damping Rd and no further soft start: the bias on GL rises over the first cycles after EN, and the
-chain's first swing lifts G from ground. The largest figure falls at ff 85 C.
+The gate oxide at start-up stays under the tuning bound of 1.5675 V (0.95 x 1.65 V, finding S3). The
+largest figure falls at ff 85 C.
+
+The gate drive starts softly after EN rises. tests/cases/driver_study/startup.tcl reads the two start-up
+points cycle by cycle (same run; output tests/cases/driver_study/startup.txt). The chain rests low while
+EN is low, so that its first swing lifts G from ground. After EN rises:
+
+- G's peak grows over cycles 3 to 5 (0.58, 0.85 and 0.97 V at ff 85 C);
+- GL's mean rises from 0.28 V in cycle 2 to 0.375 V by cycle 10, while the follower charges Cb;
+- the gate oxide reaches its largest value in cycle 6: 1.425 V at ff 85 C and 1.392 V at -40 C.
+
+Over cycles 31 to 40 the same figure is 1.412 and 1.373 V. The start therefore exceeds the steady state
+by 13 and 19 mV (figure start_excess_v of tcl/alclass/measure.tcl, held by tests measure-20a to
+measure-20f). The scratch block of finding S3 exceeded it by 0.5 V in cycles 2 and 3. No soft-start
+circuit of its own is added, because the first cycles do not set the peak. This was read at ff only, at
+the start-up points of the row's conditions.
 
 The same start-up was run through signoff's drive bench under the conditions of the driver issue
 (`signoff sim signoff/classe_lv.toml drive --corner C --at pin_dbm=0 --at vdd=1.32 --at pa_scale=1.1
@@ -307,11 +320,26 @@ point lies within 52.35 to 54.35%, at 1.131 mW at ff 85 C, 1.32 V (on the workin
 with the with_wiring helper, 2026-12-22). On the extracted layout that chain still fails at one point
 (section 3). The chain's figures are compared with a second simulation in doc/checks.md, section 9.
 
+For each scale, `alclass chain` also prints the VDD power at the highest VDD and -10 dBm against the
+budget of half the output power at the same point (VPA nominal; `::alclass::driver::power_budget`,
+tests driver-26 and driver-27). The budget is printed and does not take part in the pick, because no
+chain tried holds it. With the record's chain and its 13.4 fF allowance, `alclass chain` on the working
+tree of commit 235302f (2026-12-22) gave:
+
+| corner, VDD 1.32 V, -10 dBm | VDD power | Pout | budget | |
+|---|---|---|---|---|
+| tt | 0.891 mW | 1.159 mW | 0.580 mW | over |
+| ff 85 C | 1.131 mW | 1.121 mW | 0.560 mW | over |
+| ff -40 C | 1.090 mW | 1.243 mW | 0.622 mW | over |
+| ss 85 C | 0.676 mW | 1.031 mW | 0.515 mW | over |
+
+The same run held the duty within 52.35 to 54.35% at all 24 points and chose scale 1, the record's chain.
+
 ## 7. Not built yet
 
 | part | state |
 |---|---|
 | sizing of the rest by simulation (the VDD power budget, the input stages' least standing current, inv0 and Rfb for the bias to settle in 20 cycles, Cin for -10 dBm at ss 85 C) | not built; `alclass chain` sizes inv1 to inv3 only (section 6), and the record holds the other sizes of section 3 |
 | the VDD power budget of half the output power at the worst PAE point | not met: 1.04 mW against 0.57 mW (section 4) |
-| a soft start as a circuit of its own | not built; the start-up's gate oxide holds without it (section 3) |
+| a soft start as a circuit of its own | not added: the start exceeds the steady gate oxide by 13 to 19 mV at the start-up points (section 3) |
 | row duty after extraction | not met at 1 of 24 points (44.1% at tt, 1.08 V, -10 dBm): the layout's 9.3 to 18.6 fF on the input stages' nodes leaves G's swing too small there, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |
