@@ -9,9 +9,9 @@ SPEC           := design/spec.tcl
 SIGNOFF_CONFIG := signoff/classe_lv.toml
 BUILT          := build/design
 
-.PHONY: all characterise step1 step2 params netlist views layout signoff test clean
+.PHONY: all characterise step1 step2 size params netlist views size-views layout signoff test clean
 
-all: characterise step1 step2 params netlist layout signoff
+all: characterise step1 step2 size params netlist layout signoff
 
 # ---- sizing into build/design -------------------------------------------------------------
 # [[rebuilt]] holds each committed record in design/ equal to the one made here; `make views`
@@ -37,24 +37,39 @@ $(BUILT)/step2.txt: $(BUILT)/step1.txt $(addprefix $(PKG)/,step2.tcl step2.sp me
 		--step1 $< --out $@ > /dev/null
 	@echo $@
 
-# The benches' parameters from Step 2's record and the driver's gate network.
+# Step 3 writes its record and the size record's tuned keys; about 35 minutes on 6 cores
+# (doc/ci-budget.md), so CI builds the benches' parameters from the committed design/size.txt.
+size: $(BUILT)/size.txt
+
+$(BUILT)/size.txt: $(BUILT)/step2.txt $(addprefix $(PKG)/,size.tcl driver.tcl measure.tcl) benches/pa.sp
+	$(ALCLASS) size --kit $(KIT) --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv \
+		--step2 $< --out $@ --out-record $(BUILT)/classe_lv.design > /dev/null
+	@echo $@
+
+# The benches' parameters from Step 2's record, Step 3's and the driver's gate network.
 params: $(BUILT)/classe_lv.params.spice
 
-$(BUILT)/classe_lv.params.spice: $(BUILT)/step2.txt $(PKG)/driver.tcl
-	$(ALCLASS) params --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv --step2 $< --out $@
+$(BUILT)/classe_lv.params.spice: $(BUILT)/step2.txt design/size.txt $(PKG)/driver.tcl $(PKG)/size.tcl
+	$(ALCLASS) params --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv --step2 $< \
+		--size design/size.txt --out $@
 
 # ---- views ---------------------------------------------------------------------------------
 CELLS          := classe_lv_sw classe_lv_drv
+NETLISTS       := $(CELLS) classe_lv
 
 netlist:
-	$(foreach c,$(CELLS),$(ALCLASS) netlist --kit $(KIT) --record $(RECORD) --cell $(c) --out build/netlist/$(c).spice &&) true
+	$(foreach c,$(NETLISTS),$(ALCLASS) netlist --kit $(KIT) --record $(RECORD) --cell $(c) --out build/netlist/$(c).spice &&) true
 
 layout:
 	$(foreach c,$(CELLS),$(ALCLASS) layout --kit $(KIT) --record $(RECORD) --cell $(c) --out build/gds/$(c).gds &&) true
 
 views: netlist $(BUILT)/step2.txt $(BUILT)/classe_lv.params.spice
-	cp $(foreach c,$(CELLS),build/netlist/$(c).spice) netlist/
+	cp $(foreach c,$(NETLISTS),build/netlist/$(c).spice) netlist/
 	cp $(BUILT)/device_lv_nmos.csv $(BUILT)/step1.txt $(BUILT)/step2.txt $(BUILT)/classe_lv.params.spice design/
+
+# Renews the committed Step 3 records after `make size`.
+size-views: $(BUILT)/size.txt
+	cp $(BUILT)/size.txt $(BUILT)/classe_lv.design design/
 
 # ---- sign-off ------------------------------------------------------------------------------
 # One whole run; only a last line SIGNOFF PASS is signed off.

@@ -22,6 +22,7 @@ namespace eval ::post {
     # ---- columns that differ from measure.tcl's names ------------------------------------------
     # The benches probe inv0's input inside the driver instance.
     variable columns {
+        pa     {input v(xpa.xdrv.in0)}
         drive  {input v(xdrv.in0)}
     }
 

@@ -34,7 +34,8 @@ message).
        checks of the record's switch, printed in design/step1.txt) and step1-5 (the feasibility check
        with the device's own C_ds). The sympy check tests/check/step1_sympy.py, run by tests/sympy.test,
        evaluates the L and C expressions with omega = 2 pi f0 and C_s = C_ds + Csh.
-     - answered for Step 1. The chosen width's checks, printed by Step 3, come with plan item 5.
+     - answered for Step 1. Step 3's width sweep and the chosen width's checks are not built yet
+       (doc/method.md, section 8.5); the record keeps 50 fingers of 5 um.
    * - O2
      - A 50 x 5 um switch needs 0.59 pC of gate charge, so a 1.2 V gate drive spends 1.73 mW against
        1.37 mW out. At VDD 1.32 V and pa_scale 0.9 the PAE is 29% before the taper's own loss.
@@ -44,9 +45,11 @@ message).
        gate drive).
      - doc/driver.md, section 4 (tests/cases/driver_study/power.tcl at commit fef7900): the resonant gate
        drive draws 1.04 mW from VDD at ff 85 C and 1.32 V, against 1.46 mW that plain inverter drive
-       would spend on the gate alone (C_gg VDD^2 f0) and 1.15 mW out. Plan item 5: the sizing report's
-       worst-point PAE margin. Plan item 7: the pae row after extraction at every corner.
-     - the driver's part shown; open (the PAE margin)
+       would spend on the gate alone (C_gg VDD^2 f0) and 1.15 mW out. design/size.txt (`make size`,
+       doc/method.md, section 8.4): the worst-point PAE margin over the five points is 2.7% (30.80% at
+       ss 85 C, 1.08 V, VPA x 0.9), under the 10% the plan asks. Plan item 7: the pae row after
+       extraction at every corner.
+     - measured; open (the PAE margin is under 10%, doc/misses.md)
    * - O3, B3
      - In a clean build the Verilog-A model is missing or fitted to the previous run, so the run must be
        made, the model refitted and the run made again.
@@ -111,8 +114,12 @@ message).
        0, each corner's C_ds and capacitor factor; 3.6922 at ff -40 C gives VPA 0.35 V, and the final
        network peaks at 1.420 V at pa_scale 1.1. tests/step2.test: step2-11 (the largest k_pk first,
        last and in the middle), step2-12 (k_pk rounded up), step2-13 (a k_pk just past the 10 mV
-       boundary of 0.35 V gives 0.34 V), step2-4 (the record's VPA by hand). Plan item 7: peak_vds at
-       ff_cold after extraction, and the VPA steps after extraction.
+       boundary of 0.35 V gives 0.34 V), step2-4 (the record's VPA by hand). Step 3 takes k_pk again
+       from the transistor-level block at the peak row's 24 points (design/size.txt): 3.1345 at ff
+       -40 C, 1.32 V, -10 dBm gives VPA 0.41 V after three rounds, the gate oxide also held
+       (doc/method.md, section 8.3); tests/size.test, size-15 (the supply by hand, the worst at unequal
+       points in both orders) and size-18 (the rounds stop at three). Plan item 7: peak_vds at ff_cold
+       after extraction, and the VPA steps after extraction.
      - answered for the supply choice. The peak after extraction comes with plan item 7.
    * - L4
      - With a shrunk driver no turn-on falls in the window, the post script exits, and signoff counts a
@@ -274,6 +281,17 @@ message).
        the gate tank's loss, 81 to 119 uW, within 0.7% of a hand calculation (doc/checks.md, section 8).
        Plan item 7: the pae row after extraction at every corner.
      - the driver's part shown; open (row pae)
+   * - F2
+     - With the transistor the Step 2 network misses zero-voltage switching (8.9% turn-on at tt and
+       14.5% at ss 85 C with a 30 ps pulse, 25 to 34% with a sine gate), and a tuned gate and drain can
+       oscillate together.
+     - high
+     - Step 3 tunes Csh, L_s and the gate bias on the transistor-level block at five fixed points, two of
+       them crossings, for the largest least margin, with duty, peak and gate oxide as constraints.
+     - design/size.txt (`make size`, doc/method.md, section 8): the five points' turn-on fell from 11.7
+       to 42.2% before tuning to 1.06 to 9.03% after, with Csh 0.930 pF, L_s 6.873 nH, Rr 15.585 um and
+       VPA 0.41 V; tests/size.test (size-1 to size-23). Rows locked and quiet: the benches' issue.
+     - answered for the turn-on before layout; open (rows locked and quiet)
    * - S2
      - The budget counted runs well under their caps, but extraction gives each device its own finger and
        wiring: a scratch pa deck took 0.26 s as one 80-finger device and 9.6 s with every finger's R and
@@ -295,7 +313,10 @@ message).
        VPA 0.385 V, DC-lossless feed): vgox_v 1.425 and 1.392 V over the whole run, under 1.5675 V
        (doc/driver.md, section 3); signoff's drive bench under the same conditions (`signoff sim
        ... drive --at pin_dbm=0 --at vdd=1.32 --at pa_scale=1.1 --at feed_rdc_frac=0`) gave 1.422 and
-       1.389 V on the schematic and 0.993 and 0.958 V on the extracted cells. Cycle by cycle
+       1.389 V on the schematic and 0.993 and 0.958 V on the extracted cells. Step 3 holds the peak
+       under 1.425 V and the gate oxide under 1.5675 V at ff 85 C and -40 C, VDD 1.32 V, VPA x 1.1, 0 dBm,
+       DC-lossless feed, in every evaluation: 1.360 and 1.407 V peak, 1.456 and 1.414 V gate oxide at
+       the chosen design (design/size.txt, round 3). Cycle by cycle
        (tests/cases/driver_study/startup.txt) the start exceeds the gate oxide of cycles 31 to 40 by 13
        and 19 mV (start_excess_v; tests measure-20a to measure-20f), against 0.5 V in the scratch block.
        Plan item 5: Step 3's constraint and row gate_oxide.
@@ -308,7 +329,10 @@ message).
        points of row duty on the schematic, 52.32 to 53.40% over 10 mismatch samples at ss 85 C, 1.08 V.
        After extraction the row fails at 1 of 24 points (section 3 of doc/driver.md), and
        tests/cases/driver_study/wiring.tcl shows that no larger chain and no current-biased inv0 tried
-       holds the layout's wiring within the power budget. Plan item 5: the width sweep.
+       holds the layout's wiring within the power budget. Step 3 tunes the gate bias (Rr's length) with
+       the duty held to 47 to 53% at its five points: 49.30 to 52.39% at the chosen design
+       (design/size.txt). The width sweep at both VDD points is not built yet (doc/method.md, section
+       8.5).
      - the driver's part shown; open (pending row classe_lv:spec:duty)
    * - S5
      - Holding inv0's input at its bias with the feedback open leaves inv0 at its trip point (47 uA at tt
@@ -334,8 +358,9 @@ message).
      - doc/driver.md: one finger width, inv3 with the weaker pull-up, the start at ss 85 C, 1.08 V over
        10 mismatch samples (every sample switched), and the VDD power by stage (1.04 mW at ff 85 C,
        1.32 V, over the budget); `alclass chain` prints each chain's power against the budget (1.131 mW
-       against 0.560 mW with the layout's wiring allowance, section 6). Plan items 5 and 7: rows pae and
-       turn_on after extraction.
+       against 0.560 mW with the layout's wiring allowance, section 6). Step 3 (design/size.txt): every
+       binding row holds on the schematic at its worst of the five points, the PAE row by 2.7% (30.80%)
+       and turn-on by 9.7% (9.03%). Plan item 7: rows pae and turn_on after extraction.
      - the driver's part shown; open (the power budget, rows pae and turn_on)
 
 2. Second review cases

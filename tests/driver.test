@@ -113,8 +113,8 @@ test driver-14 {a device table without the corner's C_gg, or without the supply'
 
 test driver-15 {alclass driver prints L_g at tt as the params file has it, and the rppd values by hand} -body {
     lassign [alclass driver] status out
-    # Rr: 260 ohm/sq x 50 um / 0.506 um = 25.69 kohm
-    list $status [regexp -line {^l_gate_nh_tt = 17.19$} $out] [regexp -line {^rr_kohm = 25.69$} $out]
+    # Rr: 260 ohm/sq x 15.585 um / 0.506 um = 8.008 kohm
+    list $status [regexp -line {^l_gate_nh_tt = 17.19$} $out] [regexp -line {^rr_kohm = 8.008$} $out]
 } -result {0 1 1}
 
 test driver-16 {alclass driver with a device table that is no table fails, naming it} -body {

@@ -7,7 +7,7 @@ test record-1 {the committed record reads, with every key the switch needs} -bod
     lmap k {switch_fingers switch_finger_w_um switch_l_um switch_ipk_ma csh_w_um csh_l_um} {
         ::alclass::record::get $rec $k
     }
-} -result {50 5 0.13 20 20.86 20.86}
+} -result {50 5 0.13 20 24.850 24.850}
 
 test record-2 {a missing file fails, naming the path} -body {
     ::alclass::record::read [file join $dir absent.design]

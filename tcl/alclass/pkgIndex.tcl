@@ -13,6 +13,7 @@ foreach {name file} {
     alclass::measure  measure.tcl
     alclass::step2    step2.tcl
     alclass::driver   driver.tcl
+    alclass::size     size.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

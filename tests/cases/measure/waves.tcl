@@ -350,6 +350,7 @@ proc ::waves::pa {dir name gate_height} {
         v(g)      [trace [list ::waves::gate $gate_height]] \
         v(out)    [carrier {::waves::steady 1.0} 0.1] \
         v(in0)    [trace [list ::waves::gate $gate_height]] \
+        v(xpa.xdrv.in0) [trace [list ::waves::gate $gate_height]] \
         v(vpa)    [constant 1.25] \
         i(vpa)    [constant -0.016] \
         v(vdd)    [constant $::waves::vdd] \

@@ -1,0 +1,617 @@
+# ==========================================================================================
+# size.tcl: Step 3, the transistor-level block on the pa bench
+# ==========================================================================================
+
+package require math::optimize
+package require alclass::record
+package require alclass::spec
+package require alclass::spice
+package require alclass::measure
+package require alclass::device
+package require alclass::driver
+package require alclass::netlist
+package require alclass::supply
+package require alclass::step2
+
+namespace eval ::alclass::size {
+
+    # ---- the five tuning points: name, corner, resistors and capacitors, VDD, VPA scale ----------
+    # "corner" passives follow the corner; the two crossings pair ss with bcs and ff with wcs.
+    variable five_points {
+        tt           tt       corner  nominal  1.0
+        ss_hot       ss_hot   corner  low      0.9
+        ff_cold      ff_cold  corner  high     1.1
+        ss_hot_bcs   ss_hot   bcs     low      0.9
+        ff_cold_wcs  ff_cold  wcs     high     1.1
+    }
+
+    # ---- rows the tuning's objective holds, with the pa bench's figure of each -------------------
+    variable objective_rows {
+        turn_on    von_pct
+        drain_eff  drain_eff_pct
+        pout       pout_dbm
+    }
+
+    # ---- tuning: variables (name, unit), the evaluation cap and the constraints ----------------
+    # Csh is a cap_cmim in pF, L_s in nH, and the gate bias is set by the length of the replica's
+    # feed rppd Rr in um.
+    variable variables {
+        csh_pf        1e-12
+        l_series_nh   1e-9
+        rr_l_um       1e-6
+    }
+    variable evaluation_cap   100
+    variable start_step       0.10
+    variable ftol             1e-3
+    variable duty_window      {47 53}
+    variable rating_frac      0.95
+    # Each unit of relative excess over a constraint costs this much objective.
+    variable penalty          10.0
+
+    # ---- the pa bench's figures ---------------------------------------------------------------
+    variable pa_figures {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct
+        vgs_in_v vgox_v duty_pct}
+
+    variable evaluations      0
+    variable best             {}
+
+    # ---- margins: row, figure, bound, and the condition it is run at -------------------------
+    # eff: -10 dBm with the lossy feed; full: 0 dBm with a DC-lossless feed.
+    variable margin_rows {
+        drain_eff           drain_eff_pct   min  eff
+        pae                 pae_pct         min  eff
+        pout                pout_dbm        min  eff
+        turn_on             von_pct         max  eff
+        settled             settle_db       max  eff
+        settled_turn_on     settle_von_pct  max  eff
+        peak_vds            vpk_v           max  full
+        input_vgs           vgs_in_v        max  full
+        turn_on_full_drive  von_pct         max  full
+        gate_oxide          vgox_v          max  full
+    }
+    variable first            {}
+
+    # ---- supply rounds -----------------------------------------------------------------------
+    variable max_rounds       3
+    variable supply_pins      {0 -10}
+}
+
+# The five points as dicts: name, process, temp, res, cap, vdd, pa_scale.
+proc ::alclass::size::points {spec} {
+    variable five_points
+    set corners [dict create]
+    foreach c [::alclass::spec::corners $spec] {
+        dict set corners [dict get $c name] $c
+    }
+    set vdds [dict create low [::alclass::spec::vdd_min $spec] nominal [::alclass::spec::get $spec vdd_v] \
+        high [::alclass::spec::vdd_max $spec]]
+    set out {}
+    foreach {name corner passives vdd scale} $five_points {
+        if {![dict exists $corners $corner]} {
+            error "size: the specification has no corner $corner"
+        }
+        set c [dict get $corners $corner]
+        if {$passives ne "corner"} {
+            dict set c res $passives
+            dict set c cap $passives
+        }
+        dict set c corner $corner
+        dict set c name $name
+        dict set c vdd [format %.3f [dict get $vdds $vdd]]
+        dict set c pa_scale $scale
+        lappend out $c
+    }
+    return $out
+}
+
+# The deck of one pa run: the kit's corner sections, the point's parameters, the models, the
+# benches' parameters and the netlists, then benches/pa.sp without its title line.
+#   point  a dict of process, res, cap, temp, vdd, pa_scale, pin_dbm and feed_rdc_frac
+#   files  the benches' parameter file, then the netlists
+proc ::alclass::size::pa_deck {root point params netlists} {
+    set f [open [file join $root benches pa.sp]]
+    set bench [::read $f]
+    close $f
+    set lines [list "classe_lv pa run at [dict get $point name]" \
+        ".lib cornerMOSlv.lib mos_[dict get $point process]" \
+        ".lib cornerRES.lib res_[dict get $point res]" \
+        ".lib cornerCAP.lib cap_[dict get $point cap]" \
+        ".temp [dict get $point temp]"]
+    foreach key {vdd pa_scale pin_dbm feed_rdc_frac} {
+        lappend lines ".param $key=[dict get $point $key]"
+    }
+    foreach path [concat [list [file join $root models inductor_q15.spice] $params] $netlists] {
+        lappend lines ".include [file normalize $path]"
+    }
+    return "[join $lines \n]\n[join [lrange [split $bench \n] 1 end] \n]"
+}
+
+# Writes the netlists and the benches' parameters of a record into dir and returns {params
+# netlists}. overrides: parameter lines that replace the file's own (name value, SI units).
+proc ::alclass::size::design_files {dir rec params_text overrides} {
+    file mkdir $dir
+    set netlists {}
+    foreach {cell text} [list classe_lv_sw [::alclass::netlist::switch_text $rec] \
+            classe_lv_drv [::alclass::driver::netlist_text $rec] \
+            classe_lv [::alclass::netlist::block_text $rec]] {
+        set path [file join $dir $cell.spice]
+        set f [open $path w]
+        puts -nonewline $f $text
+        close $f
+        lappend netlists $path
+    }
+    foreach {name value} $overrides {
+        set params_text [with_param $params_text $name $value]
+    }
+    set params [file join $dir classe_lv.params.spice]
+    set f [open $params w]
+    puts -nonewline $f $params_text
+    close $f
+    return [list $params $netlists]
+}
+
+# Runs the pa bench at each point (dicts as from points, with pin_dbm and feed_rdc_frac) and
+# returns point name -> the figures' values; a figure left out is an error with its notes.
+proc ::alclass::size::run_pa {kit root base spec table files points figures} {
+    lassign $files params netlists
+    set runs {}
+    foreach point $points {
+        lappend runs [dict create name [dict get $point name] \
+            deck [pa_deck $root $point $params $netlists] names {}]
+    }
+    ::alclass::spice::run_all $kit $base $runs
+    set out [dict create]
+    foreach point $points {
+        set path [file join $base [dict get $point name] pa.dat]
+        set r [::alclass::measure::figures $path [dict create f0 [::alclass::spec::get $spec f0_hz] \
+            rl [::alclass::spec::get $spec rl_ohm] pin_dbm [dict get $point pin_dbm] \
+            vth [::alclass::device::only $table [dict get $point corner] vth] \
+            columns {input v(xpa.xdrv.in0)} figures $figures]]
+        foreach figure $figures {
+            if {![dict exists $r values $figure]} {
+                error "size: $path: no $figure ([join [dict get $r notes] {; }])"
+            }
+        }
+        dict set out [dict get $point name] [dict get $r values]
+    }
+    return $out
+}
+
+# ---- margins ------------------------------------------------------------------------------------
+# A row's margin relative to its limit: (value - limit)/|limit| for a min, (limit - value)/|limit|
+# for a max. A power in dBm is taken in mW, so that -3 dBm against -3 dBm is 0 and 0 dBm 1.
+proc ::alclass::size::margin {spec row bound value} {
+    if {![::alclass::record::number $value]} {
+        error "size: $row: value '$value' is not a number"
+    }
+    set limit [::alclass::spec::limit $spec $row $bound]
+    if {$row eq "pout"} {
+        set value [expr {pow(10, $value / 10.0)}]
+        set limit [expr {pow(10, $limit / 10.0)}]
+    }
+    if {$limit == 0} {
+        error "size: $row: a relative margin needs a limit other than 0"
+    }
+    set m [expr {(double($value) - $limit) / abs(double($limit))}]
+    return [expr {$bound eq "min" ? $m : -$m}]
+}
+
+# The least of a list of {label margin ...} as {label margin}; the first of equal ones.
+proc ::alclass::size::least {margins} {
+    if {![llength $margins] || [llength $margins] % 2} {
+        error "size: no margins to pick the least from"
+    }
+    set best {}
+    foreach {label m} $margins {
+        if {![::alclass::record::number $m]} {
+            error "size: margin '$m' of $label is not a number"
+        }
+        if {![llength $best] || $m < [lindex $best 1]} {
+            set best [list $label $m]
+        }
+    }
+    return $best
+}
+
+# The objective's margins over the points: {point/row margin ...} for the rows of the objective.
+proc ::alclass::size::objective_margins {spec results} {
+    variable objective_rows
+    set out {}
+    dict for {point values} $results {
+        foreach {row figure} $objective_rows {
+            set bound [expr {$row eq "turn_on" ? "max" : "min"}]
+            lappend out $point/$row [margin $spec $row $bound [dict get $values $figure]]
+        }
+    }
+    return $out
+}
+
+# ---- tuning -----------------------------------------------------------------------------------
+# The constraint points: the peak and the gate oxide under their rows' conditions, from idle at
+# 0 dBm with a DC-lossless feed at the highest VDD and VPA, at ff_hot and ff_cold.
+proc ::alclass::size::constraint_points {spec} {
+    set out {}
+    foreach c [::alclass::spec::corners $spec] {
+        if {[dict get $c name] ni {ff_hot ff_cold}} continue
+        dict set c corner [dict get $c name]
+        dict set c name peak_[dict get $c name]
+        dict set c vdd [format %.3f [::alclass::spec::vdd_max $spec]]
+        dict set c pa_scale [::alclass::spec::pa_scale_max $spec]
+        dict set c pin_dbm 0
+        dict set c feed_rdc_frac 0
+        lappend out $c
+    }
+    return $out
+}
+
+# The constraints' relative excesses, {label excess ...} with every excess above 0: duty outside
+# the window at the tuning points, and the peak and gate oxide over 0.95 of their ratings at the
+# constraint points.
+proc ::alclass::size::violations {spec results} {
+    variable duty_window
+    variable rating_frac
+    lassign $duty_window lo hi
+    # to 0.1 uV, so that 0.95 x 1.5 reads 1.425 and not 1.4249999999999998
+    set vpk_max [expr {round(1e7 * $rating_frac * [::alclass::spec::limit $spec peak_vds max]) / 1e7}]
+    set vgox_max [expr {round(1e7 * $rating_frac * [::alclass::spec::limit $spec gate_oxide max]) / 1e7}]
+    set out {}
+    dict for {point values} $results {
+        if {[string match peak_* $point]} {
+            foreach {figure bound} [list vpk_v $vpk_max vgox_v $vgox_max] {
+                set v [dict get $values $figure]
+                if {$v > $bound} {
+                    lappend out $point/$figure [expr {($v - $bound) / $bound}]
+                }
+            }
+            continue
+        }
+        set duty [dict get $values duty_pct]
+        if {$duty < $lo} {
+            lappend out $point/duty_pct [expr {(double($lo) - $duty) / $lo}]
+        } elseif {$duty > $hi} {
+            lappend out $point/duty_pct [expr {(double($duty) - $hi) / $hi}]
+        }
+    }
+    return $out
+}
+
+# A record and parameter overrides for a point x of the variables.
+proc ::alclass::size::apply_x {rec x} {
+    lassign $x csh_pf l_series_nh rr_l_um
+    set side [::alclass::driver::cmim_side [expr {$csh_pf * 1e-12}]]
+    set rec [dict merge $rec [dict create csh_w_um $side csh_l_um $side \
+        drv_rr_l_um [format %.3f [expr {round($rr_l_um * 200.0) / 200.0}]]]]
+    return [list $rec [list l_series [format %.6g [expr {$l_series_nh * 1e-9}]]]]
+}
+
+# One evaluation: the five points and the constraint points for x. Returns a dict: score (to be
+# made small), least ({label margin}), violations and results.
+proc ::alclass::size::evaluate {ctx x} {
+    variable pa_figures
+    variable penalty
+    variable evaluations
+    variable evaluation_cap
+    variable best
+    if {$evaluations >= $evaluation_cap} {
+        return -code error -errorcode {ALCLASS SIZE CAP} "evaluation cap"
+    }
+    foreach value $x {
+        if {$value <= 0} {
+            return 1e3
+        }
+    }
+    incr evaluations
+    dict with ctx {
+        lassign [apply_x $rec $x] r overrides
+        set folder [file join $base e$evaluations]
+        set files [design_files [file join $folder files] $r $params_text $overrides]
+        set results [run_pa $kit $root [file join $folder runs] $spec $table $files $points $pa_figures]
+    }
+    set spec [dict get $ctx spec]
+    set least [least [objective_margins $spec [dict filter $results script {k v} {expr {![string match peak_* $k]}}]]]
+    set excess [violations $spec $results]
+    set total 0.0
+    foreach {label e} $excess {
+        set total [expr {$total + $e}]
+    }
+    set score [expr {-[lindex $least 1] + $penalty * $total}]
+    if {$evaluations == 1} {
+        variable first [dict create score $score x $x least $least violations $excess results $results]
+    }
+    if {![llength $best] || $score < [dict get $best score]} {
+        set best [dict create score $score x $x least $least violations $excess results $results \
+            evaluation $evaluations]
+    }
+    return $score
+}
+
+# Nelder-Mead from start with at most evaluation_cap evaluations; ctx holds kit, root, base, spec,
+# table, rec, params_text and points. Returns the best evaluation with its status (converged,
+# iterations or cap) and the count made.
+proc ::alclass::size::tune {ctx start} {
+    variable evaluations
+    variable evaluation_cap
+    variable best
+    variable start_step
+    variable ftol
+    set evaluations 0
+    set best {}
+    set scale [lmap v $start {expr {$start_step * $v}}]
+    if {![catch {
+        ::math::optimize::nelderMead [list ::alclass::size::evaluate_score $ctx] $start \
+            -scale $scale -ftol $ftol -maxiter [expr {10 * $evaluation_cap}]
+    } msg opts]} {
+        set status [expr {[dict get $msg status] eq "ok" ? "converged" : "iterations"}]
+    } elseif {[dict get $opts -errorcode] eq {ALCLASS SIZE CAP}} {
+        set status cap
+    } else {
+        return -options $opts $msg
+    }
+    if {![llength $best]} {
+        error "size: the tuning made no evaluation (cap $evaluation_cap)"
+    }
+    return [dict merge $best [dict create status $status evaluations $evaluations]]
+}
+
+proc ::alclass::size::evaluate_score {ctx args} {
+    return [evaluate $ctx $args]
+}
+
+# ---- supply ------------------------------------------------------------------------------------
+# The peak row's points: every corner and VDD point at the highest VPA scale, 0 and -10 dBm, with a
+# DC-lossless feed.
+proc ::alclass::size::supply_points {spec} {
+    variable supply_pins
+    set out {}
+    foreach c [::alclass::spec::corners $spec] {
+        foreach vdd [list [::alclass::spec::vdd_min $spec] [::alclass::spec::get $spec vdd_v] \
+                [::alclass::spec::vdd_max $spec]] {
+            foreach pin $supply_pins {
+                set p $c
+                dict set p corner [dict get $c name]
+                dict set p name [format "pk_%s_%s_%s" [dict get $c name] [format %.0f [expr {$vdd * 100}]] \
+                    [string map {- m} $pin]]
+                dict set p vdd [format %.3f $vdd]
+                dict set p pa_scale [::alclass::spec::pa_scale_max $spec]
+                dict set p pin_dbm $pin
+                dict set p feed_rdc_frac 0
+                lappend out $p
+            }
+        }
+    }
+    return $out
+}
+
+# VPA again from the transistor-level runs at vpa (V): k_pk, the largest vpk over VPA x the
+# highest scale, gives VPA by the rule of the first choice (::alclass::supply::choose), and the
+# gate oxide's ratio k_ox, taken the same way, gives floor_10mV(0.95 x 1.65 V / (scale x k_ox)).
+# The lower one is chosen. Returns a dict with each figure and the points that set them.
+proc ::alclass::size::choose_supply {spec results vpa} {
+    variable rating_frac
+    set pa_max [::alclass::spec::pa_scale_max $spec]
+    if {![::alclass::record::number $vpa] || $vpa <= 0} {
+        error "size: drain supply '$vpa' V is not a positive number"
+    }
+    set k_pk {}
+    set k_ox {}
+    dict for {point values} $results {
+        foreach {figure var} {vpk_v k_pk vgox_v k_ox} {
+            set v [dict get $values $figure]
+            if {![::alclass::record::number $v]} {
+                error "size: $figure '$v' at $point is not a number"
+            }
+            set k [expr {$v / ($vpa * $pa_max)}]
+            if {![llength [set $var]] || $k > [lindex [set $var] 1]} {
+                set $var [list $point $k]
+            }
+        }
+    }
+    if {![llength $k_pk]} {
+        error "size: no run to choose the drain supply from"
+    }
+    set peak [::alclass::supply::choose $spec [format %.4f [expr {ceil([lindex $k_pk 1] * 1e4 - 1e-6) / 1e4}]]]
+    set vgox_max [expr {round(1e7 * $rating_frac * [::alclass::spec::limit $spec gate_oxide max]) / 1e7}]
+    set vpa_ox [::alclass::supply::floor_10mv [expr {$vgox_max / ($pa_max * [lindex $k_ox 1])}]]
+    set vpa_pk [dict get $peak vpa_v]
+    return [dict create vpa_v [expr {$vpa_ox < $vpa_pk ? $vpa_ox : $vpa_pk}] \
+        binds [expr {$vpa_ox < $vpa_pk ? "gate_oxide" : "peak_vds"}] \
+        k_pk [dict get $peak k_pk] k_pk_at [lindex $k_pk 0] vpa_peak_v $vpa_pk \
+        k_ox [format %.4f [lindex $k_ox 1]] k_ox_at [lindex $k_ox 0] vpa_oxide_v $vpa_ox]
+}
+
+# ---- Step 3's rounds ------------------------------------------------------------------------------
+# Tuning and supply in turn from start and vpa until VPA stops changing, at most max_rounds.
+# Returns a dict: x, vpa_v, status (converged or rounds), rounds (one dict each: vpa_v, tuned, supply).
+proc ::alclass::size::rounds {ctx start vpa} {
+    variable max_rounds
+    set x $start
+    set out {}
+    set status rounds
+    for {set round 1} {$round <= $max_rounds} {incr round} {
+        set run [dict merge $ctx [dict create base [file join [dict get $ctx base] round$round tune] \
+            params_text [with_param [dict get $ctx params_text] vpa_nom $vpa]]]
+        set tuned [tune $run $x]
+        set x [dict get $tuned x]
+        lassign [apply_x [dict get $ctx rec] $x] rec overrides
+        set folder [file join [dict get $ctx base] round$round supply]
+        set files [design_files [file join $folder files] $rec [dict get $run params_text] $overrides]
+        set results [run_pa [dict get $ctx kit] [dict get $ctx root] [file join $folder runs] \
+            [dict get $ctx spec] [dict get $ctx table] $files [supply_points [dict get $ctx spec]] {vpk_v vgox_v}]
+        set supply [choose_supply [dict get $ctx spec] $results $vpa]
+        variable first
+        lappend out [dict create vpa_v $vpa tuned $tuned supply $supply first $first]
+        if {[dict get $supply vpa_v] == $vpa} {
+            set status converged
+            break
+        }
+        set vpa [dict get $supply vpa_v]
+    }
+    return [dict create x $x vpa_v $vpa status $status rounds $out]
+}
+
+# ---- margins -----------------------------------------------------------------------------------
+# The points of both conditions: each of the five at -10 dBm with the lossy feed (NAME) and at 0 dBm
+# with a DC-lossless feed (NAME_full).
+proc ::alclass::size::margin_points {spec} {
+    set out {}
+    foreach p [points $spec] {
+        lappend out [dict merge $p {pin_dbm -10 feed_rdc_frac 1}]
+        lappend out [dict merge $p [dict create name [dict get $p name]_full pin_dbm 0 feed_rdc_frac 0]]
+    }
+    return $out
+}
+
+# Each binding row at its worst of the five points: {row figure point value limit margin} a row.
+proc ::alclass::size::margins {spec results} {
+    variable margin_rows
+    set out {}
+    foreach {row figure bound condition} $margin_rows {
+        set found {}
+        set values [dict create]
+        dict for {point v} $results {
+            if {[string match *_full $point] != ($condition eq "full")} continue
+            lappend found $point [margin $spec $row $bound [dict get $v $figure]]
+            dict set values $point [dict get $v $figure]
+        }
+        lassign [least $found] point m
+        lappend out [list $row $figure $point [dict get $values $point] \
+            [::alclass::spec::limit $spec $row $bound] $m]
+    }
+    return $out
+}
+
+# ---- records ------------------------------------------------------------------------------------
+# A record's text with the values of keys replaced, its comments kept; a key not in it fails.
+proc ::alclass::size::record_text {text keys} {
+    foreach {key value} $keys {
+        if {![regsub -line "^$key\\s+\\S+\$" $text "$key $value" text]} {
+            error "size: the record holds no key $key"
+        }
+    }
+    return $text
+}
+
+# ---- Step 3 -------------------------------------------------------------------------------------
+# The start: Step 2's Csh and L_s, the record's starting length of Rr and Step 2's VPA. ctx as for
+# tune, without points. Returns a dict: start, vpa_start, rounds (as from rounds), x, vpa_v,
+# record (the keys Step 3 sets), params (the benches' parameters it sets, SI units), margins.
+proc ::alclass::size::compute {ctx step2} {
+    set spec [dict get $ctx spec]
+    set rec [dict get $ctx rec]
+    set start [list [dict get $step2 final_c_shunt_pf] [dict get $step2 final_l_series_nh] \
+        [::alclass::record::get $rec drv_rr_start_l_um]]
+    set vpa [dict get $step2 vpa_v]
+    dict set ctx points [concat [points $spec] [constraint_points $spec]]
+    foreach p [dict get $ctx points] {
+        if {[dict get $p name] ni {peak_ff_hot peak_ff_cold}} {
+            set p [dict merge $p {pin_dbm -10 feed_rdc_frac 1}]
+        }
+        lappend with $p
+    }
+    dict set ctx points $with
+    set r [rounds $ctx $start $vpa]
+    set x [dict get $r x]
+    lassign [apply_x $rec $x] final overrides
+    set params_text [with_param [dict get $ctx params_text] vpa_nom [dict get $r vpa_v]]
+    set base [file join [dict get $ctx base] margins]
+    set files [design_files [file join $base files] $final $params_text $overrides]
+    set results [run_pa [dict get $ctx kit] [dict get $ctx root] [file join $base runs] $spec \
+        [dict get $ctx table] $files [margin_points $spec] $::alclass::size::pa_figures]
+    return [dict merge $r [dict create start $start vpa_start $vpa \
+        record [dict create csh_w_um [dict get $final csh_w_um] csh_l_um [dict get $final csh_l_um] \
+            drv_rr_l_um [dict get $final drv_rr_l_um]] \
+        params [list vpa_nom [dict get $r vpa_v] l_series [dict get $overrides l_series]] \
+        margins [margins $spec $results] margin_results $results]]
+}
+
+# The text of design/size.txt: `name = value` lines, with the tables as comments.
+proc ::alclass::size::report {s sources} {
+    set lines [list "# size: GENERATED by `alclass size` (tcl/alclass/size.tcl); do not edit." \
+        "# Step 3 from [join [lmap p $sources {file tail $p}] {, }]: Csh, L_s and the gate bias (Rr's length)" \
+        "# tuned by Nelder-Mead on the pa bench at the five points, then VPA chosen again, in rounds."]
+    lassign [dict get $s start] c l rr
+    lappend lines [format "start_csh_pf = %.6g" $c] [format "start_l_series_nh = %.6g" $l] \
+        [format "start_rr_l_um = %.6g" $rr] [format "start_vpa_v = %.2f" [dict get $s vpa_start]]
+    set k 0
+    foreach round [dict get $s rounds] {
+        incr k
+        set tuned [dict get $round tuned]
+        set supply [dict get $round supply]
+        lassign [dict get $tuned x] c l rr
+        lassign [dict get $tuned least] at m
+        lappend lines "# ---- round $k at VPA [dict get $round vpa_v] V: [dict get $tuned status] after\
+[dict get $tuned evaluations] evaluations; the least margin of turn_on, drain_eff and pout at $at" \
+            [format "round%d_vpa_v = %.2f" $k [dict get $round vpa_v]] \
+            [format "round%d_evaluations = %d" $k [dict get $tuned evaluations]] \
+            [format "round%d_csh_pf = %.6g" $k $c] [format "round%d_l_series_nh = %.6g" $k $l] \
+            [format "round%d_rr_l_um = %.6g" $k $rr] [format "round%d_least_margin = %.4f" $k $m] \
+            [format "round%d_violations = %d" $k [expr {[llength [dict get $tuned violations]] / 2}]]
+        lappend lines "# the five points' turn-on (%) before and after the round's tuning, and duty (%)"
+        set before [dict get $round first results]
+        dict for {point v} [dict get $tuned results] {
+            if {[string match peak_* $point]} {
+                lappend lines [format "round%d_%s_vpk_v = %.4f" $k $point [dict get $v vpk_v]] \
+                    [format "round%d_%s_vgox_v = %.4f" $k $point [dict get $v vgox_v]]
+                continue
+            }
+            lappend lines [format "round%d_%s_von_before_pct = %.4g" $k $point [dict get $before $point von_pct]] \
+                [format "round%d_%s_von_after_pct = %.4g" $k $point [dict get $v von_pct]] \
+                [format "round%d_%s_duty_pct = %.4g" $k $point [dict get $v duty_pct]]
+        }
+        lappend lines "# the drain supply from the peak points: k_pk at [dict get $supply k_pk_at], k_ox at\
+[dict get $supply k_ox_at]; [dict get $supply binds] binds" \
+            [format "round%d_k_pk = %s" $k [dict get $supply k_pk]] \
+            [format "round%d_vpa_peak_v = %.2f" $k [dict get $supply vpa_peak_v]] \
+            [format "round%d_k_ox = %s" $k [dict get $supply k_ox]] \
+            [format "round%d_vpa_oxide_v = %.2f" $k [dict get $supply vpa_oxide_v]] \
+            [format "round%d_vpa_next_v = %.2f" $k [dict get $supply vpa_v]]
+    }
+    if {[dict get $s status] eq "converged"} {
+        lappend lines "# VPA stopped changing after [llength [dict get $s rounds]] rounds"
+    } else {
+        lappend lines "# VPA still changed after $::alclass::size::max_rounds rounds: the rounds stopped there"
+    }
+    lappend lines "rounds_converged = [expr {[dict get $s status] eq {converged}}]"
+    lassign [dict get $s x] c l rr
+    lappend lines "# ---- chosen" [format "csh_pf = %.6g" $c] \
+        [format "csh_side_um = %s" [dict get $s record csh_w_um]] [format "l_series_nh = %.6g" $l] \
+        [format "rr_l_um = %s" [dict get $s record drv_rr_l_um]] [format "vpa_v = %.2f" [dict get $s vpa_v]]
+    lappend lines "# ---- margins: each binding row at its worst of the five points (eff: -10 dBm, lossy feed;" \
+        "# full: 0 dBm, DC-lossless feed); margin relative to the limit, negative where the row fails" \
+        "# row                 figure          point              value      limit    margin"
+    foreach m [dict get $s margins] {
+        lassign $m row figure point value limit margin
+        lappend lines [format "# %-19s %-15s %-18s %-10.4g %-8s %.4f" $row $figure $point $value $limit $margin]
+    }
+    foreach m [dict get $s margins] {
+        lassign $m row figure point value limit margin
+        lappend lines [format "margin_%s = %.4f" $row $margin]
+    }
+    return "[join $lines \n]\n"
+}
+
+# The benches' parameters with Step 3's VPA and L_s from its record (design/size.txt), and a
+# header line that names it.
+proc ::alclass::size::sized_params {text path} {
+    set figures [::alclass::step2::read_figures $path]
+    foreach name {vpa_v l_series_nh rounds_converged} {
+        if {![dict exists $figures $name]} {
+            error "size: $path: no figure $name"
+        }
+    }
+    set text [with_param $text vpa_nom [dict get $figures vpa_v]]
+    set text [with_param $text l_series [expr {[dict get $figures l_series_nh] * 1e-9}]]
+    set lines [split $text \n]
+    return [join [linsert $lines 3 "* VPA and L_s from [file tail $path] (Step 3, `alclass size`)."] \n]
+}
+
+# The benches' parameter text with one .param replaced (value in SI units).
+proc ::alclass::size::with_param {text name value} {
+    set n [regsub -line "^\\.param $name\\s*=.*\$" $text [format ".param %-9s = %.6g" $name $value] text]
+    if {!$n} {
+        error "size: the benches' parameters hold no $name"
+    }
+    return $text
+}
+
+package provide alclass::size 0.1

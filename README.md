@@ -19,13 +19,16 @@ The release contains the following parts. Everything not built or not met yet is
 | Step 2, the network tuned with a 1 ohm switch, k_pk and the drain supply VPA | design/step2.txt | `alclass step2` |
 | measurement: every figure of the specification from ngspice `wrdata` files | tcl/alclass/measure.tcl, benches/post.tcl | written here |
 | inductors of Q = 15 at 2.45 GHz (series, and feed with its own DC resistance) | models/inductor_q15.spice | written here |
-| size record (initial sizes from the plan's feasibility deck) | design/classe_lv.design | written here; Step 3 will make it |
+| Step 3, Csh, L_s and the gate bias tuned on the transistor-level block, VPA again, the margins | design/size.txt, and Csh's and Rr's sizes in design/classe_lv.design | `alclass size` (about 40 minutes on 6 cores; not run by CI) |
+| size record (the switch's width from the plan's feasibility deck, the driver's sizes from its study) | design/classe_lv.design | written here, Step 3's keys by `alclass size` |
+| the whole block `classe_lv`: the driver and switch cells with Cb and Cp | netlist/classe_lv.spice | `alclass netlist --cell classe_lv` |
 | switch cell `classe_lv_sw`: 50 fingers of sg13_lv_nmos with its shunt cap_cmim Csh | netlist/classe_lv_sw.spice, layout/switch.tcl | `alclass netlist`, `alclass layout` |
 | gate driver `classe_lv_drv`: gated input buffer, chain, replica-biased resonant gate | netlist/classe_lv_drv.spice, tcl/alclass/driver.tcl, layout/driver.tcl | `alclass netlist --cell classe_lv_drv`, `alclass layout --cell classe_lv_drv` |
 | the driver's sizing figures (gate load, L_g, replica, parts) | printed | `alclass driver` |
 | the driver chain's size by simulation against the layout's wiring (fails while no scale holds row duty) | printed | `alclass chain` |
-| the benches' parameters: VPA, Step 2's network, L_g | design/classe_lv.params.spice | `alclass params` |
+| the benches' parameters: Step 3's VPA and L_s, Step 2's network, L_g | design/classe_lv.params.spice | `alclass params` |
 | idle, off and drive benches of the driver and switch | benches/idle.sp, benches/off.sp, benches/drive.sp | written here |
+| pa bench of the whole block, which Step 3 runs (not in signoff yet) | benches/pa.sp | written here |
 | sign-off wiring with three layout faults | signoff/classe_lv.toml, tests/faults | written here |
 
 The method and its readings of the paper are in doc/method.md, the second checks of every figure in
@@ -35,7 +38,7 @@ doc/checks.md, the review table in doc/design_review.rst and CI's time table in 
 
 The two main commands are these.
 
-    make          the main job: Steps 0 to 2 into build/design, netlists and layouts, then one whole
+    make          the main job: Steps 0 to 3 into build/design, netlists and layouts, then one whole
                   sign-off run
     make test     the tests (tclsh tests/all.tcl, last line 'N passed, N failed'), then the same build and
                   the same single sign-off run; this is what CI (.ci/run) calls
@@ -47,8 +50,10 @@ Other targets:
 | `make characterise` | build/design/device_lv_nmos.csv (ngspice, one run a corner, in parallel up to the core count) |
 | `make step1` | build/design/step1.txt |
 | `make step2` | build/design/step2.txt (at most 1,000 ngspice runs, one at a time, about two minutes; a progress line on stderr every 50 runs) |
-| `make params` | build/design/classe_lv.params.spice (the benches' parameters) |
-| `make netlist` | build/netlist/classe_lv_sw.spice and build/netlist/classe_lv_drv.spice |
+| `make size` | build/design/size.txt and build/design/classe_lv.design (Step 3: about 700 pa runs, in parallel up to the core count) |
+| `make size-views` | renews the committed design/size.txt and design/classe_lv.design from build/ |
+| `make params` | build/design/classe_lv.params.spice (the benches' parameters, from Step 2 and the committed design/size.txt) |
+| `make netlist` | build/netlist/classe_lv_sw.spice, classe_lv_drv.spice and classe_lv.spice |
 | `make layout` | build/gds/classe_lv_sw.gds and build/gds/classe_lv_drv.gds |
 | `make views` | renews the committed netlists, design/device_lv_nmos.csv, design/step1.txt, design/step2.txt and design/classe_lv.params.spice from build/ |
 | `make signoff` | one whole `signoff run signoff/classe_lv.toml` |
@@ -90,16 +95,18 @@ stops with a clear message when a machine tool is missing.
 
 The repository is organised as follows.
 
-    bin/alclass            the command line (tclsh): characterise, step1, step2, netlist, layout
+    bin/alclass            the command line (tclsh): characterise, step1, step2, driver, chain, size,
+                           params, netlist, layout
     tcl/alclass/           spice.tcl (ngspice runs), spec.tcl (the targets' reader), supply.tcl, device.tcl
                            (Step 0), step1.tcl, step2.tcl with its deck step2.sp, measure.tcl, record.tcl
-                           (the size record), kit.tcl, netlist.tcl
-    benches/               post.tcl, the sign-off benches' post script
+                           (the size record), kit.tcl, netlist.tcl, driver.tcl, size.tcl (Step 3)
+    benches/               pa.sp, idle.sp, off.sp, drive.sp, and post.tcl, the benches' post script
     models/                inductor_q15.spice
-    design/                spec.tcl, classe_lv.design, and the generated device_lv_nmos.csv, step1.txt and
-                           step2.txt
+    design/                spec.tcl, classe_lv.design, and the generated device_lv_nmos.csv, step1.txt,
+                           step2.txt, size.txt and classe_lv.params.spice
     layout/                switch.tcl (the switch cell), build.tcl (Magic's entry point)
-    netlist/               classe_lv_sw.spice, generated from the record
+    netlist/               classe_lv_sw.spice, classe_lv_drv.spice and classe_lv.spice, generated from the
+                           record
     signoff/               classe_lv.toml, classe_lv_sw_case.toml (the layout tests' records), the
                            locked limits copy, pending
     doc/                   method.md, checks.md, design_review.rst, ci-budget.md, misses.md

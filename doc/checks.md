@@ -183,3 +183,27 @@ whole output power would read 1.038 mW as within it at ff 85 C; test driver-26 p
 tests/driver.test (driver-19) holds the duty check to the row's limits with a case just past each one.
 A duty read on the wrong edge or against another corner's threshold moves the figure by several points,
 and a power read with a factor of 2 or the wrong sign would miss by far more than 0.1%.
+
+## 10. Step 3
+
+Two of Step 3's figures were checked by hand on 2026-12-22, on the working tree of commit 3c2d51c with
+Step 3's records.
+
+The cap_cmim sizes come from the kit's area and edge capacitance at cap_typ (1.5 fF/um2 and 0.04 fF/um).
+For Cb, 1.5 x 36.46^2 + 0.04 x 4 x 36.46 = 1994.00 + 5.83 = 1999.83 fF against Step 2's 2 pF, held by
+test netlist-13. A side twice or half as long would be off by a factor of about 4.
+
+The tuned point ss 85 C, 1.08 V, VPA x 0.9, -10 dBm was rerun with a deck written by hand from the
+printed values: the kit's ss, wcs and 85 C sections, the committed netlists (Csh 24.85 um, Rr 15.585
+um), design/classe_lv.params.spice (VPA 0.41 V, L_s 6.87314 nH) and benches/pa.sp without its title,
+read by benches/post.tcl with SIGNOFF_CORNER ss_hot.
+
+| figure | design/size.txt (margins run) | rerun by hand |
+|---|---|---|
+| pout_dbm | -1.665 | -1.66504 |
+| pae_pct | 30.80 | 30.8018 |
+| von_pct | 9.032 | 9.03202 |
+
+The rerun goes through none of size.tcl's deck or parameter code. An L_s written in the wrong unit, a
+VPA not applied or a swapped passive corner would each move these figures by far more than their last
+digit.

@@ -154,6 +154,25 @@ section "The whole run on 2 cores" passes 45 minutes on 2 cores by far on signof
 S2). The block is to be signed off on the project's own extracted netlist with the switch's fingers
 merged, compared with signoff's at one point, as the plan sets out; that is not built yet.
 
+## Step 3 and the pa bench
+
+The pa bench (benches/pa.sp) runs the block's schematic, classe_lv with the driver and switch cells,
+over 46 periods. Its time step follows the rule of section "Stand-in decks and the benches' time step".
+The deck that `alclass size` composes was run at ss 85 C, VDD 1.08 V, VPA x 0.9 and -10 dBm, with Csh
+0.852 pF, L_s 6.76 nH and Rr 48.49 um, at four steps (tclsh on the working tree of commit 3c2d51c with
+tcl/alclass/size.tcl, 2026-12-22, two runs at a time on cores 0 and 1).
+
+| max step | Pout dBm | vpk V | von % | Pout vs 1 ps | vpk vs 1 ps | von vs 1 ps |
+|---|---|---|---|---|---|---|
+| 1 ps | -2.8053 | 0.81286 | 6.4476 | 0 | 0 | 0 |
+| 2 ps | -2.8116 | 0.81250 | 6.4658 | -0.15% | -0.04% | +0.28% |
+| **3 ps** | -2.8207 | 0.81202 | 6.4923 | -0.35% | -0.10% | **+0.69%** |
+| 4 ps | -2.8372 | 0.81091 | 6.5424 | -0.73% | -0.24% | +1.47% |
+
+The pa bench therefore runs at 3 ps, and von at 4 ps moves by more than 1%. Pout is compared in mW. Pinned
+to one core, the 3 ps deck took 2.6, 2.7 and 4.2 s in three runs, and the 1 ps deck 10.1 s, under the
+10 s cap of a pa run.
+
 ## The layout tests before and after signoff judged them
 
 The layout tests (`tclsh tests/all.tcl layout.test`) were timed as a whole process, five counted runs

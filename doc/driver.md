@@ -51,8 +51,11 @@ the last stage's first swing after EN rises lifts G rather than pulling it below
 L_g (a port pair, the Q = 15 model in every bench) runs from G to GL, and the rppd Rd (44.2 kohm) across
 it damps the gate tank. GL is decoupled by the cap_cmim Cb (1.018 pF) and biased from a replica: two
 diode-connected sg13_lv_nmos of the switch's finger and length are stacked under a feed from VDD (the
-rppd Rr, 25.7 kohm, and a PMOS on ENB), and a follower of two such fingers from the stack's top drives GL
-against a diode of two more. GL therefore sits at the replica's voltage, which follows the threshold over
+rppd Rr and a PMOS on ENB), and a follower of two such fingers from the stack's top drives GL against a
+diode of two more. Step 3 (`alclass size`, doc/method.md, section 8) sets the gate bias through Rr's
+length: 15.585 um (8.0 kohm) in the record, down from the 50 um (25.7 kohm) of the driver study. The
+figures of sections 2 to 6 were run with Rr of 50 um, Csh of 0.656 pF, L_s of 5.326 nH and VPA 0.35 V,
+before Step 3. GL therefore sits at the replica's voltage, which follows the threshold over
 process, temperature and VDD (finding S4), and the follower charges Cb within a few carrier cycles after
 EN rises. With EN low the feed stops and two NMOS on ENB pull the stack's top and GL low, so G follows
 through L_g.
@@ -126,6 +129,15 @@ The chain at scale 3 leaves only the start at ss 85 C, 1.08 V, -10 dBm outside, 
 worst point; the record keeps scale 1.5, with the three points of its row listed as pending. The scales
 are relative to the first chain (inv1 2/4, inv2 3/6, inv3 8/4), and the first three rows of the table
 used it.
+
+With Step 3's design (Rr of 15.585 um, Csh 0.930 pF, L_s 6.873 nH, VPA 0.41 V; doc/method.md, section
+8), `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit 3c2d51c with Step 3's records (2026-12-22) gave a duty of
+43.7 to 60.7%, with 2 of 24 points outside: 43.7% at tt, 1.08 V, -10 dBm and 60.7% at ss 85 C, 1.08 V,
+-10 dBm. At the latter the chain does not switch: inv1's output swings only 0.40 to 0.70 V, and G 0.42
+to 0.55 V with a 2.9 ns edge, read from the run with its internal nodes written. With Rr back at 50 um
+the point read 45.9% with the same 2.9 ns edge, so the pass before Step 3 at that point came from a gate
+resting near its threshold. idle_current (1.713 uA at worst) and isolation (-97.2 dBm at worst) still
+pass.
 
 The wiring loads the input stages' nodes beyond their own capacitance (section 5 gives each node's
 figure). With inv0 at its trip point the chain did not start at ss 85 C, 1.08 V and -10 dBm on any

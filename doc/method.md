@@ -1,4 +1,4 @@
-# alclass method: Steps 0 to 2 and the drain supply
+# alclass method: Steps 0 to 3 and the drain supply
 
 The tool sizes classe_lv in the steps of "A Monolithic X-band Class-E Power Amplifier" (Tayrani), section
 II. Step 0 measures the switch device in the kit's models. Step 1 is the paper's closed form (section II,
@@ -292,3 +292,122 @@ the same `make step2` the largest drain voltage falls in the start-up transient 
 ff corners, before the measured window, which is why k_pk is taken from carrier start; at ss 85 C it falls
 in cycle 39. After the carrier stops the drain rings down below 1.015 V at every corner (read from the
 runs' files under build/run/step2/peak2).
+
+## 8. Step 3: the transistor-level block (`alclass size`)
+
+Step 3 puts Step 2's network on the transistor, with the driver cell and its resonant gate, and tunes
+it again. On the transistor Step 2's network switched late: the turn-on was 11.7 to 42.2% of the peak
+at the five points below (round 1's first evaluation in design/size.txt). The figures of this section
+come from `make size` on the working tree of commit 3c2d51c with tcl/alclass/size.tcl (2026-12-22), and
+design/size.txt holds them.
+
+### 8.1 The deck and the points
+
+Step 3 runs the pa bench itself (benches/pa.sp), with classe_lv (netlist/classe_lv.spice: the driver and
+switch cells, Cb and Cp as cap_cmim) and the Q = 15 inductors L_g, L_s and the feed. size.tcl puts the
+kit's corner sections and the point's parameters ahead of the bench, as signoff does, and reads the
+figures with measure.tcl. The bench runs at 3 ps, the step that keeps Pout, the peak and the turn-on
+within 1% of a 1 ps run (doc/ci-budget.md, section "Step 3 and the pa bench").
+
+The tuning runs at five points, all at -10 dBm with the lossy feed. The two crossings set the shunt
+capacitor against the transistor, because the kit's passives and transistors move apart there.
+
+| point | transistors | passives | VDD | VPA scale |
+|---|---|---|---|---|
+| tt | tt, 27 C | typ | 1.2 V | 1.0 |
+| ss_hot | ss, 85 C | wcs | 1.08 V | 0.9 |
+| ff_cold | ff, -40 C | bcs | 1.32 V | 1.1 |
+| ss_hot_bcs | ss, 85 C | bcs | 1.08 V | 0.9 |
+| ff_cold_wcs | ff, -40 C | wcs | 1.32 V | 1.1 |
+
+### 8.2 The variables, the objective and the constraints
+
+Three variables are tuned. Csh is drawn as a square cap_cmim whose side comes from its capacitance at
+cap_typ. L_s is a bench parameter. The gate bias is set by the length of Rr, the rppd that feeds the
+replica stack: a shorter Rr passes more current, so the stack's top, and GL with it, sits higher. Rr
+starts from the record's drv_rr_start_l_um (50 um, the driver study's length), and Csh and L_s from
+Step 2's final values. The result therefore does not depend on the values that Step 3 itself writes,
+and `make size` reproduces them.
+
+The objective is the least relative margin of rows turn_on, drain_eff and pout over the five points,
+made as large as possible. A margin is (limit - value)/limit for a maximum and (value - limit)/limit for
+a minimum, with the output power taken in mW. Three constraints hold:
+
+- duty within 47 to 53% at the five points, read from G in the same runs;
+- the peak under 1.425 V (0.95 x 1.5 V) at ff 85 C and ff -40 C, VDD 1.32 V, VPA x 1.1, 0 dBm, with a
+  DC-lossless feed;
+- the gate oxide under 1.5675 V (0.95 x 1.65 V) in the same two runs.
+
+Each unit of relative excess over a constraint costs 10 in the objective. tcllib math::optimize
+Nelder-Mead runs from the start with a first simplex 10% from it in each variable, and at most 100
+evaluations of seven runs each. The duty constraint is read at the five points, not at the twelve corner
+and VDD points of the drive bench, because those would cost twelve more runs an evaluation; signoff's
+drive bench holds the twelve (row duty).
+
+### 8.3 The drain supply
+
+After each tuning, the pa bench runs at the peak row's 24 points (four corners, three VDD points, 0 and
+-10 dBm, VPA x 1.1, DC-lossless feed). k_pk is the largest peak over VPA x 1.1, and VPA follows the
+rule of section 7. The gate oxide bounds VPA as well: with k_ox, the largest gate oxide voltage over
+VPA x 1.1, VPA may be at most floor_10mV(1.5675 V / (1.1 k_ox)). The lower of the two is chosen. Tuning
+and supply repeat until VPA stops changing, at most three rounds.
+
+| round | VPA | evaluations | least margin | k_pk | k_ox | next VPA |
+|---|---|---|---|---|---|---|
+| 1 | 0.35 V | 97 (converged) | 4.18% (drain_eff at ss_hot_bcs) | 3.2526 | 3.7473 | 0.38 V (gate oxide binds) |
+| 2 | 0.38 V | 100 (cap) | 9.15% | 3.1591 | 3.2874 | 0.41 V (peak binds) |
+| 3 | 0.41 V | 55 (converged) | 9.58% | 3.1345 | 3.2289 | 0.41 V |
+
+The transistor-level k_pk (3.13 to 3.25) lies under Step 2's 3.6545, so VPA rises from 0.35 to 0.41 V, as
+the review's scratch block had shown (finding S3). In round 2 the tuning shortened Rr from 48.5 to
+15.4 um. The gate then sits higher, the gate oxide falls, and the peak binds VPA from then on.
+
+| figure | start | chosen |
+|---|---|---|
+| Csh | 0.656 pF | 0.930 pF (24.85 um square) |
+| L_s | 5.326 nH | 6.873 nH |
+| Rr | 50 um | 15.585 um (8.0 kohm) |
+| VPA | 0.35 V | 0.41 V |
+
+The five points' turn-on before round 1 and after round 3 is listed below.
+
+| point | before | after | duty after |
+|---|---|---|---|
+| tt | 23.57% | 2.31% | 50.01% |
+| ss_hot | 26.51% | 9.03% | 50.69% |
+| ff_cold | 24.50% | 1.06% | 50.03% |
+| ss_hot_bcs | 42.21% | 7.67% | 52.39% |
+| ff_cold_wcs | 11.66% | 4.17% | 49.30% |
+
+### 8.4 Margins
+
+Every binding row of the pa bench is then run at the five points, at -10 dBm with the lossy feed
+(efficiency, power, turn-on and settling rows) and at 0 dBm with a DC-lossless feed (peak, input, full
+drive and gate oxide rows). design/size.txt gives each row's worst point and its margin. Every row holds
+at its worst point on the schematic.
+
+| row | worst point | value | limit | margin |
+|---|---|---|---|---|
+| drain_eff | ss_hot_bcs | 43.83% | 40% min | 9.6% |
+| pae | ss_hot | 30.80% | 30% min | 2.7% |
+| pout | ss_hot | -1.665 dBm | -3 dBm min | 36.0% |
+| turn_on | ss_hot | 9.03% | 10% max | 9.7% |
+| settled | ss_hot | 0.024 dB | 0.1 dB max | 75.7% |
+| settled_turn_on | ss_hot | 0.58 points | 1.0 max | 41.6% |
+| peak_vds | ff_cold, 0 dBm | 1.407 V | 1.5 V max | 6.2% |
+| input_vgs | ff_cold_wcs, 0 dBm | 1.447 V | 1.5 V max | 3.5% |
+| turn_on_full_drive | ss_hot, 0 dBm | 8.81% | 10% max | 11.9% |
+| gate_oxide | ff_cold_wcs, 0 dBm | 1.443 V | 1.65 V max | 12.5% |
+
+The worst-point PAE margin is 2.7%, under the 10% that the plan asks of it before layout. The five points
+do not include the PAE row's own worst point of the review (ff 85 C, VDD 1.32 V, VPA x 0.9), where the
+driver draws most (doc/driver.md, section 4). The driver's VDD power is the lever, and the design is to
+change there; doc/misses.md lists it.
+
+### 8.5 Not built yet
+
+The width sweep of the switch (part 1 of Step 3) is not built: the record keeps 50 fingers of 5 um, and
+the on-resistance and saturation checks against a simulated peak switch current are not printed. `make
+size` took 38.5 minutes on 6 cores (three rounds of 97, 100 and 55 evaluations), against the plan's
+8 minutes on 2 cores for Steps 0 to 3, so CI does not run it. CI builds the benches' parameters from the
+committed design/size.txt, and test size-23 holds the record's Csh and Rr equal to it.

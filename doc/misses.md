@@ -18,7 +18,12 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | With Rpg folded like Rfb and Rfb1, Magic wrote one of the nine EXTBlock boxes of the MASKHINTS property into the GDS, and LVS found one rppd of six; with Rpg whole all eight are written. The cause was not found, so a later fold or resistor may lose its EXTBlock the same way (LVS would fail). | layout/driver.tcl (drv_res_fold) | the driver issue |
 | With inv0's PMOS current from the mirror, a 0 dBm carrier takes IN0 to 1.453 V from VDD on the schematic (ff 85 C, 1.32 V), 47 mV inside row input_vgs (1.5 V), which the pa bench will judge after extraction. | doc/driver.md, section 3; tests/cases/driver_study/results.txt (ff_hot_132_0) | the driver issue |
 | The whole run's table passes 45 minutes on 2 cores once the pa and band benches run on signoff's extraction (a drive run takes 52 s on one core); the project's own extracted netlist with merged fingers, which the plan names for this case, is not built. | doc/ci-budget.md | the driver issue |
-| The benches' network (Cb and Cp) is ideal capacitors in the bench, and the drain wiring of the record (157 fF) was measured with the old 8.9 um Csh, not the 20.86 um one the record now holds. | benches/*.sp; design/classe_lv.design | the driver issue |
+| The idle, off and drive benches hold Cb and Cp as ideal capacitors (the pa bench has them as cap_cmim in classe_lv), and the drain wiring of the record (157 fF) was measured with the old 8.9 um Csh, not the 24.85 um one that Step 3 chose. | benches/idle.sp, off.sp, drive.sp; design/classe_lv.design | the driver issue |
+| Step 3's worst-point PAE margin is 2.7% (30.80% at ss 85 C, 1.08 V, VPA x 0.9), under the 10% that the plan asks before layout; the driver's VDD power (over its budget, doc/driver.md, section 4) is the lever, and the design is not changed yet. The five points also leave out ff 85 C, 1.32 V, VPA x 0.9. | design/size.txt; doc/method.md, section 8.4 | the Step 3 issue |
+| `make size` took 38.5 minutes on 6 cores against the plan's 8 minutes on 2 cores for Steps 0 to 3, so CI does not run it and design/size.txt has no [[rebuilt]] entry; test size-23 only holds the record equal to it. | doc/method.md, section 8.5; Makefile | the Step 3 issue |
+| Step 3's width sweep is not built, and neither are the on-resistance and saturation checks against a simulated peak switch current. Its duty constraint is read at the five points, not at the drive bench's twelve corner and VDD points. | doc/method.md, sections 8.2 and 8.5 | the Step 3 issue |
+| duty_pct reads a gate that barely swings as a duty near 50%: at ss 85 C, 1.08 V, -10 dBm on the extracted cells the chain does not switch (G from 0.42 to 0.55 V, edge_ps 2.9 ns), and the duty read 60.7% with Step 3's design and 45.9%, a pass, with Rr at its earlier 50 um (`signoff sim ... drive --corner ss_hot --at vdd=1.08 --at pin_dbm=-10`, 2026-12-22). Before Step 3 the row read 46.2% there. Nothing in row duty asks for a swing; the edge is printed but has no row. | signoff's drive bench on the extracted cells (`signoff run --only spec`, 2026-12-22) | the Step 3 issue |
+| Round 2 of `make size` stopped at the evaluation cap of 100; round 3 converged at the same VPA. | design/size.txt | the Step 3 issue |
 | The 4 ps step of the drive and off benches was checked against 1 ps at one point each on the extracted cells, by a run that is not a committed test. | doc/ci-budget.md | the driver issue |
 
 No test case fails at present (`tclsh tests/all.tcl`: every test passes).
