@@ -21,7 +21,9 @@ rs src rfin 50
 * ---- the block and its inductors ------------------------------------------------------------
 xpa rfin en vdd 0 gl g drain lx out classe_lv
 xlg g gl ind_series l={l_gate}
-xls drain lx ind_series l={l_series}
+* L_s through a 0 V source, which reads its current
+vls drain dls 0
+xls dls lx ind_series l={l_series}
 xfeed vpa drain ind_feed l={l_feed} rdc_frac={feed_rdc_frac}
 rl out 0 50
 
@@ -33,7 +35,7 @@ set num_threads=1
 tran 3p 18.7755n 0 3p
 set wr_singlescale
 set wr_vecnames
-linearize v(drain) v(g) v(out) v(xpa.xdrv.in0) v(vpa) i(vpa) v(vdd) i(vdd)
-wrdata pa.dat v(drain) v(g) v(out) v(xpa.xdrv.in0) v(vpa) i(vpa) v(vdd) i(vdd)
+linearize v(drain) v(g) v(out) v(xpa.xdrv.in0) v(vpa) i(vpa) v(vdd) i(vdd) i(vls)
+wrdata pa.dat v(drain) v(g) v(out) v(xpa.xdrv.in0) v(vpa) i(vpa) v(vdd) i(vdd) i(vls)
 .endc
 .end

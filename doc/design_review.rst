@@ -34,8 +34,10 @@ message).
        checks of the record's switch, printed in design/step1.txt) and step1-5 (the feasibility check
        with the device's own C_ds). The sympy check tests/check/step1_sympy.py, run by tests/sympy.test,
        evaluates the L and C expressions with omega = 2 pi f0 and C_s = C_ds + Csh.
-     - answered for Step 1. Step 3's width sweep and the chosen width's checks are not built yet
-       (doc/method.md, section 8.5); the record keeps 50 fingers of 5 um.
+     - answered for Step 1. Step 3's width sweep (doc/method.md, section 8.2) picks 70 fingers, whose R_on
+       (2.603 against 3.035 ohm) and saturation current (91.3 against 27.2 mA, 1.5 times the simulated
+       peak switch current) hold; tests/size.test, size-24 to size-28. The record keeps 50 fingers,
+       because the 70 fingers failed PAE after tuning (doc/misses.md).
    * - O2
      - A 50 x 5 um switch needs 0.59 pC of gate charge, so a 1.2 V gate drive spends 1.73 mW against
        1.37 mW out. At VDD 1.32 V and pa_scale 0.9 the PAE is 29% before the taper's own loss.
@@ -46,7 +48,7 @@ message).
      - doc/driver.md, section 4 (tests/cases/driver_study/power.tcl at commit fef7900): the resonant gate
        drive draws 1.04 mW from VDD at ff 85 C and 1.32 V, against 1.46 mW that plain inverter drive
        would spend on the gate alone (C_gg VDD^2 f0) and 1.15 mW out. design/size.txt (`make size`,
-       doc/method.md, section 8.4): the worst-point PAE margin over the five points is 2.7% (30.80% at
+       doc/method.md, section 8.5): the worst-point PAE margin over the five points is 2.7% (30.80% at
        ss 85 C, 1.08 V, VPA x 0.9), under the 10% the plan asks. Plan item 7: the pae row after
        extraction at every corner.
      - measured; open (the PAE margin is under 10%, doc/misses.md)
@@ -117,7 +119,7 @@ message).
        boundary of 0.35 V gives 0.34 V), step2-4 (the record's VPA by hand). Step 3 takes k_pk again
        from the transistor-level block at the peak row's 24 points (design/size.txt): 3.1345 at ff
        -40 C, 1.32 V, -10 dBm gives VPA 0.41 V after three rounds, the gate oxide also held
-       (doc/method.md, section 8.3); tests/size.test, size-15 (the supply by hand, the worst at unequal
+       (doc/method.md, section 8.4); tests/size.test, size-15 (the supply by hand, the worst at unequal
        points in both orders) and size-18 (the rounds stop at three). Plan item 7: peak_vds at ff_cold
        after extraction, and the VPA steps after extraction.
      - answered for the supply choice. The peak after extraction comes with plan item 7.
@@ -331,8 +333,8 @@ message).
        tests/cases/driver_study/wiring.tcl shows that no larger chain and no current-biased inv0 tried
        holds the layout's wiring within the power budget. Step 3 tunes the gate bias (Rr's length) with
        the duty held to 47 to 53% at its five points: 49.30 to 52.39% at the chosen design
-       (design/size.txt). The width sweep at both VDD points is not built yet (doc/method.md, section
-       8.5).
+       (design/size.txt). The width sweep takes each width's PAE at ss 85 C as the lower of VDD 1.08 and
+       1.32 V (doc/method.md, section 8.2).
      - the driver's part shown; open (pending row classe_lv:spec:duty)
    * - S5
      - Holding inv0's input at its bias with the feedback open leaves inv0 at its trip point (47 uA at tt

@@ -93,7 +93,7 @@ test device-12 {characterise refuses a kit named nokit and writes nothing} -body
 test device-13 {characterise of a record with a missing key fails before any run} -body {
     set r [alclass characterise --record [case one_key.design] --out $dir/no_table.csv]
     list {*}$r [file exists $dir/no_table.csv]
-} -match glob -result {1 {alclass: record */one_key.design: key switch_finger_w_um is missing} 0}
+} -match glob -result {1 {alclass: record */one_key.design: key step_fingers is missing} 0}
 
 # ---- second simulation ---------------------------------------------------------------------
 # The table's tt figures by other analyses (tests/cases/device/second_simulation.sp): drain and

@@ -174,6 +174,37 @@ test measure-20f {a run that stops in cycle 35: start_excess_v fails, never read
     values [file join $dir oxide_short.dat] {start_excess_v}
 } -returnCodes error -match glob -result {*not cycles 31 to 40*}
 
+# ---- the switch's peak current -----------------------------------------------------------------
+# The drain rises to 1 V at sample 4 and rests at 0 from sample 8; the feed carries 16 mA. L_s
+# draws -4 mA at sample 14 (switch on: 20 mA in the switch), -30 mA at sample 3 (drain high: the
+# shunt capacitance's, left out) and -10 mA at sample 14 of cycle 30 (outside the window).
+proc isw_file {path} {
+    ::waves::write $path [dict create time [::waves::times] \
+        v(drain) [::waves::trace {apply {{cycle} { ::waves::hump 1.0 0.0 }}}] \
+        i(vpa)   [::waves::constant -0.016] \
+        i(vls)   [::waves::trace {apply {{cycle} {
+            if {$cycle == 30} { return {0 0 13 0 14 -0.010 15 0 20 0} }
+            list 0 0 2 0 3 -0.030 4 0 13 0 14 -0.004 15 0 20 0
+        }}}]]
+    return $path
+}
+
+test measure-28a {isw_pk_ma by hand: 16 mA of feed less -4 mA of L_s while the drain rests, 20 mA; the off and early samples left out} -body {
+    values [isw_file [file join $dir isw.dat]] {isw_pk_ma}
+} -match tight -result {20.0}
+
+test measure-28b {no L_s current column: isw_pk_ma fails and names it} -body {
+    ::waves::write [file join $dir isw_nols.dat] [dict create time [::waves::times] \
+        v(drain) [::waves::constant 0.3] i(vpa) [::waves::constant -0.016]]
+    values [file join $dir isw_nols.dat] {isw_pk_ma}
+} -returnCodes error -match glob -result {*no column i(vls)*}
+
+test measure-28c {a drain that never falls under 10% of its peak fails, never reads 0} -body {
+    ::waves::write [file join $dir isw_high.dat] [dict create time [::waves::times] \
+        v(drain) [::waves::constant 0.3] i(vpa) [::waves::constant -0.016] i(vls) [::waves::constant 0.0]]
+    values [file join $dir isw_high.dat] {isw_pk_ma}
+} -returnCodes error -match glob -result {*never falls under 10% of its peak*}
+
 # ---- band --------------------------------------------------------------------------------
 test measure-21 {span of 1.0, 3.5 and 2.0 dBm, largest last and first: 2.5 dB both} -body {
     list [::alclass::measure::span_db {1.0 2.0 3.5}] [::alclass::measure::span_db {3.5 2.0 1.0}]

@@ -195,6 +195,54 @@ test size-22 {alclass size refuses a missing Step 2 record, a garbled device tab
         [alclass size --record $norr --out $dir/s.txt --out-record $dir/r.design] [file exists $dir/s.txt]
 } -match glob -result {{1 {alclass: step2: */none.txt: cannot read the file}} {1 {alclass: device table */garbled.csv, line 1: the header is not corner,figure,vgs_v,vds_v,value,unit}} {1 {alclass: record */norr.design: key drv_rr_start_l_um is missing}} 0}
 
+# ---- width -----------------------------------------------------------------------------------
+test size-24 {unequal widths in both orders: the wider switch gets the larger chain, the smaller L_g and Csh} -body {
+    lmap pair {{40 70} {70 40}} {
+        lassign $pair a b
+        lassign [::alclass::size::width_design $table $rec $a 2.45e9] ra oa
+        lassign [::alclass::size::width_design $table $rec $b 2.45e9] rb ob
+        list [expr {[::alclass::size::inv3_n $ra] > [::alclass::size::inv3_n $rb] ? "first" : "second"}] \
+            [expr {[dict get $oa l_gate] < [dict get $ob l_gate] ? "first" : "second"}] \
+            [expr {[dict get $ra csh_w_um] < [dict get $rb csh_w_um] ? "first" : "second"}] \
+            [dict get $ra switch_fingers]
+    }
+} -result {{second second second 40} {first first first 70}}
+
+# By hand: the record's Csh less 20 fingers of cds_q at tt (2.7 fF each), 54 fF.
+test size-25 {Steps 0 to 2's own width keeps Csh; 20 more fingers take 54 fF from it} -body {
+    lassign [::alclass::size::width_design $table $rec [dict get $rec step_fingers] 2.45e9] same -
+    lassign [::alclass::size::width_design $table $rec [expr {[dict get $rec step_fingers] + 20}] 2.45e9] wide -
+    set c0 [::alclass::driver::cmim_c [dict get $rec csh_w_um]]
+    set c1 [::alclass::driver::cmim_c [dict get $wide csh_w_um]]
+    list [expr {abs([::alclass::driver::cmim_c [dict get $same csh_w_um]] - $c0) < 0.2e-15}] \
+        [expr {abs(($c0 - $c1) - 54e-15) < 0.5e-15}]
+} -result {1 1}
+
+test size-26 {the largest PAE wins, unequal values in both orders; garbled or none fails} -body {
+    list [::alclass::size::pick_width {50 27.0 70 28.6 60 28.2}] [::alclass::size::pick_width {60 28.2 70 28.6 50 27.0}] \
+        [catch {::alclass::size::pick_width {50 x}} m1] $m1 [catch {::alclass::size::pick_width {}} m2] $m2
+} -result {{70 28.6} {70 28.6} 1 {size: PAE 'x' of 50 fingers is not a number} 1 {size: no widths to pick from}}
+
+test size-27 {the saturation check against the simulated peak: just past 1.5 times it fails, on it holds} -body {
+    set w [::alclass::size::width_checks $spec $table 70 30.347 0.018]
+    set isat [dict get $w isat_a]
+    list [dict get [::alclass::size::width_checks $spec $table 70 30.347 [expr {$isat / 1.5}]] isat_ok] \
+        [dict get [::alclass::size::width_checks $spec $table 70 30.347 [expr {$isat / 1.5 * 1.0001}]] isat_ok] \
+        [catch {::alclass::size::width_checks $spec $table 70 30.347 0} msg] $msg
+} -result {1 0 1 {size: peak switch current '0' A is not a positive number}}
+
+test size-28 {R_on just past 0.1 R_opt fails the width, on it holds} -body {
+    set w [::alclass::size::width_checks $spec $table 70 30.347 0.018]
+    set r_opt [expr {[dict get $w ron_ohm] / 0.1}]
+    list [dict get [::alclass::size::width_checks $spec $table 70 $r_opt 0.018] ron_ok] \
+        [dict get [::alclass::size::width_checks $spec $table 70 [expr {$r_opt * 0.9999}] 0.018] ron_ok]
+} -result {1 0}
+
+test size-29 {alclass size refuses a missing Step 1 record before it runs} -body {
+    alclass size --step1 $dir/none1.txt --out $dir/s.txt --out-record $dir/r.design
+} -match glob -result {1 {alclass: step2: */none1.txt: cannot read the file}}
+
+
 # ---- the committed records -------------------------------------------------------------------
 test size-23 {the committed record holds Step 3's Csh and Rr from design/size.txt, and its rounds ended} -body {
     set figures [::alclass::step2::read_figures [file join $::root design size.txt]]

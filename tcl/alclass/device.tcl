@@ -24,7 +24,7 @@ proc ::alclass::device::bias {spec} {
 
 # The bias points of the table, from the targets and the size record.
 proc ::alclass::device::conditions {spec rec} {
-    set fingers [::alclass::record::count $rec switch_fingers 2]
+    set fingers [::alclass::record::count $rec step_fingers 2]
     set supply [::alclass::supply::choose $spec [::alclass::spec::get $spec k_pk_ideal]]
     set vpa [dict get $supply vpa_v]
     set top [format %.4f [lindex [::alclass::spec::rating $spec] 1]]

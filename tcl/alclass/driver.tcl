@@ -48,9 +48,17 @@ proc ::alclass::driver::devices {rec} {
     variable feed_fingers
     set wf [::alclass::record::get $rec drv_finger_w_um]
     set l [::alclass::record::get $rec drv_l_um]
+    # inv1 to inv3 grow with the switch: the record's fingers are for step_fingers, the width of
+    # Steps 0 to 2, and scale with switch_fingers over it, rounded up.
+    set grow [expr {double([::alclass::record::count $rec switch_fingers]) \
+        / [::alclass::record::count $rec step_fingers]}]
     foreach stage {0 1 2 3} {
         set n($stage) [::alclass::record::count $rec drv_inv${stage}_n_fingers]
         set p($stage) [::alclass::record::count $rec drv_inv${stage}_p_fingers]
+        if {$stage > 0} {
+            set n($stage) [expr {int(ceil($n($stage) * $grow - 1e-9))}]
+            set p($stage) [expr {int(ceil($p($stage) * $grow - 1e-9))}]
+        }
     }
     set nmos sg13_lv_nmos
     set pmos sg13_lv_pmos

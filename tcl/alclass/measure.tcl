@@ -25,6 +25,7 @@ namespace eval ::alclass::measure {
         vpa_i   i(vpa)
         vdd_v   v(vdd)
         vdd_i   i(vdd)
+        ls_i    i(vls)
     }
 
     # ---- columns each figure reads ---------------------------------------------------------
@@ -44,6 +45,7 @@ namespace eval ::alclass::measure {
         edge_ps         {gate}
         duty_pct        {gate}
         i_ua            {vdd_i vpa_i}
+        isw_pk_ma       {drain vpa_i ls_i}
     }
 }
 
@@ -329,6 +331,34 @@ proc ::alclass::measure::run_max {data columns roles body {t0 -Inf} {t1 Inf}} {
     return $best
 }
 
+# The switch's peak current over cycles first to last, in A: the feed's current into the drain,
+# -i(VPA), less L_s's current out of it, at the samples where the drain is under on_frac of its
+# peak in the window, so that the shunt capacitance carries almost none of it.
+proc ::alclass::measure::switch_peak {data columns f0 first last {on_frac 0.1}} {
+    lassign [window_in $data $f0 $first $last] t0 t1
+    set t [times $data]
+    set vd [column $data [dict get $columns drain]]
+    set ifeed [column $data [dict get $columns vpa_i]]
+    set ils [column $data [dict get $columns ls_i]]
+    set peak -Inf
+    foreach ti $t v $vd {
+        if {$ti >= $t0 && $ti <= $t1 && $v > $peak} {
+            set peak $v
+        }
+    }
+    set best -Inf
+    foreach ti $t v $vd a $ifeed b $ils {
+        if {$ti >= $t0 && $ti <= $t1 && $v <= $on_frac * $peak} {
+            set best [expr {max($best, -$a - $b)}]
+        }
+    }
+    if {$best == -Inf} {
+        error [format "measure: %s: the drain never falls under %g%% of its peak in cycles %d to %d" \
+            [dict get $data path] [expr {100 * $on_frac}] $first $last]
+    }
+    return $best
+}
+
 # The larger of the largest 10-90% rise and fall times at the gate over cycles first to last.
 proc ::alclass::measure::edge {data columns f0 first last} {
     lassign [window_in $data $f0 $first $last] t0 t1
@@ -553,6 +583,9 @@ proc ::alclass::measure::figures {path opts} {
             }
             duty_pct {
                 dict set values $name [duty $data $columns [{*}$get f0] [{*}$get vth] $l0 $l1]
+            }
+            isw_pk_ma {
+                dict set values $name [expr {1e3 * [switch_peak $data $columns [{*}$get f0] $l0 $l1]}]
             }
             i_ua {
                 set vdd [lindex [column $data [dict get $columns vdd_i]] end]

@@ -12,6 +12,7 @@ package require alclass::driver
 package require alclass::netlist
 package require alclass::supply
 package require alclass::step2
+package require alclass::step1
 
 namespace eval ::alclass::size {
 
@@ -70,6 +71,9 @@ namespace eval ::alclass::size {
         gate_oxide          vgox_v          max  full
     }
     variable first            {}
+
+    # ---- width sweep: finger counts, and the drive level and supply scale of its point ----------
+    variable sweep_fingers    {40 50 60 70 80}
 
     # ---- supply rounds -----------------------------------------------------------------------
     variable max_rounds       3
@@ -491,18 +495,133 @@ proc ::alclass::size::record_text {text keys} {
     return $text
 }
 
-# ---- Step 3 -------------------------------------------------------------------------------------
-# The start: Step 2's Csh and L_s, the record's starting length of Rr and Step 2's VPA. ctx as for
-# tune, without points. Returns a dict: start, vpa_start, rounds (as from rounds), x, vpa_v,
-# record (the keys Step 3 sets), params (the benches' parameters it sets, SI units), margins.
-proc ::alclass::size::compute {ctx step2} {
+# ---- width --------------------------------------------------------------------------------------
+# The record and the benches' L_g for a switch of fingers: L_g for its gate load with Cb, and Csh
+# less the device's drain charge (cds_q at tt) of the fingers over step_fingers, the width that Step 2
+# tuned Csh for, so that the shunt capacitance stays Step 2's. The driver's chain follows the width
+# in the netlist (::alclass::driver::devices). Returns {rec overrides}.
+proc ::alclass::size::width_design {table rec fingers f0} {
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "size: finger count '$fingers' is not a whole number of at least 1"
+    }
+    set wide [dict merge $rec [dict create switch_fingers $fingers]]
+    set c_gate [::alclass::driver::gate_load $table $wide tt]
+    set csh [::alclass::driver::cmim_c [::alclass::record::get $rec csh_w_um] [::alclass::record::get $rec csh_l_um]]
+    set cds [expr {[::alclass::device::only $table tt cds_q] * 1e-15}]
+    set csh [expr {$csh - ($fingers - [::alclass::record::count $rec step_fingers]) * $cds}]
+    if {$csh <= 0} {
+        error "size: $fingers fingers leave no shunt capacitance for Csh"
+    }
+    set side [::alclass::driver::cmim_side $csh]
+    set wide [dict merge $wide [dict create csh_w_um $side csh_l_um $side]]
+    set c_bias [::alclass::driver::cmim_c [::alclass::record::get $rec drv_cb_w_um] [::alclass::record::get $rec drv_cb_l_um]]
+    set l_gate [::alclass::driver::l_gate $c_gate $c_bias $f0]
+    return [list $wide [list l_gate [format %.6g $l_gate]]]
+}
+
+# inv3's NMOS fingers in the netlist of a record.
+proc ::alclass::size::inv3_n {rec} {
+    foreach d [::alclass::driver::devices $rec] {
+        if {[dict get $d name] eq "M3n"} {
+            return [dict get $d nf]
+        }
+    }
+    error "size: the driver has no M3n"
+}
+
+# The widest PAE: {fingers pae ...} with each PAE the lower of its two VDD points; the first of
+# equal ones.
+proc ::alclass::size::pick_width {paes} {
+    if {![llength $paes] || [llength $paes] % 2} {
+        error "size: no widths to pick from"
+    }
+    set best {}
+    foreach {fingers pae} $paes {
+        if {![::alclass::record::number $pae]} {
+            error "size: PAE '$pae' of $fingers fingers is not a number"
+        }
+        if {![llength $best] || $pae > [lindex $best 1]} {
+            set best [list $fingers $pae]
+        }
+    }
+    return $best
+}
+
+# The width checks of a switch against a simulated peak switch current ipk (A): R_on at its worst
+# corner under ron_max_of_ropt R_opt, and the saturation current at VDD min at least isat_margin
+# times ipk (::alclass::step1::width_check, with the peak current replaced).
+proc ::alclass::size::width_checks {spec table fingers r_opt ipk} {
+    if {![::alclass::record::number $ipk] || $ipk <= 0} {
+        error "size: peak switch current '$ipk' A is not a positive number"
+    }
+    set w [::alclass::step1::width_check $spec $table $fingers 1.0 $r_opt]
+    set limit [expr {[::alclass::spec::get $spec isat_margin] * $ipk}]
+    set isat_ok [expr {[dict get $w isat_a] >= $limit}]
+    return [dict merge $w [dict create ipk_a $ipk isat_limit_a $limit isat_ok $isat_ok \
+        pass [expr {[dict get $w ron_ok] && $isat_ok}]]]
+}
+
+# The sweep: each finger count at ss_hot, VPA x 0.9, -10 dBm, VDD 1.08 and 1.32 V, with Step 2's
+# network. Returns a dict: lines (the figures), fingers (the pick) and paes.
+proc ::alclass::size::sweep {ctx} {
+    variable sweep_fingers
     set spec [dict get $ctx spec]
-    set rec [dict get $ctx rec]
-    set start [list [dict get $step2 final_c_shunt_pf] [dict get $step2 final_l_series_nh] \
-        [::alclass::record::get $rec drv_rr_start_l_um]]
+    set table [dict get $ctx table]
+    set f0 [::alclass::spec::get $spec f0_hz]
+    set corner [lindex [points $spec] 1]
+    set paes {}
+    set lines {}
+    foreach fingers $sweep_fingers {
+        lassign [width_design $table [dict get $ctx rec] $fingers $f0] rec overrides
+        set folder [file join [dict get $ctx base] width w$fingers]
+        set files [design_files [file join $folder files] $rec [dict get $ctx params_text] $overrides]
+        set pts {}
+        foreach vdd [list [::alclass::spec::vdd_min $spec] [::alclass::spec::vdd_max $spec]] {
+            lappend pts [dict merge $corner [dict create name v[format %.0f [expr {$vdd * 100}]] \
+                vdd [format %.3f $vdd] pin_dbm -10 feed_rdc_frac 1]]
+        }
+        set r [run_pa [dict get $ctx kit] [dict get $ctx root] [file join $folder runs] $spec $table $files \
+            $pts {pae_pct von_pct isw_pk_ma}]
+        set low [dict get $r v108 pae_pct]
+        set high [dict get $r v132 pae_pct]
+        set pae [expr {min($low, $high)}]
+        lappend paes $fingers $pae
+        lappend lines [list $fingers $low $high [dict get $r v108 von_pct] [dict get $r v132 von_pct] \
+            [expr {max([dict get $r v108 isw_pk_ma], [dict get $r v132 isw_pk_ma])}] \
+            [inv3_n $rec] [dict get $rec csh_w_um] [dict get $overrides l_gate]]
+    }
+    return [dict create paes $paes rows $lines pick [pick_width $paes]]
+}
+
+# ---- Step 3 -------------------------------------------------------------------------------------
+# The start: Step 2's Csh and L_s, the record's starting length of Rr and Step 2's VPA. The width
+# sweep runs from there and picks the switch's fingers; the rounds then tune that width. ctx as for
+# tune, without points. Returns a dict: start, vpa_start, width (the sweep), checks (the chosen
+# width's), rounds (as from rounds), x, vpa_v, record (the keys Step 3 sets) and margins.
+proc ::alclass::size::compute {ctx step1 step2} {
+    set spec [dict get $ctx spec]
+    set table [dict get $ctx table]
+    set f0 [::alclass::spec::get $spec f0_hz]
+    set l_series [dict get $step2 final_l_series_nh]
+    set rr [::alclass::record::get [dict get $ctx rec] drv_rr_start_l_um]
+    lassign [apply_x [dict get $ctx rec] [list [dict get $step2 final_c_shunt_pf] $l_series $rr]] rec -
+    dict set ctx rec $rec
+    set width [sweep $ctx]
+    lassign [dict get $width pick] fingers
+    lassign [width_design $table $rec $fingers $f0] rec overrides
+    set ipk {}
+    foreach row [dict get $width rows] {
+        if {[lindex $row 0] == $fingers} {
+            set ipk [expr {[lindex $row 5] * 1e-3}]
+        }
+    }
+    set checks [width_checks $spec $table $fingers [dict get $step1 r_opt_ohm] $ipk]
+    dict set ctx rec $rec
+    dict set ctx params_text [with_param [dict get $ctx params_text] l_gate [dict get $overrides l_gate]]
+    set start [list [format %.6g [expr {[::alclass::driver::cmim_c [dict get $rec csh_w_um]] * 1e12}]] $l_series $rr]
     set vpa [dict get $step2 vpa_v]
-    dict set ctx points [concat [points $spec] [constraint_points $spec]]
-    foreach p [dict get $ctx points] {
+    set with {}
+    foreach p [concat [points $spec] [constraint_points $spec]] {
         if {[dict get $p name] ni {peak_ff_hot peak_ff_cold}} {
             set p [dict merge $p {pin_dbm -10 feed_rdc_frac 1}]
         }
@@ -511,17 +630,18 @@ proc ::alclass::size::compute {ctx step2} {
     dict set ctx points $with
     set r [rounds $ctx $start $vpa]
     set x [dict get $r x]
-    lassign [apply_x $rec $x] final overrides
+    lassign [apply_x $rec $x] final tuned
     set params_text [with_param [dict get $ctx params_text] vpa_nom [dict get $r vpa_v]]
     set base [file join [dict get $ctx base] margins]
-    set files [design_files [file join $base files] $final $params_text $overrides]
-    set results [run_pa [dict get $ctx kit] [dict get $ctx root] [file join $base runs] $spec \
-        [dict get $ctx table] $files [margin_points $spec] $::alclass::size::pa_figures]
-    return [dict merge $r [dict create start $start vpa_start $vpa \
-        record [dict create csh_w_um [dict get $final csh_w_um] csh_l_um [dict get $final csh_l_um] \
-            drv_rr_l_um [dict get $final drv_rr_l_um]] \
-        params [list vpa_nom [dict get $r vpa_v] l_series [dict get $overrides l_series]] \
-        margins [margins $spec $results] margin_results $results]]
+    set files [design_files [file join $base files] $final $params_text $tuned]
+    set results [run_pa [dict get $ctx kit] [dict get $ctx root] [file join $base runs] $spec $table $files \
+        [margin_points $spec] $::alclass::size::pa_figures]
+    set keys [dict create switch_fingers $fingers]
+    dict set keys csh_w_um [dict get $final csh_w_um]
+    dict set keys csh_l_um [dict get $final csh_l_um]
+    dict set keys drv_rr_l_um [dict get $final drv_rr_l_um]
+    return [dict merge $r [dict create start $start vpa_start $vpa width $width checks $checks \
+        record $keys margins [margins $spec $results] margin_results $results]]
 }
 
 # The text of design/size.txt: `name = value` lines, with the tables as comments.
@@ -532,6 +652,26 @@ proc ::alclass::size::report {s sources} {
     lassign [dict get $s start] c l rr
     lappend lines [format "start_csh_pf = %.6g" $c] [format "start_l_series_nh = %.6g" $l] \
         [format "start_rr_l_um = %.6g" $rr] [format "start_vpa_v = %.2f" [dict get $s vpa_start]]
+    lappend lines "# ---- width: ss_hot, VPA x 0.9, -10 dBm, Step 2's network, the chain and L_g for each width;" \
+        "# PAE the lower of VDD 1.08 and 1.32 V; the switch's peak current the larger of the two" \
+        "# fingers  pae_108   pae_132   von_108   von_132   isw_pk_ma  inv3_n  csh_side_um  l_gate_nh"
+    foreach row [dict get $s width rows] {
+        lassign $row fingers low high von_low von_high ipk inv3 side l_gate
+        lappend lines [format "# %-8s %-9.4g %-9.4g %-9.4g %-9.4g %-10.4g %-7s %-12s %.4g" $fingers $low $high \
+            $von_low $von_high $ipk $inv3 $side [expr {$l_gate * 1e9}]]
+    }
+    foreach row [dict get $s width rows] {
+        lappend lines [format "width_%s_pae_pct = %.4f" [lindex $row 0] [expr {min([lindex $row 1], [lindex $row 2])}]]
+    }
+    set w [dict get $s checks]
+    lappend lines [format "switch_fingers = %d" [dict get $w fingers]] \
+        "# the chosen width's checks: R_on at [dict get $w ron_corner] against 0.1 R_opt, the saturation current at\
+[dict get $w isat_corner] (V_gs [dict get $w vgs] V) against 1.5 times the simulated peak switch current" \
+        [format "ron_ohm = %.4f" [dict get $w ron_ohm]] [format "ron_limit_ohm = %.4f" [dict get $w ron_limit_ohm]] \
+        [format "isw_pk_ma = %.4f" [expr {[dict get $w ipk_a] * 1e3}]] \
+        [format "isat_ma = %.4f" [expr {[dict get $w isat_a] * 1e3}]] \
+        [format "isat_limit_ma = %.4f" [expr {[dict get $w isat_limit_a] * 1e3}]] \
+        "width_pass = [dict get $w pass]"
     set k 0
     foreach round [dict get $s rounds] {
         incr k

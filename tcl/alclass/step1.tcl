@@ -169,7 +169,7 @@ turn R_L into Z_opt (a lower power target or a higher drain supply moves R_opt d
         error [format "step1: f0 %.4g GHz is above f_max %.4g GHz at %s: the device cannot switch\
 in class E at this drain supply" [expr {$f0 / 1e9}] [expr {$f_least / 1e9}] $least]
     }
-    set fingers [::alclass::record::count $rec switch_fingers]
+    set fingers [::alclass::record::count $rec step_fingers]
     set cds_tt [expr {[::alclass::device::only $table tt cds_q] * 1e-15 * $fingers}]
     set width [width_check $spec $table $fingers $vpa $r_opt]
 

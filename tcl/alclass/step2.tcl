@@ -393,7 +393,7 @@ proc ::alclass::step2::base_params {kit spec table rec step1} {
     variable strap_jmax_ma_um
     set s1 [dict get $step1 figures]
     set s1path [dict get $step1 path]
-    set fingers [::alclass::record::count $rec switch_fingers]
+    set fingers [::alclass::record::count $rec step_fingers]
     set wire [expr {[::alclass::record::get $rec drain_wiring_ff] * 1e-15}]
     set cs [expr {[figure $s1 $s1path cs_pf] * 1e-12}]
     set cds [expr {[::alclass::device::only $table tt cds_q] * 1e-15 * $fingers}]

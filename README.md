@@ -19,7 +19,7 @@ The release contains the following parts. Everything not built or not met yet is
 | Step 2, the network tuned with a 1 ohm switch, k_pk and the drain supply VPA | design/step2.txt | `alclass step2` |
 | measurement: every figure of the specification from ngspice `wrdata` files | tcl/alclass/measure.tcl, benches/post.tcl | written here |
 | inductors of Q = 15 at 2.45 GHz (series, and feed with its own DC resistance) | models/inductor_q15.spice | written here |
-| Step 3, Csh, L_s and the gate bias tuned on the transistor-level block, VPA again, the margins | design/size.txt, and Csh's and Rr's sizes in design/classe_lv.design | `alclass size` (about 40 minutes on 6 cores; not run by CI) |
+| Step 3, the switch's width swept, Csh, L_s and the gate bias tuned on the transistor-level block, VPA again, the margins | design/size.txt, and Csh's and Rr's sizes in design/classe_lv.design | `alclass size` (about 40 minutes on 6 cores; not run by CI) |
 | size record (the switch's width from the plan's feasibility deck, the driver's sizes from its study) | design/classe_lv.design | written here, Step 3's keys by `alclass size` |
 | the whole block `classe_lv`: the driver and switch cells with Cb and Cp | netlist/classe_lv.spice | `alclass netlist --cell classe_lv` |
 | switch cell `classe_lv_sw`: 50 fingers of sg13_lv_nmos with its shunt cap_cmim Csh | netlist/classe_lv_sw.spice, layout/switch.tcl | `alclass netlist`, `alclass layout` |

@@ -207,3 +207,13 @@ read by benches/post.tcl with SIGNOFF_CORNER ss_hot.
 The rerun goes through none of size.tcl's deck or parameter code. An L_s written in the wrong unit, a
 VPA not applied or a swapped passive corner would each move these figures by far more than their last
 digit.
+
+The switch's peak current (isw_pk_ma, for the width's saturation check) is read at the bench: the
+feed's current into the drain less L_s's current out of it, at the samples where the drain rests under
+10% of its peak. At the same point, with the switch cell copied and a 0 V source put in series with its
+transistor's drain, the transistor's own current peaked at 14.52 mA against 16.04 mA at the bench
+(ngspice on the working tree of commit 4176a24, 2026-12-22). The bench's figure is 10.5% higher,
+because the shunt capacitance still carries current while the drain settles. The check therefore errs
+on the safe side, and a factor of 2 or a swapped current sign would show. Tests measure-28a to
+measure-28c hold the figure to a hand value and fail a run without L_s's current or without a resting
+drain.

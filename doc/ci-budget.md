@@ -22,7 +22,7 @@ Run: `make -C tests/cases/standin`, commit d63013c, 2026-12-21, 8-core machine (
 thread a run, runs one at a time (other simulations were running on other cores).
 
 | max step | wall s | Pout dBm | vpk V | von V | Pout vs 1 ps | vpk vs 1 ps | von vs 1 ps |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | 1 ps | 23.2 | 1.0044 | 1.1568 | 0.3505 | 0 | 0 | 0 |
 | 2 ps | 11.4 | 1.0054 | 1.1565 | 0.3496 | +0.02% | -0.03% | -0.23% |
 | **3 ps** | **8.7** | 1.0079 | 1.1563 | 0.3481 | +0.08% | -0.04% | **-0.68%** |
@@ -81,28 +81,29 @@ the 3 ps step is what keeps CI within 60 minutes.
 
 `bash .ci/run` in a clean clone with shared/ beside it, CI=true, HOME unset, on 2 cores (`taskset -c 0,1`).
 The stage lines come from `make test` (whole seconds) and the check times from signoff. The first column
-is commit 216ab34 (the driver with the mirror-biased inv0 and its third layout, 2026-12-22), the next
+is commit 4176a24 (Step 3's records, the pa bench and the classe_lv netlist, 2026-12-22; `alclass size`
+ran on the other six cores at the same time), the next commit 216ab34 (the driver with the mirror-biased inv0 and its third layout, 2026-12-22), the next
 commit f968f1f (the driver cell with its layout and its idle, off and drive benches on the extracted
-cells, 2026-12-22), then commit 4eba4c5 (the repairs after Step 2, 2026-12-22); in these three the
+cells, 2026-12-22), then commit 4eba4c5 (the repairs after Step 2, 2026-12-22); in these four the
 other six cores ran Magic and ngspice jobs at the same time, so their times are high. The others are
 commits eb03de1 (Step 2, 2026-12-21), 2eb20a5 (layout tests through signoff), 9228673 (the Step 1
 issue) and de448c2 (the switch-cell issue, HOME an empty folder).
 
-| stage | commit 216ab34 | commit f968f1f | commit 4eba4c5 | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
-|---|---|---|---|---|---|---|---|
-| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 68 s (237 tests) | 126 s (229 tests) | 133 s (211 tests) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
-| characterise (Step 0, four corners) | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | - |
-| step1 | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | - |
-| step2 (evaluations, then eight k_pk runs) | 67 s | 106 s (225) | 111 s (225) | 48 s (268) | - | - | - |
-| netlist | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
-| layout (Magic) | 3 s (two cells) | 3 s (two cells) | 2 s | 1 s | 0 s | 1 s | 2 s |
-| signoff run: drc | 13 s | 19 s | 22 s | 8 s | 9 s | 8 s | 13 s |
-| signoff run: lvs | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 1 s |
-| signoff run: pex | 7 s | 8 s | 13 s | 5 s | 5 s | 3 s | 6 s |
-| signoff run: faults (three layout faults) | 19 s | 36 s | 40 s | 15 s | 14 s | 14 s | 23 s |
-| signoff run: spec (idle, off and drive benches on the extracted cells; none before) | 761 s | 1052 s | - | - | - | - | - |
-| signoff run, whole | 780 s | 1094 s | 63 s | 24 s | 24 s | 22 s | 37 s |
-| CI, whole | 920 s | 1332 s | 312 s | 120 s | 71 s | 36 s | 46 s |
+| stage | commit 4176a24 | commit 216ab34 | commit f968f1f | commit 4eba4c5 | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
+|---|---|---|---|---|---|---|---|---|
+| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 55 s (273 tests) | 68 s (237 tests) | 126 s (229 tests) | 133 s (211 tests) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
+| characterise (Step 0, four corners) | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | - |
+| step1 | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | - |
+| step2 (evaluations, then eight k_pk runs) | 47 s | 67 s | 106 s (225) | 111 s (225) | 48 s (268) | - | - | - |
+| netlist | 1 s (three netlists) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| layout (Magic) | 1 s (two cells) | 3 s (two cells) | 3 s (two cells) | 2 s | 1 s | 0 s | 1 s | 2 s |
+| signoff run: drc | 8 s | 13 s | 19 s | 22 s | 8 s | 9 s | 8 s | 13 s |
+| signoff run: lvs | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 1 s |
+| signoff run: pex | 5 s | 7 s | 8 s | 13 s | 5 s | 5 s | 3 s | 6 s |
+| signoff run: faults (three layout faults) | 21 s | 19 s | 36 s | 40 s | 15 s | 14 s | 14 s | 23 s |
+| signoff run: spec (idle, off and drive benches on the extracted cells; none before) | 717 s | 761 s | 1052 s | - | - | - | - | - |
+| signoff run, whole | 738 s | 780 s | 1094 s | 63 s | 24 s | 24 s | 22 s | 37 s |
+| CI, whole | 844 s | 920 s | 1332 s | 312 s | 120 s | 71 s | 36 s | 46 s |
 
 Step 2 runs its evaluations one after another, so it takes the same 48 s on 2 cores as on one; the
 plan's budget for sizing (steps 0 to 3) is 300 s. Its cap of 1,000 evaluations at about 0.2 s each

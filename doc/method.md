@@ -297,9 +297,11 @@ runs' files under build/run/step2/peak2).
 
 Step 3 puts Step 2's network on the transistor, with the driver cell and its resonant gate, and tunes
 it again. On the transistor Step 2's network switched late: the turn-on was 11.7 to 42.2% of the peak
-at the five points below (round 1's first evaluation in design/size.txt). The figures of this section
-come from `make size` on the working tree of commit 3c2d51c with tcl/alclass/size.tcl (2026-12-22), and
-design/size.txt holds them.
+at the five points below (round 1's first evaluation in design/size.txt). The committed records
+(design/size.txt, and Csh and Rr in design/classe_lv.design) come from `alclass size` on the working
+tree of commit 3c2d51c with tcl/alclass/size.tcl (2026-12-22), before the width sweep of section 8.2
+was added, with the switch at 50 fingers. Sections 8.4 to 8.6 give that run. With the sweep the tool
+picks 70 fingers, and section 8.2 gives that run and why the records keep 50.
 
 ### 8.1 The deck and the points
 
@@ -320,7 +322,49 @@ capacitor against the transistor, because the kit's passives and transistors mov
 | ss_hot_bcs | ss, 85 C | bcs | 1.08 V | 0.9 |
 | ff_cold_wcs | ff, -40 C | wcs | 1.32 V | 1.1 |
 
-### 8.2 The variables, the objective and the constraints
+### 8.2 The width
+
+Steps 0 to 2 characterise and tune a switch of step_fingers (50 fingers of 5 um, the feasibility deck's
+width). Step 3 first sweeps the switch's fingers at ss 85 C, VPA x 0.9 and -10 dBm with Step 2's network.
+For each width, the driver's chain grows with the gate load (inv1 to inv3 scale with switch_fingers over
+step_fingers, rounded up, in ::alclass::driver::devices), L_g resonates the new gate load with Cb, and
+Csh gives up the drain charge of the added fingers (cds_q at tt, 2.7 fF a finger), so that the shunt
+capacitance stays Step 2's. Each width's PAE is the lower of VDD 1.08 and 1.32 V, and the largest wins.
+
+| fingers | PAE at 1.08 V | PAE at 1.32 V | turn-on at 1.08 V | peak switch current | inv3 NMOS | L_g |
+|---|---|---|---|---|---|---|
+| 40 | 24.39% | 28.66% | 27.65% | 16.24 mA | 10 | 20.45 nH |
+| 50 | 26.99% | 29.94% | 26.51% | 17.24 mA | 12 | 17.19 nH |
+| 60 | 28.18% | 30.19% | 25.63% | 17.80 mA | 15 | 15.01 nH |
+| **70** | **28.64%** | 29.94% | 25.49% | 18.14 mA | 17 | 13.46 nH |
+| 80 | 28.59% | 29.43% | 26.34% | 18.39 mA | 20 | 12.30 nH |
+
+70 fingers win. Their checks are then printed. R_on at its worst corner (ss 85 C) is 2.603 ohm against
+0.1 R_opt = 3.035 ohm. The saturation current at V_gs 1.08 V (ss 85 C) is 91.28 mA against 1.5 times
+the simulated peak switch current, 1.5 x 18.14 = 27.21 mA. Both hold, where Step 1's check of the 50
+fingers failed R_on (3.644 ohm). The peak switch current is read at the bench (measure.tcl, isw_pk_ma:
+the feed's current less L_s's, while the drain rests), and doc/checks.md, section 10, compares it with
+the transistor's own current. The sweep compares the widths on Step 2's network, before tuning, as the
+plan orders the parts.
+
+The whole of `alclass size` with the sweep (on the working tree of commit 4176a24, 2026-12-22, 38
+minutes on 6 cores) then tuned the 70 fingers, with the chain of inv1 5/9, inv2 7/13 and inv3 17/13
+fingers. Its rounds did not settle, and its PAE row failed at its worst point.
+
+| round | VPA | evaluations | least margin | next VPA |
+|---|---|---|---|---|
+| 1 | 0.35 V | 94 (converged) | 10.2% | 0.39 V |
+| 2 | 0.39 V | 100 (cap) | 15.5% | 0.40 V |
+| 3 | 0.40 V | 66 (converged) | 17.6% | 0.41 V (rounds stopped at three) |
+
+The tuning shortened Rr to 1.265 um (about 0.66 kohm), because the objective holds turn-on, drain
+efficiency and output power, and a higher gate bias helps all three while the bias current it costs
+counts only in PAE. At the five points the 70 fingers gave drain efficiency 46.9% and turn-on 7.84% at
+worst, but PAE 29.68% at ss 85 C, 1.08 V, VPA x 0.9 (margin -1.1%), against 30.80% for the 50 fingers
+of section 8.5. The records therefore keep the 50-finger design, and `make size` does not reproduce them
+until the width and the gate bias are chosen with the driver's power counted (doc/misses.md).
+
+### 8.3 The variables, the objective and the constraints
 
 Three variables are tuned. Csh is drawn as a square cap_cmim whose side comes from its capacitance at
 cap_typ. L_s is a bench parameter. The gate bias is set by the length of Rr, the rppd that feeds the
@@ -344,7 +388,7 @@ evaluations of seven runs each. The duty constraint is read at the five points, 
 and VDD points of the drive bench, because those would cost twelve more runs an evaluation; signoff's
 drive bench holds the twelve (row duty).
 
-### 8.3 The drain supply
+### 8.4 The drain supply
 
 After each tuning, the pa bench runs at the peak row's 24 points (four corners, three VDD points, 0 and
 -10 dBm, VPA x 1.1, DC-lossless feed). k_pk is the largest peak over VPA x 1.1, and VPA follows the
@@ -379,7 +423,7 @@ The five points' turn-on before round 1 and after round 3 is listed below.
 | ss_hot_bcs | 42.21% | 7.67% | 52.39% |
 | ff_cold_wcs | 11.66% | 4.17% | 49.30% |
 
-### 8.4 Margins
+### 8.5 Margins
 
 Every binding row of the pa bench is then run at the five points, at -10 dBm with the lossy feed
 (efficiency, power, turn-on and settling rows) and at 0 dBm with a DC-lossless feed (peak, input, full
@@ -404,10 +448,9 @@ do not include the PAE row's own worst point of the review (ff 85 C, VDD 1.32 V,
 driver draws most (doc/driver.md, section 4). The driver's VDD power is the lever, and the design is to
 change there; doc/misses.md lists it.
 
-### 8.5 Not built yet
+### 8.6 Time
 
-The width sweep of the switch (part 1 of Step 3) is not built: the record keeps 50 fingers of 5 um, and
-the on-resistance and saturation checks against a simulated peak switch current are not printed. `make
-size` took 38.5 minutes on 6 cores (three rounds of 97, 100 and 55 evaluations), against the plan's
-8 minutes on 2 cores for Steps 0 to 3, so CI does not run it. CI builds the benches' parameters from the
-committed design/size.txt, and test size-23 holds the record's Csh and Rr equal to it.
+`make size` took 38.5 minutes on 6 cores for the committed records (three rounds of 97, 100 and 55
+evaluations) and 38 minutes for the run with the sweep, against the plan's 8 minutes on 2 cores for
+Steps 0 to 3, so CI does not run it. CI builds the benches' parameters from the committed
+design/size.txt, and test size-23 holds the record's Csh and Rr equal to it.

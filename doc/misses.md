@@ -5,7 +5,6 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 
 | what | where it shows | since |
 |---|---|---|
-| The size record's switch (50 fingers of 5 um, from the plan's feasibility deck) fails the on-resistance check at Step 1's R_opt of 30.35 ohm: 3.644 ohm at ss 85 C against 3.035 ohm. About 61 fingers would hold it. Step 3, which chooses the width, is not built yet. | design/step1.txt (width_pass = 0); tests/step1.test, step1-4 | the Step 1 issue |
 | The band stand-in at the 3 ps step took 50.7 s in one run, 0.7 s over the 50 s cap of a band run (36.0 s in the run at commit d63013c; timings vary by up to 30% with the machine's load). The real band bench must be lighter than the stand-in or keep within the cap by its own measure. | doc/ci-budget.md; tests/cases/standin | the switch-cell issue |
 | One ngspice run of Step 2 has no bound of its own. With an off resistance of 1 Gohm a run stalled at a time step of 1e-23 s and ran for minutes; the deck now uses 1 Mohm and Gear, and 240 random networks ran clean, but a network that stalls would hold Step 2 up, because limits here are counts and ngspice offers no count of time steps. | tcl/alclass/step2.sp | the Step 2 issue |
 | Step 2's objective holds the turn-on voltage and slope only, not the output power. Cp is held at Step 1's value, because with it free the search ended anywhere on a family of networks (2.34 to 2.67 dBm, Cp 0 to 0.57 pF in tests/cases/step2_trials), so the power follows from Step 1's impedance transformation; the committed network gives 2.96 dBm at 0.35 V with the ideal switch. | design/step2.txt | the Step 2 issue |
@@ -19,9 +18,10 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | With inv0's PMOS current from the mirror, a 0 dBm carrier takes IN0 to 1.453 V from VDD on the schematic (ff 85 C, 1.32 V), 47 mV inside row input_vgs (1.5 V), which the pa bench will judge after extraction. | doc/driver.md, section 3; tests/cases/driver_study/results.txt (ff_hot_132_0) | the driver issue |
 | The whole run's table passes 45 minutes on 2 cores once the pa and band benches run on signoff's extraction (a drive run takes 52 s on one core); the project's own extracted netlist with merged fingers, which the plan names for this case, is not built. | doc/ci-budget.md | the driver issue |
 | The idle, off and drive benches hold Cb and Cp as ideal capacitors (the pa bench has them as cap_cmim in classe_lv), and the drain wiring of the record (157 fF) was measured with the old 8.9 um Csh, not the 24.85 um one that Step 3 chose. | benches/idle.sp, off.sp, drive.sp; design/classe_lv.design | the driver issue |
-| Step 3's worst-point PAE margin is 2.7% (30.80% at ss 85 C, 1.08 V, VPA x 0.9), under the 10% that the plan asks before layout; the driver's VDD power (over its budget, doc/driver.md, section 4) is the lever, and the design is not changed yet. The five points also leave out ff 85 C, 1.32 V, VPA x 0.9. | design/size.txt; doc/method.md, section 8.4 | the Step 3 issue |
-| `make size` took 38.5 minutes on 6 cores against the plan's 8 minutes on 2 cores for Steps 0 to 3, so CI does not run it and design/size.txt has no [[rebuilt]] entry; test size-23 only holds the record equal to it. | doc/method.md, section 8.5; Makefile | the Step 3 issue |
-| Step 3's width sweep is not built, and neither are the on-resistance and saturation checks against a simulated peak switch current. Its duty constraint is read at the five points, not at the drive bench's twelve corner and VDD points. | doc/method.md, sections 8.2 and 8.5 | the Step 3 issue |
+| Step 3's worst-point PAE margin is 2.7% (30.80% at ss 85 C, 1.08 V, VPA x 0.9), under the 10% that the plan asks before layout; the driver's VDD power (over its budget, doc/driver.md, section 4) is the lever, and the design is not changed yet. The five points also leave out ff 85 C, 1.32 V, VPA x 0.9. | design/size.txt; doc/method.md, section 8.5 | the Step 3 issue |
+| `make size` took 38.5 minutes on 6 cores against the plan's 8 minutes on 2 cores for Steps 0 to 3, so CI does not run it and design/size.txt has no [[rebuilt]] entry; test size-23 only holds the record equal to it. | doc/method.md, section 8.6; Makefile | the Step 3 issue |
+| `alclass size` with the width sweep picks 70 fingers by their PAE on Step 2's network, then tunes Rr down to 1.265 um; the 70 fingers fail PAE at ss 85 C, 1.08 V, VPA x 0.9 (29.68%) and the rounds stop at three with VPA still moving (0.40 to 0.41 V). The committed records keep the 50-finger design of the run before the sweep, so `make size` does not reproduce them. The objective leaves out PAE and the bias current that a shorter Rr costs. | doc/method.md, section 8.2 | the Step 3 issue |
+| Step 3's duty constraint is read at the five points, not at the drive bench's twelve corner and VDD points, and its width sweep compares the widths on Step 2's network before tuning. | doc/method.md, sections 8.2 and 8.3 | the Step 3 issue |
 | duty_pct reads a gate that barely swings as a duty near 50%: at ss 85 C, 1.08 V, -10 dBm on the extracted cells the chain does not switch (G from 0.42 to 0.55 V, edge_ps 2.9 ns), and the duty read 60.7% with Step 3's design and 45.9%, a pass, with Rr at its earlier 50 um (`signoff sim ... drive --corner ss_hot --at vdd=1.08 --at pin_dbm=-10`, 2026-12-22). Before Step 3 the row read 46.2% there. Nothing in row duty asks for a swing; the edge is printed but has no row. | signoff's drive bench on the extracted cells (`signoff run --only spec`, 2026-12-22) | the Step 3 issue |
 | Round 2 of `make size` stopped at the evaluation cap of 100; round 3 converged at the same VPA. | design/size.txt | the Step 3 issue |
 | The 4 ps step of the drive and off benches was checked against 1 ps at one point each on the extracted cells, by a run that is not a committed test. | doc/ci-budget.md | the driver issue |
