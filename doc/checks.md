@@ -186,19 +186,19 @@ and a power read with a factor of 2 or the wrong sign would miss by far more tha
 
 ## 10. Step 3
 
-Two of Step 3's figures were checked by hand on 2026-12-22, on the working tree of commit 3c2d51c with
-Step 3's records.
+Two of Step 3's figures were compared with a hand calculation and with a second run on 2026-12-22, on
+the working tree of commit 3c2d51c with Step 3's records.
 
 The cap_cmim sizes come from the kit's area and edge capacitance at cap_typ (1.5 fF/um2 and 0.04 fF/um).
 For Cb, 1.5 x 36.46^2 + 0.04 x 4 x 36.46 = 1994.00 + 5.83 = 1999.83 fF against Step 2's 2 pF, held by
 test netlist-13. A side twice or half as long would be off by a factor of about 4.
 
-The tuned point ss 85 C, 1.08 V, VPA x 0.9, -10 dBm was rerun with a deck written by hand from the
-printed values: the kit's ss, wcs and 85 C sections, the committed netlists (Csh 24.85 um, Rr 15.585
+The tuned point ss 85 C, 1.08 V, VPA x 0.9, -10 dBm was rerun with a deck written out from the printed
+values: the kit's ss, wcs and 85 C sections, the committed netlists (Csh 24.85 um, Rr 15.585
 um), design/classe_lv.params.spice (VPA 0.41 V, L_s 6.87314 nH) and benches/pa.sp without its title,
 read by benches/post.tcl with SIGNOFF_CORNER ss_hot.
 
-| figure | design/size.txt (margins run) | rerun by hand |
+| figure | design/size.txt (margins run) | rerun from the printed values |
 |---|---|---|
 | pout_dbm | -1.665 | -1.66504 |
 | pae_pct | 30.80 | 30.8018 |
