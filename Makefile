@@ -37,13 +37,13 @@ $(BUILT)/step2.txt: $(BUILT)/step1.txt $(addprefix $(PKG)/,step2.tcl step2.sp me
 		--step1 $< --out $@ > /dev/null
 	@echo $@
 
-# Step 3 writes its record and the size record's tuned keys; about 35 minutes on 6 cores
-# (doc/ci-budget.md), so CI builds the benches' parameters from the committed design/size.txt.
+# Step 3 writes its record and the size record's tuned keys; about 38 minutes on 6 cores
+# (doc/method.md, section 8.6), so CI builds the benches' parameters from the committed design/size.txt.
 size: $(BUILT)/size.txt
 
 $(BUILT)/size.txt: $(BUILT)/step2.txt $(addprefix $(PKG)/,size.tcl driver.tcl measure.tcl) benches/pa.sp
 	$(ALCLASS) size --kit $(KIT) --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv \
-		--step2 $< --out $@ --out-record $(BUILT)/classe_lv.design > /dev/null
+		--step1 $(BUILT)/step1.txt --step2 $< --out $@ --out-record $(BUILT)/classe_lv.design > /dev/null
 	@echo $@
 
 # The benches' parameters from Step 2's record, Step 3's and the driver's gate network.
