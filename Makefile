@@ -9,7 +9,7 @@ SPEC           := design/spec.tcl
 SIGNOFF_CONFIG := signoff/classe_lv.toml
 BUILT          := build/design
 
-.PHONY: all characterise step1 step2 size params netlist views size-views layout signoff test clean
+.PHONY: all characterise step1 step2 size params netlist views size-views layout signoff crossings test clean
 
 all: characterise step1 step2 size params netlist layout signoff
 
@@ -75,6 +75,18 @@ size-views: $(BUILT)/size.txt
 # One whole run; only a last line SIGNOFF PASS is signed off.
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
+
+# ---- crossings, outside CI ----------------------------------------------------------------
+# The pa bench once at each crossing of the corners' ranges, on the schematic, into doc/crossings.md.
+CROSSINGS      := signoff/classe_lv_crossings.toml
+
+crossings: netlist
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS) pa --schematic > build/crossings/sim.txt
+	python3 signoff/crossings.py $(CROSSINGS) signoff/classe_lv.limits.toml build/crossings/sim.txt \
+		"\`signoff sim $(CROSSINGS) pa --schematic\` at commit $$(git rev-parse --short HEAD), $$(date +%F)" \
+		> build/crossings/crossings.md
+	cp build/crossings/crossings.md doc/crossings.md
 
 # A command with its wall time in whole seconds, as 'stage NAME: N s' (doc/ci-budget.md).
 define timed

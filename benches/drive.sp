@@ -26,8 +26,8 @@ xsw drain g 0 classe_lv_sw
 * ---- feed and load network --------------------------------------------------------------------
 xfeed vpa drain ind_feed l={l_feed} rdc_frac={feed_rdc_frac}
 xls drain lx ind_series l={l_series}
-cb lx out {c_block}
-cp out 0 {c_par}
+xcb lx out cap_cmim w={cb_w} l={cb_l}
+xcp out 0 cap_cmim w={cp_w} l={cp_l}
 rl out 0 50
 
 .option method=gear reltol=1e-4

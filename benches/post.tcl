@@ -13,10 +13,12 @@ namespace eval ::post {
 
     # ---- figures of each bench -------------------------------------------------------------
     variable figures {
-        pa     {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc}
+        pa     {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc
+                lock_pct ivpa_ma}
         drive  {edge_ps duty_pct vgs_in_v vgox_v}
         idle   {i_ua}
         off    {pout_dbm}
+        quiet  {vd_pp_mv}
     }
 
     # ---- columns that differ from measure.tcl's names ------------------------------------------
@@ -31,9 +33,9 @@ namespace eval ::post {
 }
 
 proc ::post::usage {} {
-    return "usage: tclsh benches/post.tcl BENCH (pa, band, drive, idle or off), from the project's root, with\
+    return "usage: tclsh benches/post.tcl BENCH (pa, band, quiet, modes, drive, idle or off), from the project's root, with\
 SIGNOFF_DIR and SIGNOFF_CORNER set; reads SIGNOFF_DIR/BENCH.dat (band: band_F.dat for F in\
-[join $::post::band_ghz {, }] GHz)"
+[join $::post::band_ghz {, }] GHz; modes: modes_drain.dat and modes_gate.dat)"
 }
 
 # A signoff variable, under its upper- or lower-case parameter name.
@@ -44,6 +46,41 @@ proc ::post::env {name} {
         }
     }
     error "post: SIGNOFF_[string toupper $name] is not set"
+}
+
+# Every mode of the drain's and the gate's impedance at the quiet bias, then the least damped of
+# them and its decay over the periods that the quiet bench waits before it measures.
+proc ::post::modes_lines {dir f0} {
+    set lines {}
+    set notes {}
+    set least {}
+    foreach node {drain gate} {
+        set path [file join $dir modes_$node.dat]
+        set r [::alclass::measure::modes $path z_$node]
+        set k 0
+        foreach mode [dict get $r modes] {
+            lassign $mode f q
+            incr k
+            lappend lines [format "mode_%s_%d_ghz = %.6g" $node $k [expr {$f * 1e-9}]]
+            lappend lines [format "mode_%s_%d_q = %.6g" $node $k $q]
+            if {![llength $least] || $q > [lindex $least 1]} {
+                set least [list $f $q]
+            }
+        }
+        lappend notes {*}[dict get $r notes]
+    }
+    if {![llength $least]} {
+        error "post: $dir: no mode in the drain's or the gate's impedance"
+    }
+    lassign $least f q
+    lassign $::alclass::measure::window_quiet first
+    lappend lines [format "least_damped_ghz = %.6g" [expr {$f * 1e-9}]]
+    lappend lines [format "least_damped_q = %.6g" $q]
+    lappend lines [format "least_damped_decay_db = %.6g" [::alclass::measure::mode_decay_db $f $q $f0 [expr {$first - 1}]]]
+    foreach note $notes {
+        lappend lines "note: $note"
+    }
+    return $lines
 }
 
 proc ::post::main {argv} {
@@ -67,6 +104,9 @@ proc ::post::main {argv} {
         dict set opts pin_dbm [env pin_dbm]
     }
 
+    if {$bench eq "modes"} {
+        return [modes_lines $dir [dict get $opts f0]]
+    }
     if {$bench eq "band"} {
         set pouts {}
         set lines {}

@@ -52,6 +52,15 @@ namespace eval ::alclass::spec {
         ss_hot  ss   85  wcs wcs
     }
 
+    # ---- crossings of the corners' ranges, run once outside sign-off (`make crossings`) -------
+    # The device table holds them too, so that the benches' post script reads each one's threshold.
+    variable crossings {
+        ss_cold      ss  -40  wcs wcs
+        ff_hot_low   ff   85  bcs bcs
+        ss_hot_bcs   ss   85  bcs bcs
+        ff_cold_wcs  ff  -40  wcs wcs
+    }
+
     # ---- parameters every corner sets, which a row's `at` overrides ------------------------
     variable corner_params {
         pa_scale       1.0

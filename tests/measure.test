@@ -251,6 +251,8 @@ set measured {
     settled_turn_on  settle_von_pct
     duty             duty_pct
     gate_oxide       vgox_v
+    locked           lock_pct
+    quiet            vd_pp_mv
 }
 
 # One percent past the limit, or 0.01 of its unit where one percent is less.
@@ -259,7 +261,7 @@ proc past {bound value} {
     expr {$bound eq "min" ? $value - $step : $value + $step}
 }
 
-test measure-26 {the limits hold the thirteen rows that measure computes} -body {
+test measure-26 {the limits hold the fifteen rows that measure computes} -body {
     set rows {}
     foreach {row bound value} $limits {
         if {[dict exists $measured $row]} {
@@ -267,7 +269,7 @@ test measure-26 {the limits hold the thirteen rows that measure computes} -body 
         }
     }
     set rows
-} -result {drain_eff/min pae/min pout/min flatness/max turn_on/max peak_vds/max idle_current/max input_vgs/max settled/max settled_turn_on/max duty/min duty/max gate_oxide/max}
+} -result {drain_eff/min pae/min pout/min flatness/max turn_on/max peak_vds/max idle_current/max input_vgs/max settled/max settled_turn_on/max duty/min duty/max gate_oxide/max locked/max quiet/max}
 
 foreach {row bound value} $limits {
     if {![dict exists $measured $row]} {
@@ -289,6 +291,108 @@ foreach {row bound value} $limits {
         list $measured_value [expr {$bound eq "min" ? $measured_value < $value : $measured_value > $value}]
     } -match tight -result [list $x 1]
 }
+
+# ---- stability of the tuned gate and drain -------------------------------------------------
+test measure-40 {a steady 1 V sine at the drain: lock 0 %, under 0.1 %} -body {
+    set path [::waves::drain_peaks $dir steady_drain.dat {::waves::steady 1.0}]
+    set lock [values $path {lock_pct}]
+    list $lock [expr {$lock < 0.1}]
+} -match tight -result {0 1}
+
+test measure-41 {1 V at f0 and 5 mV at 0.9 f0: peaks 1 + 0.005 sin(2 pi (0.025 + 0.1 j)), lock 200 x 0.005 sin(81 deg) = 0.987688 %} -body {
+    values [::waves::beat $dir beat.dat 1.0 0.005 0.9] {lock_pct}
+} -match tight -result {0.9876883}
+
+test measure-42 {peaks 1.02 V in cycle 33 and 0.99 V in cycle 38, the rest 1 V: 0.03 / 1.001 = 2.997003 %, then the other order} -body {
+    set one [::waves::drain_peaks $dir peaks_up.dat {apply {{cycle} {
+        expr {$cycle == 33 ? 1.02 : $cycle == 38 ? 0.99 : $cycle == 30 ? 1.3 : 1.0}
+    }}}]
+    set other [::waves::drain_peaks $dir peaks_down.dat {apply {{cycle} {
+        expr {$cycle == 33 ? 0.99 : $cycle == 38 ? 1.02 : $cycle == 41 ? 1.3 : 1.0}
+    }}}]
+    concat [values $one {lock_pct}] [values $other {lock_pct}]
+} -match tight -result {2.997003 2.997003}
+
+test measure-43 {ringing that falls to 0.85 of itself each period from 0.7 V: 2 x 0.7 x 0.85^31 = 9.080604 mV} -body {
+    values [::waves::quiet_ring $dir decaying.dat {apply {{n} { expr {0.7 * pow(0.85, $n)} }}}] {vd_pp_mv}
+} -match tight -result {9.080604}
+
+test measure-44 {ringing that grows 1 % a period from 0.7 V: 2 x 0.7 x 1.01^40 = 2084.409 mV} -body {
+    values [::waves::quiet_ring $dir growing_ring.dat {apply {{n} { expr {0.7 * pow(1.01, $n)} }}}] {vd_pp_mv}
+} -match tight -result {2084.409}
+
+test measure-45 {a run that stops in cycle 39: lock_pct fails, never reads 9 cycles} -body {
+    figures [::waves::drain_peaks $dir short_lock.dat {::waves::steady 1.0} 41] {lock_pct}
+} -returnCodes error -match glob -result "measure: */short_lock.dat: the run covers * not cycles 31 to 40 *"
+
+test measure-46 {a quiet run that stops 38 periods after the carrier: vd_pp_mv fails} -body {
+    figures [::waves::quiet_ring $dir short_quiet.dat {::waves::steady 0.001} 45] {vd_pp_mv}
+} -returnCodes error -match glob -result "measure: */short_quiet.dat: the run does not cover periods 31 to 40 after the carrier stops *"
+
+test measure-47 {4 samples a period, under the 8 a per-cycle peak needs: lock_pct fails} -body {
+    set saved $::waves::per_period
+    set ::waves::per_period 4
+    try {
+        set path [::waves::drain_peaks $dir coarse.dat {::waves::steady 1.0}]
+    } finally {
+        set ::waves::per_period $saved
+    }
+    figures $path {lock_pct}
+} -returnCodes error -match glob -result "measure: */coarse.dat: period 1 from * ns holds * samples, fewer than 8"
+
+test measure-48 {lock_pct and vd_pp_mv from a file of time and v(out) fail, naming v(drain)} -body {
+    list [catch {figures [file join $dir sine.dat] {lock_pct}} one] $one \
+        [catch {figures [file join $dir sine.dat] {vd_pp_mv}} other] $other
+} -match glob -result {1 {measure: */sine.dat: no column v(drain) *} 1 {measure: */sine.dat: no column v(drain) *}}
+
+test measure-49 {VPA's current -16 mA by ngspice's sense: ivpa 16 mA} -body {
+    values [::waves::supplies $dir ivpa.dat 1.0 1.2 -0.016 1.2 -0.005] {ivpa_ma}
+} -match tight -result {16}
+
+# ---- modes of an impedance sweep -------------------------------------------------------------
+# Rounded to 4 significant digits for comparison: 1 MHz steps and a straight line between them
+# read a lone tank's width to about 1e-5.
+proc rounded_modes {result} {
+    list [lmap mode [dict get $result modes] {
+        lmap v [lrange $mode 0 1] {format %.4g $v}
+    }] [dict get $result notes]
+}
+
+test measure-50 {one tank at 2.45 GHz of Q 20: its half-power width f/Q = 122.5 MHz reads Q 20} -body {
+    rounded_modes [::alclass::measure::modes [::waves::tanks $dir tank.dat z_drain {{2.45e9 20 500}}] z_drain]
+} -result {{{2.45e+09 20}} {}}
+
+test measure-51 {tanks at 2 GHz Q 10 and 3 GHz Q 40, then with the Qs swapped: each found within 2.5 %} -body {
+    set out {}
+    foreach {name tanks} {one {{2.0e9 10 500} {3.0e9 40 500}} other {{2.0e9 40 500} {3.0e9 10 500}}} {
+        set r [::alclass::measure::modes [::waves::tanks $dir tanks_$name.dat z_drain $tanks] z_drain]
+        foreach mode [dict get $r modes] tank $tanks {
+            lassign $mode f q
+            lassign $tank fr qr
+            lappend out [expr {abs($f / $fr - 1) < 0.025 && abs($q / $qr - 1) < 0.025}]
+        }
+    }
+    set out
+} -result {1 1 1 1}
+
+test measure-52 {a tank at 5.99 GHz, whose upper half-power point lies past the 6 GHz sweep: a note, no mode} -body {
+    rounded_modes [::alclass::measure::modes [::waves::tanks $dir edge.dat z_gate {{5.99e9 20 500}}] z_gate]
+} -result {{} {{z_gate: the peak at 5.99 GHz has no half-power point above it in the sweep}}}
+
+test measure-53 {a 20 ohm tank at 2.2 GHz on the flank of a 500 ohm one is no mode: it rises above its own peak first} -body {
+    rounded_modes [::alclass::measure::modes [::waves::tanks $dir bump.dat z_drain {{2.45e9 10 500} {2.2e9 50 20}}] z_drain]
+} -result {{{2.45e+09 10.03}} {}}
+
+test measure-54 {a mode at f0 of Q 30 pi decays e^-1 in 30 periods: -8.685890 dB} -body {
+    ::alclass::measure::mode_decay_db 2.45e9 [expr {30 * acos(-1)}] 2.45e9 30
+} -match tight -result {-8.685890}
+
+test measure-55 {a sweep without its column, one whose first column is not frequency, and a Q of 0 fail} -body {
+    set tank [file join $dir tank.dat]
+    list [catch {::alclass::measure::modes $tank z_gate} one] $one \
+        [catch {::alclass::measure::modes [file join $dir sine.dat] v(out)} two] $two \
+        [catch {::alclass::measure::mode_decay_db 2.45e9 0 2.45e9 30} three] $three
+} -match glob -result {1 {measure: */tank.dat: no column z_gate *} 1 {measure: */sine.dat: the first column is not frequency *} 1 {measure: a mode's Q must be positive, not 0}}
 
 # ---- a switch that never turns on --------------------------------------------------------
 test measure-27 {gate up to 0.3 V under vth 0.4774 V: von 100 % with a note, no slope and no settle_von_pct, the other figures as by hand} -body {

@@ -76,13 +76,13 @@ customMatch printed printed_match
 
 # ---- benches -----------------------------------------------------------------------------
 # turn-on through a steep drain
-test post-1 {pa at tt: vth 0.4774 V, von 80 x (1 - 0.4774/0.6) = 16.3467 %; 10 dBm, 50 %, PAE 9/26, -20 dBc} -body {
+test post-1 {pa at tt: vth 0.4774 V, von 80 x (1 - 0.4774/0.6) = 16.3467 %; 10 dBm, 50 %, PAE 9/26, -20 dBc, equal drain peaks, 16 mA from VPA} -body {
     lassign [post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt SIGNOFF_PIN_DBM 0]] status out
     set lines [printed $out]
     concat $status [dict keys $lines] [lmap name {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db
-                                                  settle_von_pct vgs_in_v vgox_v h2_dbc} {dict get $lines $name}]
+                                                  settle_von_pct vgs_in_v vgox_v h2_dbc lock_pct ivpa_ma} {dict get $lines $name}]
 } -match printed -result {0 pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc
-    10 50 34.6154 1 16.3467 0 0 1.2 1.2 -20}
+    lock_pct ivpa_ma 10 50 34.6154 1 16.3467 0 0 1.2 1.2 -20 0 16}
 
 test post-2 {pa at ss_hot: vth 0.4814 V, von 80 x (1 - 0.4814/0.6) = 15.8133 %} -body {
     lassign [post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER ss_hot SIGNOFF_PIN_DBM 0]] status out
@@ -104,6 +104,32 @@ test post-5 {drive at tt: 10-90 % over 0.8 x 2 T/20 = 32.6531 ps, above 0.4774 V
     lassign [post drive [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt]] status out
     concat $status [printed $out]
 } -match printed -result {0 edge_ps 32.6531 duty_pct 52.0433 vgs_in_v 0.65 vgox_v 1.2}
+
+# The modes bench: the drain holds a mode of Q 10 at 3.9 GHz and one of Q 44 at 2.27 GHz, the gate one
+# of Q 30 at 2.27 GHz, then the gate's and the drain's Q at 2.27 GHz are swapped. The least damped is
+# Q 44 at 2.27 GHz both ways; over 30 periods it decays 20 log10(e) pi 30 (2.27 / 2.45) / 44 =
+# -17.2382 dB.
+test post-15 {modes: the least damped of unequal Qs in both orders, Q 44 at 2.27 GHz, -17.2382 dB over 30 periods} -body {
+    set out {}
+    foreach {name drain gate} {one 44 30 other 30 44} {
+        set folder [file join $dir modes_$name]
+        file mkdir $folder
+        ::waves::tanks $folder modes_drain.dat z_drain [list {3.9e9 10 50} [list 2.27e9 $drain 400]]
+        ::waves::tanks $folder modes_gate.dat z_gate [list [list 2.27e9 $gate 4000]]
+        lassign [post modes [list SIGNOFF_DIR $folder SIGNOFF_CORNER tt]] status text
+        set lines [printed $text]
+        lappend out $status [llength [dict keys $lines]] [lmap name {least_damped_ghz least_damped_q least_damped_decay_db} {
+            format %.3g [dict get $lines $name]
+        }]
+    }
+    set out
+} -result {0 9 {2.27 44 -17.2} 0 9 {2.27 44 -17.2}}
+
+test post-16 {modes: a folder without modes_gate.dat fails, naming it} -body {
+    file mkdir [file join $dir modes_half]
+    ::waves::tanks [file join $dir modes_half] modes_drain.dat z_drain {{2.27e9 40 400}}
+    post modes [list SIGNOFF_DIR [file join $dir modes_half] SIGNOFF_CORNER tt]
+} -match glob -result {1 {measure: */modes_half/modes_gate.dat: cannot read the file}}
 
 # ---- failures ----------------------------------------------------------------------------
 test post-6 {SIGNOFF_DIR unset fails} -body {

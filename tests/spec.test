@@ -57,6 +57,13 @@ test spec-5 {a corner with an unknown process fails} -body {
     ::alclass::spec::read [spec_variant process.tcl "ss_hot  ss " "ss_hot  sx "]
 } -returnCodes error -match glob -result "spec */process.tcl, corner ss_hot: unknown process or passive corner in 'sx wcs wcs'"
 
+test spec-5b {the crossings read as written, and one with an unknown passive corner fails} -body {
+    set s [::alclass::spec::read $targets]
+    list [lmap c [::alclass::spec::crossings $s] {dict get $c name}] \
+        [catch {::alclass::spec::read [spec_variant crossing.tcl "ss_hot_bcs   ss   85  bcs bcs" \
+            "ss_hot_bcs   ss   85  bcx bcs"]} msg] $msg
+} -match glob -result {{ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs} 1 {spec */crossing.tcl, corner ss_hot_bcs: unknown process or passive corner in 'ss bcx bcs'}}
+
 test spec-6 {a file that is no Tcl fails, naming the path} -body {
     ::alclass::spec::read [write_file [file join $dir garbled.tcl] "namespace eval ::alclass::spec \{\n"]
 } -returnCodes error -match glob -result "spec */garbled.tcl: *"

@@ -210,17 +210,19 @@ proc ::alclass::device::num {x} {
 }
 
 # ---- the table -----------------------------------------------------------------------------
-# Runs every corner's deck (in parallel) and returns the text of design/device_lv_nmos.csv.
+# Runs every corner's and crossing's deck (in parallel) and returns the text of
+# design/device_lv_nmos.csv.
 proc ::alclass::device::characterise {kit spec rec base {jobs 0}} {
     set cond [conditions $spec $rec]
+    set corners [concat [::alclass::spec::corners $spec] [::alclass::spec::crossings $spec]]
     set runs {}
-    foreach corner [::alclass::spec::corners $spec] {
+    foreach corner $corners {
         lappend runs [dict create name device_[dict get $corner name] \
             deck [deck $corner $cond] names [deck_names $cond]]
     }
     set figs [::alclass::spice::run_all $kit $base $runs $jobs]
     set rows {}
-    foreach corner [::alclass::spec::corners $spec] {
+    foreach corner $corners {
         lappend rows {*}[rows $corner $cond [dict get $figs device_[dict get $corner name]]]
     }
     return [table_text $cond $rows]

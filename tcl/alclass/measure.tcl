@@ -11,9 +11,18 @@ namespace eval ::alclass::measure {
     variable carrier_cycles   40
     variable after_periods    4
 
+    # ---- quiet bench timeline: the carrier runs a few cycles, then stops with EN high ------------
+    variable quiet_cycles     5
+    variable quiet_after      40
+
     # ---- measured windows, in carrier cycles -------------------------------------------------
     variable window_last      {31 40}
     variable window_before    {21 30}
+    # periods after the quiet bench's carrier stops
+    variable window_quiet     {31 40}
+
+    # A per-cycle figure needs this many samples in every cycle of its window.
+    variable min_samples      8
 
     # ---- roles of the columns and their default names ------------------------------------------
     variable default_columns {
@@ -42,6 +51,9 @@ namespace eval ::alclass::measure {
         vgox_v          {drain gate}
         start_excess_v  {drain gate}
         h2_dbc          {out}
+        lock_pct        {drain}
+        vd_pp_mv        {drain}
+        ivpa_ma         {vpa_i}
         edge_ps         {gate}
         duty_pct        {gate}
         i_ua            {vdd_i vpa_i}
@@ -146,6 +158,17 @@ proc ::alclass::measure::window_in {data f0 first last} {
             $first $last [expr {$t0 * 1e9}] [expr {$t1 * 1e9}]]
     }
     return [list $t0 $t1]
+}
+
+# Periods first to last after the quiet bench's carrier stops, checked against the run.
+proc ::alclass::measure::quiet_window_in {data f0 first last} {
+    variable quiet_cycles
+    set data_path [dict get $data path]
+    if {[catch {window_in $data $f0 [expr {$quiet_cycles + $first}] [expr {$quiet_cycles + $last}]} window]} {
+        error [format "measure: %s: the run does not cover periods %d to %d after the carrier stops\
+(the carrier runs %d cycles)" $data_path $first $last $quiet_cycles]
+    }
+    return $window
 }
 
 # ---- integrals over a window --------------------------------------------------------------------
@@ -357,6 +380,57 @@ proc ::alclass::measure::switch_peak {data columns f0 first last {on_frac 0.1}} 
             [dict get $data path] [expr {100 * $on_frac}] $first $last]
     }
     return $best
+}
+
+# The least and the largest value of y in each of the count periods from t0, as {low high} a
+# period, with y interpolated at each period's ends. Every period must lie inside the run and hold
+# min_samples samples.
+proc ::alclass::measure::cycle_extremes {data column f0 t0 count} {
+    variable min_samples
+    set t [times $data]
+    set y [column $data $column]
+    set period [expr {1.0 / $f0}]
+    set end [expr {$t0 + $count * $period}]
+    if {$t0 < [lindex $t 0] || $end > [lindex $t end] * (1.0 + 1e-9)} {
+        error [format "measure: %s: the run covers %.4g to %.4g ns, not %d whole periods from %.4g ns" \
+            [dict get $data path] [expr {[lindex $t 0] * 1e9}] [expr {[lindex $t end] * 1e9}] $count \
+            [expr {$t0 * 1e9}]]
+    }
+    set out {}
+    for {set k 0} {$k < $count} {incr k} {
+        set a [expr {$t0 + $k * $period}]
+        set b [expr {$a + $period}]
+        lassign [slice $t $y $a $b] ts ys
+        set n [llength $ts]
+        set inside 0
+        set low Inf
+        set high -Inf
+        for {set i 0} {$i < $n} {incr i} {
+            set ti [lindex $ts $i]
+            if {$ti >= $a && $ti <= $b} {
+                incr inside
+                set low [expr {min($low, [lindex $ys $i])}]
+                set high [expr {max($high, [lindex $ys $i])}]
+            }
+        }
+        if {$inside < $min_samples} {
+            error [format "measure: %s: period %d from %.4g ns holds %d samples, fewer than %d" \
+                [dict get $data path] [expr {$k + 1}] [expr {$a * 1e9}] $inside $min_samples]
+        }
+        # the period's ends, between samples
+        foreach edge [list $a $b] {
+            for {set i 0} {$i < $n - 1} {incr i} {
+                if {[lindex $ts $i] <= $edge && [lindex $ts $i+1] >= $edge} {
+                    set v [at $ts $ys $i $edge]
+                    set low [expr {min($low, $v)}]
+                    set high [expr {max($high, $v)}]
+                    break
+                }
+            }
+        }
+        lappend out [list $low $high]
+    }
+    return $out
 }
 
 # The larger of the largest 10-90% rise and fall times at the gate over cycles first to last.
@@ -584,6 +658,36 @@ proc ::alclass::measure::figures {path opts} {
             duty_pct {
                 dict set values $name [duty $data $columns [{*}$get f0] [{*}$get vth] $l0 $l1]
             }
+            lock_pct {
+                # the spread of the drain's per-cycle peaks in percent of their mean
+                set f0 [{*}$get f0]
+                lassign [window_in $data $f0 $l0 $l1] t0 t1
+                set extremes [cycle_extremes $data [dict get $columns drain] $f0 $t0 [expr {$l1 - $l0 + 1}]]
+                set peaks [lmap pair $extremes {lindex $pair 1}]
+                set average [expr {[tcl::mathop::+ {*}$peaks] / double([llength $peaks])}]
+                if {$average <= 0} {
+                    lappend notes "lock_pct: the drain's per-cycle peaks average [format %.4g $average] V in cycles $l0 to $l1"
+                    continue
+                }
+                set spread [expr {[tcl::mathfunc::max {*}$peaks] - [tcl::mathfunc::min {*}$peaks]}]
+                dict set values $name [expr {100.0 * $spread / $average}]
+            }
+            vd_pp_mv {
+                variable window_quiet
+                set f0 [{*}$get f0]
+                lassign $window_quiet q0 q1
+                lassign [quiet_window_in $data $f0 $q0 $q1] t0 t1
+                set extremes [cycle_extremes $data [dict get $columns drain] $f0 $t0 [expr {$q1 - $q0 + 1}]]
+                set low [tcl::mathfunc::min {*}[lmap pair $extremes {lindex $pair 0}]]
+                set high [tcl::mathfunc::max {*}[lmap pair $extremes {lindex $pair 1}]]
+                dict set values $name [expr {1e3 * ($high - $low)}]
+            }
+            ivpa_ma {
+                # the drain supply's mean current, -i(VPA) by ngspice's sense
+                lassign [window_in $data [{*}$get f0] $l0 $l1] t0 t1
+                lassign [slice [times $data] [column $data [dict get $columns vpa_i]] $t0 $t1] t i
+                dict set values $name [expr {-1e3 * [mean $t $i $t0 $t1]}]
+            }
             isw_pk_ma {
                 dict set values $name [expr {1e3 * [switch_peak $data $columns [{*}$get f0] $l0 $l1]}]
             }
@@ -595,6 +699,84 @@ proc ::alclass::measure::figures {path opts} {
         }
     }
     return [dict create values $values notes $notes]
+}
+
+# ---- resonances of an impedance sweep --------------------------------------------------------
+# The modes of an ac sweep of abs(Z) in the named column, from a wrdata file whose first column is
+# frequency. A local peak counts as a mode where abs(Z) falls under peak / sqrt(2) on both sides
+# before it rises above the peak again; its Q is the peak's frequency over the width between those
+# half-power points, interpolated. A ripple that rises above the peak first is no mode, and a peak
+# whose half-power point lies outside the sweep gets a note instead of a Q.
+# Result: a dict of modes ({f_hz q peak} each, by frequency) and notes.
+proc ::alclass::measure::modes {path column} {
+    set data [read $path]
+    if {[lindex [dict get $data names] 0] ne "frequency"} {
+        error "measure: $path: the first column is not frequency (write an ac sweep with wr_singlescale)"
+    }
+    set f [dict get $data column frequency]
+    set z [column $data $column]
+    set n [llength $f]
+    if {$n < 3} {
+        error "measure: $path: an ac sweep of $n points has no peak to find"
+    }
+    set previous -Inf
+    foreach fi $f {
+        if {$fi <= $previous} {
+            error "measure: $path: frequency does not rise at [format %.6g $fi] Hz"
+        }
+        set previous $fi
+    }
+    set found {}
+    set notes {}
+    for {set i 1} {$i < $n - 1} {incr i} {
+        set peak [lindex $z $i]
+        if {!($peak > [lindex $z $i-1] && $peak >= [lindex $z $i+1])} {
+            continue
+        }
+        set half [expr {$peak / sqrt(2.0)}]
+        set edges {}
+        foreach step {-1 1} {
+            set j $i
+            set edge {}
+            while {$j + $step >= 0 && $j + $step < $n} {
+                set k [expr {$j + $step}]
+                set zk [lindex $z $k]
+                if {$zk > $peak} {
+                    set edge ripple
+                    break
+                }
+                if {$zk < $half} {
+                    set zj [lindex $z $j]
+                    set fj [lindex $f $j]
+                    set edge [expr {$fj + ($half - $zj) / ($zk - $zj) * ([lindex $f $k] - $fj)}]
+                    break
+                }
+                set j $k
+            }
+            lappend edges $edge
+        }
+        if {"ripple" in $edges} {
+            continue
+        }
+        set fi [lindex $f $i]
+        lassign $edges low high
+        if {$low eq "" || $high eq ""} {
+            lappend notes [format "%s: the peak at %.4g GHz has no half-power point %s it in the sweep" \
+                $column [expr {$fi * 1e-9}] [expr {$low eq "" ? "below" : "above"}]]
+            continue
+        }
+        lappend found [list $fi [expr {$fi / ($high - $low)}] $peak]
+    }
+    return [dict create modes $found notes $notes]
+}
+
+# The decay in dB of a mode at f_hz of quality q over periods of the carrier f0: its envelope
+# falls as exp(-pi f t / q).
+proc ::alclass::measure::mode_decay_db {f_hz q f0 periods} {
+    if {$q <= 0} {
+        error "measure: a mode's Q must be positive, not $q"
+    }
+    return [expr {-20.0 / log(10.0) * acos(-1) * $f_hz * $periods / ($f0 * $q)}]
 }
 
 # Largest minus least of several pout_dbm values (the band bench), in dB.

@@ -729,7 +729,7 @@ proc ::alclass::size::report {s sources} {
 }
 
 # The benches' parameters with Step 3's VPA and L_s from its record (design/size.txt), and a
-# header line that names it.
+# line that names it at the end of the header.
 proc ::alclass::size::sized_params {text path} {
     set figures [::alclass::step2::read_figures $path]
     foreach name {vpa_v l_series_nh rounds_converged} {
@@ -740,7 +740,8 @@ proc ::alclass::size::sized_params {text path} {
     set text [with_param $text vpa_nom [dict get $figures vpa_v]]
     set text [with_param $text l_series [expr {[dict get $figures l_series_nh] * 1e-9}]]
     set lines [split $text \n]
-    return [join [linsert $lines 3 "* VPA and L_s from [file tail $path] (Step 3, `alclass size`)."] \n]
+    set header [lsearch -not -glob $lines {\**}]
+    return [join [linsert $lines $header "* VPA and L_s from [file tail $path] (Step 3, `alclass size`)."] \n]
 }
 
 # The benches' parameter text with one .param replaced (value in SI units).

@@ -24,6 +24,7 @@ namespace eval ::alclass::spec {
         ron_max_of_ropt    number
         isat_margin        number
         corners            corners
+        crossings          crossings
         corner_params      params
         limits             limits
     }
@@ -122,6 +123,11 @@ proc ::alclass::spec::check_corners {path key value} {
     }
 }
 
+# Crossings are written as corners are.
+proc ::alclass::spec::check_crossings {path key value} {
+    check_corners $path $key $value
+}
+
 proc ::alclass::spec::check_params {path key value} {
     variable corner_param_names
     if {![string is list $value] || [llength $value] != 2 * [llength $corner_param_names]} {
@@ -178,6 +184,15 @@ proc ::alclass::spec::limit {spec row bound} {
 proc ::alclass::spec::corners {spec} {
     set out {}
     foreach {name process temp res cap} [get $spec corners] {
+        lappend out [dict create name $name process $process temp $temp res $res cap $cap]
+    }
+    return $out
+}
+
+# The crossings of the corners' ranges, run outside sign-off, as a list of dicts like corners.
+proc ::alclass::spec::crossings {spec} {
+    set out {}
+    foreach {name process temp res cap} [get $spec crossings] {
         lappend out [dict create name $name process $process temp $temp res $res cap $cap]
     }
     return $out

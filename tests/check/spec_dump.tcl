@@ -2,8 +2,8 @@
 # spec_dump.tcl: prints design targets as read by alclass
 # ==========================================================================================
 # One line a value, for the Python checks: `key NAME VALUE`, `list NAME V ...`,
-# `rating NAME VOLTS`, `corner NAME PROCESS TEMP RES CAP`, `param NAME VALUE` and
-# `limit ROW BOUND VALUE`.
+# `rating NAME VOLTS`, `corner NAME PROCESS TEMP RES CAP`, `crossing NAME PROCESS TEMP RES CAP`,
+# `param NAME VALUE` and `limit ROW BOUND VALUE`.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root tcl alclass]
@@ -30,6 +30,11 @@ dict for {key kind} $::alclass::spec::keys {
         corners {
             foreach {name process temp res cap} $value {
                 puts "corner $name $process $temp $res $cap"
+            }
+        }
+        crossings {
+            foreach {name process temp res cap} $value {
+                puts "crossing $name $process $temp $res $cap"
             }
         }
         params {

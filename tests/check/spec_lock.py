@@ -28,7 +28,7 @@ def read_spec(path):
                          capture_output=True, text=True)
     if run.returncode != 0:
         raise Unreadable(f"spec {path}: {run.stderr.strip() or 'spec_dump.tcl failed'}")
-    spec = {"key": {}, "list": {}, "rating": {}, "corner": {}, "param": {}, "limit": {}}
+    spec = {"key": {}, "list": {}, "rating": {}, "corner": {}, "crossing": {}, "param": {}, "limit": {}}
     for n, line in enumerate(run.stdout.splitlines(), 1):
         words = line.split()
         try:
@@ -37,7 +37,7 @@ def read_spec(path):
                 spec[kind][words[1]] = float(words[2])
             elif kind == "list":
                 spec[kind][words[1]] = [float(w) for w in words[2:]]
-            elif kind == "corner":
+            elif kind in ("corner", "crossing"):
                 spec[kind][words[1]] = (words[2], float(words[3]), words[4], words[5])
             elif kind == "limit":
                 spec[kind][(words[1], words[2])] = float(words[3])

@@ -82,6 +82,8 @@ def read_spec(path):
             spec["corners"].append(words[1])
         elif kind in ("limit", "param") and len(words) == 4 - (kind == "param"):
             continue
+        elif kind == "crossing" and len(words) == 6:
+            continue
         else:
             raise Unreadable(f"{where}: not understood: {line}")
     missing = [k for k in SPEC_KEYS if k not in spec["key"]]

@@ -457,3 +457,97 @@ proc ::waves::limit_vgox_v {dir target} {
         ::waves::hump $target 0.05
     }} $target] {::waves::gate 1.2}] {}
 }
+
+# ---- per-cycle peaks and ringing -----------------------------------------------------------
+# The drain's offset plus a sine whose amplitude is amplitude(cycle) through each period. The sine
+# is zero at every period's ends and peaks on a sample, so a period's peak is offset + amplitude.
+proc ::waves::rings {amplitude offset {periods {}}} {
+    variable idle
+    variable cycles
+    variable after
+    variable per_period
+    if {$periods eq ""} {
+        set periods [expr {$idle + $cycles + $after}]
+    }
+    set pi [expr {acos(-1)}]
+    set out {}
+    for {set sample 0} {$sample <= $periods * $per_period} {incr sample} {
+        set cycle [expr {$sample / $per_period - $idle + 1}]
+        set phase [expr {2.0 * $pi * ($sample % $per_period) / $per_period}]
+        lappend out [expr {$offset + [{*}$amplitude $cycle] * sin($phase)}]
+    }
+    return $out
+}
+
+# drain peaks, one amplitude a cycle on the pa timeline
+proc ::waves::drain_peaks {dir name amplitude {periods {}}} {
+    write [file join $dir $name] [dict create \
+        time      [times {} $periods] \
+        v(drain)  [rings $amplitude 0.0 $periods]]
+}
+
+# two tones beating
+# ratio is the second tone's frequency over f0; both start at the carrier's start.
+proc ::waves::beat {dir name first second ratio} {
+    variable idle
+    set pi [expr {acos(-1)}]
+    set t [times]
+    set start [expr {$idle / $::waves::f0}]
+    set omega [expr {2.0 * $pi * $::waves::f0}]
+    write [file join $dir $name] [dict create \
+        time      $t \
+        v(drain)  [lmap ti $t {
+            set s [expr {$ti - $start}]
+            expr {$first * sin($omega * $s) + $second * sin($ratio * $omega * $s)}
+        }]]
+}
+
+# quiet bench: 5 carrier cycles of 0.7 V at the drain, then ringing
+# ring(n) is the amplitude in period n after the carrier stops; the drain rests at 0.45 V.
+proc ::waves::quiet_ring {dir name ring {periods 47}} {
+    write [file join $dir $name] [dict create \
+        time      [times {} $periods] \
+        v(drain)  [rings [list apply {{ring cycle} {
+            if {$cycle < 1} { return 0.0 }
+            if {$cycle <= 5} { return 0.7 }
+            {*}$ring [expr {$cycle - 5}]
+        }} $ring] 0.45 $periods]]
+}
+
+# per-cycle peaks 1 +- target / 200 in cycles 33 and 36
+proc ::waves::limit_lock_pct {dir target} {
+    list [drain_peaks $dir lock.dat [list apply {{target cycle} {
+        if {$cycle < 1 || $cycle > 40} { return 0.0 }
+        if {$cycle == 33} { return [expr {1.0 + $target / 200.0}] }
+        if {$cycle == 36} { return [expr {1.0 - $target / 200.0}] }
+        return 1.0
+    }} $target]] {}
+}
+
+# ringing of target mV peak to peak after the carrier stops
+proc ::waves::limit_vd_pp_mv {dir target} {
+    list [quiet_ring $dir quiet.dat [list apply {{target n} { expr {$target / 2000.0} }} $target]] {}
+}
+
+# ---- ac sweeps ------------------------------------------------------------------------------
+# abs(Z) of parallel RLC tanks in series, each {f_hz q r}: Z = r / (1 + j q (f / f_hz - f_hz / f)),
+# whose half-power width is f_hz / q exactly. 1 to 6 GHz in 1 MHz steps, as the modes bench sweeps.
+proc ::waves::tanks {dir name column tanks {start 1e9} {stop 6e9} {step 1e6}} {
+    set freq {}
+    set mag {}
+    set count [expr {int(round(($stop - $start) / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set f [expr {$start + $i * $step}]
+        set re 0.0
+        set im 0.0
+        foreach tank $tanks {
+            lassign $tank fr q r
+            set x [expr {$q * ($f / $fr - $fr / $f)}]
+            set re [expr {$re + $r / (1.0 + $x * $x)}]
+            set im [expr {$im - $r * $x / (1.0 + $x * $x)}]
+        }
+        lappend freq $f
+        lappend mag [expr {hypot($re, $im)}]
+    }
+    write [file join $dir $name] [dict create frequency $freq $column $mag]
+}

@@ -217,3 +217,49 @@ because the shunt capacitance still carries current while the drain settles. The
 on the safe side, and a factor of 2 or a swapped current sign would show. Tests measure-28a to
 measure-28c hold the figure to a hand value and fail a run without L_s's current or without a resting
 drain.
+
+## 11. Stability: lock_pct, vd_pp_mv and the gate-drain modes
+
+lock_pct and vd_pp_mv are held to hand values on waveforms of tests/cases/measure/waves.tcl, sampled 20
+times a period, so that each period's peak falls on a sample. The table below lists the cases.
+
+| test | waveform | hand value | read |
+|---|---|---|---|
+| measure-40 | a steady 1 V sine at the drain | 0 % | 0 % |
+| measure-41 | 1 V at f0 and 5 mV at 0.9 f0: the peaks of cycles 31 to 40 are 1 + 0.005 sin(2 pi (0.025 + 0.1 j)), j = 0 to 9, whose mean is 1 | 200 x 0.005 x sin(81 deg) = 0.987688 % | 0.987688 % |
+| measure-42 | peaks 1.02 V in cycle 33 and 0.99 V in cycle 38 (then the other way round), the rest 1 V | 0.03 / 1.001 = 2.997003 % | 2.997003 % both |
+| measure-43 | after the carrier, ringing whose amplitude falls to 0.85 of itself a period from 0.7 V | 2 x 0.7 x 0.85^31 = 9.080604 mV | 9.080604 mV |
+| measure-44 | the same, growing 1 % a period | 2 x 0.7 x 1.01^40 = 2084.409 mV | 2084.409 mV |
+
+A spread taken over the wrong cycles, a peak read as a mean or a swing halved would each miss these
+values.
+
+The quiet row's second check is an ac sweep at the quiet bias (benches/modes.sp: EN high, RFIN quiet
+into 50 ohm, 1 A of ac current into the drain and then into the gate, 1 to 6 GHz in 1 MHz steps). Each
+peak of abs(Z) that falls under its 1/sqrt(2) on both sides is a mode, and its Q is its frequency over
+that half-power width (tcl/alclass/measure.tcl, `modes`; tests measure-50 to measure-55 hold it to
+tanks of known Q). The post script prints every mode and the least damped one, with its decay over the 30
+periods that the quiet bench waits before it measures (20 log10(e) pi 30 f / (f0 Q)).
+
+At tt, VDD 1.32 V, VPA x 1.1 and a DC-lossless feed, the modes bench finds a mode at 2.268 GHz of Q 44.7
+in the gate's impedance (4.9 kohm peak) and in the drain's (Q 44.4), and a drain mode of Q 1.6 at 3.93
+GHz. The quiet deck that signoff writes for the same point was run on to 100 ns (245 periods), and the
+gate's ringing was read over 20 periods from four starts (`make -C tests/cases/quiet_ring`, whose
+ringing.py reads the frequency from the zero crossings of the gate less its one-period mean and the decay
+from the swings between them; the working tree of commit 4e30e53 with the changes of the benches' issue,
+2026-12-23).
+
+| from period | frequency | decay a cycle | Q | gate's mean |
+|---|---|---|---|---|
+| 30 | 2.2413 GHz | 0.9583 | 73.8 | 0.5059 V |
+| 60 | 2.2658 GHz | 0.9336 | 45.7 | 0.4970 V |
+| 120 | 2.2666 GHz | 0.9321 | 44.7 | 0.4967 V |
+| 200 | 2.2663 GHz | 0.9329 | 45.3 | 0.4967 V |
+| ac sweep at the quiet bias | 2.268 GHz | | 44.7 | |
+
+Once the gate's bias has settled (from period 60 on) the transient rings at the ac sweep's frequency
+within 0.1% and its Q within 2.3%. In the quiet bench's own window the bias is still moving (0.506 V
+against 0.497 V at rest), and the ringing decays more slowly (Q 74) than the ac sweep at the final bias
+predicts. The mode at 2.268 GHz is the gate tank. Its decay over 30 periods is -16.9 dB, a factor of 7
+only, so the quiet row holds because the lost carrier kicks this mode by a few mV (5.12 mV peak to peak
+in the window at this point), not because the tank damps a large swing. doc/misses.md lists this.
