@@ -138,9 +138,12 @@ message).
      - high
      - The deck sets ``VPA = {vpa_nom * pa_scale}``. pa_scale = 1.0 is set only in each corner's params,
        and the params file holds vpa_nom alone.
-     - Plan item 5: a test through ``signoff sim --at pa_scale=1.0,1.1`` in which the mean drain current
-       scales by about 1.1.
-     - open
+     - tests/benches.test, benches-1: ``signoff sim signoff/classe_lv.toml pa --schematic --corner tt
+       --samples 0 --at vdd=1.2 --at pa_scale=1.0,1.1``, in which the drain supply's mean current over
+       cycles 31 to 40 (the pa bench's ivpa_ma) must rise by 1.05 to 1.15 times; it read 1.1089 (5.3822 and
+       5.9684 mA at tt, 1.2 V, in ``signoff sim signoff/classe_lv.toml pa --schematic`` of all points on
+       the working tree committed as 997c2d8, 2026-12-23).
+     - answered
    * - B2
      - ``fails = "spec"`` reruns the whole specification with the band bench (about 490 core-minutes), and
        the three row faults are 108 runs that name no row.
@@ -241,10 +244,14 @@ message).
      - high
      - PAE is specified at -10 dBm. Rows turn_on_full_drive, peak_vds and duty also hold at 0 dBm and
        share their runs.
-     - Row duty at -10 and at 0 dBm on the drive bench: 51.63 to 53.36% on the schematic, failing at 1
-       of 24 points after extraction (doc/driver.md, section 3). Plan item 5: rows turn_on_full_drive and peak_vds at
-       pin_dbm 0 on the pa bench.
-     - open (pending row classe_lv:spec:duty)
+     - Row duty at -10 and at 0 dBm on the drive bench: 51.63 to 53.36% on the schematic, failing at 2
+       of 24 points after extraction (doc/driver.md, section 3). The pa bench in signoff
+       (``signoff run signoff/classe_lv.toml``, its schematic items, 2026-12-23) runs rows
+       turn_on_full_drive, peak_vds, input_vgs and gate_oxide at 0 dBm with a DC-lossless feed at every
+       corner, VDD and VPA point: peak_vds at most 1.414 V, input_vgs 1.453 V and gate_oxide 1.456 V hold,
+       and turn_on_full_drive fails at 1 of 36 points (10.46% at ss_hot, 1.32 V, VPA x 0.9).
+     - shown on the schematic; open (pending rows classe_lv:spec:duty and
+       classe_lv:spec:turn_on_full_drive/schematic)
    * - T3
      - The budget left out the full 10 core-minutes of sizing, the fault rebuilds and the Verilog-A fit
        (about 90 core-minutes). Each crossing made a full corner would add about 15 and pass 60 minutes
@@ -262,8 +269,10 @@ message).
      - Row settled_turn_on holds the turn-on of cycles 21 to 30 within 1 point of cycles 31 to 40.
      - tests/measure.test, measure-24: steady power (settle_db under 1e-7 dB) while the turn-on voltage
        drifts by 2 points, which settle_von_pct reads; measure-23: a growing output that settle_db reads
-       (0.67 dB). Plan item 5: row settled_turn_on on the pa bench.
-     - answered for the measurement. The row comes with the pa bench (plan item 5).
+       (0.67 dB). Row settled_turn_on on the pa bench in signoff's run (schematic items, 2026-12-23): at
+       most 0.733 points at the 36 points of the lock; at the crossing ss -40 C, 1.08 V it reads 3.861
+       points and fails (doc/crossings.md, doc/misses.md).
+     - answered on the schematic at the lock's corners; open at the crossing ss -40 C
    * - T5
      - The feed's shunt resistor (R_dc^2 + X^2)/(X/15 - R_dc) divides by zero at feed_rdc_frac 1, the
        default, and is negative at 1.2 (-11.6 kohm for 10 nH) without a warning.
@@ -292,8 +301,26 @@ message).
        them crossings, for the largest least margin, with duty, peak and gate oxide as constraints.
      - design/size.txt (`make size`, doc/method.md, section 8): the five points' turn-on fell from 11.7
        to 42.2% before tuning to 1.06 to 9.03% after, with Csh 0.930 pF, L_s 6.873 nH, Rr 15.585 um and
-       VPA 0.41 V; tests/size.test (size-1 to size-23). Rows locked and quiet: the benches' issue.
-     - answered for the turn-on before layout; open (rows locked and quiet)
+       VPA 0.41 V; tests/size.test (size-1 to size-23). Rows locked and quiet in signoff's run on the
+       schematic at every corner (2026-12-23): lock_pct at most 0.065% at the 36 points of the lock, and
+       vd_pp_mv at most 5.72 mV at the 12 points of the quiet row. Turn-on on the schematic at all 36
+       points fails at 1 (10.13% at ss_hot, 1.32 V, VPA x 0.9, pending row turn_on/schematic).
+     - answered for locked and quiet on the schematic; open (turn-on at one point, rows after extraction)
+   * - S1
+     - The quiet bench had no defined kick: a bias ramp left a drift of 0.85 to 11 mV that vd_pp_mv read,
+       and a mode growing 5% a period read 1 to 4 mV and passed.
+     - high
+     - The quiet bench loses the carrier (5 cycles at 0 dBm, then stopped with EN high) and reads vd_pp_mv
+       over periods 31 to 40 after the stop; an ac check of each gate-drain mode's damping at the quiet
+       bias is the second check.
+     - benches/quiet.sp in signoff at every corner and VDD point of row quiet (schematic items,
+       2026-12-23): at most 5.72 mV. tests/measure.test, measure-43 and measure-44: ringing decaying to
+       0.85 and growing 1% a period read their hand swings (9.080604 and 2084.409 mV). The modes bench
+       (benches/modes.sp) at the 12 points of the row, run by tests/benches.test, benches-2; at tt,
+       1.32 V it finds the gate tank at 2.268 GHz with Q 44.7, and the quiet deck run on to 100 ns rings
+       at 2.266 GHz with Q 44.7 to 45.7 once the bias has settled (doc/checks.md, section 11).
+     - answered on the schematic; the tank's Q of about 45 leaves the row held by a small kick
+       (doc/misses.md)
    * - S2
      - The budget counted runs well under their caps, but extraction gives each device its own finger and
        wiring: a scratch pa deck took 0.26 s as one 80-finger device and 9.6 s with every finger's R and

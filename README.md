@@ -27,9 +27,11 @@ The release contains the following parts. Everything not built or not met yet is
 | the driver's sizing figures (gate load, L_g, replica, parts) | printed | `alclass driver` |
 | the driver chain's size by simulation against the layout's wiring (fails while no scale holds row duty) | printed | `alclass chain` |
 | the benches' parameters: Step 3's VPA and L_s, Step 2's network, L_g | design/classe_lv.params.spice | `alclass params` |
-| idle, off and drive benches of the driver and switch | benches/idle.sp, benches/off.sp, benches/drive.sp | written here |
-| pa bench of the whole block, which Step 3 runs (not in signoff yet) | benches/pa.sp | written here |
+| idle, off and drive benches of the driver and switch cells, with Cb and Cp as cap_cmim | benches/idle.sp, benches/off.sp, benches/drive.sp | written here |
+| pa, band and quiet benches of the whole block, judged on its schematic until it is laid out | benches/pa.sp, benches/band.sp, benches/quiet.sp | written here |
+| modes bench: the drain's and the gate's impedance at the quiet bias, the quiet row's second check | benches/modes.sp | written here |
 | sign-off wiring with three layout faults | signoff/classe_lv.toml, tests/faults | written here |
+| the pa bench at the crossings of the corners' ranges | doc/crossings.md, signoff/classe_lv_crossings.toml | `make crossings` (outside CI) |
 
 The method and its readings of the paper are in doc/method.md, the second checks of every figure in
 doc/checks.md, the review table in doc/design_review.rst and CI's time table in doc/ci-budget.md.
@@ -57,6 +59,7 @@ Other targets:
 | `make layout` | build/gds/classe_lv_sw.gds and build/gds/classe_lv_drv.gds |
 | `make views` | renews the committed netlists, design/device_lv_nmos.csv, design/step1.txt, design/step2.txt and design/classe_lv.params.spice from build/ |
 | `make signoff` | one whole `signoff run signoff/classe_lv.toml` |
+| `make crossings` | doc/crossings.md: the pa bench once at each crossing of the corners' ranges, on the schematic (signoff/classe_lv_crossings.toml, signoff/crossings.py) |
 
 `tclsh bin/alclass --help` lists the tool's commands and options. Every command refuses any kit but
 ihp-sg13g2 before it writes anything (`make netlist KIT=nokit` fails). Each ngspice run of the tool goes in
@@ -100,7 +103,8 @@ The repository is organised as follows.
     tcl/alclass/           spice.tcl (ngspice runs), spec.tcl (the targets' reader), supply.tcl, device.tcl
                            (Step 0), step1.tcl, step2.tcl with its deck step2.sp, measure.tcl, record.tcl
                            (the size record), kit.tcl, netlist.tcl, driver.tcl, size.tcl (Step 3)
-    benches/               pa.sp, idle.sp, off.sp, drive.sp, and post.tcl, the benches' post script
+    benches/               pa.sp, band.sp, quiet.sp, modes.sp, idle.sp, off.sp, drive.sp, and post.tcl, the
+                           benches' post script
     models/                inductor_q15.spice
     design/                spec.tcl, classe_lv.design, and the generated device_lv_nmos.csv, step1.txt,
                            step2.txt, size.txt and classe_lv.params.spice
@@ -108,16 +112,21 @@ The repository is organised as follows.
     netlist/               classe_lv_sw.spice, classe_lv_drv.spice and classe_lv.spice, generated from the
                            record
     signoff/               classe_lv.toml, classe_lv_sw_case.toml (the layout tests' records), the
-                           locked limits copy, pending
-    doc/                   method.md, checks.md, design_review.rst, ci-budget.md, misses.md
+                           locked limits copy, pending, classe_lv_crossings.toml and crossings.py
+                           (`make crossings`)
+    doc/                   method.md, checks.md, design_review.rst, ci-budget.md, misses.md, driver.md,
+                           crossings.md
     tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here), faults/ (deliberate
                            test bugs), check/ (Python and Tcl helpers that read built files)
 
-Four sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
-timings), `make -C tests/cases/review2` (the second review's cases), `make -C tests/cases/step2_trials`
-(Step 2's recorded trials of its variables, about 20 minutes) and `make -C tests/cases/driver_study` (the
-driver's points with the switch, its start-up cycle by cycle, its power by stage, its input stages'
-gain and its start against wiring, doc/driver.md). Each writes its runs under build/.
+Six sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
+stand-in timings), `make -C tests/cases/review2` (the second review's cases), `make -C
+tests/cases/step2_trials` (Step 2's recorded trials of its variables, about 20 minutes), `make -C
+tests/cases/driver_study` (the driver's points with the switch, its start-up cycle by cycle, its power by
+stage, its input stages' gain and its start against wiring, doc/driver.md), `make -C
+tests/cases/quiet_ring` (the quiet bench's ringing against the modes bench, doc/checks.md, section 11)
+and `make -C tests/cases/bench_times` (each bench's run time on the schematic and on the extracted cells,
+doc/ci-budget.md). Each writes its runs under build/.
 
 The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 `signoff/pending` started as the locked list and only drops or narrows rows.
@@ -139,11 +148,27 @@ Metal3 (SG13G2 Process Specification, section 2.15), and never under 2 um.
 
 ## 7. Benches' post script
 
-`tclsh benches/post.tcl BENCH` (pa, band, drive, idle or off) runs after a sign-off bench, from the project's
-root. It reads the bench's `wrdata` file in SIGNOFF_DIR (BENCH.dat; the band bench writes band_F.dat for F
-in 2.30, 2.375, 2.45, 2.525 and 2.60 GHz), the switch's threshold of SIGNOFF_CORNER from
-design/device_lv_nmos.csv and, for the pa bench, SIGNOFF_PIN_DBM. It prints `name = value` lines and
-`note:` lines, and exits 1 with a message naming the file on any error. The files must be written with
-`set wr_singlescale` and `set wr_vecnames`, and the columns are v(drain), v(g), v(out), v(in0), v(vpa),
-i(vpa), v(vdd) and i(vdd). The drive bench probes inv0's input inside the driver as v(xdrv.in0).
+`tclsh benches/post.tcl BENCH` (pa, band, quiet, modes, drive, idle or off) runs after a sign-off bench,
+from the project's root. It reads the bench's `wrdata` file in SIGNOFF_DIR (BENCH.dat; the band bench
+writes band_F.dat for F in 2.30, 2.375, 2.45, 2.525 and 2.60 GHz, the modes bench modes_drain.dat and
+modes_gate.dat), the switch's threshold of SIGNOFF_CORNER from design/device_lv_nmos.csv and, for the pa
+bench, SIGNOFF_PIN_DBM. It prints `name = value` lines and `note:` lines, and exits 1 with a message naming
+the file on any error. The files must be written with `set wr_singlescale` and `set wr_vecnames`, and the
+columns are v(drain), v(g), v(out), v(in0), v(vpa), i(vpa), v(vdd) and i(vdd). The drive bench probes
+inv0's input inside the driver as v(xdrv.in0).
+
+The benches' timelines are these. The pa, band, drive and off benches start idle (EN low, RFIN quiet) for
+2 carrier periods, then run 40 carrier cycles (the off bench with EN held low), then 4 more periods. The
+quiet bench runs the carrier at 0 dBm for 5 cycles from the idle state and then stops it with EN still
+high, and 40 more periods follow. The figures the post script prints are listed below by bench.
+
+| bench | figures |
+|---|---|
+| pa | pout_dbm, drain_eff_pct, pae_pct, vpk_v, von_pct, settle_db, settle_von_pct, vgs_in_v, vgox_v, h2_dbc, lock_pct, and ivpa_ma (the drain supply's mean current over cycles 31 to 40, no row) |
+| band | pout_dbm at each frequency and pout_span_db |
+| quiet | vd_pp_mv over periods 31 to 40 after the carrier stops |
+| modes | each mode of the drain's and the gate's impedance (frequency and Q, from the half-power width), and the least damped one with its decay over 30 periods (no row; `signoff sim` runs it, and tests/benches.test at the quiet row's points) |
+| drive | edge_ps, duty_pct, vgs_in_v, vgox_v |
+| idle | i_ua |
+| off | pout_dbm |
 

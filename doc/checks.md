@@ -246,7 +246,7 @@ in the gate's impedance (4.9 kohm peak) and in the drain's (Q 44.4), and a drain
 GHz. The quiet deck that signoff writes for the same point was run on to 100 ns (245 periods), and the
 gate's ringing was read over 20 periods from four starts (`make -C tests/cases/quiet_ring`, whose
 ringing.py reads the frequency from the zero crossings of the gate less its one-period mean and the decay
-from the swings between them; the working tree of commit 4e30e53 with the changes of the benches' issue,
+from the swings between them; the working tree committed as 997c2d8,
 2026-12-23).
 
 | from period | frequency | decay a cycle | Q | gate's mean |

@@ -101,7 +101,7 @@ Step 1 gives the network below at 2.45 GHz.
 | device C_ds of the record's 50 fingers at tt (cds_q) | 0.135 pF |
 | Csh = C_s - C_ds, before the drain wiring | 0.258 pF |
 
-The drain wiring of the switch cell adds 157 fF (signoff's rc extraction of classe_lv_sw), which Step 2
+The drain wiring of the switch cell adds 183 fF (signoff's rc extraction of classe_lv_sw), which Step 2
 counts in C_s (section 6.2).
 
 ### 3.4 The switch width checks
@@ -165,7 +165,7 @@ the switch. The deck (tcl/alclass/step2.sp) holds the parts listed below.
 |---|---|
 | switch | ngspice's voltage-controlled switch, 1 ohm on, 1 Mohm off, threshold 0.5 V |
 | drive | an ideal pulse, 0 to 1 V with 5 ps edges, crossing 0.5 V at the start of every cycle and high for half the period |
-| shunt capacitance | the device's drain charge, the wiring (157 fF) and Csh |
+| shunt capacitance | the device's drain charge, the wiring (183 fF) and Csh |
 | L_s | `ind_series` |
 | feed | `ind_feed`, 3.9 nH (design/spec.tcl), feed_rdc_frac 1 for tuning and 0 for k_pk |
 | DC block Cb | 2 pF (design/spec.tcl) |
@@ -178,9 +178,11 @@ the switch's instant transitions and stalled the time step.
 ### 6.2 The shunt capacitance
 
 C_s of Step 1 is 0.393 pF. The device's C_ds of the record's 50 fingers at tt is 0.135 pF (cds_q), and the
-drain wiring of the switch cell is 157 fF: every capacitor from D to VSS (147.8 fF) and from D to G (9.5
-fF) in signoff's rc extraction of classe_lv_sw at commit d0026d6, the latter counted because the driver
-holds G at AC ground while the switch is off. The record holds this figure as drain_wiring_ff. The device
+drain wiring of the switch cell is 183 fF: every capacitor from D to VSS (173.3 fF) and from D to G (9.5
+fF) in signoff's rc extraction of classe_lv_sw as drawn at commit 4e30e53 with Step 3's Csh of 24.85 um
+(`signoff run signoff/classe_lv.toml --only pex`, 2026-12-23), the latter counted because the driver
+holds G at AC ground while the switch is off. Before Step 3, with the 8.9 um Csh of commit d0026d6, it
+was 157 fF. The record holds this figure as drain_wiring_ff. The device
 and the wiring stay under C_s, so the drain straps keep their width. Where they exceed it, Step 2 stops and
 names the current rule of the straps (SG13G2 Process Specification, Rev. 1.2, section 2.15, Maximum
 Current Densities: JMAXM3, 2 mA per um of Metal3 width at 105 C for 11 years) with the peak current and
@@ -235,26 +237,26 @@ plan's gate-drive study, whose DC resistance at Q = 15 costs less than a 10 nH c
 
 ### 6.4 Results
 
-The figures below are from `make step2` at commit c19a400 (2026-12-22), as they stand in
-design/step2.txt. A serial `make step2` and a `make -j4 step2`, each in a clean clone of that commit,
-gave the same three records (doc/ci-budget.md). The efficiency is the 1 ohm switch's, with the Q = 15
-inductors and feed_rdc_frac 1.
+The figures below are from `make step2` at commit 997c2d8 (2026-12-23), with the drain wiring of 183 fF,
+as they stand in design/step2.txt. At commit c19a400, with 157 fF, a serial `make step2` and a `make
+-j4 step2`, each in a clean clone, gave the same three records (doc/ci-budget.md). The efficiency is the
+1 ohm switch's, with the Q = 15 inductors and feed_rdc_frac 1.
 
 | quantity | Step 1 start | tuned at 0.36 V | tuned again at 0.35 V |
 |---|---|---|---|
 | L_s | 3.857 nH | 5.326 nH | 5.326 nH |
 | Cp | 1.046 pF | 1.046 pF | 1.046 pF |
-| Csh | 0.101 pF | 0.656 pF | 0.656 pF |
-| von, in % of the peak | | 0.019 | 0.017 |
+| Csh | 0.075 pF | 0.630 pF | 0.630 pF |
+| von, in % of the peak | | 0.017 | 0.020 |
 | slope at turn-on, in % of 2 pi f0 vpk | | 0.19 | 0.19 |
 | peak drain voltage | | 1.170 V | 1.137 V |
 | Pout | | 3.21 dBm | 2.96 dBm |
 | drain efficiency | | 66.3% | 66.3% |
-| evaluations | | 153 | 72 |
+| evaluations | | 145 | 82 |
 | restarts | | 0 | 0 |
 
-Both tunings stopped at Nelder-Mead's tolerance, 225 evaluations together, and `make step2` took 104 s
-from an empty build/ on one core. The time step was checked against a 1 ps run of the final network
+Both tunings stopped at Nelder-Mead's tolerance, 227 evaluations together. At commit c19a400 `make
+step2` took 104 s from an empty build/ on one core. The time step was checked against a 1 ps run of the final network
 (test step2-20): von moves by 0.05 points of the peak, the peak by 0.02%, Pout by 0.005 dB and the
 efficiency by 0.17%.
 
@@ -278,13 +280,14 @@ bench holds the peak at every VDD point (row peak_vds).
 | corner | k_pk, network tuned at 0.36 V | k_pk, final network at 0.35 V |
 |---|---|---|
 | tt | 3.596 | 3.595 |
-| ff 85 C (bcs) | 3.653 | 3.652 |
-| ff -40 C (bcs) | 3.654 | 3.654 |
-| ss 85 C (wcs) | 3.531 | 3.531 |
+| ff 85 C (bcs) | 3.646 | 3.645 |
+| ff -40 C (bcs) | 3.648 | 3.646 |
+| ss 85 C (wcs) | 3.538 | 3.537 |
 
-k_pk = 3.6545 at ff -40 C gives VPA = floor_10mV(0.3545 V) = 0.35 V, 10 mV under Step 1's first choice
-from the ideal 3.56. The final network's peak at pa_scale 1.1 is 3.6537 x 0.385 V = 1.407 V, under the
-1.425 V limit. With the device table taken to the rating (section 1), k_pk fell by 0.0377 from the 3.6922
+k_pk = 3.6476 at ff -40 C gives VPA = floor_10mV(0.3551 V) = 0.35 V, 10 mV under Step 1's first choice
+from the ideal 3.56. The final network's peak at pa_scale 1.1 is 3.6460 x 0.385 V = 1.404 V, under the
+1.425 V limit (`make step2` at commit 997c2d8). With 157 fF of drain wiring (commit c19a400) k_pk was
+3.6545 and the final peak 1.407 V. With the device table taken to the rating (section 1), k_pk fell by 0.0377 from the 3.6922
 of commit 722557f and the final peak from 1.420 V to 1.407 V. VPA stays at 0.35 V.
 
 The ff corners peak higher because their capacitors are 10% smaller. In the final network's k_pk runs of

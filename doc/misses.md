@@ -8,7 +8,7 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | The band stand-in at the 3 ps step took 50.7 s in one run, 0.7 s over the 50 s cap of a band run (36.0 s in the run at commit d63013c; timings vary by up to 30% with the machine's load). The real band bench must be lighter than the stand-in or keep within the cap by its own measure. | doc/ci-budget.md; tests/cases/standin | the switch-cell issue |
 | One ngspice run of Step 2 has no bound of its own. With an off resistance of 1 Gohm a run stalled at a time step of 1e-23 s and ran for minutes; the deck now uses 1 Mohm and Gear, and 240 random networks ran clean, but a network that stalls would hold Step 2 up, because limits here are counts and ngspice offers no count of time steps. | tcl/alclass/step2.sp | the Step 2 issue |
 | Step 2's objective holds the turn-on voltage and slope only, not the output power. Cp is held at Step 1's value, because with it free the search ended anywhere on a family of networks (2.34 to 2.67 dBm, Cp 0 to 0.57 pF in tests/cases/step2_trials), so the power follows from Step 1's impedance transformation; the committed network gives 2.96 dBm at 0.35 V with the ideal switch. | design/step2.txt | the Step 2 issue |
-| The drain wiring (157 fF) is a figure in the size record, taken from the extraction at commit d0026d6. It does not follow a change of the layout, and it is not scaled with the capacitor corner in the k_pk runs. | design/classe_lv.design | the Step 2 issue |
+| The drain wiring (183 fF) is a figure in the size record, taken from the switch cell's extraction with Step 3's Csh (the layout of commit 4e30e53). It does not follow a change of the layout, and it is not scaled with the capacitor corner in the k_pk runs. | design/classe_lv.design | the Step 2 issue |
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
 | Row duty fails on the cells' extracted netlists at 1 of 24 points (44.1% at tt, 1.08 V, -10 dBm), against 51.63 to 53.36% on the schematic, and ss 85 C, 1.08 V holds by 0.3 points at 0 dBm (45.3%). The input stages' nodes carry 9.3 to 18.6 fF of wiring. In the wiring study the first chain stops at ss 85 C, 1.08 V, -10 dBm with 3 fF on each node, and the chains that hold 10 fF or more draw 1.4 mW or more at ff 85 C, 1.32 V. | signoff/pending (classe_lv:spec:duty); doc/driver.md, section 3; tests/cases/driver_study/wiring.txt | the driver issue |
 | The driver's VDD power at ff 85 C and 1.32 V is 1.04 mW against 1.15 mW out, over the budget of half the output power (0.57 mW); inv0's mirror, whose rppd reference rises with VDD, the standing current of inv2 and inv3 and the bias follower take most of it. | doc/driver.md, section 4 | the driver issue |
@@ -17,7 +17,12 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | With Rpg folded like Rfb and Rfb1, Magic wrote one of the nine EXTBlock boxes of the MASKHINTS property into the GDS, and LVS found one rppd of six; with Rpg whole all eight are written. The cause was not found, so a later fold or resistor may lose its EXTBlock the same way (LVS would fail). | layout/driver.tcl (drv_res_fold) | the driver issue |
 | With inv0's PMOS current from the mirror, a 0 dBm carrier takes IN0 to 1.453 V from VDD on the schematic (ff 85 C, 1.32 V), 47 mV inside row input_vgs (1.5 V), which the pa bench will judge after extraction. | doc/driver.md, section 3; tests/cases/driver_study/results.txt (ff_hot_132_0) | the driver issue |
 | The whole run's table passes 45 minutes on 2 cores once the pa and band benches run on signoff's extraction (a drive run takes 52 s on one core); the project's own extracted netlist with merged fingers, which the plan names for this case, is not built. | doc/ci-budget.md | the driver issue |
-| The idle, off and drive benches hold Cb and Cp as ideal capacitors (the pa bench has them as cap_cmim in classe_lv), and the drain wiring of the record (157 fF) was measured with the old 8.9 um Csh, not the 24.85 um one that Step 3 chose. | benches/idle.sp, off.sp, drive.sp; design/classe_lv.design | the driver issue |
+| `alclass chain`'s own drive deck still holds Cb and Cp as ideal capacitors; the signoff benches have them as cap_cmim. | tcl/alclass/drive.sp | the benches' issue |
+| Step 2 now counts 183 fF of drain wiring (157 fF before), which moved its Csh from 0.656 to 0.630 pF and its k_pk from 3.6537 to 3.6460, with VPA unchanged at 0.35 V. Step 3's records (design/size.txt, Csh 24.85 um, L_s 6.873 nH, VPA 0.41 V) were tuned from the Step 2 record before the change and were not run again. | design/step2.txt; design/size.txt | the benches' issue |
+| Row settled_turn_on fails at the crossing ss -40 C (wcs), VDD 1.08 V, VPA x 0.9: the turn-on of cycles 21 to 30 differs from that of cycles 31 to 40 by 3.861 points against 1 (turn-on 6.74% in the last window). The crossing is not a corner of the lock, so signoff does not judge it. | doc/crossings.md (`make crossings`) | the benches' issue |
+| The quiet row holds on the schematic (at most 5.72 mV) because the lost carrier kicks the gate tank's mode by a few mV, not because the mode is damped: at the quiet bias the gate tank rings at 2.27 GHz with a Q of about 45, which decays only 16.9 dB (a factor of 7) over the 30 periods before the window. A stronger kick would pass the row's 20 mV. | doc/checks.md, section 11; `signoff sim ... modes` | the benches' issue |
+| The crossings of signoff/classe_lv_crossings.toml are tied to design/spec.tcl's crossings (whose thresholds the device table holds) by name only: a crossing that the configuration names and the targets do not fails in the post script, but a process, temperature or passive corner that differs between the two is not caught. | signoff/classe_lv_crossings.toml; design/spec.tcl | the benches' issue |
+| The modes bench has no row, so `signoff run` does not run it; tests/benches.test runs it through `signoff sim` at the quiet row's 12 points on the schematic and holds only that each prints a least damped mode. | tests/benches.test | the benches' issue |
 | Step 3's worst-point PAE margin is 2.7% (30.80% at ss 85 C, 1.08 V, VPA x 0.9), under the 10% that the plan asks before layout; the driver's VDD power (over its budget, doc/driver.md, section 4) is the lever, and the design is not changed yet. The five points also leave out ff 85 C, 1.32 V, VPA x 0.9. | design/size.txt; doc/method.md, section 8.5 | the Step 3 issue |
 | `make size` took 38.5 minutes on 6 cores against the plan's 8 minutes on 2 cores for Steps 0 to 3, so CI does not run it and design/size.txt has no [[rebuilt]] entry; test size-23 only holds the record equal to it. | doc/method.md, section 8.6; Makefile | the Step 3 issue |
 | `alclass size` with the width sweep picks 70 fingers by their PAE on Step 2's network, then tunes Rr down to 1.265 um; the 70 fingers fail PAE at ss 85 C, 1.08 V, VPA x 0.9 (29.68%) and the rounds stop at three with VPA still moving (0.40 to 0.41 V). The committed records keep the 50-finger design of the run before the sweep, so `make size` does not reproduce them. The objective leaves out PAE and the bias current that a shorter Rr costs. | doc/method.md, section 8.2 | the Step 3 issue |
