@@ -154,6 +154,12 @@ test driver-20 {a duty that is no number fails, naming its point} -body {
     ::alclass::driver::duty_misses {a 50 b nan} 45 55
 } -returnCodes error -result {driver: duty 'nan' at b is not a number}
 
+test driver-20b {an absent duty (a gate that does not switch) is a miss, and a chain with one is not picked} -body {
+    list [::alclass::driver::duty_misses {a 50 b absent} 45 55] \
+        [catch {::alclass::driver::pick {small {p1 absent p2 50}} 45 55} msg] $msg
+} -result {{b absent} 1 {driver: no chain holds the duty
+small: 1 points outside 45 to 55%, first p1 at no duty (the gate does not switch)}}
+
 test driver-21 {candidates in both orders: the first that holds every point is picked} -body {
     set good {p1 50 p2 52}
     set bad {p1 50 p2 44.9}

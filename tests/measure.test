@@ -292,6 +292,32 @@ foreach {row bound value} $limits {
     } -match tight -result [list $x 1]
 }
 
+# ---- a gate that does not switch ------------------------------------------------------------
+# The threshold is 0.48 V, and a duty needs the gate 0.1 V past it both ways in every cycle.
+test measure-56 {a gate resting at 0.42 to 0.55 V against a 0.48 V threshold: no duty, with its reason} -body {
+    set r [figures [::waves::gate_band $dir resting.dat 0.42 0.55] {duty_pct} vth 0.48]
+    list [dict keys [dict get $r values]] [dict get $r notes]
+} -match glob -result {{} {{duty_pct: the gate does not pass the threshold 0.48 V by 0.1 V both ways in cycle 31 (0.42 to 0.55 V)*}}}
+
+test measure-57 {0.11 V past the threshold both ways reads a duty: above 0.48 V from sample 9 to 19 of 20, 50 %} -body {
+    values [::waves::gate_band $dir pass_011.dat 0.37 0.59] {duty_pct} vth 0.48
+} -match tight -result {50}
+
+test measure-58 {0.09 V under the threshold at the low side, then at the high side: no duty either way} -body {
+    list [values [::waves::gate_band $dir low_009.dat 0.39 0.59] {duty_pct} vth 0.48] \
+        [values [::waves::gate_band $dir high_009.dat 0.37 0.57] {duty_pct} vth 0.48]
+} -result {none none}
+
+test measure-59 {cycle 35 of ten swings 0.37 to 0.57 V, the others 0.37 to 0.59 V: no duty, naming cycle 35} -body {
+    set r [figures [::waves::gate_band $dir one_short.dat 0.37 0.59 35 0.37 0.57] {duty_pct} vth 0.48]
+    list [dict keys [dict get $r values]] [regexp {in cycle 35 \(0.37 to 0.57 V\)} [dict get $r notes]]
+} -result {{} 1}
+
+test measure-60 {duty from a file without a gate column, and from a missing file, fails} -body {
+    list [catch {figures [file join $dir sine.dat] {duty_pct}} one] $one \
+        [catch {figures [file join $dir no_gate.dat] {duty_pct}} two] $two
+} -match glob -result {1 {measure: */sine.dat: no column v(g) *} 1 {measure: */no_gate.dat: cannot read the file}}
+
 # ---- stability of the tuned gate and drain -------------------------------------------------
 test measure-40 {a steady 1 V sine at the drain: lock 0 %, under 0.1 %} -body {
     set path [::waves::drain_peaks $dir steady_drain.dat {::waves::steady 1.0}]
@@ -395,15 +421,15 @@ test measure-55 {a sweep without its column, one whose first column is not frequ
 } -match glob -result {1 {measure: */tank.dat: no column z_gate *} 1 {measure: */sine.dat: the first column is not frequency *} 1 {measure: a mode's Q must be positive, not 0}}
 
 # ---- a switch that never turns on --------------------------------------------------------
-test measure-27 {gate up to 0.3 V under vth 0.4774 V: von 100 % with a note, no slope and no settle_von_pct, the other figures as by hand} -body {
+test measure-27 {gate up to 0.3 V under vth 0.4774 V: von 100 % with a note, no slope, no settle_von_pct and no duty, the other figures as by hand} -body {
     set result [figures [::waves::pa $dir dead.dat 0.3] \
         {pout_dbm drain_eff_pct pae_pct vpk_v von_pct slope_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc duty_pct}]
     set found [dict get $result values]
-    list [dict keys $found] [lmap name {von_pct pout_dbm drain_eff_pct pae_pct vpk_v vgs_in_v vgox_v h2_dbc duty_pct} {
+    list [dict keys $found] [lmap name {von_pct pout_dbm drain_eff_pct pae_pct vpk_v vgs_in_v vgox_v h2_dbc} {
         format %.6g [dict get $found $name]
     }] [lsort -unique [lmap note [dict get $result notes] {lindex [split $note :] 0}]] \
         [string match "*no turn-on in cycles 31 to 40*" [dict get $result notes]]
-} -result {{pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db vgs_in_v vgox_v h2_dbc duty_pct} {100 10 50 34.6154 1 1.2 1 -20 0} {settle_von_pct slope_pct von_pct} 1}
+} -result {{pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db vgs_in_v vgox_v h2_dbc} {100 10 50 34.6154 1 1.2 1 -20} {duty_pct settle_von_pct slope_pct von_pct} 1}
 
 test measure-27b {turn-ons only from cycle 31: settle_von_pct is left out with a note, not read as 100 points} -body {
     ::waves::switch_file $dir late_gate.dat {apply {{cycle} {

@@ -74,6 +74,10 @@ test size-8 {duty 46.9 and 53.1% are each just outside 47 to 53%, 47 and 53% are
         e {duty_pct 40}}
 } -match near -result [list a/duty_pct [expr {0.1 / 47}] b/duty_pct [expr {0.1 / 53}] e/duty_pct [expr {7.0 / 47}]]
 
+test size-8b {a drive point without a duty (a gate that does not switch) scores 1, above 0.1% (0.9979) and 99.9% (0.8849)} -body {
+    ::alclass::size::violations $spec {a {duty_pct absent} b {duty_pct 0.1} c {duty_pct 99.9}}
+} -match near -result [list a/duty_pct 1.0 b/duty_pct [expr {46.9 / 47}] c/duty_pct [expr {46.9 / 53}]]
+
 test size-9 {the peak just over 1.425 V and vgox just over 1.5675 V are violations, on the bound not} -body {
     ::alclass::size::violations $spec {peak_ff_hot {vpk_v 1.4251 vgox_v 1.5675}
         peak_ff_cold {vpk_v 1.425 vgox_v 1.5676}}

@@ -317,9 +317,14 @@ proc ::alclass::driver::chain {table rec c_gate scale} {
 }
 
 # The points of a list of {point duty ...} whose duty lies outside lo to hi, each as {point duty}.
+# A duty that is absent (a gate that does not switch) is a miss.
 proc ::alclass::driver::duty_misses {results lo hi} {
     set out {}
     foreach {point duty} $results {
+        if {$duty eq "absent"} {
+            lappend out $point $duty
+            continue
+        }
         if {![::alclass::record::number $duty]} {
             error "driver: duty '$duty' at $point is not a number"
         }
@@ -342,7 +347,9 @@ proc ::alclass::driver::pick {candidates lo hi} {
         if {![llength $misses]} {
             return $label
         }
-        lappend why "$label: [expr {[llength $misses] / 2}] points outside $lo to $hi%, first [lindex $misses 0] at [lindex $misses 1]%"
+        set first [lindex $misses 1]
+        set first [expr {$first eq "absent" ? "no duty (the gate does not switch)" : "$first%"}]
+        lappend why "$label: [expr {[llength $misses] / 2}] points outside $lo to $hi%, first [lindex $misses 0] at $first"
     }
     error "driver: no chain holds the duty\n[join $why \n]"
 }
@@ -448,7 +455,11 @@ proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_f
             set r [::alclass::measure::figures $path [dict create f0 $f0 \
                 vth [::alclass::device::only $table $corner vth] figures {duty_pct}]]
             set name "$corner [dict get $point vdd] V [dict get $point pin_dbm] dBm"
-            lappend results $name [format %.4g [dict get $r values duty_pct]]
+            if {[dict exists $r values duty_pct]} {
+                lappend results $name [format %.4g [dict get $r values duty_pct]]
+            } else {
+                lappend results $name absent
+            }
             if {[dict get $point vdd] == [format %.3f [::alclass::spec::vdd_max $spec]] &&
                     [dict get $point pin_dbm] == -10} {
                 set data [::alclass::measure::read $path]
@@ -458,11 +469,13 @@ proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_f
                     [expr {1e3 * [::alclass::measure::pout_w $data {out v(out)} $f0 [::alclass::spec::get $spec rl_ohm] 31 40]}]
             }
         }
-        set duties [dict values $results]
+        set duties [lsearch -all -inline -not -exact [dict values $results] absent]
+        set span [expr {[llength $duties] ? [format "%.4g to %.4g%%" [tcl::mathfunc::min {*}$duties] \
+            [tcl::mathfunc::max {*}$duties]] : "none read"}]
         set misses [duty_misses $results $lo $hi]
-        lappend lines [format "scale %s: %s; duty %.4g to %.4g%%; %d of %d points outside %s to %s%%" $scale \
-            [join [lmap {key value} $keys {string cat "$key=$value"}] " "] \
-            [tcl::mathfunc::min {*}$duties] [tcl::mathfunc::max {*}$duties] \
+        lappend lines [format "scale %s: %s; duty %s, absent at %d; %d of %d points outside %s to %s%%" $scale \
+            [join [lmap {key value} $keys {string cat "$key=$value"}] " "] $span \
+            [expr {[llength [dict values $results]] - [llength $duties]}] \
             [expr {[llength $misses] / 2}] [llength $points] $lo $hi]
         foreach {corner mw pout} $power {
             lassign [power_budget $mw $pout] budget over

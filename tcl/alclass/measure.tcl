@@ -24,6 +24,9 @@ namespace eval ::alclass::measure {
     # A per-cycle figure needs this many samples in every cycle of its window.
     variable min_samples      8
 
+    # A duty is read only where the gate passes the threshold by this much both ways in every cycle.
+    variable duty_swing       0.1
+
     # ---- roles of the columns and their default names ------------------------------------------
     variable default_columns {
         drain   v(drain)
@@ -501,6 +504,25 @@ proc ::alclass::measure::duty {data columns f0 vth first last} {
     return [expr {100.0 * $high / ($t1 - $t0)}]
 }
 
+# Why no duty can be read over cycles first to last: the first cycle in which the gate does not
+# pass vth by duty_swing both ways, or {} where every cycle does. A gate resting near its threshold
+# would otherwise read as a duty.
+proc ::alclass::measure::duty_short {data columns f0 vth first last} {
+    variable duty_swing
+    lassign [window_in $data $f0 $first $last] t0 t1
+    set extremes [cycle_extremes $data [dict get $columns gate] $f0 $t0 [expr {$last - $first + 1}]]
+    set cycle $first
+    foreach pair $extremes {
+        lassign $pair low high
+        if {$low > $vth - $duty_swing || $high < $vth + $duty_swing} {
+            return [format "the gate does not pass the threshold %.4g V by %g V both ways in cycle %d\
+(%.4g to %.4g V), so it does not switch and no duty is read" $vth $duty_swing $cycle $low $high]
+        }
+        incr cycle
+    }
+    return {}
+}
+
 # ---- all figures of one file ------------------------------------------------------------------
 # Figures asked for, from one wrdata file, as a dict: values (name -> value) and notes (lines).
 #   opts: f0 (Hz), rl (ohm), vth (V), pin_dbm, figures (names), columns (role -> column name)
@@ -656,7 +678,14 @@ proc ::alclass::measure::figures {path opts} {
                 dict set values $name [expr {$e * 1e12}]
             }
             duty_pct {
-                dict set values $name [duty $data $columns [{*}$get f0] [{*}$get vth] $l0 $l1]
+                set f0 [{*}$get f0]
+                set vth [{*}$get vth]
+                set short [duty_short $data $columns $f0 $vth $l0 $l1]
+                if {$short ne ""} {
+                    lappend notes "duty_pct: $short"
+                    continue
+                }
+                dict set values $name [duty $data $columns $f0 $vth $l0 $l1]
             }
             lock_pct {
                 # the spread of the drain's per-cycle peaks in percent of their mean

@@ -166,12 +166,19 @@ proc ::alclass::size::run_pa {kit root base spec table files points figures} {
             rl [::alclass::spec::get $spec rl_ohm] pin_dbm [dict get $point pin_dbm] \
             vth [::alclass::device::only $table [dict get $point corner] vth] \
             columns {input v(xpa.xdrv.in0)} figures $figures]]
+        set values [dict get $r values]
         foreach figure $figures {
-            if {![dict exists $r values $figure]} {
-                error "size: $path: no $figure ([join [dict get $r notes] {; }])"
+            if {[dict exists $values $figure]} {
+                continue
             }
+            # A gate that does not switch gives no duty; the constraint scores it and the search goes on.
+            if {$figure eq "duty_pct"} {
+                dict set values $figure absent
+                continue
+            }
+            error "size: $path: no $figure ([join [dict get $r notes] {; }])"
         }
-        dict set out [dict get $point name] [dict get $r values]
+        dict set out [dict get $point name] $values
     }
     return $out
 }
@@ -243,6 +250,14 @@ proc ::alclass::size::constraint_points {spec} {
     return $out
 }
 
+# A duty as the record prints it: four digits, or absent.
+proc ::alclass::size::duty_text {duty} {
+    if {$duty eq "absent"} {
+        return absent
+    }
+    return [format %.4g $duty]
+}
+
 # The constraints' relative excesses, {label excess ...} with every excess above 0: duty outside
 # the window at the tuning points, and the peak and gate oxide over 0.95 of their ratings at the
 # constraint points.
@@ -265,7 +280,10 @@ proc ::alclass::size::violations {spec results} {
             continue
         }
         set duty [dict get $values duty_pct]
-        if {$duty < $lo} {
+        if {$duty eq "absent"} {
+            # a gate that does not switch: the largest excess any duty can have, that of 0%
+            lappend out $point/duty_pct [expr {max(double($lo) / $lo, (100.0 - $hi) / $hi)}]
+        } elseif {$duty < $lo} {
             lappend out $point/duty_pct [expr {(double($lo) - $duty) / $lo}]
         } elseif {$duty > $hi} {
             lappend out $point/duty_pct [expr {(double($duty) - $hi) / $hi}]
@@ -694,7 +712,7 @@ proc ::alclass::size::report {s sources} {
             }
             lappend lines [format "round%d_%s_von_before_pct = %.4g" $k $point [dict get $before $point von_pct]] \
                 [format "round%d_%s_von_after_pct = %.4g" $k $point [dict get $v von_pct]] \
-                [format "round%d_%s_duty_pct = %.4g" $k $point [dict get $v duty_pct]]
+                [format "round%d_%s_duty_pct = %s" $k $point [duty_text [dict get $v duty_pct]]]
         }
         lappend lines "# the drain supply from the peak points: k_pk at [dict get $supply k_pk_at], k_ox at\
 [dict get $supply k_ox_at]; [dict get $supply binds] binds" \

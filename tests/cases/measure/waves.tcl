@@ -551,3 +551,19 @@ proc ::waves::tanks {dir name column tanks {start 1e9} {stop 6e9} {step 1e6}} {
     }
     write [file join $dir $name] [dict create frequency $freq $column $mag]
 }
+
+# ---- a gate between two levels ----------------------------------------------------------------
+# Low until sample 8, high from 10 to 18, straight between; from cycle 1 to 40. In cycle `odd` the
+# levels are odd_low and odd_high instead.
+proc ::waves::gate_band {dir name low high {odd 0} {odd_low {}} {odd_high {}}} {
+    write [file join $dir $name] [dict create \
+        time  [times] \
+        v(g)  [trace [list apply {{low high odd odd_low odd_high cycle} {
+            if {$cycle < 1 || $cycle > 40} { return [list 0 $low 20 $low] }
+            if {$cycle == $odd} {
+                set low $odd_low
+                set high $odd_high
+            }
+            list 0 $low 8 $low 10 $high 18 $high 20 $low
+        }} $low $high $odd $odd_low $odd_high]]]
+}
