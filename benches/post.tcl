@@ -49,7 +49,8 @@ proc ::post::env {name} {
 }
 
 # Every mode of the drain's and the gate's impedance at the quiet bias, then the least damped of
-# them and its decay over the periods that the quiet bench waits before it measures.
+# them, the one whose envelope decays slowest (least f/Q), and its decay over the periods that the
+# quiet bench waits before it measures.
 proc ::post::modes_lines {dir f0} {
     set lines {}
     set notes {}
@@ -63,7 +64,7 @@ proc ::post::modes_lines {dir f0} {
             incr k
             lappend lines [format "mode_%s_%d_ghz = %.6g" $node $k [expr {$f * 1e-9}]]
             lappend lines [format "mode_%s_%d_q = %.6g" $node $k $q]
-            if {![llength $least] || $q > [lindex $least 1]} {
+            if {![llength $least] || $f / $q < [lindex $least 0] / [lindex $least 1]} {
                 set least [list $f $q]
             }
         }

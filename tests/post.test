@@ -125,6 +125,25 @@ test post-15 {modes: the least damped of unequal Qs in both orders, Q 44 at 2.27
     set out
 } -result {0 9 {2.27 44 -17.2} 0 9 {2.27 44 -17.2}}
 
+# The slowest decay is the least f/Q: 2.0 GHz at Q 38 (52.6 MHz) against 2.6 GHz at Q 44 (59.1 MHz),
+# with the larger Q in the drain and then in the gate. Over 30 periods it decays
+# 20 log10(e) pi 30 (2.0 / 2.45) / 38 = -17.5859 dB.
+test post-15b {modes: the least damped is the slowest decay, 2.0 GHz at Q 38 before 2.6 GHz at Q 44, in both orders} -body {
+    set out {}
+    foreach {name drain gate} {one {2.6e9 44 400} {2.0e9 38 4000} two {2.0e9 38 400} {2.6e9 44 4000}} {
+        set folder [file join $dir modes_decay_$name]
+        file mkdir $folder
+        ::waves::tanks $folder modes_drain.dat z_drain [list $drain]
+        ::waves::tanks $folder modes_gate.dat z_gate [list $gate]
+        lassign [post modes [list SIGNOFF_DIR $folder SIGNOFF_CORNER tt]] status text
+        set lines [printed $text]
+        lappend out $status [lmap key {least_damped_ghz least_damped_q least_damped_decay_db} {
+            format %.4g [dict get $lines $key]
+        }]
+    }
+    set out
+} -result {0 {2 38 -17.59} 0 {2 38 -17.59}}
+
 test post-16 {modes: a folder without modes_gate.dat fails, naming it} -body {
     file mkdir [file join $dir modes_half]
     ::waves::tanks [file join $dir modes_half] modes_drain.dat z_drain {{2.27e9 40 400}}

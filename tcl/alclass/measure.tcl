@@ -11,9 +11,8 @@ namespace eval ::alclass::measure {
     variable carrier_cycles   40
     variable after_periods    4
 
-    # ---- quiet bench timeline: the carrier runs a few cycles, then stops with EN high ------------
+    # ---- quiet bench: carrier cycles before it stops with EN high ------------------------------
     variable quiet_cycles     5
-    variable quiet_after      40
 
     # ---- measured windows, in carrier cycles -------------------------------------------------
     variable window_last      {31 40}
