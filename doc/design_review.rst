@@ -375,6 +375,43 @@ message).
        schematic; on the cells' extracted netlists in signoff at most 1.658 uA and -73.4 dBm (doc/driver.md,
        section 2).
      - answered for the driver and switch cells; the whole block's layout follows (plan item 6)
+   * - G4
+     - Row duty read a gate that does not switch: on the extracted driver at ss_hot, 1.08 V, -10 dBm, G
+       moved from 0.42 to 0.55 V and read 60.7%, and with Rr at 50 um 45.9%, a pass.
+     - medium
+     - A duty is given only where G passes the corner's threshold by at least 0.1 V both ways in every
+       cycle of 31 to 40; otherwise the bench prints none, with its reason, and the row fails.
+     - tests/measure.test, measure-56 to measure-60: a gate resting at 0.42 to 0.55 V against 0.48 V gives
+       no duty with its reason; 0.11 V past the threshold both ways gives 50%, and 0.09 V short on either
+       side gives none; one cycle of ten 0.09 V short gives none and names the cycle; a file without a
+       gate column or a missing file fails. In signoff's drive bench on the extracted cells the point
+       ss_hot, 1.08 V, -10 dBm now prints no duty (G 0.493 to 0.538 V against 0.4814 V,
+       `make -C tests/cases/bench_times`, 2026-12-23).
+     - answered for the measurement; row duty open after extraction (pending row classe_lv:spec:duty)
+   * - H4
+     - With duty withheld for a gate that does not switch and a missing figure an error of the tool's
+       runs, the first evaluation at ss_hot, 1.08 V on the extracted driver would stop Step 3.
+     - medium
+     - A figure that the waveform does not define is reported absent with its reason; the tool's searches
+       score an absent duty as the largest violation and go on; only a failed simulation, an unreadable
+       file or an unparsed line is an error.
+     - tests/size.test, size-8b: an absent duty scores 1, above a duty of 0.1% (0.9979) and 99.9% (0.8849);
+       tests/driver.test, driver-20b: `alclass chain` counts an absent duty as a miss and names it.
+       Step 3's other figures still stop it when absent (Step 3 at every point, issue 26).
+     - answered for the duty; open for Step 3's other figures
+   * - G6
+     - The driver's 1.21 mW at ff_hot, 1.32 V, VPA x 0.9 holds 0.36 mW in the bias group, because GL
+       carries 0.4 V of ripple through a 1 pF Cb that the follower rectifies; that rectified current is
+       also what damps the gate tank.
+     - high
+     - GL is decoupled well enough that the follower does not rectify, the tank is damped by the rppd Rd,
+       the follower and replica are sized for GL's settling, and inv0's reference is flat over VDD.
+     - Studied, not built: doc/driver.md, section 7 (tests/cases/driver_study/gl_study.tcl). A 9.6 pF Cb
+       cuts the driver to 0.992 mW and raises PAE at that point from 28.14 to 31.10%, but GL then settles
+       too slowly, the start's gate oxide reaches 1.79 V and a lost carrier leaves 94 mV of ringing. A
+       candidate that starts GL by a shared charge, with Rd of about 4.1 kohm, holds the gate oxide at
+       1.483 V, settled turn-on and the quiet row on the schematic, at 1.035 mW and 30.30% PAE.
+     - open
    * - F3, F4, F5
      - Scratch drivers met every row before extraction with almost no PAE margin (30.69, 31.49 and
        35.25% at ff 85 C, 1.32 V, VPA x 0.9), their chains drawing 1.08, 0.87 and 0.54 mW; a chain of

@@ -4,9 +4,9 @@
 # make -C tests/cases/driver_study writes build/driver_study/results.txt (the committed driver at
 # every corner), build/driver_study/startup.txt (its start-up cycle by cycle),
 # build/driver_power/power.txt (its VDD power by stage and the gate tank's loss) and
-# build/driver_gain.txt (the input stages' gain at ss 85 C, 1.08 V) and build/driver_wiring.txt (the
-# chain's start against wiring, by size and input stage) at the top of the checkout and prints them;
-# about five minutes on 8 cores.
+# build/driver_gain.txt (the input stages' gain at ss 85 C, 1.08 V), build/driver_wiring.txt (the
+# chain's start against wiring, by size and input stage) and build/driver_gl.txt (GL's decoupling,
+# damping and start) at the top of the checkout and prints them; about ten minutes on 8 cores.
 
 HERE  := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 TOP   := $(abspath $(HERE)/../../..)
@@ -26,6 +26,8 @@ all:
 	@cat $(TOP)/build/driver_gain.txt
 	tclsh $(HERE)/wiring.tcl > $(TOP)/build/driver_wiring.txt.tmp && mv $(TOP)/build/driver_wiring.txt.tmp $(TOP)/build/driver_wiring.txt
 	@cat $(TOP)/build/driver_wiring.txt
+	tclsh $(HERE)/gl_study.tcl > $(TOP)/build/driver_gl.txt.tmp && mv $(TOP)/build/driver_gl.txt.tmp $(TOP)/build/driver_gl.txt
+	@cat $(TOP)/build/driver_gl.txt
 
 clean:
-	rm -rf $(BUILD) $(TOP)/build/driver_power $(TOP)/build/driver_wiring
+	rm -rf $(BUILD) $(TOP)/build/driver_power $(TOP)/build/driver_wiring $(TOP)/build/driver_gl

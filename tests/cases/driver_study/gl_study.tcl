@@ -30,6 +30,22 @@ set points {
     ss108   ss_hot   1.08  0.9  -10  1
     ss132   ss_hot   1.32  0.9  -10  1
     tt120   tt       1.2   1.0  -10  1
+    qtt     tt       1.32  1.1    0  0
+    qff     ff_hot   1.32  1.1    0  0
+    qfc     ff_cold  1.32  1.1    0  0
+    qss     ss_hot   1.32  1.1    0  0
+}
+
+# ---- a candidate: GL's start from a charge-shared kick --------------------------------------------
+# Not in the driver: the study adds Cr, precharged to VDD by Mrp while EN is low and shared onto GL
+# by Mrn when EN rises, so that GL starts near its bias and the follower only trims it. Cr's side and
+# Mrn's fingers are the label's; Mrp has two.
+proc kick {text side fingers} {
+    set devices [join [list \
+        "XMrp RK EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=2" \
+        "XMrn RK EN GL VSS sg13_lv_nmos w=[expr {0.5 * $fingers}]u l=0.13u ng=$fingers" \
+        "XCr RK VSS cap_cmim w=${side}u l=${side}u"] \n]
+    return [string map [list ".ends classe_lv_drv" "$devices\n.ends classe_lv_drv"] $text]
 }
 
 # ---- driver supply groups: devices whose VDD terminal gets a 0 V source of its own -------------
@@ -66,7 +82,7 @@ proc split_supply {text groups} {
 # Runs the pa bench for a variant of the record at the named points; returns name -> figures,
 # with the VDD power, GL's largest swing in a cycle of 31 to 40, GL's mean in every carrier cycle
 # and the VDD power of each group.
-proc variant {label overrides wanted} {
+proc variant {label overrides wanted {kick {}}} {
     global root base spec table record step2 corners points groups f0
     set rec [dict merge $record $overrides]
     set text [::alclass::driver::params_text $step2 [file join $root design step2.txt] $table $rec $f0]
@@ -77,6 +93,9 @@ proc variant {label overrides wanted} {
     set f [open $drv]
     set split [split_supply [read $f] $groups]
     close $f
+    if {[llength $kick]} {
+        set split [kick $split {*}$kick]
+    }
     set f [open $drv w]
     puts -nonewline $f $split
     close $f
@@ -91,6 +110,18 @@ proc variant {label overrides wanted} {
         set point [dict create name $name corner $corner process $process res $res cap $cap temp $temp \
             vdd $vdd pa_scale $scale pin_dbm $pin feed_rdc_frac $rdc]
         set deck [::alclass::size::pa_deck $root $point $params $netlists]
+        if {[string match q* $name]} {
+            # the quiet bench after the same header
+            set f [open [file join $root benches quiet.sp]]
+            set bench [read $f]
+            close $f
+            set lines [split $deck \n]
+            set last [lindex [lsearch -all -glob $lines {.include *}] end]
+            set deck "[join [lrange $lines 0 $last] \n]\n[join [lrange [split $bench \n] 1 end] \n]"
+            lappend runs [dict create name $name deck $deck names {}]
+            lappend chosen $point
+            continue
+        }
         regsub {linearize ([^\n]*)} $deck "linearize \\1 $probes" deck
         regsub {wrdata pa.dat ([^\n]*)} $deck "wrdata pa.dat \\1 $probes" deck
         lappend runs [dict create name $name deck $deck names {}]
@@ -100,6 +131,12 @@ proc variant {label overrides wanted} {
     set out {}
     foreach point $chosen {
         set name [dict get $point name]
+        if {[string match q* $name]} {
+            set r [::alclass::measure::figures [file join $folder runs $name quiet.dat] \
+                [dict create f0 $f0 figures {vd_pp_mv}]]
+            dict set out $name [dict get $r values]
+            continue
+        }
         set path [file join $folder runs $name pa.dat]
         set r [::alclass::measure::figures $path [dict create f0 $f0 rl 50 pin_dbm [dict get $point pin_dbm] \
             vth [::alclass::device::only $table [dict get $point corner] vth] columns {input v(xpa.xdrv.in0)} \
@@ -135,6 +172,9 @@ proc variant {label overrides wanted} {
 
 # One line of figures of a run.
 proc line {label name v} {
+    if {[string match q* $name]} {
+        return [format "%-14s %-7s vd_pp_mv=%.4g" $label $name [dict get $v vd_pp_mv]]
+    }
     set text [format "%-14s %-7s pvdd=%.3f gl_pp=%.0f" $label $name [dict get $v pvdd_mw] [dict get $v gl_pp_mv]]
     foreach key {pout_dbm pae_pct von_pct vgox_v settle_db settle_von_pct duty_pct} {
         append text [expr {[dict exists $v $key] ? [format " %s=%.4g" $key [dict get $v $key]] : " $key=none"}]
@@ -191,3 +231,34 @@ foreach label {cb26 cb80 cb80_ratio8} {
         puts [format "%-14s %-7s %s" $label $name [dict get $results $label $name gl_by_cycle]]
     }
 }
+
+# ---- 5. the kick, with Rd to damp the better grounded tank --------------------------------------
+puts "# candidate: Cr precharged to VDD and shared onto GL (kick side fingers), quiet points qtt, qff,"
+puts "# qfc and qss at 1.32 V, VPA x 1.1, 0 dBm for 5 cycles, feed DC-lossless"
+set quiet {qtt qff qfc qss}
+foreach {label overrides kick} {
+    cb26_quiet      {}                                             {}
+    cb80_quiet      {drv_cb_w_um 80 drv_cb_l_um 80}                {}
+    kick72_rd86     {drv_cb_w_um 72 drv_cb_l_um 72}                {50 80}
+    kick72_rd30     {drv_cb_w_um 72 drv_cb_l_um 72 drv_rd_l_um 30} {50 80}
+    kick72_rd15     {drv_cb_w_um 72 drv_cb_l_um 72 drv_rd_l_um 15} {50 80}
+    kick72_rd8      {drv_cb_w_um 72 drv_cb_l_um 72 drv_rd_l_um 8}  {50 80}
+} {
+    set names [expr {[string match *_quiet $label] ? $quiet : [concat $all $quiet]}]
+    dict set results $label [variant $label $overrides $names $kick]
+    dict for {name v} [dict get $results $label] {
+        puts [line $label $name $v]
+    }
+}
+puts "# VDD power by group in uW, the kick with Rd of 8 um"
+foreach name {ff132 ss132 ss108 tt120} {
+    set v [dict get $results kick72_rd8 $name]
+    puts [format "%-14s %-7s %s" kick72_rd8 $name [join [lmap {group devices} $groups {
+        format "%s=%.0f" $group [dict get $v uw_$group]
+    }] " "]]
+}
+puts "# GL's mean in each carrier cycle 1 to 40 in V, the kick with Rd of 8 um"
+foreach name {ss108 ff132f} {
+    puts [format "%-14s %-7s %s" kick72_rd8 $name [dict get $results kick72_rd8 $name gl_by_cycle]]
+}
+

@@ -123,7 +123,8 @@ Six sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (
 stand-in timings), `make -C tests/cases/review2` (the second review's cases), `make -C
 tests/cases/step2_trials` (Step 2's recorded trials of its variables, about 20 minutes), `make -C
 tests/cases/driver_study` (the driver's points with the switch, its start-up cycle by cycle, its power by
-stage, its input stages' gain and its start against wiring, doc/driver.md), `make -C
+stage, its input stages' gain, its start against wiring and GL's decoupling and start, doc/driver.md),
+`make -C
 tests/cases/quiet_ring` (the quiet bench's ringing against the modes bench, doc/checks.md, section 11)
 and `make -C tests/cases/bench_times` (each bench's run time on the schematic and on the extracted cells,
 doc/ci-budget.md). Each writes its runs under build/.
@@ -167,7 +168,7 @@ high, and 40 more periods follow. The figures the post script prints are listed 
 | pa | pout_dbm, drain_eff_pct, pae_pct, vpk_v, von_pct, settle_db, settle_von_pct, vgs_in_v, vgox_v, h2_dbc, lock_pct, and ivpa_ma (the drain supply's mean current over cycles 31 to 40, no row) |
 | band | pout_dbm at each frequency and pout_span_db |
 | quiet | vd_pp_mv over periods 31 to 40 after the carrier stops |
-| modes | each mode of the drain's and the gate's impedance (frequency and Q, from the half-power width), and the least damped one with its decay over 30 periods (no row; `signoff sim` runs it, and tests/benches.test at the quiet row's points) |
+| modes | each mode of the drain's and the gate's impedance (frequency and Q, from the half-power width), and the least damped one (least f/Q) with its decay over 30 periods (no row; `signoff sim` runs it, and tests/benches.test at the quiet row's points) |
 | drive | edge_ps, duty_pct, vgs_in_v, vgox_v |
 | idle | i_ua |
 | off | pout_dbm |

@@ -238,8 +238,9 @@ The quiet row's second check is an ac sweep at the quiet bias (benches/modes.sp:
 into 50 ohm, 1 A of ac current into the drain and then into the gate, 1 to 6 GHz in 1 MHz steps). Each
 peak of abs(Z) that falls under its 1/sqrt(2) on both sides is a mode, and its Q is its frequency over
 that half-power width (tcl/alclass/measure.tcl, `modes`; tests measure-50 to measure-55 hold it to
-tanks of known Q). The post script prints every mode and the least damped one, with its decay over the 30
-periods that the quiet bench waits before it measures (20 log10(e) pi 30 f / (f0 Q)).
+tanks of known Q). The post script prints every mode and the least damped one, the least f/Q, whose
+envelope decays slowest (tests post-15 and post-15b), with its decay over the 30 periods that the quiet
+bench waits before it measures (20 log10(e) pi 30 f / (f0 Q)).
 
 At tt, VDD 1.32 V, VPA x 1.1 and a DC-lossless feed, the modes bench finds a mode at 2.268 GHz of Q 44.7
 in the gate's impedance (4.9 kohm peak) and in the drain's (Q 44.4), and a drain mode of Q 1.6 at 3.93

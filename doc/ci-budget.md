@@ -81,7 +81,9 @@ the 3 ps step is what keeps CI within 60 minutes.
 
 `bash .ci/run` in a clean clone with shared/ beside it, CI=true, HOME unset, on 2 cores (`taskset -c 0,1`).
 The stage lines come from `make test` (whole seconds) and the check times from signoff. The first column
-is commit 4176a24 (Step 3's records, the pa bench and the classe_lv netlist, 2026-12-22; `alclass size`
+is commit 997c2d8 (the block's pa, band and quiet benches on its schematic beside the cells' idle, off
+and drive benches on their extraction, 2026-12-23; a timing helper ran ngspice on core 4 at the same
+time, and the run itself was pinned to cores 0 and 1). The next is commit 4176a24 (Step 3's records, the pa bench and the classe_lv netlist, 2026-12-22; `alclass size`
 ran on the other six cores at the same time), the next commit 216ab34 (the driver with the mirror-biased inv0 and its third layout, 2026-12-22), the next
 commit f968f1f (the driver cell with its layout and its idle, off and drive benches on the extracted
 cells, 2026-12-22), then commit 4eba4c5 (the repairs after Step 2, 2026-12-22); in these four the
@@ -89,21 +91,21 @@ other six cores ran Magic and ngspice jobs at the same time, so their times are 
 commits eb03de1 (Step 2, 2026-12-21), 2eb20a5 (layout tests through signoff), 9228673 (the Step 1
 issue) and de448c2 (the switch-cell issue, HOME an empty folder).
 
-| stage | commit 4176a24 | commit 216ab34 | commit f968f1f | commit 4eba4c5 | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
-|---|---|---|---|---|---|---|---|---|
-| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 55 s (273 tests) | 68 s (237 tests) | 126 s (229 tests) | 133 s (211 tests) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
-| characterise (Step 0, four corners) | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | - |
-| step1 | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | - |
-| step2 (evaluations, then eight k_pk runs) | 47 s | 67 s | 106 s (225) | 111 s (225) | 48 s (268) | - | - | - |
-| netlist | 1 s (three netlists) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
-| layout (Magic) | 1 s (two cells) | 3 s (two cells) | 3 s (two cells) | 2 s | 1 s | 0 s | 1 s | 2 s |
-| signoff run: drc | 8 s | 13 s | 19 s | 22 s | 8 s | 9 s | 8 s | 13 s |
-| signoff run: lvs | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 1 s |
-| signoff run: pex | 5 s | 7 s | 8 s | 13 s | 5 s | 5 s | 3 s | 6 s |
-| signoff run: faults (three layout faults) | 21 s | 19 s | 36 s | 40 s | 15 s | 14 s | 14 s | 23 s |
-| signoff run: spec (idle, off and drive benches on the extracted cells; none before) | 717 s | 761 s | 1052 s | - | - | - | - | - |
-| signoff run, whole | 738 s | 780 s | 1094 s | 63 s | 24 s | 24 s | 22 s | 37 s |
-| CI, whole | 844 s | 920 s | 1332 s | 312 s | 120 s | 71 s | 36 s | 46 s |
+| stage | commit 997c2d8 | commit 4176a24 | commit 216ab34 | commit f968f1f | commit 4eba4c5 | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
+|---|---|---|---|---|---|---|---|---|---|
+| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 60 s (305 tests) | 55 s (273 tests) | 68 s (237 tests) | 126 s (229 tests) | 133 s (211 tests) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
+| characterise (Step 0, four corners) | 0 s (and four crossings) | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | - |
+| step1 | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | - |
+| step2 (evaluations, then eight k_pk runs) | 40 s (227) | 47 s | 67 s | 106 s (225) | 111 s (225) | 48 s (268) | - | - | - |
+| netlist | 0 s | 1 s (three netlists) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| layout (Magic) | 2 s | 1 s (two cells) | 3 s (two cells) | 3 s (two cells) | 2 s | 1 s | 0 s | 1 s | 2 s |
+| signoff run: drc | 12 s | 8 s | 13 s | 19 s | 22 s | 8 s | 9 s | 8 s | 13 s |
+| signoff run: lvs | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 1 s |
+| signoff run: pex | 7 s | 5 s | 7 s | 8 s | 13 s | 5 s | 5 s | 3 s | 6 s |
+| signoff run: faults (three layout faults) | 17 s | 21 s | 19 s | 36 s | 40 s | 15 s | 14 s | 14 s | 23 s |
+| signoff run: spec (pa, band and quiet benches on the block's schematic from commit 997c2d8; idle, off and drive on the extracted cells; none before) | 969 s | 717 s | 761 s | 1052 s | - | - | - | - | - |
+| signoff run, whole | 986 s | 738 s | 780 s | 1094 s | 63 s | 24 s | 24 s | 22 s | 37 s |
+| CI, whole | 1088 s | 844 s | 920 s | 1332 s | 312 s | 120 s | 71 s | 36 s | 46 s |
 
 Step 2 runs its evaluations one after another, so it takes the same 48 s on 2 cores as on one; the
 plan's budget for sizing (steps 0 to 3) is 300 s. Its cap of 1,000 evaluations at about 0.2 s each
@@ -187,3 +189,59 @@ records. The medians are given below, with the range in parentheses.
 | after (commit 2eb20a5, 8 tests) | 33.3 (33.1 to 33.9) | 47.9 | 411 |
 
 The change costs about 29 s of CI's wall time on 2 cores.
+
+## The block's benches: schematic against the extracted cells
+
+Each bench was run three times at one point on the schematic cells and with the driver and switch
+cells replaced by their rc extraction from signoff (`make -C tests/cases/bench_times`, on the working
+tree committed as 997c2d8 with the duty change of commit 6ec87d4, 2026-12-23). Every run is one ngspice
+process pinned to core 4; the CI run of commit 997c2d8 held cores 0 and 1 at the same time. The block's
+own benches run classe_lv's netlist with the extracted cells inside it, a stand-in for the whole block's
+extraction, which does not exist yet. The table gives the median wall time with the range, the count
+of runs in one sign-off run, and the cap of the row "Per-run caps".
+
+| bench | point | runs | schematic s | extracted cells s | ratio | cap |
+|---|---|---|---|---|---|---|
+| pa | ff_hot, 1.32 V, VPA x 0.9 | 118 | 2.65 (2.64 to 2.66) | 38.8 (38.6 to 39.2) | 14.6 | 10 s |
+| band (5 transients) | ff_hot, 1.32 V, VPA x 0.9 | 36 | 12.8 (12.7 to 13.1) | 188.9 (188.3 to 189.1) | 14.8 | 50 s |
+| quiet | ff_hot, 1.32 V, VPA x 1.1, 0 dBm | 12 | 2.29 (2.28 to 2.30) | 32.1 (32.1 to 32.7) | 14.0 | 10 s |
+| modes (ac, no row) | ff_hot, 1.32 V, VPA x 1.1 | 0 (12 in tests/benches.test) | 0.32 (0.32 to 0.33) | 12.8 (12.8 to 13.2) | 40 | |
+| drive | ss_hot, 1.08 V, -10 dBm | 24 | 1.98 (1.98 to 2.03) | 30.1 (29.8 to 31.0) | 15.2 | 10 s |
+| idle (operating point) | ff_hot, 1.32 V, VPA x 1.1 | 12 | 0.18 (0.17 to 0.18) | 0.61 (0.61 to 0.62) | 3.4 | 10 s |
+| off | ss_hot, 1.08 V, 0 dBm | 12 | 1.97 (1.95 to 1.98) | 28.6 (28.6 to 28.7) | 14.5 | 10 s |
+
+On the schematic every bench keeps its cap, and the band bench uses a quarter of its own. On the
+extracted cells every transient bench is about 14 to 15 times slower and over its cap: the pa bench by
+3.9 times, the band bench by 3.8 times. The same runs give the figures below for the pa bench at that
+point, with the turn-on and PAE of the stand-in of design review G2.
+
+| figure | schematic | extracted cells |
+|---|---|---|
+| pout_dbm | -0.009 | -1.329 |
+| pae_pct | 28.14 | 21.26 |
+| von_pct | 2.99 | 17.95 |
+| pout_span_db (band) | 1.629 | 2.125 |
+| vd_pp_mv (quiet) | 1.42 | 0.15 |
+
+The whole run's spec stage was counted with these times, one core a run, for the lock's runs on the
+extracted cells.
+
+| stage | runs | one run, extracted cells | core-minutes |
+|---|---|---|---|
+| pa bench | 118 | 38.8 s | 76.3 |
+| band bench | 36 | 188.9 s | 113.3 |
+| quiet bench | 12 | 32.1 s | 6.4 |
+| drive bench | 24 | 30.1 s | 12.0 |
+| off bench | 12 | 28.6 s | 5.7 |
+| idle bench | 12 | 0.6 s | 0.1 |
+| **spec stage** | 214 | | **213.8** |
+
+With perfect packing that is 107 minutes on 2 cores for the spec stage alone, against CI's 60 minutes for
+the whole run; the serial stages (about 2 minutes at commit 997c2d8) and the faults come on top. The
+lock's runs therefore do not fit on signoff's extraction, as findings S2 and G5 expected. Today the
+block is not laid out, so the pa, band and quiet benches run on its schematic and the whole CI run took
+1088 s on 2 cores (table "CI as it is now"). The plan's answer is the project's own reduced extraction,
+which merges the switch's finger groups and keeps every net's capacitance; the band bench is the first
+stage to be made lighter, by its time step under the convergence rule. Neither is built yet, and the
+table is kept over its mark in doc/misses.md.
+

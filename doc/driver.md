@@ -347,7 +347,68 @@ tree of commit 235302f (2026-12-22) gave:
 
 The same run held the duty within 52.35 to 54.35% at all 24 points and chose scale 1, the record's chain.
 
-## 7. Not built yet
+## 7. The bias node GL: decoupling, damping and start
+
+This section is a study of the changes that finding G6 asks of GL. The committed driver is not
+changed by it. tests/cases/driver_study/gl_study.tcl runs the pa bench on the schematic with the
+record's driver changed as each label says, L_g recomputed by driver.tcl for each Cb, and each group's
+VDD power read through a 0 V source of its own. Its output is tests/cases/driver_study/gl_study.txt
+(`tclsh tests/cases/driver_study/gl_study.tcl` on the working tree of commit 6ec87d4, 2026-12-23). The
+points are named as follows: ff132 is ff 85 C, 1.32 V, VPA x 0.9, -10 dBm; ff132f and fc132f are ff 85
+C and -40 C, 1.32 V, VPA x 1.1, 0 dBm with a DC-lossless feed (row gate_oxide's conditions); ss108 is ss
+85 C, 1.08 V, VPA x 0.9, -10 dBm; and the quiet points are the quiet bench at 1.32 V, VPA x 1.1.
+
+### 7.1 A larger Cb
+
+A larger Cb removes the ripple and with it the follower's rectified current, as the table below shows.
+
+| Cb side | Cb | GL ripple at ff132 | VDD power at ff132 | PAE at ff132 | gate oxide at ff132f | settled turn-on at ss108 | quiet at ff 85 C |
+|---|---|---|---|---|---|---|---|
+| 26 um (committed) | 1.02 pF | 402 mV | 1.212 mW | 28.14% | 1.456 V | 0.58 points | 1.4 mV |
+| 45 um | 3.04 pF | 150 mV | 1.014 mW | 30.84% | 1.645 V | 0.12 points | |
+| 60 um | 5.41 pF | 84 mV | 0.994 mW | 31.11% | 1.723 V | 0.04 points | |
+| 80 um | 9.61 pF | 48 mV | 0.992 mW | 31.10% | 1.792 V | 1.53 points | 94.4 mV |
+
+The power falls from 1.212 to 0.992 mW, of which the bias group gives 138 uW (359 to 221 uW) and inv3
+84 uW, and PAE at the worst point rises by 3 points. Three rows move the wrong way:
+
+- The start. GL charges through the follower, whose current falls as GL nears its bias, so 9.6 pF
+  reaches 0.41 V at ss108 only by cycle 40 against 0.45 V at rest. Turn-on then drifts by 1.53 points
+  between cycles 21 to 30 and 31 to 40 (row settled_turn_on fails).
+- The gate oxide. While GL is still low after EN rises, the gate swings about a lower mean and dips to
+  -0.68 V in cycle 5 at ff132f, so drain less gate reaches 1.79 V (the constraint is 1.5675 V).
+- The quiet row. With GL an AC ground, the follower no longer damps the gate tank, and after a lost
+  carrier the gate and drain ring at 47 to 94 mV peak to peak (limit 20 mV).
+
+Rd of 40 or 10 um (20 and 5 kohm) changed the gate oxide by under 40 mV, because the excess comes from
+the start and not from the tank's steady swing. With a follower and load of 8 fingers (drv_buffer_ratio)
+GL settled by cycle 10 at ff132f. With 4 and 8 fingers the gate oxide read 1.70 and 1.65 V at ff132f,
+still over the constraint, and the driver drew 0.15 and 0.45 mW more.
+
+### 7.2 A candidate: GL started by a shared charge
+
+In the candidate, GL is started by charge sharing. A cap_cmim Cr is precharged to VDD by a PMOS
+(Mrp, 2 fingers) while EN is low, and an NMOS (Mrn, 80 fingers) shares it onto GL when EN rises, so that
+GL starts at VDD Cr/(Cr + Cb) and the follower only trims it. A follower cannot push GL past its bias,
+and the share scales with VDD as the bias does. With Cb 72 um (7.8 pF) and Cr 50 um (3.8 pF), the
+candidate's results are these.
+
+| Rd | GL ripple at ff132 | VDD power at ff132 | PAE at ff132 | gate oxide ff132f, fc132f | settled turn-on at ss108 | quiet, largest of 4 corners |
+|---|---|---|---|---|---|---|
+| 86 um (committed, 44 kohm) | 51 mV | 0.998 mW | 30.98% | 1.516, 1.488 V | 0.10 points | 292 mV |
+| 30 um | 51 mV | 1.002 mW | 30.94% | 1.514, 1.489 V | 0.09 points | 132 mV |
+| 15 um | 51 mV | 1.014 mW | 30.72% | 1.503, 1.481 V | 0.23 points | 47 mV |
+| 8 um (about 4.1 kohm) | 50 mV | 1.035 mW | 30.30% | 1.483, 1.465 V | 0.54 points | 10.7 mV |
+
+With Rd of 8 um, GL reaches 0.448 V in cycle 2 at ff132f, the gate oxide stays under 1.5675 V, the
+quiet row holds with a margin of 2, and PAE at ff132 is 30.30% against 28.14%. The driver still draws
+1.035 mW there: inv0 288, inv1 107, inv2 107, inv3 315 and the bias group 215 uW. Rd's loss moves into
+inv3, which now feeds the damped tank. Turn-on at ss 85 C, 1.32 V, VPA x 0.9 reads 10.74% against 10.13%
+today. The candidate misses the driver's budget (0.8 mW at that point after extraction), sits on the ripple
+target (50 mV against under 50 mV), and needs 7,700 um2 of cap_cmim. It is not in the driver, its layout is not drawn, and
+row duty after extraction, inv0's reference, inv3's size and Rr's gate bias are not revisited with it.
+
+## 8. Not built yet
 
 | part | state |
 |---|---|

@@ -5,18 +5,18 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 
 | what | where it shows | since |
 |---|---|---|
-| The band stand-in at the 3 ps step took 50.7 s in one run, 0.7 s over the 50 s cap of a band run (36.0 s in the run at commit d63013c; timings vary by up to 30% with the machine's load). The real band bench must be lighter than the stand-in or keep within the cap by its own measure. | doc/ci-budget.md; tests/cases/standin | the switch-cell issue |
+| The band bench keeps its 50 s cap on the block's schematic (12.8 s a run), but with the driver and switch cells extracted it takes 188.9 s, 3.8 times the cap, and the pa bench 38.8 s against 10 s (`make -C tests/cases/bench_times`, 2026-12-23). | doc/ci-budget.md, section "The block's benches: schematic against the extracted cells"; tests/cases/bench_times | the switch-cell issue |
 | One ngspice run of Step 2 has no bound of its own. With an off resistance of 1 Gohm a run stalled at a time step of 1e-23 s and ran for minutes; the deck now uses 1 Mohm and Gear, and 240 random networks ran clean, but a network that stalls would hold Step 2 up, because limits here are counts and ngspice offers no count of time steps. | tcl/alclass/step2.sp | the Step 2 issue |
 | Step 2's objective holds the turn-on voltage and slope only, not the output power. Cp is held at Step 1's value, because with it free the search ended anywhere on a family of networks (2.34 to 2.67 dBm, Cp 0 to 0.57 pF in tests/cases/step2_trials), so the power follows from Step 1's impedance transformation; the committed network gives 2.96 dBm at 0.35 V with the ideal switch. | design/step2.txt | the Step 2 issue |
 | The drain wiring (183 fF) is a figure in the size record, taken from the switch cell's extraction with Step 3's Csh (the layout of commit 4e30e53). It does not follow a change of the layout, and it is not scaled with the capacitor corner in the k_pk runs. | design/classe_lv.design | the Step 2 issue |
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
-| Row duty fails on the cells' extracted netlists at 1 of 24 points (44.1% at tt, 1.08 V, -10 dBm), against 51.63 to 53.36% on the schematic, and ss 85 C, 1.08 V holds by 0.3 points at 0 dBm (45.3%). The input stages' nodes carry 9.3 to 18.6 fF of wiring. In the wiring study the first chain stops at ss 85 C, 1.08 V, -10 dBm with 3 fF on each node, and the chains that hold 10 fF or more draw 1.4 mW or more at ff 85 C, 1.32 V. | signoff/pending (classe_lv:spec:duty); doc/driver.md, section 3; tests/cases/driver_study/wiring.txt | the driver issue |
+| Row duty fails on the cells' extracted netlists at 2 of 24 points: 43.7% at tt, 1.08 V, -10 dBm, and at ss 85 C, 1.08 V, -10 dBm the gate does not switch (0.493 to 0.538 V against a 0.4814 V threshold), so no duty is read there since duty_pct asks for 0.1 V past the threshold both ways (`make -C tests/cases/bench_times`, 2026-12-23). The input stages' nodes carry 9.3 to 18.6 fF of wiring. In the wiring study the first chain stops at ss 85 C, 1.08 V, -10 dBm with 3 fF on each node, and the chains that hold 10 fF or more draw 1.4 mW or more at ff 85 C, 1.32 V. | signoff/pending (classe_lv:spec:duty); doc/driver.md, section 3; tests/cases/driver_study/wiring.txt | the driver issue |
 | The driver's VDD power at ff 85 C and 1.32 V is 1.04 mW against 1.15 mW out, over the budget of half the output power (0.57 mW); inv0's mirror, whose rppd reference rises with VDD, the standing current of inv2 and inv3 and the bias follower take most of it. | doc/driver.md, section 4 | the driver issue |
 | The driver's sizes are chosen by the study of doc/driver.md, section 3, and by trials on the extracted layout. `alclass chain` searches inv1 to inv3 by simulation and prints the chosen keys, but it does not write the record. Its lumped wiring allowance is milder than the extraction: with 13.4 fF it holds the committed chain at every point, while the extracted layout fails at one, because the allowance leaves out the stages' input-output couplings and the stages' own wiring. | design/classe_lv.design; doc/driver.md, section 6 | the driver issue |
 | On the schematic with 4 fF added on each input-stage node, the start at ss 85 C, 1.08 V, -10 dBm switches but has not settled by cycles 21 to 30 (settle_db 0.53 dB against 0.1 dB), and with no wiring it reads 0.104 dB, just over row settled, which the pa bench will judge after extraction. | tests/cases/driver_study/results.txt (ss_108, ss_108_w4) | the driver issue |
 | With Rpg folded like Rfb and Rfb1, Magic wrote one of the nine EXTBlock boxes of the MASKHINTS property into the GDS, and LVS found one rppd of six; with Rpg whole all eight are written. The cause was not found, so a later fold or resistor may lose its EXTBlock the same way (LVS would fail). | layout/driver.tcl (drv_res_fold) | the driver issue |
 | With inv0's PMOS current from the mirror, a 0 dBm carrier takes IN0 to 1.453 V from VDD on the schematic (ff 85 C, 1.32 V), 47 mV inside row input_vgs (1.5 V), which the pa bench will judge after extraction. | doc/driver.md, section 3; tests/cases/driver_study/results.txt (ff_hot_132_0) | the driver issue |
-| The whole run's table passes 45 minutes on 2 cores once the pa and band benches run on signoff's extraction (a drive run takes 52 s on one core); the project's own extracted netlist with merged fingers, which the plan names for this case, is not built. | doc/ci-budget.md | the driver issue |
+| The whole run's table passes 60 minutes on 2 cores once the pa, band and quiet benches run on the cells' extraction: the spec stage alone counts 213.8 core-minutes, 107 minutes on 2 cores (2026-12-23). The project's own reduced extraction, which the plan names for this case, is not built. | doc/ci-budget.md | the driver issue |
 | `alclass chain`'s own drive deck still holds Cb and Cp as ideal capacitors; the signoff benches have them as cap_cmim. | tcl/alclass/drive.sp | the benches' issue |
 | Step 2 now counts 183 fF of drain wiring (157 fF before), which moved its Csh from 0.656 to 0.630 pF and its k_pk from 3.6537 to 3.6460, with VPA unchanged at 0.35 V. Step 3's records (design/size.txt, Csh 24.85 um, L_s 6.873 nH, VPA 0.41 V) were tuned from the Step 2 record before the change and were not run again. | design/step2.txt; design/size.txt | the benches' issue |
 | Row settled_turn_on fails at the crossing ss -40 C (wcs), VDD 1.08 V, VPA x 0.9: the turn-on of cycles 21 to 30 differs from that of cycles 31 to 40 by 3.861 points against 1 (turn-on 6.74% in the last window). The crossing is not a corner of the lock, so signoff does not judge it. | doc/crossings.md (`make crossings`) | the benches' issue |
@@ -27,7 +27,6 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | `make size` took 38.5 minutes on 6 cores against the plan's 8 minutes on 2 cores for Steps 0 to 3, so CI does not run it and design/size.txt has no [[rebuilt]] entry; test size-23 only holds the record equal to it. | doc/method.md, section 8.6; Makefile | the Step 3 issue |
 | `alclass size` with the width sweep picks 70 fingers by their PAE on Step 2's network, then tunes Rr down to 1.265 um; the 70 fingers fail PAE at ss 85 C, 1.08 V, VPA x 0.9 (29.68%) and the rounds stop at three with VPA still moving (0.40 to 0.41 V). The committed records keep the 50-finger design of the run before the sweep, so `make size` does not reproduce them. The objective leaves out PAE and the bias current that a shorter Rr costs. | doc/method.md, section 8.2 | the Step 3 issue |
 | Step 3's duty constraint is read at the five points, not at the drive bench's twelve corner and VDD points, and its width sweep compares the widths on Step 2's network before tuning. | doc/method.md, sections 8.2 and 8.3 | the Step 3 issue |
-| duty_pct reads a gate that barely swings as a duty near 50%: at ss 85 C, 1.08 V, -10 dBm on the extracted cells the chain does not switch (G from 0.42 to 0.55 V, edge_ps 2.9 ns), and the duty read 60.7% with Step 3's design and 45.9%, a pass, with Rr at its earlier 50 um (`signoff sim ... drive --corner ss_hot --at vdd=1.08 --at pin_dbm=-10`, 2026-12-22). Before Step 3 the row read 46.2% there. Nothing in row duty asks for a swing; the edge is printed but has no row. | signoff's drive bench on the extracted cells (`signoff run --only spec`, 2026-12-22) | the Step 3 issue |
 | Round 2 of `make size` stopped at the evaluation cap of 100; round 3 converged at the same VPA. | design/size.txt | the Step 3 issue |
 | The 4 ps step of the drive and off benches was checked against 1 ps at one point each on the extracted cells, by a run that is not a committed test. | doc/ci-budget.md | the driver issue |
 
