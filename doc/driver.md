@@ -408,6 +408,23 @@ today. The candidate misses the driver's budget (0.8 mW at that point after extr
 target (50 mV against under 50 mV), and needs 7,700 um2 of cap_cmim. It is not in the driver, its layout is not drawn, and
 row duty after extraction, inv0's reference, inv3's size and Rr's gate bias are not revisited with it.
 
+### 7.3 The committed driver on its extraction
+
+tests/cases/standin_drv/standin.tcl runs the pa bench with the driver from signoff's rc extraction and
+the switch from its schematic, design review G2's stand-in, from the run folders that `signoff run
+signoff/classe_lv.toml --only spec` leaves (output tests/cases/standin_drv/standin.txt, on the working
+tree of commit 7c07fca, 2026-12-23). The figures at VPA x 0.9 and -10 dBm are listed below.
+
+| point | driver's VDD power | Pout | PAE | turn-on |
+|---|---|---|---|---|
+| ff 85 C, 1.32 V | 1.334 mW | -0.23 dBm | 25.69% | 3.18% |
+| tt, 1.08 V | 0.410 mW | -3.92 dBm | 17.54% | 22.61% |
+| ss 85 C, 1.08 V | 0.243 mW | -16.49 dBm | -11.08% | 64.68% |
+
+The driver draws 0.12 mW more on its extraction than on the schematic at ff 85 C, 1.32 V, and the chain
+does not start at ss 85 C, 1.08 V and barely runs at tt, 1.08 V. These are the figures that the
+driver's next version must beat: at most 0.8 mW at the first point and a start at every point.
+
 ## 8. Not built yet
 
 | part | state |
