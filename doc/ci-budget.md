@@ -193,9 +193,13 @@ The change costs about 29 s of CI's wall time on 2 cores.
 ## The block's benches: schematic against the extracted cells
 
 Each bench was run three times at one point on the schematic cells and with the driver and switch
-cells replaced by their rc extraction from signoff (`make -C tests/cases/bench_times`, on the working
-tree committed as 997c2d8 with the duty change of commit 6ec87d4, 2026-12-23). Every run is one ngspice
-process pinned to core 4; the CI run of commit 997c2d8 held cores 0 and 1 at the same time. The block's
+cells replaced by their rc extraction from signoff (`make -C tests/cases/bench_times`, decks from the
+signoff folders of commit 997c2d8, 2026-12-23). Every run is one ngspice process pinned to core 4. The
+make was run in four passes; the table below quotes pass B, which the CI run of commit 997c2d8 shared
+with cores 0 and 1. Passes A and B agree within 2%, while passes C and D were up to 44% slower (pa
+extracted 41.1 and 56.0 s, band 209 and 270 s), so the machine's speed moves by more than one pass's
+three runs show; tests/cases/bench_times/times.md gives every pass. The ratios stay between 14 and 19
+for the transient benches in every pass. The block's
 own benches run classe_lv's netlist with the extracted cells inside it, a stand-in for the whole block's
 extraction, which does not exist yet. The table gives the median wall time with the range, the count
 of runs in one sign-off run, and the cap of the row "Per-run caps".
