@@ -81,8 +81,12 @@ message).
      - CI time budget: stand-in decks of the planned size (``make -C tests/cases/standin``, commit
        d63013c, 2026-12-21), a 3 ps step from the rule of 1% against the 1 ps run, band runs counted at
        36 points x 5 frequencies, per-run caps, and CI's own stage times on 8 and on 2 cores (clean clone
-       of commit de448c2, 2026-12-21).
-     - answered for the budget. Plan items 5 to 7 keep the caps with the real benches.
+       of commit de448c2, 2026-12-21). The real band bench (benches/band.sp, five transients in one deck,
+       one model load) runs 36 times in signoff's run at a 3 ps step: 12.8 s a run on the schematic, 188.9
+       s with the cells extracted (`make -C tests/cases/bench_times`, pass B, 2026-12-23). CI on 2 cores at
+       commit 997c2d8 took 1088 s with the pa, band and quiet benches on the schematic (doc/ci-budget.md).
+     - answered on the schematic; open after extraction (the band bench is 3.8 times its cap on the
+       extracted cells)
    * - L1
      - The switch had no current margin. The saturation current per um at V_gs = V_ds = 1.2 V falls from
        0.48 mA at tt, 27 C to 0.36 mA at ss, 85 C.
@@ -330,8 +334,12 @@ message).
        and the table is set from it; over 45 minutes on 2 cores, sign-off uses the project's own
        extracted netlist with merged finger groups.
      - doc/ci-budget.md, section "Benches on the extracted cells": one drive run on the cells' rc
-       extraction, timed at four time steps.
-     - measured; open (the table is over its 45-minute mark, doc/ci-budget.md)
+       extraction, timed at four time steps; section "The block's benches: schematic against the extracted
+       cells": every bench three times on the schematic and on the extracted cells (14 to 15 times slower
+       for the transient benches in pass B, 14 to 19 over four passes), and the spec stage counted at
+       213.8 core-minutes, 107 minutes on 2 cores, on signoff's extraction.
+     - measured; open (the lock's runs do not fit on signoff's extraction; the reduced extraction is not
+       built)
    * - S3
      - The gate oxide is worst at start-up under its own row's conditions, which the tuning did not use
        (1.698 V with a 2 kohm damping, 1.82 V undamped in cycles 2 and 3).
