@@ -119,7 +119,7 @@ The repository is organised as follows.
     tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here), faults/ (deliberate
                            test bugs), check/ (Python and Tcl helpers that read built files)
 
-Six sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
+Seven sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
 stand-in timings), `make -C tests/cases/review2` (the second review's cases), `make -C
 tests/cases/step2_trials` (Step 2's recorded trials of its variables, about 20 minutes), `make -C
 tests/cases/driver_study` (the driver's points with the switch, its start-up cycle by cycle, its power by
@@ -127,7 +127,9 @@ stage, its input stages' gain, its start against wiring and GL's decoupling and 
 `make -C
 tests/cases/quiet_ring` (the quiet bench's ringing against the modes bench, doc/checks.md, section 11)
 and `make -C tests/cases/bench_times` (each bench's run time on the schematic and on the extracted cells,
-doc/ci-budget.md). Each writes its runs under build/.
+doc/ci-budget.md). `tclsh tests/cases/standin_drv/standin.tcl` runs the pa bench with the driver's
+extraction and the switch's schematic (doc/driver.md, section 7.3). Each writes its runs under build/;
+the last two start from the folders of `signoff run signoff/classe_lv.toml --only spec`.
 
 The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 `signoff/pending` started as the locked list and only drops or narrows rows.
