@@ -383,6 +383,20 @@ message).
        schematic; on the cells' extracted netlists in signoff at most 1.658 uA and -73.4 dBm (doc/driver.md,
        section 2).
      - answered for the driver and switch cells; the whole block's layout follows (plan item 6)
+   * - G3
+     - The driver's VDD power is the largest single loss at the PAE-worst point: 1.21 mW at ff_hot,
+       1.32 V, VPA x 0.9 on the schematic against 1.00 mW out, and a PAE of 33% there needs the driver at
+       about 0.55 mW while its chain still starts at ss_hot, 1.08 V.
+     - high
+     - GL decoupled so that the follower does not rectify its ripple (G6), the VDD power split by group
+       on the schematic and the extraction, and row pae after extraction.
+     - doc/driver.md, section 4.1: by group on the schematic before and after at ff 85 C 1.32 V, ss 85 C
+       1.32 and 1.08 V and tt 1.2 V (tests/cases/driver_study/gl_bias.txt against gl_study.txt); the bias
+       group falls from 359 to 210 uW and the total from 1.212 to 1.043 mW at ff 85 C, 1.32 V. Rd's loss
+       checked by hand there: V^2/(2 Rd) = 55.5 uW against 64.5 uW from the simulated waveform. On the
+       driver's extraction 1.230 mW (1.334 before); the split by group was not run on the extraction.
+       Row pae after extraction waits for the block's layout.
+     - open (0.8 mW on the extraction not met; row pae after extraction)
    * - G4
      - Row duty read a gate that does not switch: on the extracted driver at ss_hot, 1.08 V, -10 dBm, G
        moved from 0.42 to 0.55 V and read 60.7%, and with Rr at 50 um 45.9%, a pass.
@@ -394,8 +408,12 @@ message).
        side gives none; one cycle of ten 0.09 V short gives none and names the cycle; a file without a
        gate column or a missing file fails. In signoff's drive bench on the extracted cells the point
        ss_hot, 1.08 V, -10 dBm now prints no duty (G 0.493 to 0.538 V against 0.4814 V,
-       `make -C tests/cases/bench_times`, 2026-12-23).
-     - answered for the measurement; row duty open after extraction (pending row classe_lv:spec:duty)
+       `make -C tests/cases/bench_times`, 2026-12-23). With GL decoupled the same point prints no
+       duty (G 0.381 to 0.502 V) and none of 10 mismatch samples gives one (`signoff sim
+       signoff/classe_lv.toml drive --corner ss_hot --samples 10 --at vdd=1.08 --at pin_dbm=-10` on the
+       working tree of commit 2cb74b4 with that driver, 2026-12-23; doc/driver.md, section 3).
+     - answered for the measurement; row duty open after extraction at 3 of 24 points (pending row
+       classe_lv:spec:duty)
    * - H4
      - With duty withheld for a gate that does not switch and a missing figure an error of the tool's
        runs, the first evaluation at ss_hot, 1.08 V on the extracted driver would stop Step 3.
@@ -414,12 +432,18 @@ message).
      - high
      - GL is decoupled well enough that the follower does not rectify, the tank is damped by the rppd Rd,
        the follower and replica are sized for GL's settling, and inv0's reference is flat over VDD.
-     - Studied, not built: doc/driver.md, section 7 (tests/cases/driver_study/gl_study.tcl). A 9.6 pF Cb
-       cuts the driver to 0.992 mW and raises PAE at that point from 28.14 to 31.10%, but GL then settles
-       too slowly, the start's gate oxide reaches 1.79 V and a lost carrier leaves 94 mV of ringing. A
-       candidate that starts GL by a shared charge, with Rd of about 4.1 kohm, holds the gate oxide at
-       1.483 V, settled turn-on and the quiet row on the schematic, at 1.035 mW and 30.30% PAE.
-     - open
+     - Built: Cb of 7.43 pF and Cr of 4.52 pF (cap_cmim arrays), Cr precharged to VDD by Mrp and shared
+       onto GL by Mrn when EN rises, Rd of 3.08 kohm across L_g, L_g 13.4 nH (doc/driver.md, sections 1
+       and 7.4; tests/driver.test, driver-15 and driver-28 to driver-30). On the schematic GL's ripple is
+       43 mV at ff 85 C, 1.32 V, VPA x 0.9, the driver draws 1.043 mW there against 1.212 mW and PAE is
+       30.15% against 28.14%; GL is within 10 mV of its value by cycle 20 at ss 85 C, 1.08 V
+       (tests/cases/driver_study/gl_bias.txt). `signoff run signoff/classe_lv.toml --only spec` holds
+       gate_oxide (1.437 V), settled, settled_turn_on (0.82 points) and quiet (7.18 mV) on the schematic;
+       drc and lvs pass on the cell of 184.6 by 75.6 um. inv0's reference is not flat: the candidates of
+       tests/cases/driver_study/inv0_ref.txt spread 1.42 times at best and break settled_turn_on
+       (doc/driver.md, section 7.5). Turn-on at ss 85 C, 1.32 V, VPA x 0.9 rose from 10.13 to 10.98%
+       with Step 3's Rr (section 7.4).
+     - answered for GL's decoupling, damping and start; open for inv0's reference and turn-on
    * - F3, F4, F5
      - Scratch drivers met every row before extraction with almost no PAE margin (30.69, 31.49 and
        35.25% at ff 85 C, 1.32 V, VPA x 0.9), their chains drawing 1.08, 0.87 and 0.54 mW; a chain of
@@ -435,6 +459,9 @@ message).
        against 0.560 mW with the layout's wiring allowance, section 6). Step 3 (design/size.txt): every
        binding row holds on the schematic at its worst of the five points, the PAE row by 2.7% (30.80%)
        and turn-on by 9.7% (9.03%). Plan item 7: rows pae and turn_on after extraction.
+       With GL decoupled (doc/driver.md, section 4.1) the driver draws 1.043 mW on the schematic and
+       1.230 mW on its extraction at ff 85 C, 1.32 V, VPA x 0.9 (tests/cases/standin_drv/standin.txt),
+       against 0.8 mW; row pae on the schematic fails at 1 of 36 points (29.93%) against 4.
      - the driver's part shown; open (the power budget, rows pae and turn_on)
 
 2. Second review cases

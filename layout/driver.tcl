@@ -8,6 +8,7 @@ namespace eval ::alclass::layout {
     # Stages left to right, each a P row part and an N row part flush right in one column, so
     # that a stage's nets stay inside its column; inv3 next to Cc and G.
     variable drv_stages {
+        {Mrp}           {Mrn}
         {Mrs}           {Mst Mr Mfol Mbl Moff2 Moff}
         {Men_p Mpb}     {Men_n Mpe}
         {M0h M0p}       {M0f M0n}
@@ -99,6 +100,29 @@ proc ::alclass::layout::put {def name x y {orient 0}} {
     identify $name
     select clear
     units microns
+}
+
+# Joins the columns of a cap_cmim array placed at ox oy: the kit's generator joins the plates of a
+# column only. A Metal5 and a TopMetal1 bridge cross each gap between columns in every row.
+proc ::alclass::layout::join_array {m d ox oy} {
+    set nx [dict get $d nx]
+    set ny [dict get $d ny]
+    lassign [shift [dict get $m m5] $ox $oy] a0 b0 a1 b1
+    lassign [shift [dict get $m tm1] $ox $oy] t0 u0 t1 u1
+    set gap 0.6
+    set px [expr {($a1 - $a0 + $gap) / $nx}]
+    set py [expr {($b1 - $b0 + $gap) / $ny}]
+    set tw [expr {$t1 - $t0 - ($nx - 1) * $px}]
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        for {set r 0} {$r < $ny} {incr r} {
+            set x [expr {$a0 + ($k + 1) * $px - $gap}]
+            set y [expr {$b0 + $r * $py + 2.0}]
+            rect metal5 [expr {$x - 1.0}] $y [expr {$x + $gap + 1.0}] [expr {$y + 4.0}]
+            set x [expr {$t0 + $k * $px + $tw}]
+            set y [expr {$u0 + $r * $py + 2.0}]
+            rect metal6 [expr {$x - 1.0}] $y [expr {$x + $px - $tw + 1.0}] [expr {$y + 4.0}]
+        }
+    }
 }
 
 # A box moved by dx dy.
@@ -387,7 +411,7 @@ proc ::alclass::layout::draw_driver {rec} {
     if {[lsort [concat $drv_prow $drv_nrow]] ne [lsort $mos]} {
         error "the driver's transistors are [lsort $mos]; the rows hold [lsort [concat $drv_prow $drv_nrow]]"
     }
-    foreach name {Cin Cpg C01 Cc Cb Rd} {
+    foreach name {Cin Cpg C01 Cc Cb Cr Rd} {
         if {![info exists dev($name)]} {
             error "the driver has no device $name"
         }
@@ -417,9 +441,10 @@ proc ::alclass::layout::draw_driver {rec} {
             lappend local($sides) $net
         }
     }
-    foreach name {Cin Cpg C01 Cc Cb} {
+    foreach name {Cin Cpg C01 Cc Cb Cr} {
         set meas($name) [generate $top sg13g2::cap_cmim [list w [dict get $dev($name) w] \
-            l [dict get $dev($name) l] nx 1 ny 1 dummy 0 guard 0] {m5 metal5 tm1 {metal6,mimcc}}]
+            l [dict get $dev($name) l] nx [dict get $dev($name) nx] ny [dict get $dev($name) ny] \
+            dummy 0 guard 0] {m5 metal5 tm1 {metal6,mimcc}}]
     }
     # A folded resistor's halves are whole um long: the kit's rppd extracts a half-um length short.
     foreach name $res {
@@ -442,7 +467,8 @@ proc ::alclass::layout::draw_driver {rec} {
     set cb_ox [expr {-$a0}]
     set cb_oy [expr {-$b0}]
     set x_gl [expr {$cb_w + $drv_cap_gap + $drv_island / 2.0}]
-    set xb0 [expr {$x_gl + $drv_island / 2.0 + $drv_cap_gap + 0.5}]
+    set x_rk [expr {$x_gl + $drv_island + $drv_tm1_space}]
+    set xb0 [expr {$x_rk + $drv_island / 2.0 + $drv_cap_gap + 0.5}]
     set xc $xb0
     foreach {p n} $drv_stages {
         # stage column, both parts flush right
@@ -641,7 +667,7 @@ proc ::alclass::layout::draw_driver {rec} {
     }
 
     # cap leads
-    set cterms [list [list GL $x_gl] [list X3 $x_x3]]
+    set cterms [list [list GL $x_gl] [list RK $x_rk] [list X3 $x_x3]]
 
     # Metal5 leads over the P row
     set pcols [lmap t $pterms {lindex $t 1}]
@@ -907,6 +933,7 @@ proc ::alclass::layout::draw_driver {rec} {
     # Keep the via stacks in the plates' outer 0.6 um: no via under the MIM.
     set hc [expr {max($cb_h, $yv1)}]
     put [dict get $meas(Cb) def] Cb $cb_ox $cb_oy
+    join_array $meas(Cb) $dev(Cb) $cb_ox $cb_oy
     set sx0 [expr {$cb_w - 8.0}]
     set sx1 [expr {$cb_w - 1.0}]
     foreach layer {metal2 metal3 metal4} {
@@ -922,6 +949,30 @@ proc ::alclass::layout::draw_driver {rec} {
     rect metal5 [expr {$x_gl - $h}] [expr {$y - $h}] [expr {$x_gl + $h}] [expr {$y + $h}]
     rect via5 [expr {$x_gl - 0.45}] [expr {$y - 0.45}] [expr {$x_gl + 0.45}] [expr {$y + 0.45}]
     cut via4 $x_gl $y
+
+    # Cr over the rows and the small caps, its bottom plate joined to Cb's (VSS) on Metal5 and its
+    # top plate (RK) down a TopMetal1 lead to an island over the channel
+    lassign [dict get $meas(Cr) m5] a0 b0 a1 b1
+    set cr_x0 [expr {$cb_w + $drv_cap_gap}]
+    set cr_y0 [expr {max($ci_y0 + $ci_h, $ci_y0 + $cp_h, $c01_y0 + $c01_h) + $drv_tm1_space + 1.0}]
+    if {$cr_x0 + ($a1 - $a0) > $xk1} {
+        error "Cr ([expr {$a1 - $a0}] um wide) runs past the cell's right edge ($xk1 um)"
+    }
+    set cr_ox [expr {$cr_x0 - $a0}]
+    set cr_oy [expr {$cr_y0 - $b0}]
+    put [dict get $meas(Cr) def] Cr $cr_ox $cr_oy
+    join_array $meas(Cr) $dev(Cr) $cr_ox $cr_oy
+    set cr_top [expr {$cr_y0 + $b1 - $b0}]
+    rect metal5 [expr {$cb_w - 2.0}] [expr {$cr_y0 + 1.0}] [expr {$cr_x0 + 2.0}] [expr {$cr_y0 + 4.0}]
+    lassign [shift [dict get $meas(Cr) tm1] $cr_ox $cr_oy] t0 u0 t1 u1
+    if {$t0 > $x_rk - $h} {
+        error "Cr's top plate starts at $t0 um, right of RK's lead at $x_rk um"
+    }
+    set y $yt(RK)
+    rect metal6 [expr {$x_rk - $h}] [expr {$y - $h}] [expr {$x_rk + $h}] [expr {$u0 + 2.0}]
+    rect metal5 [expr {$x_rk - $h}] [expr {$y - $h}] [expr {$x_rk + $h}] [expr {$y + $h}]
+    rect via5 [expr {$x_rk - 0.45}] [expr {$y - 0.45}] [expr {$x_rk + 0.45}] [expr {$y + 0.45}]
+    cut via4 $x_rk $y
 
     # Cc: X3 and G
     set cc_ox [expr {$xk1 - [lindex [dict get $meas(Cc) m5] 2]}]
@@ -967,5 +1018,5 @@ proc ::alclass::layout::draw_driver {rec} {
     units internal
     uplevel #0 [list property MASKHINTS_EXTBLOCK [join [lmap v $extblock {expr {round($v * 200.0)}}]]]
     units microns
-    return [list 0 0 $xk1 [expr {max($hc, $ci_y0 + $ci_h, $ci_y0 + $cp_h, $c01_y0 + $c01_h)}]]
+    return [list 0 0 $xk1 [expr {max($hc, $cr_top, $ci_y0 + $ci_h, $ci_y0 + $cp_h, $c01_y0 + $c01_h)}]]
 }

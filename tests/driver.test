@@ -114,8 +114,12 @@ test driver-14 {a device table without the corner's C_gg, or without the supply'
 test driver-15 {alclass driver prints L_g at tt as the params file has it, and the rppd values by hand} -body {
     lassign [alclass driver] status out
     # Rr: 260 ohm/sq x 15.585 um / 0.506 um = 8.008 kohm
-    list $status [regexp -line {^l_gate_nh_tt = 17.19$} $out] [regexp -line {^rr_kohm = 8.008$} $out]
-} -result {0 1 1}
+    # Cb: 9 plates of 23.4 um, 9 x (1.5 fF x 547.56 + 0.04 fF x 93.6) = 7.426 pF; Cr: 4 plates of 25 by
+    # 30 um, 4 x (1.5 fF x 750 + 0.04 fF x 110) = 4.518 pF; L_g = 13.04 nH for the gate + 1/(omega^2
+    # 11.943 pF) = 0.353 nH, 13.4 nH
+    list $status [regexp -line {^l_gate_nh_tt = 13.4$} $out] [regexp -line {^rr_kohm = 8.008$} $out] \
+        [regexp -line {^cb_pf = 7.426$} $out] [regexp -line {^cr_pf = 4.518$} $out]
+} -result {0 1 1 1 1}
 
 test driver-16 {alclass driver with a device table that is no table fails, naming it} -body {
     set bad [write_file [file join $dir garbled.csv] "corner,figure\ntt,cgg\n"]
@@ -200,5 +204,25 @@ test driver-27 {a power that is no number or negative fails, naming it} -body {
     list [catch {::alclass::driver::power_budget abc 1.0} a] $a \
         [catch {::alclass::driver::power_budget 0.5 -1} b] $b
 } -result {1 {driver: VDD power 'abc' mW is not a number of at least 0} 1 {driver: output power '-1' mW is not a number of at least 0}}
+
+# ---- cap_cmim arrays and GL's start charge -------------------------------------------------------
+test driver-28 {an array of 3 by 3 plates gives nine cap_cmim on GL and VSS; 1 by 1 gives one} -body {
+    set lines [device_lines [::alclass::driver::netlist_text $rec]]
+    set cb [lsearch -all -inline -regexp $lines {^XCb(_\d+)? }]
+    set one [dict merge $rec {drv_cb_nx 1 drv_cb_ny 1}]
+    set single [lsearch -all -inline -regexp [device_lines [::alclass::driver::netlist_text $one]] {^XCb(_\d+)? }]
+    list [llength $cb] [lsort -unique [lmap words $cb {lrange $words 1 end}]] [llength $single]
+} -result {9 {{GL VSS cap_cmim w=23.4u l=23.4u}} 1}
+
+test driver-29 {Cr is precharged from VDD on EN low and joined to GL on EN high} -body {
+    set lines [device_lines [::alclass::driver::netlist_text $rec]]
+    list [lrange [lsearch -inline -glob $lines {XMrp *}] 1 5] [lrange [lsearch -inline -glob $lines {XMrn *}] 1 5] \
+        [llength [lsearch -all -glob $lines {XCr* RK VSS cap_cmim *}]]
+} -result {{RK EN VDD VDD sg13_lv_pmos} {RK EN GL VSS sg13_lv_nmos} 4}
+
+test driver-30 {a plate count that is no whole number fails, naming its key} -body {
+    set bad [dict merge $rec {drv_cr_nx two}]
+    list [catch {::alclass::driver::netlist_text $bad} msg] $msg
+} -match glob -result {1 {record *, key drv_cr_nx: 'two' is not a whole number of at least 1}}
 
 cleanupTests

@@ -29,16 +29,26 @@ proc ::alclass::driver::mos {name model d g s b nf wf l} {
         w [expr {$nf * $wf}] l $l]
 }
 
-# One cap_cmim (top plate first) or one rppd (body last), w and l in um.
-proc ::alclass::driver::part {name model pins w l} {
+# One cap_cmim (top plate first) or one rppd (body last), w and l in um. A cap_cmim larger than the
+# kit's 30 um side is an array of nx by ny plates of w by l, their plates joined.
+proc ::alclass::driver::part {name model pins w l {nx 1} {ny 1}} {
     return [dict create name $name kind [expr {$model eq "rppd" ? "res" : "cap"}] model $model \
-        pins $pins w $w l $l]
+        pins $pins w $w l $l nx $nx ny $ny]
+}
+
+# A cap_cmim of the record by its key prefix (drv_cb: drv_cb_w_um, drv_cb_l_um and, for an array,
+# drv_cb_nx and drv_cb_ny).
+proc ::alclass::driver::cap_part {rec name pins prefix} {
+    set nx [expr {[dict exists $rec ${prefix}_nx] ? [::alclass::record::count $rec ${prefix}_nx] : 1}]
+    set ny [expr {[dict exists $rec ${prefix}_ny] ? [::alclass::record::count $rec ${prefix}_ny] : 1}]
+    return [part $name cap_cmim $pins [::alclass::record::get $rec ${prefix}_w_um] \
+        [::alclass::record::get $rec ${prefix}_l_um] $nx $ny]
 }
 
 # Every device of the driver cell from the record, in netlist order. Internal nets: ENB (EN
 # inverted), IN0 and IN1 (inv0's and inv1's inputs), PG0 (inv0's PMOS gate), PB and PE (its bias
 # reference), H0, F0, H1, F1 (header and footer nodes), FB (feedback), X0 to X3 (stage outputs), RT
-# (replica feed), RB2 and RB (replica stack).
+# (replica feed), RB2 and RB (replica stack), RK (GL's start charge).
 proc ::alclass::driver::devices {rec} {
     variable gate_ratio
     variable enable_n
@@ -139,8 +149,14 @@ proc ::alclass::driver::devices {rec} {
         [mos Mbl $nmos GL GL VSS VSS [expr {$ratio * $unit}] $sw $sl] \
         [mos Moff2 $nmos RB2 ENB VSS VSS [::alclass::record::count $rec drv_pulldown_fingers] $wf $l] \
         [mos Moff $nmos GL ENB VSS VSS [::alclass::record::count $rec drv_pulldown_fingers] $wf $l] \
-        [part Cb cap_cmim {GL VSS} [::alclass::record::get $rec drv_cb_w_um] \
-        [::alclass::record::get $rec drv_cb_l_um]]
+        [cap_part $rec Cb {GL VSS} drv_cb]
+
+    # GL's start by a shared charge. While EN is low, Mrp holds the cap_cmim Cr at VDD; when EN
+    # rises, Mrn joins Cr to GL, so GL starts at VDD Cr/(Cr + Cb), near its bias, within a cycle,
+    # and the follower only trims it. Cr stays on GL through Mrn and decouples it with Cb.
+    lappend out [mos Mrp $pmos RK EN VDD VDD [::alclass::record::count $rec drv_kick_p_fingers] $wf $l] \
+        [mos Mrn $nmos RK EN GL VSS [::alclass::record::count $rec drv_kick_n_fingers] $sw $sl] \
+        [cap_part $rec Cr {RK VSS} drv_cr]
     return $out
 }
 
@@ -166,7 +182,11 @@ proc ::alclass::driver::subckt {devices header} {
         set l [um [dict get $d l]]
         switch -- [dict get $d kind] {
             mos {lappend lines "X[dict get $d name] $pins [dict get $d model] w=$w l=$l ng=[dict get $d nf]"}
-            cap {lappend lines "X[dict get $d name] $pins cap_cmim w=$w l=$l"}
+            cap {
+                for {set k 1} {$k <= [dict get $d nx] * [dict get $d ny]} {incr k} {
+                    lappend lines "X[dict get $d name][expr {$k > 1 ? "_$k" : ""}] $pins cap_cmim w=$w l=$l"
+                }
+            }
             res {lappend lines "X[dict get $d name] $pins rppd w=$w l=$l b=0"}
         }
     }
@@ -200,6 +220,16 @@ proc ::alclass::driver::l_gate {c_gate c_bias f0} {
     }
     set w [expr {2.0 * acos(-1) * $f0}]
     return [expr {(1.0 / $c_gate + 1.0 / $c_bias) / ($w * $w)}]
+}
+
+# GL's decoupling in F: Cb and the start charge's Cr, which Mrn holds on GL while EN is high.
+proc ::alclass::driver::bias_c {rec} {
+    return [expr {[part_c [cap_part $rec Cb {GL VSS} drv_cb]] + [part_c [cap_part $rec Cr {RK VSS} drv_cr]]}]
+}
+
+# A cap_cmim part's capacitance in F, every plate of its array.
+proc ::alclass::driver::part_c {d} {
+    return [expr {[dict get $d nx] * [dict get $d ny] * [cmim_c [dict get $d w] [dict get $d l]]}]
 }
 
 # A cap_cmim's capacitance (F) from its sides (um; square when l is not given), and the side of a
@@ -257,7 +287,7 @@ proc ::alclass::driver::rppd_r {w l} {
 proc ::alclass::driver::report {spec table rec} {
     set f0 [::alclass::spec::get $spec f0_hz]
     set vdd [format %.3f [::alclass::spec::get $spec vdd_v]]
-    set c_bias [cmim_c [::alclass::record::get $rec drv_cb_w_um] [::alclass::record::get $rec drv_cb_l_um]]
+    set c_bias [bias_c $rec]
     set unit [::alclass::record::count $rec drv_replica_fingers]
     set rr [rppd_r [::alclass::record::get $rec drv_rr_w_um] [::alclass::record::get $rec drv_rr_l_um]]
     set lines [list "# driver sizing figures of [file tail [dict get $rec _path]] at VDD $vdd V, cap_typ and res_typ"]
@@ -270,10 +300,8 @@ proc ::alclass::driver::report {spec table rec} {
             [format "replica_target_ua_%s = %.4g" $corner [expr {$i_target * 1e6}]] \
             [format "replica_feed_ua_%s = %.4g" $corner [expr {($vdd - 2.0 * $vth) / $rr * 1e6}]]
     }
-    foreach {name w l} {cin drv_cin_w_um drv_cin_l_um c01 drv_c01_w_um drv_c01_l_um cc drv_cc_w_um drv_cc_l_um
-                        cb drv_cb_w_um drv_cb_l_um} {
-        lappend lines [format "%s_pf = %.4g" $name \
-            [expr {[cmim_c [::alclass::record::get $rec $w] [::alclass::record::get $rec $l]] * 1e12}]]
+    foreach name {cin c01 cc cb cr} {
+        lappend lines [format "%s_pf = %.4g" $name [expr {[part_c [cap_part $rec C $name drv_$name]] * 1e12}]]
     }
     foreach {name w l} {rfb drv_rfb_w_um drv_rfb_l_um rfb1 drv_rfb1_w_um drv_rfb1_l_um rd drv_rd_w_um drv_rd_l_um
                         rr drv_rr_w_um drv_rr_l_um} {
@@ -507,7 +535,7 @@ proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_f
 # figures), and L_g for the record's gate load at tt and its bias capacitor. The corner parameters
 # (pa_scale, pin_dbm, feed_rdc_frac) are never set here: each corner and each row's `at` sets them.
 proc ::alclass::driver::params_text {step2 step2_path table rec f0} {
-    set c_bias [cmim_c [::alclass::record::get $rec drv_cb_w_um] [::alclass::record::get $rec drv_cb_l_um]]
+    set c_bias [bias_c $rec]
     set l_gate [l_gate [gate_load $table $rec tt] $c_bias $f0]
     set values [list \
         vpa_nom  [dict get $step2 vpa_v] \

@@ -528,7 +528,7 @@ proc ::alclass::size::width_design {table rec fingers f0} {
     }
     set side [::alclass::driver::cmim_side $csh]
     set wide [dict merge $wide [dict create csh_w_um $side csh_l_um $side]]
-    set c_bias [::alclass::driver::cmim_c [::alclass::record::get $rec drv_cb_w_um] [::alclass::record::get $rec drv_cb_l_um]]
+    set c_bias [::alclass::driver::bias_c $rec]
     set l_gate [::alclass::driver::l_gate $c_gate $c_bias $f0]
     return [list $wide [list l_gate [format %.6g $l_gate]]]
 }

@@ -123,9 +123,8 @@ Seven sets of decks are run by hand and not by CI: `make -C tests/cases/standin`
 stand-in timings), `make -C tests/cases/review2` (the second review's cases), `make -C
 tests/cases/step2_trials` (Step 2's recorded trials of its variables, about 20 minutes), `make -C
 tests/cases/driver_study` (the driver's points with the switch, its start-up cycle by cycle, its power by
-stage, its input stages' gain, its start against wiring and GL's decoupling and start, doc/driver.md),
-`make -C
-tests/cases/quiet_ring` (the quiet bench's ringing against the modes bench, doc/checks.md, section 11)
+stage, its input stages' gain, its start against wiring, GL's decoupling and start with the gate bias,
+and inv0's reference candidates, doc/driver.md), `make -C tests/cases/quiet_ring` (the quiet bench's ringing against the modes bench, doc/checks.md, section 11)
 and `make -C tests/cases/bench_times` (each bench's run time on the schematic and on the extracted cells,
 doc/ci-budget.md). `tclsh tests/cases/standin_drv/standin.tcl` runs the pa bench with the driver's
 extraction and the switch's schematic (doc/driver.md, section 7.3). Each writes its runs under build/;

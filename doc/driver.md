@@ -48,8 +48,13 @@ G's swing at VDD 1.08 V (section 3). inv1 is AC-coupled, so that the offset of i
 stop the chain (it did with inv1 directly coupled, section 3). With EN low the chain rests low, so that
 the last stage's first swing after EN rises lifts G rather than pulling it below ground.
 
-L_g (a port pair, the Q = 15 model in every bench) runs from G to GL, and the rppd Rd (44.2 kohm) across
-it damps the gate tank. GL is decoupled by the cap_cmim Cb (1.018 pF) and biased from a replica: two
+L_g (a port pair, the Q = 15 model in every bench) runs from G to GL, and the rppd Rd (6 um, 3.08 kohm)
+across it damps the gate tank. GL is decoupled by the cap_cmim Cb, nine plates of 23.4 um (7.43 pF),
+and by the cap_cmim Cr, four plates of 25 by 30 um (4.52 pF), which the NMOS Mrn (16 fingers of the
+switch's 5 um) joins to GL while EN is high. The kit draws a cap_cmim of at most 30 um a side, so both
+are arrays, their plates joined in the layout. While EN is low the PMOS Mrp holds Cr at VDD, and when EN
+rises Cr shares its charge with Cb, so GL starts within one carrier cycle at VDD Cr/(Cr + Cb), near its
+bias (section 7). GL is biased from a replica: two
 diode-connected sg13_lv_nmos of the switch's finger and length are stacked under a feed from VDD (the
 rppd Rr and a PMOS on ENB), and a follower of two such fingers from the stack's top drives GL against a
 diode of two more. Step 3 (`alclass size`, doc/method.md, section 8) sets the gate bias through Rr's
@@ -60,10 +65,11 @@ process, temperature and VDD (finding S4), and the follower charges Cb within a 
 EN rises. With EN low the feed stops and two NMOS on ENB pull the stack's top and GL low, so G follows
 through L_g.
 
-L_g resonates the switch's gate capacitance in series with Cb, L_g = (1/C_gg + 1/C_b)/omega^2
-(`::alclass::driver::l_gate`). For the record's 50 fingers at tt, C_gg is 0.3236 pF and 1/(omega^2 C_gg)
-is 13.04 nH, which tests/driver.test (driver-7) holds against a hand calculation; Cb adds 4.22 nH, so
-design/classe_lv.params.spice gives l_gate = 17.19 nH.
+L_g resonates the switch's gate capacitance in series with GL's decoupling, L_g = (1/C_gg + 1/C_b)/omega^2
+with C_b = Cb + Cr (`::alclass::driver::l_gate` and `bias_c`). For the record's 50 fingers at tt, C_gg
+is 0.3236 pF and 1/(omega^2 C_gg) is 13.04 nH, which tests/driver.test (driver-7) holds against a hand
+calculation; Cb and Cr add 0.353 nH, so design/classe_lv.params.spice gives l_gate = 13.4 nH (driver-15,
+with the plates' capacitance by hand).
 
 ## 2. Idle and off state
 
@@ -138,6 +144,18 @@ to 0.55 V with a 2.9 ns edge, read from the run with its internal nodes written.
 the point read 45.9% with the same 2.9 ns edge, so the pass before Step 3 at that point came from a gate
 resting near its threshold. idle_current (1.713 uA at worst) and isolation (-97.2 dBm at worst) still
 pass.
+
+With GL decoupled and started by Cr (section 7), `signoff run signoff/classe_lv.toml --only spec` on
+the working tree of commit 2cb74b4 with this driver (2026-12-23) gave a duty of 43.5 to 51.7% at 23 of
+the 24 points, with 3 points outside: no duty at ss 85 C, 1.08 V, -10 dBm (G from 0.381 to 0.502 V
+against a threshold of 0.4814 V, so the chain does not start), 43.5% at ss 85 C, 1.08 V, 0 dBm and 43.8%
+at tt, 1.08 V, -10 dBm. The drive bench at ss 85 C, 1.08 V, -10 dBm with 10 mismatch samples on the
+cells' extraction (`signoff sim signoff/classe_lv.toml drive --corner ss_hot --samples 10 --at vdd=1.08
+--at pin_dbm=-10`, same tree and date) gave no duty in any sample, with G's swing in cycle 31 from 55
+to 129 mV. idle_current (1.939 uA at worst) and isolation (-99.9 dBm at worst) pass. Row duty stays
+pending. The three attempts on the chain's start after extraction are the scales and the bias of the
+table above and the decoupled GL of this paragraph; the input stages' wiring (section 5) is the cause
+left.
 
 The wiring loads the input stages' nodes beyond their own capacitance (section 5 gives each node's
 figure). With inv0 at its trip point the chain did not start at ss 85 C, 1.08 V and -10 dBm on any
@@ -265,10 +283,50 @@ spec` on the working tree of commit 1c0a7be with drv_buffer_ratio 1, 2026-12-22)
 point outside row duty (44.1% at ss 85 C, 1.2 V, -10 dBm) and lowered the others, so the record keeps
 two fingers.
 
+### 4.1 Before and after GL's decoupling
+
+The table below gives the VDD power by group in uW on the schematic before GL was decoupled (label cb26
+of tests/cases/driver_study/gl_study.txt, on the working tree of commit 6ec87d4) and after, with the
+driver of section 1 (label record of tests/cases/driver_study/gl_bias.txt, `tclsh
+tests/cases/driver_study/gl_bias.tcl` on the working tree of commit 2cb74b4 with this driver,
+2026-12-23). The points are at VPA x 0.9 and -10 dBm, and tt nominal at 1.2 V and VPA x 1.0. inv0 holds
+its mirror's reference and bias the replica feed and the follower.
+
+| point | inv0 | inv1 | inv2 | inv3 | bias | total before | total after | PAE before | PAE after |
+|---|---|---|---|---|---|---|---|---|---|
+| ff 85 C, 1.32 V | 288 | 107 | 107 | 349 to 328 | 359 to 210 | 1.212 mW | 1.043 mW | 28.14% | 30.15% |
+| ss 85 C, 1.32 V | 191 | 87 | 95 to 94 | 264 to 257 | 186 to 116 | 0.823 mW | 0.746 mW | 28.75% | 29.93% |
+| ss 85 C, 1.08 V | 100 | 44 to 43 | 60 to 62 | 98 to 73 | 75 to 52 | 0.377 mW | 0.331 mW | 30.80% | 30.98% |
+| tt, 1.2 V | 165 | 74 | 82 | 206 to 197 | 164 to 93 | 0.692 mW | 0.612 mW | 34.16% | 35.35% |
+
+The bias group falls by 149 uW at ff 85 C, 1.32 V, because the follower no longer rectifies GL's
+ripple (402 mV before, 43 mV after). inv3 also falls, although it now feeds Rd's loss. That loss was
+checked by hand at ff 85 C, 1.32 V: G less GL swings 0.585 V peak, so a sine would lose V^2/(2 Rd) =
+0.585^2 / (2 x 3083 ohm) = 55.5 uW, against 64.5 uW from the mean of the simulated v(G, GL)^2 over Rd
+(same run, Rd at res_typ). The waveform is not a pure sine, which accounts for the difference.
+
+On the driver's extraction, tests/cases/standin_drv/standin.tcl gives the total only (section 7.3). The
+split by group was not run on the extraction, because the extracted netlist joins the groups' VDD.
+
+| point, VPA x 0.9, -10 dBm | before | after |
+|---|---|---|
+| ff 85 C, 1.32 V | 1.334 mW | 1.230 mW |
+| ss 85 C, 1.08 V, the chain not started | 0.243 mW | 0.252 mW |
+| tt, 1.08 V | 0.410 mW | 0.386 mW |
+
+The driver's budget at ff 85 C, 1.32 V on its extraction is 0.8 mW. The best reached is 1.230 mW.
+Three attempts are recorded. GL's decoupling gave 1.334 to 1.230 mW (this section). inv0's reference
+candidates cut the schematic's 1.043 mW to 0.898 mW but break row settled_turn_on (section 7.5). A longer
+Rr cuts it to 0.923 mW but is Step 3's variable (section 7.4). The remaining loss is inv0's set current,
+which grows 2.35 times from ss 85 C, 1.08 V to ff 85 C, 1.32 V, inv3's standing and switching current,
+and the 0.19 mW that the extraction adds.
+
 ## 5. Layout
 
-layout/driver.tcl draws the cell in Magic from the device list, 124.3 x 31.7 um (3935 um2): Cb at the
-left, the stages in columns with each stage's PMOS over its NMOS and a channel of Metal4 tracks between
+layout/driver.tcl draws the cell in Magic from the device list, 184.6 x 75.6 um (13959 um2): Cb's 3 by 3
+plates at the left, Cr's four plates over the rows and the small caps with its bottom plate joined to
+Cb's on Metal5 and its top plate (RK) led down on TopMetal1 to an island over the channel, Mrp and Mrn
+in a column of their own next to GL's and RK's islands, the stages in columns with each stage's PMOS over its NMOS and a channel of Metal4 tracks between
 the rows, the header and footer nodes strapped in Metal2 outside the channel, the resistors under the
 channel, Cpg, Cin and C01 above the PMOS row beside inv0 and inv1 (Cpg's and Cin's top plates, both
 RFIN, joined on TopMetal1), and Cc at the right, where G leaves on a Metal2 spine for the switch. inv3's output runs on a 1 um Metal4 track into Cc.
@@ -293,6 +351,13 @@ summing every capacitor on the node).
 | IN1 | 15.3 fF | 13.2 fF | 9.3 fF |
 | X2 | 12.6 fF | 12.5 fF | 13.8 fF |
 | PG0 | | | 12.9 fF |
+
+With GL decoupled (section 7), the same nodes read X0 12.7, IN0 19.0, X1 13.0, IN1 9.3, X2 13.9 and PG0
+12.6 fF, summing every capacitor on the node in the driver's extraction that `signoff run
+signoff/classe_lv.toml --only spec` wrote into its drive runs (working tree of commit 2cb74b4 with this
+driver, 2026-12-23). The study of section 3 found that 4 fF on each of them leaves the chain unsettled at
+ss 85 C, 1.08 V and that 8 fF holds it at tt, 1.08 V only. The input stages are not redrawn yet: each
+node carries 9 to 19 fF against the few fF that the chain holds there.
 
 Rpg is drawn whole: folded as well, Magic wrote only one of the nine EXTBlock boxes into the GDS and
 LVS found one rppd, for a cause not found (doc/misses.md).
@@ -349,11 +414,14 @@ The same run held the duty within 52.35 to 54.35% at all 24 points and chose sca
 
 ## 7. The bias node GL: decoupling, damping and start
 
-This section is a study of the changes that finding G6 asks of GL. The committed driver is not
-changed by it. tests/cases/driver_study/gl_study.tcl runs the pa bench on the schematic with the
-record's driver changed as each label says, L_g recomputed by driver.tcl for each Cb, and each group's
+Sections 7.1 and 7.2 are the study of the changes that finding G6 asks of GL, run on the driver of
+commit 6ec87d4 (Cb of 1.02 pF, Rd of 86 um). The driver of section 1 builds its candidate of section 7.2
+with the sizes of section 7.4. tests/cases/driver_study/gl_study.tcl ran the pa bench on the schematic
+with that commit's driver changed as each label says, L_g recomputed by driver.tcl for each Cb, and each group's
 VDD power read through a 0 V source of its own. Its output is tests/cases/driver_study/gl_study.txt
-(`tclsh tests/cases/driver_study/gl_study.tcl` on the working tree of commit 6ec87d4, 2026-12-23). The
+(`tclsh tests/cases/driver_study/gl_study.tcl` on the working tree of commit 6ec87d4, 2026-12-23). From
+the next commit on, the record holds Cr, Mrp and Mrn itself, so the script describes its labels only when
+run on a checkout of commit 6ec87d4, and `make -C tests/cases/driver_study` no longer runs it. The
 points are named as follows: ff132 is ff 85 C, 1.32 V, VPA x 0.9, -10 dBm; ff132f and fc132f are ff 85
 C and -40 C, 1.32 V, VPA x 1.1, 0 dBm with a DC-lossless feed (row gate_oxide's conditions); ss108 is ss
 85 C, 1.08 V, VPA x 0.9, -10 dBm; and the quiet points are the quiet bench at 1.32 V, VPA x 1.1.
@@ -405,31 +473,110 @@ quiet row holds with a margin of 2, and PAE at ff132 is 30.30% against 28.14%. T
 1.035 mW there: inv0 288, inv1 107, inv2 107, inv3 315 and the bias group 215 uW. Rd's loss moves into
 inv3, which now feeds the damped tank. Turn-on at ss 85 C, 1.32 V, VPA x 0.9 reads 10.74% against 10.13%
 today. The candidate misses the driver's budget (0.8 mW at that point after extraction), sits on the ripple
-target (50 mV against under 50 mV), and needs 7,700 um2 of cap_cmim. It is not in the driver, its layout is not drawn, and
-row duty after extraction, inv0's reference, inv3's size and Rr's gate bias are not revisited with it.
+target (50 mV against under 50 mV), and needs 7,700 um2 of cap_cmim. Section 7.4 gives the sizes that
+the driver of section 1 builds instead.
 
-### 7.3 The committed driver on its extraction
+### 7.3 The driver on its extraction
 
 tests/cases/standin_drv/standin.tcl runs the pa bench with the driver from signoff's rc extraction and
 the switch from its schematic, design review G2's stand-in, from the run folders that `signoff run
-signoff/classe_lv.toml --only spec` leaves (output tests/cases/standin_drv/standin.txt, on the working
-tree of commit 7c07fca, 2026-12-23). The figures at VPA x 0.9 and -10 dBm are listed below.
+signoff/classe_lv.toml --only spec` leaves. The table gives its figures at VPA x 0.9 and -10 dBm for the
+driver of commit 6ec87d4 (on the working tree of commit 7c07fca) and for the driver of section 1 (output
+tests/cases/standin_drv/standin.txt, on the working tree of commit 2cb74b4 with this driver, both
+2026-12-23).
 
-| point | driver's VDD power | Pout | PAE | turn-on |
-|---|---|---|---|---|
-| ff 85 C, 1.32 V | 1.334 mW | -0.23 dBm | 25.69% | 3.18% |
-| tt, 1.08 V | 0.410 mW | -3.92 dBm | 17.54% | 22.61% |
-| ss 85 C, 1.08 V | 0.243 mW | -16.49 dBm | -11.08% | 64.68% |
+| point | driver | driver's VDD power | Pout | PAE | turn-on |
+|---|---|---|---|---|---|
+| ff 85 C, 1.32 V | before | 1.334 mW | -0.23 dBm | 25.69% | 3.18% |
+| ff 85 C, 1.32 V | section 1 | 1.230 mW | -0.13 dBm | 27.12% | 3.42% |
+| tt, 1.08 V | before | 0.410 mW | -3.92 dBm | 17.54% | 22.61% |
+| tt, 1.08 V | section 1 | 0.386 mW | -3.40 dBm | 19.93% | 17.90% |
+| ss 85 C, 1.08 V | before | 0.243 mW | -16.49 dBm | -11.08% | 64.68% |
+| ss 85 C, 1.08 V | section 1 | 0.252 mW | -14.77 dBm | -10.25% | 62.49% |
 
-The driver draws 0.12 mW more on its extraction than on the schematic at ff 85 C, 1.32 V, and the chain
-does not start at ss 85 C, 1.08 V and barely runs at tt, 1.08 V. These are the figures that the
-driver's next version must beat: at most 0.8 mW at the first point and a start at every point.
+The driver draws 0.19 mW more on its extraction than on the schematic at ff 85 C, 1.32 V (1.230 against
+1.043 mW), and the chain still does not start at ss 85 C, 1.08 V. The driver's budget of 0.8 mW at the
+first point is not met (section 4.1).
+
+### 7.4 The built form and its start
+
+The driver of section 1 uses the candidate of section 7.2 with Cb and Cr split about equally in their
+share of the start and Mrn doubled, so that GL lands nearer its bias at VDD 1.08 V and Cr decouples GL
+through a lower resistance. With Cb 70 um, Cr 55 um and Mrn of 16 fingers the quiet row read 18.9 mV at
+ff 85 C with Rd of 8 um, 7.2 mV with Rd of 6 um and 54 mV with Rd of 12 um (scratch runs of the
+section 7.2 harness, not kept), so Rd is 6 um (3.08 kohm). tests/cases/driver_study/gl_bias.tcl runs the
+record's driver (output tests/cases/driver_study/gl_bias.txt, on the working tree of commit 2cb74b4 with
+this driver, 2026-12-23). Its figures at the points of the driver's rows are listed below.
+
+| point | GL ripple | gate oxide | settle | settled turn-on | duty |
+|---|---|---|---|---|---|
+| ff 85 C, 1.32 V, VPA x 0.9, -10 dBm | 43 mV | 1.145 V | 0.001 dB | 0.04 points | 52.62% |
+| ff 85 C, 1.32 V, VPA x 1.1, 0 dBm, DC-lossless feed | 43 mV | 1.429 V | 0.003 dB | 0.03 points | 52.77% |
+| ff -40 C, 1.32 V, VPA x 1.1, 0 dBm, DC-lossless feed | 42 mV | 1.411 V | 0.002 dB | 0.02 points | 50.78% |
+| ss 85 C, 1.08 V, VPA x 0.9, -10 dBm | 43 mV | 1.044 V | 0.039 dB | 0.44 points | 51.14% |
+
+GL's mean in each carrier cycle after EN rises is listed below in V (same run). At ss 85 C, 1.08 V the
+share lands GL at 0.420 V by cycle 3, the carrier's arrival pulls it to 0.409 V in cycle 11, and it
+reaches 0.429 V by cycle 20, 10 mV under its value in cycles 31 to 40 (0.439 V). At ff 85 C, 1.32 V, 0
+dBm it overshoots to 0.511 V in cycle 2 and is within 6 mV of its value in cycles 31 to 40 (0.446 V) by
+cycle 20.
+
+| cycle | 1 | 2 | 3 | 5 | 10 | 11 | 15 | 20 | 25 | 30 | 40 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 85 C, 1.08 V, -10 dBm | 0.239 | 0.389 | 0.420 | 0.427 | 0.419 | 0.409 | 0.415 | 0.429 | 0.433 | 0.437 | 0.441 |
+| ff 85 C, 1.32 V, 0 dBm | 0.423 | 0.511 | 0.495 | 0.477 | 0.463 | 0.461 | 0.455 | 0.451 | 0.448 | 0.446 | 0.445 |
+
+On the schematic, `signoff run signoff/classe_lv.toml --only spec` (same tree and date) holds gate_oxide
+(1.437 V at worst against 1.65 V), settled (0.048 dB), settled_turn_on (0.82 points), quiet (7.18 mV
+at ff 85 C, 1.32 V, 0 dBm) and locked (0.26%). Row pae on the schematic fails at 1 of 36 points
+(29.93% at ss 85 C, 1.32 V, VPA x 0.9), against 4 before. Turn-on is worse: 10.98% at ss 85 C, 1.32 V,
+VPA x 0.9 against 10.13%, with a second point over 10% (ss 85 C, 1.08 V, 10.22% against 9.03%), and
+turn_on_full_drive reads 11.54% against 10.46%.
+
+Turn-on moves with the gate bias that Rr sets. gl_bias.txt runs Rr of 24, 32 and 42 um against the
+record's 15.585 um, which Step 3 chose for the driver of commit 6ec87d4. Rr of 42 um lowers turn-on at
+ss 85 C, 1.32 V to 9.78% and the driver's power at ff 85 C, 1.32 V to 0.923 mW, raises PAE there to
+30.76%, and leaves the gate oxide at 1.485 V and settled turn-on at ss 85 C, 1.08 V at 0.72 points. Rr
+is Step 3's variable, tied to design/size.txt, so the record keeps Step 3's value until Step 3 is run
+again with this driver (Step 3 at every point, a later issue); the regression is listed in
+doc/misses.md.
+
+### 7.5 inv0's reference
+
+inv0's current is set by a mirror whose rppd reference runs from VDD, so it grows 2.35 times from ss 85
+C, 1.08 V to ff 85 C, 1.32 V. tests/cases/driver_study/inv0_ref.tcl runs three reference candidates
+against the record's mirror on the pa bench at every corner and VDD 1.08, 1.2 and 1.32 V (output
+tests/cases/driver_study/inv0_ref.txt, `JOBS=3 tclsh tests/cases/driver_study/inv0_ref.tcl` on the
+working tree of commit 2cb74b4 with this driver, 2026-12-23). b_rb2 sinks PB through an NMOS on the
+follower's bias RB2 into an rppd, so I is about (V(RB2) - V_gs)/R. d2 makes Mpb carry a follower's
+current that holds an NMOS's V_gs across an rppd (a V_gs/R loop) and kicks the loop from EN's edge
+through a cap_cmim. d3 adds an rppd from VDD into the loop's resistor to offset inv0's own rise with
+VDD. The table gives inv0's current over its value at ss 85 C, 1.08 V, its worst point, and the first
+cycle from which inv0's current stays at 90% of its value over cycles 31 to 40.
+
+| candidate | largest ratio | at | VDD power at ff 85 C, 1.32 V | settled turn-on at ss 85 C, 1.08 V | 90% by cycle at ss 85 C, 1.08 V |
+|---|---|---|---|---|---|
+| the record's mirror | 2.353 | ff 85 C, 1.32 V | 1.043 mW | 0.44 points | 20 |
+| b_rb2 | 1.911 | ff -40 C, 1.32 V | 0.973 mW | 5.10 points | 22 |
+| d2 | 1.494 | ff -40 C, 1.32 V | 0.919 mW | 2.15 points | 22 |
+| d3 | 1.418 | ff -40 C, 1.32 V | 0.898 mW | 1.97 points | 22 |
+
+None holds inv0's current within 30% of its value at ss 85 C, 1.08 V at every corner, and each breaks
+row settled_turn_on (1 point) at ss 85 C, 1.08 V, because inv0's current now starts lower and settles
+later. A beta multiplier run at its operating point only (a scratch run, not kept) spread 2.4 to 3.0
+times over the corners and was dropped. d3 runs highest at ff -40 C, where its near-subthreshold V_gs is
+largest, and lowest at ff 85 C. The record keeps the mirror; the requirement is listed in
+doc/misses.md.
 
 ## 8. Not built yet
 
 | part | state |
 |---|---|
 | sizing of the rest by simulation (the VDD power budget, the input stages' least standing current, inv0 and Rfb for the bias to settle in 20 cycles, Cin for -10 dBm at ss 85 C) | not built; `alclass chain` sizes inv1 to inv3 only (section 6), and the record holds the other sizes of section 3 |
-| the VDD power budget of half the output power at the worst PAE point | not met: 1.04 mW against 0.57 mW (section 4) |
-| a soft start as a circuit of its own | not added: the start exceeds the steady gate oxide by 13 to 19 mV at the start-up points (section 3) |
-| row duty after extraction | not met at 1 of 24 points (44.1% at tt, 1.08 V, -10 dBm): the layout's 9.3 to 18.6 fF on the input stages' nodes leaves G's swing too small there, and no larger chain or current-biased inv0 tried holds that wiring within the power budget (section 3); a layout with a few fF on those nodes and bias-set input stages are both needed |
+| the VDD power budget of half the output power at the worst PAE point | not met: 1.043 mW on the schematic and 1.230 mW on the driver's extraction at ff 85 C, 1.32 V, VPA x 0.9, against 0.8 mW (section 4.1) |
+| inv0's current within 30% of its value at ss 85 C, 1.08 V at every corner and VDD | not met: 2.35 times with the record's mirror; the best candidate tried, 1.42 times, breaks settled_turn_on (section 7.5) |
+| inv3 leaner | not tried with the decoupled GL; inv3 draws 328 uW at ff 85 C, 1.32 V (section 4.1) |
+| a soft start as a circuit of its own | Cr's charge sets GL's start within one cycle (section 7.4); the gate oxide over the whole run stays at 1.429 V at worst on the schematic |
+| the input stages redrawn short | not done: X0, IN0, X1, IN1 and X2 carry 9.3 to 19.0 fF (section 5) |
+| row duty after extraction | not met at 3 of 24 points (no duty at ss 85 C, 1.08 V, -10 dBm, where the chain does not start, and 43.5 and 43.8% at ss 85 C, 1.08 V, 0 dBm and tt, 1.08 V, -10 dBm); none of 10 mismatch samples switches at the first (section 3) |
+| turn-on with the decoupled GL | 10.98% at ss 85 C, 1.32 V, VPA x 0.9, against 10.13% before; Step 3's Rr is not rerun with this driver (section 7.4) |

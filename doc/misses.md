@@ -10,8 +10,8 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | Step 2's objective holds the turn-on voltage and slope only, not the output power. Cp is held at Step 1's value, because with it free the search ended anywhere on a family of networks (2.34 to 2.67 dBm, Cp 0 to 0.57 pF in tests/cases/step2_trials), so the power follows from Step 1's impedance transformation; the committed network gives 2.96 dBm at 0.35 V with the ideal switch. | design/step2.txt | the Step 2 issue |
 | The drain wiring (183 fF) is a figure in the size record, taken from the switch cell's extraction with Step 3's Csh (the layout of commit 4e30e53). It does not follow a change of the layout, and it is not scaled with the capacitor corner in the k_pk runs. | design/classe_lv.design | the Step 2 issue |
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
-| Row duty fails on the cells' extracted netlists at 2 of 24 points: 43.7% at tt, 1.08 V, -10 dBm, and at ss 85 C, 1.08 V, -10 dBm the gate does not switch (0.493 to 0.538 V against a 0.4814 V threshold), so no duty is read there since duty_pct asks for 0.1 V past the threshold both ways (`make -C tests/cases/bench_times`, 2026-12-23). The input stages' nodes carry 9.3 to 18.6 fF of wiring. In the wiring study the first chain stops at ss 85 C, 1.08 V, -10 dBm with 3 fF on each node, and the chains that hold 10 fF or more draw 1.4 mW or more at ff 85 C, 1.32 V. | signoff/pending (classe_lv:spec:duty); doc/driver.md, section 3; tests/cases/driver_study/wiring.txt | the driver issue |
-| The driver's VDD power at ff 85 C and 1.32 V is 1.04 mW against 1.15 mW out, over the budget of half the output power (0.57 mW); inv0's mirror, whose rppd reference rises with VDD, the standing current of inv2 and inv3 and the bias follower take most of it. | doc/driver.md, section 4 | the driver issue |
+| Row duty fails on the cells' extracted netlists at 3 of 24 points with GL decoupled: at ss 85 C, 1.08 V, -10 dBm the chain does not start (G 0.381 to 0.502 V against 0.4814 V, so no duty is read), and none of 10 mismatch samples switches there; 43.5% at ss 85 C, 1.08 V, 0 dBm and 43.8% at tt, 1.08 V, -10 dBm (`signoff run signoff/classe_lv.toml --only spec` on the working tree of commit 2cb74b4 with this driver, 2026-12-23). The input stages' nodes carry 9.3 to 19.0 fF of wiring; in the wiring study the first chain stops at ss 85 C, 1.08 V, -10 dBm with 3 fF on each node, and the chains that hold 10 fF or more draw 1.4 mW or more at ff 85 C, 1.32 V. | signoff/pending (classe_lv:spec:duty); doc/driver.md, sections 3 and 5; tests/cases/driver_study/wiring.txt | the driver issue |
+| The driver's VDD power at ff 85 C, 1.32 V, VPA x 0.9, -10 dBm is 1.043 mW on the schematic and 1.230 mW on its extraction with the switch's schematic, against 0.8 mW; attempts: GL decoupled (1.334 to 1.230 mW on the extraction), inv0's reference candidates (0.898 mW at best on the schematic, each breaking settled_turn_on) and a longer Rr (0.923 mW at 42 um, Step 3's variable). inv0's mirror, inv3 and the 0.19 mW that the extraction adds take most of it. | doc/driver.md, sections 4.1, 7.4 and 7.5; tests/cases/standin_drv/standin.txt | the driver issue |
 | The driver's sizes are chosen by the study of doc/driver.md, section 3, and by trials on the extracted layout. `alclass chain` searches inv1 to inv3 by simulation and prints the chosen keys, but it does not write the record. Its lumped wiring allowance is milder than the extraction: with 13.4 fF it holds the committed chain at every point, while the extracted layout fails at one, because the allowance leaves out the stages' input-output couplings and the stages' own wiring. | design/classe_lv.design; doc/driver.md, section 6 | the driver issue |
 | On the schematic with 4 fF added on each input-stage node, the start at ss 85 C, 1.08 V, -10 dBm switches but has not settled by cycles 21 to 30 (settle_db 0.53 dB against 0.1 dB), and with no wiring it reads 0.104 dB, just over row settled, which the pa bench will judge after extraction. | tests/cases/driver_study/results.txt (ss_108, ss_108_w4) | the driver issue |
 | With Rpg folded like Rfb and Rfb1, Magic wrote one of the nine EXTBlock boxes of the MASKHINTS property into the GDS, and LVS found one rppd of six; with Rpg whole all eight are written. The cause was not found, so a later fold or resistor may lose its EXTBlock the same way (LVS would fail). | layout/driver.tcl (drv_res_fold) | the driver issue |
@@ -31,3 +31,8 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | The 4 ps step of the drive and off benches was checked against 1 ps at one point each on the extracted cells, by a run that is not a committed test. | doc/ci-budget.md | the driver issue |
 
 No test case fails at present (`tclsh tests/all.tcl`: every test passes).
+| inv0's current is not held within 30% of its value at ss 85 C, 1.08 V: the record's mirror spreads 2.35 times over the corners and VDD, and the candidates tried spread 1.91 (b_rb2), 1.49 (d2) and 1.42 times (d3), each at ff -40 C, 1.32 V, while raising settled turn-on at ss 85 C, 1.08 V to 2 to 5 points against the row's 1 point; a beta multiplier spread 2.4 to 3.0 times at its operating point. | doc/driver.md, section 7.5; tests/cases/driver_study/inv0_ref.txt | the driver issue |
+| With GL decoupled, turn-on on the schematic is worse at ss 85 C, VPA x 0.9: 10.98% at 1.32 V against 10.13% before, and 10.22% at 1.08 V against 9.03%; turn_on_full_drive 11.54% against 10.46%. Rr of 42 um restores 9.78% at the first point on the pa bench, but Rr is Step 3's variable and Step 3 was not rerun with this driver. | signoff/pending (classe_lv:spec:turn_on/schematic); doc/driver.md, section 7.4; tests/cases/driver_study/gl_bias.txt | the driver issue |
+| GL at ss 85 C, 1.08 V, -10 dBm is 10 mV under its value over cycles 31 to 40 at cycle 20 and still rises by 1 mV a cycle at cycle 40 (0.441 V); settled and settled_turn_on hold, but no figure of the driver holds GL's settling by itself. | doc/driver.md, section 7.4; tests/cases/driver_study/gl_bias.txt | the driver issue |
+| tests/cases/driver_study/gl_study.tcl describes its labels only on a checkout of commit 6ec87d4: from the next commit the record holds Cr, Mrp and Mrn, so its kick would add them twice. The driver study's Makefile no longer runs it, and study.tcl, startup.tcl, power.tcl and wiring.tcl print figures for the record of the day, not those of the commits that doc/driver.md names. | tests/cases/driver_study | the driver issue |
+| The quiet row's 7.2 mV with Rd of 6 um, and the 18.9 and 54 mV with Rd of 8 and 12 um that chose it, come from scratch runs that were not kept; signoff's quiet row gives 7.18 mV at worst for the record. | doc/driver.md, section 7.4 | the driver issue |
