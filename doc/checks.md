@@ -150,6 +150,15 @@ section 4 of doc/driver.md, commit fef7900, 2026-12-22).
 A factor of 2 in either term, a peak taken for an RMS value or a current read with the wrong sign would
 each miss these by far more than the 0.7% seen.
 
+With GL decoupled by Cb and Cr and the tank damped by Rd of 6 um (3083 ohm at res_typ), Rd's own loss at
+ff 85 C, 1.32 V, VPA x 0.9, -10 dBm was checked by hand from the largest swing of v(G) less v(GL) over
+cycles 31 to 40: 0.585 V peak, so a sine loses V^2/(2 R_d) = 55.5 uW, against 64.5 uW from the mean of the
+simulated (v(G) - v(GL))^2 over R_d (tests/cases/driver_study/gl_bias.txt, on the working tree of commit
+2cb74b4 with that driver, 2026-12-23). The waveform carries harmonics, which the 16% difference holds; a
+factor of 2, or a peak-to-peak taken for the peak (a factor of 4), would fall far outside it. The
+plates' capacitance of Cb (nine of 23.4 um, 7.426 pF) and Cr (four of 25 by 30 um, 4.518 pF) and the
+L_g they give (13.4 nH) are held by hand in driver-15.
+
 ## 9. The driver's chain sizing
 
 `alclass chain` reads two figure kinds from its own drive deck (tcl/alclass/drive.sp): the duty of G

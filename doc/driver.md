@@ -541,6 +541,12 @@ is Step 3's variable, tied to design/size.txt, so the record keeps Step 3's valu
 again with this driver (Step 3 at every point, a later issue); the regression is listed in
 doc/misses.md.
 
+A leaner inv3 was run the same way (gl_bias.txt, labels inv3_10 and inv3_8). With 10 n and 7 p fingers
+the driver draws 0.999 mW at ff 85 C, 1.32 V and with 8 n and 6 p fingers 0.964 mW, against 1.043 mW,
+but G's smaller swing lowers the output as well, so PAE there moves only from 30.15 to 30.27 and 30.23%,
+while turn-on at ss 85 C, 1.32 V rises to 11.10 and 11.85%. The record keeps inv3 of 12 n and 9 p
+fingers.
+
 ### 7.5 inv0's reference
 
 inv0's current is set by a mirror whose rppd reference runs from VDD, so it grows 2.35 times from ss 85
@@ -575,7 +581,7 @@ doc/misses.md.
 | sizing of the rest by simulation (the VDD power budget, the input stages' least standing current, inv0 and Rfb for the bias to settle in 20 cycles, Cin for -10 dBm at ss 85 C) | not built; `alclass chain` sizes inv1 to inv3 only (section 6), and the record holds the other sizes of section 3 |
 | the VDD power budget of half the output power at the worst PAE point | not met: 1.043 mW on the schematic and 1.230 mW on the driver's extraction at ff 85 C, 1.32 V, VPA x 0.9, against 0.8 mW (section 4.1) |
 | inv0's current within 30% of its value at ss 85 C, 1.08 V at every corner and VDD | not met: 2.35 times with the record's mirror; the best candidate tried, 1.42 times, breaks settled_turn_on (section 7.5) |
-| inv3 leaner | not tried with the decoupled GL; inv3 draws 328 uW at ff 85 C, 1.32 V (section 4.1) |
+| inv3 leaner | tried with the decoupled GL and not kept: 10/7 and 8/6 fingers save 44 and 79 uW at ff 85 C, 1.32 V but leave PAE there within 0.12 points and raise turn-on at ss 85 C, 1.32 V (section 7.4) |
 | a soft start as a circuit of its own | Cr's charge sets GL's start within one cycle (section 7.4); the gate oxide over the whole run stays at 1.429 V at worst on the schematic |
 | the input stages redrawn short | not done: X0, IN0, X1, IN1 and X2 carry 9.3 to 19.0 fF (section 5) |
 | row duty after extraction | not met at 3 of 24 points (no duty at ss 85 C, 1.08 V, -10 dBm, where the chain does not start, and 43.5 and 43.8% at ss 85 C, 1.08 V, 0 dBm and tt, 1.08 V, -10 dBm); none of 10 mismatch samples switches at the first (section 3) |
