@@ -394,8 +394,9 @@ message).
        1.32 and 1.08 V and tt 1.2 V (tests/cases/driver_study/gl_bias.txt against gl_study.txt); the bias
        group falls from 359 to 210 uW and the total from 1.212 to 1.043 mW at ff 85 C, 1.32 V. Rd's loss
        checked by hand there: V^2/(2 Rd) = 55.5 uW against 64.5 uW from the simulated waveform. On the
-       driver's extraction 1.230 mW (1.334 before); the split by group was not run on the extraction.
-       Row pae after extraction waits for the block's layout.
+       driver's extraction 1.230 mW (1.334 before), split by group with each extracted transistor's VDD
+       behind a 0 V source (tests/cases/standin_drv/standin.txt): inv2 and inv3 take 80 and 55 uW more
+       than on the schematic. Row pae after extraction waits for the block's layout.
      - open (0.8 mW on the extraction not met; row pae after extraction)
    * - G4
      - Row duty read a gate that does not switch: on the extracted driver at ss_hot, 1.08 V, -10 dBm, G

@@ -81,7 +81,9 @@ the 3 ps step is what keeps CI within 60 minutes.
 
 `bash .ci/run` in a clean clone with shared/ beside it, CI=true, HOME unset, on 2 cores (`taskset -c 0,1`).
 The stage lines come from `make test` (whole seconds) and the check times from signoff. The first column
-is commit 997c2d8 (the block's pa, band and quiet benches on its schematic beside the cells' idle, off
+is commit 01d30ce (the driver with GL decoupled by Cb and Cr, its cell 184.6 by 75.6 um, 2026-12-23; for
+its first minutes a second CI run shared the machine on cores 2 and 3, and ngspice runs of the driver
+study ran on the other cores throughout). The next is commit 997c2d8 (the block's pa, band and quiet benches on its schematic beside the cells' idle, off
 and drive benches on their extraction, 2026-12-23; a timing helper ran ngspice on core 4 at the same
 time, and the run itself was pinned to cores 0 and 1). The next is commit 4176a24 (Step 3's records, the pa bench and the classe_lv netlist, 2026-12-22; `alclass size`
 ran on the other six cores at the same time), the next commit 216ab34 (the driver with the mirror-biased inv0 and its third layout, 2026-12-22), the next
@@ -91,21 +93,28 @@ other six cores ran Magic and ngspice jobs at the same time, so their times are 
 commits eb03de1 (Step 2, 2026-12-21), 2eb20a5 (layout tests through signoff), 9228673 (the Step 1
 issue) and de448c2 (the switch-cell issue, HOME an empty folder).
 
-| stage | commit 997c2d8 | commit 4176a24 | commit 216ab34 | commit f968f1f | commit 4eba4c5 | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
-|---|---|---|---|---|---|---|---|---|---|
-| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 60 s (305 tests) | 55 s (273 tests) | 68 s (237 tests) | 126 s (229 tests) | 133 s (211 tests) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
-| characterise (Step 0, four corners) | 0 s (and four crossings) | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | - |
-| step1 | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | - |
-| step2 (evaluations, then eight k_pk runs) | 40 s (227) | 47 s | 67 s | 106 s (225) | 111 s (225) | 48 s (268) | - | - | - |
-| netlist | 0 s | 1 s (three netlists) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
-| layout (Magic) | 2 s | 1 s (two cells) | 3 s (two cells) | 3 s (two cells) | 2 s | 1 s | 0 s | 1 s | 2 s |
-| signoff run: drc | 12 s | 8 s | 13 s | 19 s | 22 s | 8 s | 9 s | 8 s | 13 s |
-| signoff run: lvs | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 1 s |
-| signoff run: pex | 7 s | 5 s | 7 s | 8 s | 13 s | 5 s | 5 s | 3 s | 6 s |
-| signoff run: faults (three layout faults) | 17 s | 21 s | 19 s | 36 s | 40 s | 15 s | 14 s | 14 s | 23 s |
-| signoff run: spec (pa, band and quiet benches on the block's schematic from commit 997c2d8; idle, off and drive on the extracted cells; none before) | 969 s | 717 s | 761 s | 1052 s | - | - | - | - | - |
-| signoff run, whole | 986 s | 738 s | 780 s | 1094 s | 63 s | 24 s | 24 s | 22 s | 37 s |
-| CI, whole | 1088 s | 844 s | 920 s | 1332 s | 312 s | 120 s | 71 s | 36 s | 46 s |
+| stage | commit 01d30ce | commit 997c2d8 | commit 4176a24 | commit 216ab34 | commit f968f1f | commit 4eba4c5 | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 102 s (320 tests) | 60 s (305 tests) | 55 s (273 tests) | 68 s (237 tests) | 126 s (229 tests) | 133 s (211 tests) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
+| characterise (Step 0, four corners) | 1 s | 0 s (and four crossings) | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | - |
+| step1 | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | - |
+| step2 (evaluations, then eight k_pk runs) | 66 s | 40 s (227) | 47 s | 67 s | 106 s (225) | 111 s (225) | 48 s (268) | - | - | - |
+| netlist | 1 s | 0 s | 1 s (three netlists) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| layout (Magic) | 2 s | 2 s | 1 s (two cells) | 3 s (two cells) | 3 s (two cells) | 2 s | 1 s | 0 s | 1 s | 2 s |
+| signoff run: drc | 19 s | 12 s | 8 s | 13 s | 19 s | 22 s | 8 s | 9 s | 8 s | 13 s |
+| signoff run: lvs | 1 s | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 1 s |
+| signoff run: pex | 12 s | 7 s | 5 s | 7 s | 8 s | 13 s | 5 s | 5 s | 3 s | 6 s |
+| signoff run: faults (three layout faults) | 24 s | 17 s | 21 s | 19 s | 36 s | 40 s | 15 s | 14 s | 14 s | 23 s |
+| signoff run: spec (pa, band and quiet benches on the block's schematic from commit 997c2d8; idle, off and drive on the extracted cells; none before) | 1736 s | 969 s | 717 s | 761 s | 1052 s | - | - | - | - | - |
+| signoff run, whole | 1761 s | 986 s | 738 s | 780 s | 1094 s | 63 s | 24 s | 24 s | 22 s | 37 s |
+| CI, whole | 1933 s | 1088 s | 844 s | 920 s | 1332 s | 312 s | 120 s | 71 s | 36 s | 46 s |
+
+At commit 01d30ce the spec stage took 1736 s against 969 s at commit 997c2d8. From the run folders'
+file times (deck written to log closed, one core a run), the 24 drive runs on the extracted cells took
+1546 core-seconds (64 s each), the 12 off runs 610 (50 s each), the 36 band runs on the schematic 680, the
+pa runs 480, and quiet and idle 63 together: 3363 core-seconds, about 1680 s on 2 cores. The same
+runs were not timed at commit 997c2d8, so this table does not split the growth between the driver's
+larger extraction and the shared machine. The run stays within CI's 60 minutes.
 
 Step 2 runs its evaluations one after another, so it takes the same 48 s on 2 cores as on one; the
 plan's budget for sizing (steps 0 to 3) is 300 s. Its cap of 1,000 evaluations at about 0.2 s each

@@ -125,7 +125,7 @@ way, and the table gives the points outside 45 to 55% for each.
 | commit 4699642, inv0's PMOS current from a mirror | 3 | 38.6% at ss 85 C 1.08 V -10 dBm; 40.9% at tt 1.08 V -10 dBm |
 | the same with Rpb of 12 um (6.2 kohm, 1.6 times the current) | 3 | 37.0% at ss 85 C 1.08 V -10 dBm; 42.1% at ss 85 C 1.08 V 0 dBm |
 | the same with inv1 to inv3 at scale 2 (4/8, 6/12, 16/8) | 4 | 29.9% at ss 85 C 1.08 V -10 dBm; 38.1% at tt 1.08 V -10 dBm |
-| commit fef7900, inv3's pull-up of 9 fingers (committed) | 1 | 44.1% at tt 1.08 V -10 dBm |
+| commit fef7900, inv3's pull-up of 9 fingers | 1 | 44.1% at tt 1.08 V -10 dBm |
 | the same with a pull-up of 12 fingers | 1 | 43.7% at tt 1.08 V -10 dBm |
 | the same with 9 fingers and Rpb of 12 um | 1 | 40.8% at ss 85 C 1.08 V -10 dBm |
 | the same with inv1 to inv3 at scale 3 (6/12, 10/18, 24/12) | 1 | 31.5% at ss 85 C 1.08 V -10 dBm |
@@ -156,6 +156,25 @@ to 129 mV. idle_current (1.939 uA at worst) and isolation (-99.9 dBm at worst) p
 pending. The three attempts on the chain's start after extraction are the scales and the bias of the
 table above and the decoupled GL of this paragraph; the input stages' wiring (section 5) is the cause
 left.
+
+Further variants of this driver were run on their own extraction at the four VDD 1.08 V points of ss 85 C
+and tt, the points that fail (`signoff sim signoff/classe_lv.toml drive --corner C --at vdd=1.08` after
+`make netlist layout` with the record's keys changed as the table says, scratch runs whose changes were
+not committed, 2026-12-23). The table gives the duty at ss 85 C -10 and 0 dBm and tt -10 and 0 dBm.
+
+| variant | ss 85 C, -10 dBm | ss 85 C, 0 dBm | tt, -10 dBm | tt, 0 dBm |
+|---|---|---|---|---|
+| the channel's track gap 0.6 um instead of 0.3 um | none (G 0.379 to 0.508 V) | 43.8% | 44.7% | 45.3% |
+| inv2 with 7 p fingers instead of 9 | none | 45.4% | none | 46.8% |
+| inv2 with 12 p fingers | none | none | none | 42.9% |
+| inv2 with 15 p fingers | none | none | none | 39.8% |
+| inv1 of 4 n and 8 p fingers instead of 3 and 6 | none | 44.5% | 45.5% | 45.4% |
+| inv1 of 6 n and 12 p fingers | none | 44.7% | 45.7% | 45.3% |
+
+None starts the chain at ss 85 C, 1.08 V, -10 dBm. At that point on the extraction X0 swings 0.63 V,
+inv1's input 0.53 V, X1 0.31 V, X2 0.37 V and X3 0.20 V peak to peak, against 0.90, 0.84, 0.83 V and
+rail to rail on the schematic (the drive deck of each run by hand with those nodes written, same date),
+so inv1 loses the swing into X1's wiring and inv3 does not reach its trip point.
 
 The wiring loads the input stages' nodes beyond their own capacitance (section 5 gives each node's
 figure). With inv0 at its trip point the chain did not start at ss 85 C, 1.08 V and -10 dBm on any
@@ -305,14 +324,24 @@ checked by hand at ff 85 C, 1.32 V: G less GL swings 0.585 V peak, so a sine wou
 0.585^2 / (2 x 3083 ohm) = 55.5 uW, against 64.5 uW from the mean of the simulated v(G, GL)^2 over Rd
 (same run, Rd at res_typ). The waveform is not a pure sine, which accounts for the difference.
 
-On the driver's extraction, tests/cases/standin_drv/standin.tcl gives the total only (section 7.3). The
-split by group was not run on the extraction, because the extracted netlist joins the groups' VDD.
+On the driver's extraction, tests/cases/standin_drv/standin.tcl puts each extracted transistor's VDD
+terminal behind a 0 V source of its own and names its group by its model, its gate's net and its other
+terminal's net (output tests/cases/standin_drv/standin.txt, on the working tree of commit 01d30ce from
+the run folders of its clean-clone CI run, 2026-12-23). The groups add up to the driver's VDD power
+(1231 against 1230 uW at ff 85 C, 1.32 V). The table gives the extraction's figures in uW beside the
+schematic's after the change.
 
-| point, VPA x 0.9, -10 dBm | before | after |
-|---|---|---|
-| ff 85 C, 1.32 V | 1.334 mW | 1.230 mW |
-| ss 85 C, 1.08 V, the chain not started | 0.243 mW | 0.252 mW |
-| tt, 1.08 V | 0.410 mW | 0.386 mW |
+| point | inv0 | inv1 | inv2 | inv3 | bias | total, extraction | total, schematic |
+|---|---|---|---|---|---|---|---|
+| ff 85 C, 1.32 V, VPA x 0.9 | 309 | 142 | 187 | 383 | 207 | 1.230 mW | 1.043 mW |
+| ss 85 C, 1.32 V, VPA x 0.9 | 213 | 79 | 142 | 261 | 114 | 0.811 mW | 0.746 mW |
+| ss 85 C, 1.08 V, VPA x 0.9, the chain not started | 117 | 25 | 27 | 36 | 46 | 0.252 mW | 0.331 mW |
+| tt, 1.2 V, VPA x 1.0 | 189 | 69 | 116 | 235 | 92 | 0.704 mW | 0.612 mW |
+
+The extraction adds most to inv2 (80 uW at ff 85 C, 1.32 V) and inv3 (55 uW), the stages that drive the
+wired nodes X2 and X3; a node of 13 fF switched over 1.32 V at 2.45 GHz takes C V^2 f = 56 uW. Before
+the change the stand-in gave 1.334 mW at ff 85 C, 1.32 V, 0.243 mW at ss 85 C, 1.08 V and 0.410 mW at
+tt, 1.08 V (section 7.3); it was not split by group then.
 
 The driver's budget at ff 85 C, 1.32 V on its extraction is 0.8 mW. The best reached is 1.230 mW.
 Three attempts are recorded. GL's decoupling gave 1.334 to 1.230 mW (this section). inv0's reference
@@ -343,7 +372,7 @@ other nets, for the first layout, the layout before these rules and the committe
 of section 1; `signoff extract signoff/classe_lv.toml classe_lv_drv` at commit fef7900, 2026-12-22,
 summing every capacitor on the node).
 
-| node | commit 325e4d8 | commit 445f12d | committed |
+| node | commit 325e4d8 | commit 445f12d | commit fef7900 |
 |---|---|---|---|
 | X0 | 60.8 fF | 17.2 fF | 12.4 fF |
 | IN0 | 33.1 fF | 24.0 fF | 18.6 fF |
@@ -432,7 +461,7 @@ A larger Cb removes the ripple and with it the follower's rectified current, as 
 
 | Cb side | Cb | GL ripple at ff132 | VDD power at ff132 | PAE at ff132 | gate oxide at ff132f | settled turn-on at ss108 | quiet at ff 85 C |
 |---|---|---|---|---|---|---|---|
-| 26 um (committed) | 1.02 pF | 402 mV | 1.212 mW | 28.14% | 1.456 V | 0.58 points | 1.4 mV |
+| 26 um (commit 6ec87d4) | 1.02 pF | 402 mV | 1.212 mW | 28.14% | 1.456 V | 0.58 points | 1.4 mV |
 | 45 um | 3.04 pF | 150 mV | 1.014 mW | 30.84% | 1.645 V | 0.12 points | |
 | 60 um | 5.41 pF | 84 mV | 0.994 mW | 31.11% | 1.723 V | 0.04 points | |
 | 80 um | 9.61 pF | 48 mV | 0.992 mW | 31.10% | 1.792 V | 1.53 points | 94.4 mV |
@@ -463,7 +492,7 @@ candidate's results are these.
 
 | Rd | GL ripple at ff132 | VDD power at ff132 | PAE at ff132 | gate oxide ff132f, fc132f | settled turn-on at ss108 | quiet, largest of 4 corners |
 |---|---|---|---|---|---|---|
-| 86 um (committed, 44 kohm) | 51 mV | 0.998 mW | 30.98% | 1.516, 1.488 V | 0.10 points | 292 mV |
+| 86 um (commit 6ec87d4, 44 kohm) | 51 mV | 0.998 mW | 30.98% | 1.516, 1.488 V | 0.10 points | 292 mV |
 | 30 um | 51 mV | 1.002 mW | 30.94% | 1.514, 1.489 V | 0.09 points | 132 mV |
 | 15 um | 51 mV | 1.014 mW | 30.72% | 1.503, 1.481 V | 0.23 points | 47 mV |
 | 8 um (about 4.1 kohm) | 50 mV | 1.035 mW | 30.30% | 1.483, 1.465 V | 0.54 points | 10.7 mV |
@@ -482,8 +511,8 @@ tests/cases/standin_drv/standin.tcl runs the pa bench with the driver from signo
 the switch from its schematic, design review G2's stand-in, from the run folders that `signoff run
 signoff/classe_lv.toml --only spec` leaves. The table gives its figures at VPA x 0.9 and -10 dBm for the
 driver of commit 6ec87d4 (on the working tree of commit 7c07fca) and for the driver of section 1 (output
-tests/cases/standin_drv/standin.txt, on the working tree of commit 2cb74b4 with this driver, both
-2026-12-23).
+tests/cases/standin_drv/standin.txt, on the working tree of commit 01d30ce, both 2026-12-23; the output
+also holds ss 85 C, 1.32 V and tt, 1.2 V, VPA x 1.0, section 4.1).
 
 | point | driver | driver's VDD power | Pout | PAE | turn-on |
 |---|---|---|---|---|---|

@@ -11,7 +11,7 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 | The drain wiring (183 fF) is a figure in the size record, taken from the switch cell's extraction with Step 3's Csh (the layout of commit 4e30e53). It does not follow a change of the layout, and it is not scaled with the capacitor corner in the k_pk runs. | design/classe_lv.design | the Step 2 issue |
 | The rows turn_on_full_drive, turn_on_mismatch and pae_mismatch have no limit case of their own in tests/measure.test; they use the figures and limits of turn_on and pae, which have one. | tests/measure.test | the Step 2 issue |
 | Row duty fails on the cells' extracted netlists at 3 of 24 points with GL decoupled: at ss 85 C, 1.08 V, -10 dBm the chain does not start (G 0.381 to 0.502 V against 0.4814 V, so no duty is read), and none of 10 mismatch samples switches there; 43.5% at ss 85 C, 1.08 V, 0 dBm and 43.8% at tt, 1.08 V, -10 dBm (`signoff run signoff/classe_lv.toml --only spec` on the working tree of commit 2cb74b4 with this driver, 2026-12-23). The input stages' nodes carry 9.3 to 19.0 fF of wiring; in the wiring study the first chain stops at ss 85 C, 1.08 V, -10 dBm with 3 fF on each node, and the chains that hold 10 fF or more draw 1.4 mW or more at ff 85 C, 1.32 V. | signoff/pending (classe_lv:spec:duty); doc/driver.md, sections 3 and 5; tests/cases/driver_study/wiring.txt | the driver issue |
-| The driver's VDD power at ff 85 C, 1.32 V, VPA x 0.9, -10 dBm is 1.043 mW on the schematic and 1.230 mW on its extraction with the switch's schematic, against 0.8 mW; attempts: GL decoupled (1.334 to 1.230 mW on the extraction), inv0's reference candidates (0.898 mW at best on the schematic, each breaking settled_turn_on) and a longer Rr (0.923 mW at 42 um, Step 3's variable). inv0's mirror, inv3 and the 0.19 mW that the extraction adds take most of it. | doc/driver.md, sections 4.1, 7.4 and 7.5; tests/cases/standin_drv/standin.txt | the driver issue |
+| The driver's VDD power at ff 85 C, 1.32 V, VPA x 0.9, -10 dBm is 1.043 mW on the schematic and 1.230 mW on its extraction with the switch's schematic, against 0.8 mW; attempts: GL decoupled (1.334 to 1.230 mW on the extraction), inv0's reference candidates (0.898 mW at best on the schematic, each breaking settled_turn_on) and a longer Rr (0.923 mW at 42 um, Step 3's variable). inv0's mirror, inv3 and the 0.19 mW that the extraction adds (80 uW of it in inv2 and 55 uW in inv3, tests/cases/standin_drv/standin.txt) take most of it. | doc/driver.md, sections 4.1, 7.4 and 7.5; tests/cases/standin_drv/standin.txt | the driver issue |
 | The driver's sizes are chosen by the study of doc/driver.md, section 3, and by trials on the extracted layout. `alclass chain` searches inv1 to inv3 by simulation and prints the chosen keys, but it does not write the record. Its lumped wiring allowance is milder than the extraction: with 13.4 fF it holds the committed chain at every point, while the extracted layout fails at one, because the allowance leaves out the stages' input-output couplings and the stages' own wiring. | design/classe_lv.design; doc/driver.md, section 6 | the driver issue |
 | On the schematic with 4 fF added on each input-stage node, the start at ss 85 C, 1.08 V, -10 dBm switches but has not settled by cycles 21 to 30 (settle_db 0.53 dB against 0.1 dB), and with no wiring it reads 0.104 dB, just over row settled, which the pa bench will judge after extraction. | tests/cases/driver_study/results.txt (ss_108, ss_108_w4) | the driver issue |
 | With Rpg folded like Rfb and Rfb1, Magic wrote one of the nine EXTBlock boxes of the MASKHINTS property into the GDS, and LVS found one rppd of six; with Rpg whole all eight are written. The cause was not found, so a later fold or resistor may lose its EXTBlock the same way (LVS would fail). | layout/driver.tcl (drv_res_fold) | the driver issue |
