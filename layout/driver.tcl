@@ -38,6 +38,7 @@ namespace eval ::alclass::layout {
     variable drv_island     1.64   ;# TopMetal1 lead and Metal5 island (TM1.a)
     variable drv_tm1_space  1.64   ;# TopMetal1 plate to a lead (TM1.b)
     variable drv_spine_w    1.00   ;# G spine, Metal2
+    variable drv_cmim_gap   0.60   ;# Metal5 plates of a cap_cmim array (the generator's cap_spacing)
 }
 
 # ---- drawing helpers -----------------------------------------------------------------------
@@ -105,11 +106,12 @@ proc ::alclass::layout::put {def name x y {orient 0}} {
 # Joins the columns of a cap_cmim array placed at ox oy: the kit's generator joins the plates of a
 # column only. A Metal5 and a TopMetal1 bridge cross each gap between columns in every row.
 proc ::alclass::layout::join_array {m d ox oy} {
+    variable drv_cmim_gap
     set nx [dict get $d nx]
     set ny [dict get $d ny]
     lassign [shift [dict get $m m5] $ox $oy] a0 b0 a1 b1
     lassign [shift [dict get $m tm1] $ox $oy] t0 u0 t1 u1
-    set gap 0.6
+    set gap $drv_cmim_gap
     set px [expr {($a1 - $a0 + $gap) / $nx}]
     set py [expr {($b1 - $b0 + $gap) / $ny}]
     set tw [expr {$t1 - $t0 - ($nx - 1) * $px}]

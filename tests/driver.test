@@ -220,6 +220,11 @@ test driver-29 {Cr is precharged from VDD on EN low and joined to GL on EN high}
         [llength [lsearch -all -glob $lines {XCr* RK VSS cap_cmim *}]]
 } -result {{RK EN VDD VDD sg13_lv_pmos} {RK EN GL VSS sg13_lv_nmos} 4}
 
+test driver-30a {a record without Cb's plate count fails, naming the key} -body {
+    set bad [dict remove $rec drv_cb_nx]
+    list [catch {::alclass::driver::netlist_text $bad} msg] $msg
+} -match glob -result {1 {record *: key drv_cb_nx is missing}}
+
 test driver-30 {a plate count that is no whole number fails, naming its key} -body {
     set bad [dict merge $rec {drv_cr_nx two}]
     list [catch {::alclass::driver::netlist_text $bad} msg] $msg

@@ -36,13 +36,12 @@ proc ::alclass::driver::part {name model pins w l {nx 1} {ny 1}} {
         pins $pins w $w l $l nx $nx ny $ny]
 }
 
-# A cap_cmim of the record by its key prefix (drv_cb: drv_cb_w_um, drv_cb_l_um and, for an array,
-# drv_cb_nx and drv_cb_ny).
-proc ::alclass::driver::cap_part {rec name pins prefix} {
-    set nx [expr {[dict exists $rec ${prefix}_nx] ? [::alclass::record::count $rec ${prefix}_nx] : 1}]
-    set ny [expr {[dict exists $rec ${prefix}_ny] ? [::alclass::record::count $rec ${prefix}_ny] : 1}]
+# A cap_cmim array of the record by its key prefix (drv_cb: drv_cb_w_um, drv_cb_l_um, drv_cb_nx and
+# drv_cb_ny).
+proc ::alclass::driver::cap_array {rec name pins prefix} {
     return [part $name cap_cmim $pins [::alclass::record::get $rec ${prefix}_w_um] \
-        [::alclass::record::get $rec ${prefix}_l_um] $nx $ny]
+        [::alclass::record::get $rec ${prefix}_l_um] [::alclass::record::count $rec ${prefix}_nx] \
+        [::alclass::record::count $rec ${prefix}_ny]]
 }
 
 # Every device of the driver cell from the record, in netlist order. Internal nets: ENB (EN
@@ -149,14 +148,14 @@ proc ::alclass::driver::devices {rec} {
         [mos Mbl $nmos GL GL VSS VSS [expr {$ratio * $unit}] $sw $sl] \
         [mos Moff2 $nmos RB2 ENB VSS VSS [::alclass::record::count $rec drv_pulldown_fingers] $wf $l] \
         [mos Moff $nmos GL ENB VSS VSS [::alclass::record::count $rec drv_pulldown_fingers] $wf $l] \
-        [cap_part $rec Cb {GL VSS} drv_cb]
+        [cap_array $rec Cb {GL VSS} drv_cb]
 
     # GL's start by a shared charge. While EN is low, Mrp holds the cap_cmim Cr at VDD; when EN
     # rises, Mrn joins Cr to GL, so GL starts at VDD Cr/(Cr + Cb), near its bias, within a cycle,
     # and the follower only trims it. Cr stays on GL through Mrn and decouples it with Cb.
     lappend out [mos Mrp $pmos RK EN VDD VDD [::alclass::record::count $rec drv_kick_p_fingers] $wf $l] \
         [mos Mrn $nmos RK EN GL VSS [::alclass::record::count $rec drv_kick_n_fingers] $sw $sl] \
-        [cap_part $rec Cr {RK VSS} drv_cr]
+        [cap_array $rec Cr {RK VSS} drv_cr]
     return $out
 }
 
@@ -224,7 +223,13 @@ proc ::alclass::driver::l_gate {c_gate c_bias f0} {
 
 # GL's decoupling in F: Cb and the start charge's Cr, which Mrn holds on GL while EN is high.
 proc ::alclass::driver::bias_c {rec} {
-    return [expr {[part_c [cap_part $rec Cb {GL VSS} drv_cb]] + [part_c [cap_part $rec Cr {RK VSS} drv_cr]]}]
+    set c 0.0
+    foreach d [devices $rec] {
+        if {[dict get $d name] in {Cb Cr}} {
+            set c [expr {$c + [part_c $d]}]
+        }
+    }
+    return $c
 }
 
 # A cap_cmim part's capacitance in F, every plate of its array.
@@ -300,8 +305,10 @@ proc ::alclass::driver::report {spec table rec} {
             [format "replica_target_ua_%s = %.4g" $corner [expr {$i_target * 1e6}]] \
             [format "replica_feed_ua_%s = %.4g" $corner [expr {($vdd - 2.0 * $vth) / $rr * 1e6}]]
     }
-    foreach name {cin c01 cc cb cr} {
-        lappend lines [format "%s_pf = %.4g" $name [expr {[part_c [cap_part $rec C $name drv_$name]] * 1e12}]]
+    foreach d [devices $rec] {
+        if {[dict get $d kind] eq "cap"} {
+            lappend lines [format "%s_pf = %.4g" [string tolower [dict get $d name]] [expr {[part_c $d] * 1e12}]]
+        }
     }
     foreach {name w l} {rfb drv_rfb_w_um drv_rfb_l_um rfb1 drv_rfb1_w_um drv_rfb1_l_um rd drv_rd_w_um drv_rd_l_um
                         rr drv_rr_w_um drv_rr_l_um} {

@@ -109,7 +109,8 @@ proc by_cycle {data column scale format} {
 # ---- a variant on the pa bench ------------------------------------------------------------------
 # Returns name -> figures at the named points: the bench's figures, pvdd_mw, gl_pp_mv (GL's largest
 # swing in a cycle of 31 to 40), ua_GROUP and uw_GROUP (each group's current and power over cycles
-# 31 to 40), gl_by_cycle in V and ua_inv0_by_cycle, ua_ref_by_cycle in uA for cycles 1 to 40.
+# 31 to 40), gl_by_cycle in V and ua_inv0_by_cycle, ua_ref_by_cycle in uA for cycles 1 to 40. A
+# point whose name starts with q runs the quiet bench instead and gives vd_pp_mv only.
 proc variant {label overrides wanted {remove {}} {add {}}} {
     global root base table record step2 corners points groups f0 jobs
     set rec [dict merge $record $overrides]
@@ -137,6 +138,18 @@ proc variant {label overrides wanted {remove {}} {add {}}} {
         set point [dict create name $name corner $corner process $process res $res cap $cap temp $temp \
             vdd $vdd pa_scale $scale pin_dbm $pin feed_rdc_frac $rdc]
         set deck [::alclass::size::pa_deck $root $point $params $netlists]
+        if {[string match q* $name]} {
+            # the quiet bench after the pa deck's header
+            set f [open [file join $root benches quiet.sp]]
+            set bench [read $f]
+            close $f
+            set lines [split $deck \n]
+            set last [lindex [lsearch -all -glob $lines {.include *}] end]
+            set deck "[join [lrange $lines 0 $last] \n]\n[join [lrange [split $bench \n] 1 end] \n]"
+            lappend runs [dict create name $name deck $deck names {}]
+            lappend chosen $point
+            continue
+        }
         regsub {linearize ([^\n]*)} $deck "linearize \\1 $probes" deck
         regsub {wrdata pa.dat ([^\n]*)} $deck "wrdata pa.dat \\1 $probes" deck
         lappend runs [dict create name $name deck $deck names {}]
@@ -148,6 +161,12 @@ proc variant {label overrides wanted {remove {}} {add {}}} {
     set out {}
     foreach point $chosen {
         set name [dict get $point name]
+        if {[string match q* $name]} {
+            set r [::alclass::measure::figures [file join $folder runs $name quiet.dat] \
+                [dict create f0 $f0 figures {vd_pp_mv}]]
+            dict set out $name [dict get $r values]
+            continue
+        }
         set path [file join $folder runs $name pa.dat]
         set r [::alclass::measure::figures $path [dict create f0 $f0 rl 50 pin_dbm [dict get $point pin_dbm] \
             vth [::alclass::device::only $table [dict get $point corner] vth] columns {input v(xpa.xdrv.in0)} \
@@ -176,4 +195,16 @@ proc variant {label overrides wanted {remove {}} {add {}}} {
         dict set out $name $values
     }
     return $out
+}
+
+# One line of a run's figures.
+proc line {label name v} {
+    if {[string match q* $name]} {
+        return [format "%-7s %-7s vd_pp_mv=%.4g" $label $name [dict get $v vd_pp_mv]]
+    }
+    set text [format "%-7s %-7s pvdd=%.3f gl_pp=%.0f" $label $name [dict get $v pvdd_mw] [dict get $v gl_pp_mv]]
+    foreach key {pout_dbm pae_pct von_pct vgox_v settle_db settle_von_pct duty_pct} {
+        append text [expr {[dict exists $v $key] ? [format " %s=%.4g" $key [dict get $v $key]] : " $key=none"}]
+    }
+    return $text
 }

@@ -16,6 +16,12 @@ set table   [::alclass::device::read [file join $root design device_lv_nmos.csv]
 set record  [::alclass::record::read [file join $root design classe_lv.design]]
 set step2   [::alclass::step2::read_figures [file join $root design step2.txt]]
 
+# The study's labels describe the driver of commit 6ec87d4; a later record holds Cr, Mrp and Mrn
+# itself, which the kick below would add twice.
+if {[dict exists $record drv_cr_w_um]} {
+    error "gl_study: [dict get $record _path] holds GL's start charge (drv_cr_w_um); this study runs on a checkout of commit 6ec87d4"
+}
+
 # ---- points: name, corner, VDD, VPA scale, RFIN dBm, feed DC resistance ------------------------
 set corners {
     tt       {tt typ typ 27}

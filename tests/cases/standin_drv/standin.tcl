@@ -96,9 +96,16 @@ foreach {point corner vdd} $points {
     puts $line
     set t [::alclass::measure::times $data]
     set parts {}
+    set sum 0.0
     foreach group $group_names {
         lassign [::alclass::measure::slice $t [::alclass::measure::column $data ig_$group] $t0 $t1] ts is
-        lappend parts [format "%s=%.0f" $group [expr {1e6 * $vdd * [::alclass::measure::mean $ts $is $t0 $t1]}]]
+        set power [expr {$vdd * [::alclass::measure::mean $ts $is $t0 $t1]}]
+        set sum [expr {$sum + $power}]
+        lappend parts [format "%s=%.0f" $group [expr {1e6 * $power}]]
+    }
+    # The groups must hold the driver's whole VDD power: a transistor left out would show here.
+    if {abs($sum - $pvdd) > 0.01 * $pvdd} {
+        error "standin: $point: the groups hold [format %.1f [expr {1e6 * $sum}]] uW of the driver's [format %.1f [expr {1e6 * $pvdd}]] uW"
     }
     puts [format "%-30s groups uW %s" $point [join $parts " "]]
 }

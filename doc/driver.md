@@ -328,7 +328,7 @@ On the driver's extraction, tests/cases/standin_drv/standin.tcl puts each extrac
 terminal behind a 0 V source of its own and names its group by its model, its gate's net and its other
 terminal's net (output tests/cases/standin_drv/standin.txt, on the working tree of commit 01d30ce from
 the run folders of its clean-clone CI run, 2026-12-23). The groups add up to the driver's VDD power
-(1231 against 1230 uW at ff 85 C, 1.32 V). The table gives the extraction's figures in uW beside the
+(1231 against 1230 uW at ff 85 C, 1.32 V), and the script fails when they differ by more than 1%. The table gives the extraction's figures in uW beside the
 schematic's after the change.
 
 | point | inv0 | inv1 | inv2 | inv3 | bias | total, extraction | total, schematic |
@@ -531,11 +531,13 @@ first point is not met (section 4.1).
 
 The driver of section 1 uses the candidate of section 7.2 with Cb and Cr split about equally in their
 share of the start and Mrn doubled, so that GL lands nearer its bias at VDD 1.08 V and Cr decouples GL
-through a lower resistance. With Cb 70 um, Cr 55 um and Mrn of 16 fingers the quiet row read 18.9 mV at
-ff 85 C with Rd of 8 um, 7.2 mV with Rd of 6 um and 54 mV with Rd of 12 um (scratch runs of the
-section 7.2 harness, not kept), so Rd is 6 um (3.08 kohm). tests/cases/driver_study/gl_bias.tcl runs the
-record's driver (output tests/cases/driver_study/gl_bias.txt, on the working tree of commit 2cb74b4 with
-this driver, 2026-12-23). Its figures at the points of the driver's rows are listed below.
+through a lower resistance. tests/cases/driver_study/gl_bias.tcl runs the record's driver and its
+variants (output tests/cases/driver_study/gl_bias.txt, on the working tree of commit 2cb74b4 with this
+driver, 2026-12-23; the quiet points and the labels rd8 and rd12 were added on the working tree of
+commit 92035a8, the same day, and the other figures reran unchanged). The quiet bench at 1.32 V, VPA x
+1.1 reads 7.18 mV at worst (ff 85 C) with Rd of 6 um, 19.0 mV with Rd of 8 um and 54.5 mV with Rd of
+12 um, against the row's 20 mV, so Rd is 6 um (3.08 kohm); signoff's quiet row gives the same 7.18 mV.
+The record's figures at the points of the driver's rows are listed below.
 
 | point | GL ripple | gate oxide | settle | settled turn-on | duty |
 |---|---|---|---|---|---|
@@ -573,8 +575,8 @@ doc/misses.md.
 A leaner inv3 was run the same way (gl_bias.txt, labels inv3_10 and inv3_8). With 10 n and 7 p fingers
 the driver draws 0.999 mW at ff 85 C, 1.32 V and with 8 n and 6 p fingers 0.964 mW, against 1.043 mW,
 but G's smaller swing lowers the output as well, so PAE there moves only from 30.15 to 30.27 and 30.23%,
-while turn-on at ss 85 C, 1.32 V rises to 11.10 and 11.85%. The record keeps inv3 of 12 n and 9 p
-fingers.
+while turn-on at ss 85 C, 1.32 V rises to 11.10 and 11.85% and the quiet bench at ff 85 C reads 38.4 and
+67.1 mV against the row's 20 mV. The record keeps inv3 of 12 n and 9 p fingers.
 
 ### 7.5 inv0's reference
 
@@ -610,7 +612,7 @@ doc/misses.md.
 | sizing of the rest by simulation (the VDD power budget, the input stages' least standing current, inv0 and Rfb for the bias to settle in 20 cycles, Cin for -10 dBm at ss 85 C) | not built; `alclass chain` sizes inv1 to inv3 only (section 6), and the record holds the other sizes of section 3 |
 | the VDD power budget of half the output power at the worst PAE point | not met: 1.043 mW on the schematic and 1.230 mW on the driver's extraction at ff 85 C, 1.32 V, VPA x 0.9, against 0.8 mW (section 4.1) |
 | inv0's current within 30% of its value at ss 85 C, 1.08 V at every corner and VDD | not met: 2.35 times with the record's mirror; the best candidate tried, 1.42 times, breaks settled_turn_on (section 7.5) |
-| inv3 leaner | tried with the decoupled GL and not kept: 10/7 and 8/6 fingers save 44 and 79 uW at ff 85 C, 1.32 V but leave PAE there within 0.12 points and raise turn-on at ss 85 C, 1.32 V (section 7.4) |
+| inv3 leaner | tried with the decoupled GL and not kept: 10/7 and 8/6 fingers save 44 and 79 uW at ff 85 C, 1.32 V but leave PAE there within 0.12 points, raise turn-on at ss 85 C, 1.32 V and break row quiet (section 7.4) |
 | a soft start as a circuit of its own | Cr's charge sets GL's start within one cycle (section 7.4); the gate oxide over the whole run stays at 1.429 V at worst on the schematic |
 | the input stages redrawn short | not done: X0, IN0, X1, IN1 and X2 carry 9.3 to 19.0 fF (section 5) |
 | row duty after extraction | not met at 3 of 24 points (no duty at ss 85 C, 1.08 V, -10 dBm, where the chain does not start, and 43.5 and 43.8% at ss 85 C, 1.08 V, 0 dBm and tt, 1.08 V, -10 dBm); none of 10 mismatch samples switches at the first (section 3) |

@@ -34,5 +34,4 @@ No test case fails at present (`tclsh tests/all.tcl`: every test passes).
 | inv0's current is not held within 30% of its value at ss 85 C, 1.08 V: the record's mirror spreads 2.35 times over the corners and VDD, and the candidates tried spread 1.91 (b_rb2), 1.49 (d2) and 1.42 times (d3), each at ff -40 C, 1.32 V, while raising settled turn-on at ss 85 C, 1.08 V to 2 to 5 points against the row's 1 point; a beta multiplier spread 2.4 to 3.0 times at its operating point. | doc/driver.md, section 7.5; tests/cases/driver_study/inv0_ref.txt | the driver issue |
 | With GL decoupled, turn-on on the schematic is worse at ss 85 C, VPA x 0.9: 10.98% at 1.32 V against 10.13% before, and 10.22% at 1.08 V against 9.03%; turn_on_full_drive 11.54% against 10.46%. Rr of 42 um restores 9.78% at the first point on the pa bench, but Rr is Step 3's variable and Step 3 was not rerun with this driver. | signoff/pending (classe_lv:spec:turn_on/schematic); doc/driver.md, section 7.4; tests/cases/driver_study/gl_bias.txt | the driver issue |
 | GL at ss 85 C, 1.08 V, -10 dBm is 10 mV under its value over cycles 31 to 40 at cycle 20 and still rises by 1 mV a cycle at cycle 40 (0.441 V); settled and settled_turn_on hold, but no figure of the driver holds GL's settling by itself. | doc/driver.md, section 7.4; tests/cases/driver_study/gl_bias.txt | the driver issue |
-| tests/cases/driver_study/gl_study.tcl describes its labels only on a checkout of commit 6ec87d4: from the next commit the record holds Cr, Mrp and Mrn, so its kick would add them twice. The driver study's Makefile no longer runs it, and study.tcl, startup.tcl, power.tcl and wiring.tcl print figures for the record of the day, not those of the commits that doc/driver.md names. | tests/cases/driver_study | the driver issue |
-| The quiet row's 7.2 mV with Rd of 6 um, and the 18.9 and 54 mV with Rd of 8 and 12 um that chose it, come from scratch runs that were not kept; signoff's quiet row gives 7.18 mV at worst for the record. | doc/driver.md, section 7.4 | the driver issue |
+| tests/cases/driver_study/gl_study.tcl describes its labels only on a checkout of commit 6ec87d4: from the next commit the record holds Cr, Mrp and Mrn, so it refuses to run on such a record, and it keeps its own copy of the harness that bench_lib.tcl now holds. The driver study's Makefile no longer runs it, and study.tcl, startup.tcl, power.tcl and wiring.tcl print figures for the record of the day, not those of the commits that doc/driver.md names. | tests/cases/driver_study | the driver issue |
