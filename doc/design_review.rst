@@ -254,8 +254,8 @@ message).
        turn_on_full_drive, peak_vds, input_vgs and gate_oxide at 0 dBm with a DC-lossless feed at every
        corner, VDD and VPA point: peak_vds at most 1.414 V, input_vgs 1.453 V and gate_oxide 1.456 V hold,
        and turn_on_full_drive fails at 1 of 36 points (10.46% at ss_hot, 1.32 V, VPA x 0.9).
-     - shown on the schematic; open (pending rows classe_lv:spec:duty and
-       classe_lv:spec:turn_on_full_drive/schematic)
+     - shown on the schematic; open (pending row classe_lv:spec:turn_on_full_drive/schematic; row duty
+       holds after extraction, doc/driver.md, section 3.1)
    * - T3
      - The budget left out the full 10 core-minutes of sizing, the fault rebuilds and the Verilog-A fit
        (about 90 core-minutes). Each crossing made a full corner would add about 15 and pass 60 minutes
@@ -370,7 +370,7 @@ message).
        the duty held to 47 to 53% at its five points: 49.30 to 52.39% at the chosen design
        (design/size.txt). The width sweep takes each width's PAE at ss 85 C as the lower of VDD 1.08 and
        1.32 V (doc/method.md, section 8.2).
-     - the driver's part shown; open (pending row classe_lv:spec:duty)
+     - the driver's part shown; row duty holds after extraction at every point (doc/driver.md, section 3.1)
    * - S5
      - Holding inv0's input at its bias with the feedback open leaves inv0 at its trip point (47 uA at tt
        and 1.2 V for a 2/4 um inv0, 149 uA at ff 85 C and 1.32 V), and with EN low a -10 dBm carrier
@@ -397,6 +397,8 @@ message).
        driver's extraction 1.230 mW (1.334 before), split by group with each extracted transistor's VDD
        behind a 0 V source (tests/cases/standin_drv/standin.txt): inv2 and inv3 take 80 and 55 uW more
        than on the schematic. Row pae after extraction waits for the block's layout.
+       With the chain that starts after extraction (doc/driver.md, section 3.1) the stand-in draws
+       1.375 mW (tests/cases/standin_drv/standin.txt), both cells extracted 1.462 mW.
      - open (0.8 mW on the extraction not met; row pae after extraction)
    * - G4
      - Row duty read a gate that does not switch: on the extracted driver at ss_hot, 1.08 V, -10 dBm, G
@@ -413,8 +415,12 @@ message).
        duty (G 0.381 to 0.502 V) and none of 10 mismatch samples gives one (`signoff sim
        signoff/classe_lv.toml drive --corner ss_hot --samples 10 --at vdd=1.08 --at pin_dbm=-10` on the
        working tree of commit 2cb74b4 with that driver, 2026-12-23; doc/driver.md, section 3).
-     - answered for the measurement; row duty open after extraction at 3 of 24 points (pending row
-       classe_lv:spec:duty)
+       With the input stages drawn short, L_g for G's extracted wiring and inv0 and inv1 raised, the
+       row holds after extraction at all 24 points (46.82 to 52.06%, `signoff run
+       signoff/classe_lv.toml --only spec` on the working tree of commit 90e2149 with these changes,
+       2026-12-23) and all 10 mismatch samples switch at ss_hot, 1.08 V, -10 dBm (45.41 to 47.93%,
+       scratch run; doc/driver.md, section 3.1).
+     - answered; the start there is late (G swings from cycle 27; doc/misses.md)
    * - H4
      - With duty withheld for a gate that does not switch and a missing figure an error of the tool's
        runs, the first evaluation at ss_hot, 1.08 V on the extracted driver would stop Step 3.
@@ -444,7 +450,10 @@ message).
        tests/cases/driver_study/inv0_ref.txt spread 1.42 times at best and break settled_turn_on
        (doc/driver.md, section 7.5). Turn-on at ss 85 C, 1.32 V, VPA x 0.9 rose from 10.13 to 10.98%
        with Step 3's Rr (section 7.4).
-     - answered for GL's decoupling, damping and start; open for inv0's reference and turn-on
+       L_g is now 11.67 nH, for C_gg and 49.5 fF of G's extracted wiring (driver-15, driver-31); on
+       the schematic gate_oxide reads 1.588 V and settled 0.109 dB at ss 85 C, 1.08 V (pending).
+     - answered for GL's decoupling, damping and start; open for inv0's reference, turn-on, and
+       settled and the gate oxide on the schematic
    * - F3, F4, F5
      - Scratch drivers met every row before extraction with almost no PAE margin (30.69, 31.49 and
        35.25% at ff 85 C, 1.32 V, VPA x 0.9), their chains drawing 1.08, 0.87 and 0.54 mW; a chain of
@@ -463,6 +472,8 @@ message).
        With GL decoupled (doc/driver.md, section 4.1) the driver draws 1.043 mW on the schematic and
        1.230 mW on its extraction at ff 85 C, 1.32 V, VPA x 0.9 (tests/cases/standin_drv/standin.txt),
        against 0.8 mW; row pae on the schematic fails at 1 of 36 points (29.93%) against 4.
+       With inv0 and inv1 raised to start after extraction, the stand-in draws 1.375 mW and pae on the
+       schematic fails at 2 of 36 points (28.69%).
      - the driver's part shown; open (the power budget, rows pae and turn_on)
 
 2. Second review cases

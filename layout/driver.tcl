@@ -17,6 +17,10 @@ namespace eval ::alclass::layout {
         {M2p}           {M2n}
         {M3p}           {M3n}
     }
+    # The input stages, named by their P parts' first devices, drawn short: their P row sits just
+    # above the channel's lanes that they use, their resistors lie over their own VDD rail, and no
+    # other net's resistor or lane raises it.
+    variable drv_short {M0h Mt_p M1h M2p M3p}
 
     # ---- clearances, each at least its rule in the SG13G2 Layout Rules -------------------------
     variable drv_diff_gap   0.80   ;# diffusion to the next device's, room for a gate column
@@ -39,6 +43,10 @@ namespace eval ::alclass::layout {
     variable drv_tm1_space  1.64   ;# TopMetal1 plate to a lead (TM1.b)
     variable drv_spine_w    1.00   ;# G spine, Metal2
     variable drv_cmim_gap   0.60   ;# Metal5 plates of a cap_cmim array (the generator's cap_spacing)
+    variable drv_bar_gap    0.90   ;# a diffusion to the VDD rails' joining bar (past the gate column)
+    variable drv_bar_w      1.00   ;# the VDD rails' joining bar, Metal1
+    variable drv_over_gap   1.50   ;# the short VDD rail to its resistors' first row
+    variable drv_jogs       5      ;# Metal3 jogs at the bar, for the nets with a track in both parts
 }
 
 # ---- drawing helpers -----------------------------------------------------------------------
@@ -198,6 +206,76 @@ proc ::alclass::layout::draw_straps {strips reach yr side} {
         lappend spans $net $lo $hi
         rect metal2 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
     }
+}
+
+# ---- resistors -----------------------------------------------------------------------------
+
+# A resistor's parts as {part measured ...}: the resistor and, when folded, its second half.
+proc ::alclass::layout::res_parts {measvar name nseg} {
+    upvar 1 $measvar meas
+    set parts [list $name $meas($name)]
+    if {$nseg > 1} {
+        lappend parts ${name}_1 $meas(${name}_1)
+    }
+    return $parts
+}
+
+# The ends of the resistor d, its parts ({part measured ...}, turned to run along x) centred at xc,
+# as {net x dir y} each: x at the end's Metal2, dir +1 where the end faces right and its lead goes
+# right, y its row. A folded one's halves lie in two rows from y0, joined at their right ends, with
+# both ends at the left. Rd's G end is its right one. With draw 1 the parts, the fold's bar and their
+# EXTBlock hints (appended to extvar) are drawn; with draw 0 only the ends come back.
+proc ::alclass::layout::res_draw {parts d name xc nseg draw y0 extvar} {
+    variable drv_res_pitch
+    upvar 1 $extvar extblock
+    lassign [dict get [lindex $parts 1] m2] c0 d0 c1 d1
+    set pad [expr {$d1 - 0.185}]
+    set lefts {}
+    set j 0
+    foreach {part m} $parts {
+        set y [expr {$y0 + $j * $drv_res_pitch}]
+        lassign [dict get $m m2] e0 f0 e1 f1
+        set xp [expr {$xc + $pad - ($f1 - 0.185)}]
+        if {$draw} {
+            put [dict get $m def] $part $xp $y 90
+            lassign [dict get $m poly] p0 q0 p1 q1
+            set hp [expr {($q1 - $q0) / 2.0}]
+            lappend extblock [expr {$xp - $hp - 0.18}] [expr {$y - ($p1 - $p0) / 2.0 - 0.18}] \
+                [expr {$xp + $hp + 0.18}] [expr {$y + ($p1 - $p0) / 2.0 + 0.18}]
+        }
+        lappend lefts [expr {$xp - ($f1 - 0.185)}]
+        incr j
+    }
+    lassign [dict get $d pins] n1 n2
+    set nets [expr {$name eq "Rd" ? [list $n2 $n1] : [list $n1 $n2]}]
+    set dirs {1 -1}
+    set ys [list $y0 $y0]
+    if {$nseg > 1} {
+        set dirs {1 1}
+        set ys [list $y0 [expr {$y0 + $drv_res_pitch}]]
+        if {$draw} {
+            rect metal2 [expr {$xc + $pad - 0.15}] [expr {$y0 - 0.15}] [expr {$xc + $pad + 0.15}] \
+                [expr {$y0 + $drv_res_pitch + 0.15}]
+        }
+    }
+    set ends {}
+    foreach net $nets dir $dirs y $ys left [lrange [concat $lefts $lefts] end-1 end] {
+        lappend ends [list $net [expr {$dir > 0 ? $left : $xc + $pad}] $dir $y]
+    }
+    return $ends
+}
+
+# The Metal2 jog at y from a resistor's end x to its lead's column col, at least 0.5 um long
+# (M2.d), growing toward the lead's side dir.
+proc ::alclass::layout::res_jog {x col y dir} {
+    set j0 [expr {min($x, $col) - 0.15}]
+    set j1 [expr {max($x, $col) + 0.15}]
+    if {$j1 - $j0 < 0.5 && $dir > 0} {
+        set j1 [expr {$j0 + 0.5}]
+    } elseif {$j1 - $j0 < 0.5} {
+        set j0 [expr {$j1 - 0.5}]
+    }
+    rect metal2 $j0 [expr {$y - 0.15}] $j1 [expr {$y + 0.15}]
 }
 
 # ---- transistors ---------------------------------------------------------------------------
@@ -390,6 +468,11 @@ proc ::alclass::layout::draw_driver {rec} {
     variable drv_island
     variable drv_tm1_space
     variable drv_spine_w
+    variable drv_short
+    variable drv_bar_gap
+    variable drv_bar_w
+    variable drv_over_gap
+    variable drv_jogs
     units microns
     snap internal
     set top [cellname list self]
@@ -472,7 +555,19 @@ proc ::alclass::layout::draw_driver {rec} {
     set x_rk [expr {$x_gl + $drv_island + $drv_tm1_space}]
     set xb0 [expr {$x_rk + $drv_island / 2.0 + $drv_cap_gap + 0.5}]
     set xc $xb0
+    set x_split {}
     foreach {p n} $drv_stages {
+        # The short columns start past the bar that joins the two VDD rails.
+        if {[lindex $p 0] in $drv_short && $x_split eq ""} {
+            set x_bar0 [expr {$xc - $drv_diff_gap + $drv_bar_gap}]
+            set xc [expr {$x_bar0 + max($drv_bar_w + $drv_bar_gap, 0.1 + $drv_jogs * 0.45 + 0.35)}]
+            set x_split $xc
+        } elseif {$x_split ne "" && [lindex $p 0] ni $drv_short} {
+            error "the short stages ($drv_short) must be the last columns; [lindex $p 0] follows them"
+        }
+        foreach name [concat $p $n] {
+            set short($name) [expr {$x_split ne ""}]
+        }
         # stage column, both parts flush right
         set cw 0
         foreach row [list $p $n] {
@@ -494,6 +589,9 @@ proc ::alclass::layout::draw_driver {rec} {
         set xc [expr {$xc + $cw + $drv_diff_gap}]
     }
     set xb1 [expr {$xc - $drv_diff_gap + 0.6}]
+    if {$x_split eq ""} {
+        error "none of the short stages ($drv_short) is among the driver's columns"
+    }
     # X3 island
     set x_x3 [expr {$xb1 + $drv_cap_gap + $drv_island / 2.0}]
     set xk0 [expr {$x_x3 + $drv_island / 2.0 + $drv_cap_gap}]
@@ -517,6 +615,8 @@ proc ::alclass::layout::draw_driver {rec} {
     set ncols {}
     set terms {}
     set ntop 0
+    set ntopp(long) 0
+    set ntopp(short) 0
     foreach name $drv_nrow {
         set m $meas($name)
         set oy [expr {$y_np - [lindex [dict get $m poly] 1]}]
@@ -532,6 +632,8 @@ proc ::alclass::layout::draw_driver {rec} {
             lappend terms [list $net $x $y n]
         }
         set ntop [expr {max($ntop, [lindex [dict get $m all] 3] + $oy)}]
+        set part [expr {$short($name) ? "short" : "long"}]
+        set ntopp($part) [expr {max($ntopp($part), [lindex [dict get $m all] 3] + $oy)}]
     }
     draw_straps $strips $reach $drv_rail_w n
 
@@ -559,7 +661,9 @@ proc ::alclass::layout::draw_driver {rec} {
 
     # Resistors under the channel, Rd's row first, each other one centred on its nets' stubs. A
     # folded one takes two rows, its halves joined at their right ends, with both nets' ends at the
-    # left near their stubs, so neither net's track runs the resistor's length.
+    # left near their stubs, so neither net's track runs the resistor's length. A resistor on a net
+    # of the short stages lies in rows over their VDD rail instead, its ends led down on Metal5, and
+    # the channel's resistors stay left of the bar.
     set yr1 [expr {$ntop + $drv_row_margin + 0.6}]
     set extblock {}
     set rplace [list Rd $yr1 [expr {$xs0 - 0.5 - $rd_len / 2.0}] 1]
@@ -567,6 +671,8 @@ proc ::alclass::layout::draw_driver {rec} {
         lappend home([lindex $t 0]) [lindex $t 1]
     }
     set rrows {}
+    set orows {}
+    set rover {}
     foreach name $res {
         if {$name eq "Rd"} {
             continue
@@ -574,9 +680,13 @@ proc ::alclass::layout::draw_driver {rec} {
         lassign [dict get $meas($name) poly] a0 b0 a1 b1
         set len [expr {$b1 - $b0}]
         set xm {}
+        set over 0
         foreach net [lrange [dict get $dev($name) pins] 0 1] {
             if {[info exists home($net)]} {
                 lappend xm [expr {[tcl::mathop::+ {*}$home($net)] / [llength $home($net)]}]
+                if {[tcl::mathfunc::max {*}$home($net)] >= $x_split} {
+                    set over 1
+                }
             }
         }
         set nseg [expr {$name in $drv_res_fold ? 2 : 1}]
@@ -586,14 +696,24 @@ proc ::alclass::layout::draw_driver {rec} {
         } else {
             set lo 0.6
         }
-        set lo [expr {max(0.6, min($lo, $xs0 - 1.0 - $len))}]
+        if {$over} {
+            set left [expr {$x_bar0 + $drv_bar_w + 0.6}]
+            set lo [expr {max($left, min($lo, $xk1 - 0.6 - $len))}]
+            if {$lo + $len > $xk1 - 0.6} {
+                error "$name ([g $len] um) is longer than the room over the short VDD rail\
+                    ([g [expr {$xk1 - 0.6 - $left}]] um)"
+            }
+        } else {
+            set lo [expr {max(0.6, min($lo, $x_bar0 - 0.6 - $len))}]
+        }
         set hi [expr {$lo + $len}]
         # first rows with room
+        set rv [expr {$over ? "orows" : "rrows"}]
         set k 0
         while 1 {
             set ok 1
-            for {set j $k} {$j < $k + $nseg && $j < [llength $rrows]} {incr j} {
-                foreach {u0 u1} [lindex $rrows $j] {
+            for {set j $k} {$j < $k + $nseg && $j < [llength [set $rv]]} {incr j} {
+                foreach {u0 u1} [lindex [set $rv] $j] {
                     if {$lo < $u1 + $drv_res_gap && $hi > $u0 - $drv_res_gap} {
                         set ok 0
                         break
@@ -606,45 +726,23 @@ proc ::alclass::layout::draw_driver {rec} {
             incr k
         }
         for {set j $k} {$j < $k + $nseg} {incr j} {
-            while {$j >= [llength $rrows]} {
-                lappend rrows {}
+            while {$j >= [llength [set $rv]]} {
+                lappend $rv {}
             }
-            lset rrows $j [concat [lindex $rrows $j] [list $lo $hi]]
+            lset $rv $j [concat [lindex [set $rv] $j] [list $lo $hi]]
         }
-        lappend rplace $name [expr {$yr1 + ($k + 1) * $drv_res_pitch}] [expr {$lo + $len / 2.0}] $nseg
+        if {$over} {
+            lappend rover $name $k [expr {$lo + $len / 2.0}] $nseg
+        } else {
+            lappend rplace $name [expr {$yr1 + ($k + 1) * $drv_res_pitch}] [expr {$lo + $len / 2.0}] $nseg
+        }
     }
     set yrn [expr {$yr1 + max(1, [llength $rrows]) * $drv_res_pitch}]
     set rcols $ncols
     foreach {name y0 xc nseg} $rplace {
-        lassign [dict get $meas($name) m2] c0 d0 c1 d1
-        set pad [expr {$d1 - 0.185}]
-        # the second half, if shorter, flush with the first at the joined right end
-        set lefts {}
-        for {set j 0} {$j < $nseg} {incr j} {
-            set part [expr {$j ? "${name}_$j" : $name}]
-            set y [expr {$y0 + $j * $drv_res_pitch}]
-            lassign [dict get $meas($part) m2] e0 f0 e1 f1
-            set xp [expr {$xc + $pad - ($f1 - 0.185)}]
-            put [dict get $meas($part) def] $part $xp $y 90
-            lassign [dict get $meas($part) poly] p0 q0 p1 q1
-            set hp [expr {($q1 - $q0) / 2.0}]
-            lappend extblock [expr {$xp - $hp - 0.18}] [expr {$y - ($p1 - $p0) / 2.0 - 0.18}] \
-                [expr {$xp + $hp + 0.18}] [expr {$y + ($p1 - $p0) / 2.0 + 0.18}]
-            lappend lefts [expr {$xp - ($f1 - 0.185)}]
-        }
-        lassign [dict get $dev($name) pins] e1 e2
-        # Rd's G end at the spine; a folded resistor's halves joined on the right
-        set ends [expr {$name eq "Rd" ? [list $e2 $e1] : [list $e1 $e2]}]
-        set dirs {1 -1}
-        set ys [list $y0 $y0]
-        if {$nseg > 1} {
-            set dirs {1 1}
-            set ys [list $y0 [expr {$y0 + $drv_res_pitch}]]
-            rect metal2 [expr {$xc + $pad - 0.15}] [expr {$y0 - 0.15}] [expr {$xc + $pad + 0.15}] \
-                [expr {$y0 + $drv_res_pitch + 0.15}]
-        }
-        foreach net $ends dir $dirs y $ys left [lrange [concat $lefts $lefts] end-1 end] {
-            set xe [expr {$dir > 0 ? $left : $xc + $pad}]
+        set ends [res_draw [res_parts meas $name $nseg] $dev($name) $name $xc $nseg 1 $y0 extblock]
+        foreach e $ends {
+            lassign $e net xe dir y
             if {$net eq "G"} {
                 rect metal2 [expr {$xe - 0.15}] [expr {$y - 0.15}] $xs0 [expr {$y + 0.15}]
                 continue
@@ -654,15 +752,7 @@ proc ::alclass::layout::draw_driver {rec} {
                 error "no free Metal3 column for the $net end of $name"
             }
             lappend rcols $col
-            # jog, M2.d
-            set j0 [expr {min($xe, $col) - 0.15}]
-            set j1 [expr {max($xe, $col) + 0.15}]
-            if {$j1 - $j0 < 0.5 && $dir > 0} {
-                set j1 [expr {$j0 + 0.5}]
-            } elseif {$j1 - $j0 < 0.5} {
-                set j0 [expr {$j1 - 0.5}]
-            }
-            rect metal2 $j0 [expr {$y - 0.15}] $j1 [expr {$y + 0.15}]
+            res_jog $xe $col $y $dir
             cut via2 $col $y
             lappend terms [list $net $col $y r]
         }
@@ -729,12 +819,31 @@ proc ::alclass::layout::draw_driver {rec} {
         }
     }
     if {[llength $vdds]} {
-        set c_vdd [free_column $pcols [tcl::mathfunc::min {*}$vdds] 1 $xb1]
+        set c_vdd [free_column $pcols [tcl::mathfunc::min {*}$vdds] 1 $x_bar0]
         if {$c_vdd eq ""} {
-            error "no free Metal5 column for the N row's VDD tie"
+            error "no free Metal5 column left of the bar for the N row's VDD tie"
         }
         lappend pcols $c_vdd
         lappend ucols [list VDD $c_vdd]
+    }
+    # the leads of the resistors over the short VDD rail, each at the first free Metal5 column from
+    # its end toward the lead's side
+    set oleads {}
+    foreach {name k xc nseg} $rover {
+        foreach e [res_draw [res_parts meas $name $nseg] $dev($name) $name $xc $nseg 0 0 extblock] {
+            lassign $e net xe dir j
+            set lim [expr {$dir > 0 ? $xk1 - 0.6 : $x_bar0 + $drv_bar_w + 0.6}]
+            set col [free_column $pcols $xe $dir $lim]
+            if {$col eq ""} {
+                set col [free_column $pcols $xe [expr {-$dir}] [expr {$dir > 0 ? $x_bar0 + $drv_bar_w + 0.6 : $xk1 - 0.6}]]
+            }
+            if {$col eq ""} {
+                error "no free Metal5 column for the $net end of $name"
+            }
+            lappend pcols $col
+            lappend ucols [list $net $col]
+            lappend oleads [list $name $net $xe $dir $col]
+        }
     }
 
     # tracks, left edge first
@@ -764,91 +873,199 @@ proc ::alclass::layout::draw_driver {rec} {
     foreach t [concat $pterms $ucols] {
         set side_p([lindex $t 0]) 1
     }
-    set nlanes 0
-    foreach class {n both p} {
-        set ends {}
-        foreach s [lsort -real -index 1 $spans] {
-            lassign $s net lo hi
-            set c both
-            if {[info exists side_n($net)] && ![info exists side_p($net)]} {
-                set c n
-            } elseif {[info exists side_p($net)] && ![info exists side_n($net)]} {
-                set c p
+    # Each part has its own lanes over its own N row: the short stages' tracks lie low, so that their
+    # P row sits low too. A net in both parts has a track in each, joined by a Metal3 jog in the gap
+    # at the bar. Among a part's nets, N row nets take the lowest lanes and P row nets the highest: a
+    # stub crosses few lanes. A lane takes any track that keeps a track gap from those already in it.
+    set jogs {}
+    for {set x [expr {$x_bar0 + 0.1}]} {$x < $x_split - 0.45} {set x [expr {$x + 0.45}]} {
+        lappend jogs [g $x]
+    }
+    set pieces {}
+    foreach s [lsort -real -index 1 $spans] {
+        lassign $s net lo hi
+        if {$lo > $x_bar0} {
+            lappend pieces [list $net short $lo $hi]
+        } elseif {$hi < $x_split - $drv_bar_gap} {
+            lappend pieces [list $net long $lo $hi]
+        } else {
+            if {![llength $jogs]} {
+                error "no room for another jog at the bar (net $net; [array names jog] have one)"
             }
-            if {$c ne $class} {
-                continue
-            }
-            set k 0
-            while {$k < [llength $ends] && [lindex $ends $k] + $drv_track_gap > $lo} {
-                incr k
-            }
-            if {$k == [llength $ends]} {
-                lappend ends $hi
-            } else {
-                lset ends $k $hi
-            }
-            set track($net) [expr {$nlanes + $k}]
-            set span($net) [list $lo $hi]
+            set xj [lindex $jogs 0]
+            set jogs [lrange $jogs 1 end]
+            set jog($net) $xj
+            lappend pieces [list $net long $lo [expr {$xj + 0.15}]] [list $net short [expr {$xj - 0.15}] $hi]
         }
-        incr nlanes [llength $ends]
+        set span($net) [list $lo $hi]
+    }
+    foreach part {long short} {
+        set nlanes($part) 0
+        set floor 0
+        foreach class {n both p} {
+            set top -1
+            foreach s $pieces {
+                lassign $s net pt lo hi
+                if {$pt ne $part} {
+                    continue
+                }
+                set c both
+                if {[info exists side_n($net)] && ![info exists side_p($net)]} {
+                    set c n
+                } elseif {[info exists side_p($net)] && ![info exists side_n($net)]} {
+                    set c p
+                }
+                if {$c ne $class} {
+                    continue
+                }
+                for {set k $floor} {$k < $nlanes($part)} {incr k} {
+                    set free 1
+                    foreach {u0 u1} $occ($part,$k) {
+                        if {$lo < $u1 + $drv_track_gap && $hi > $u0 - $drv_track_gap} {
+                            set free 0
+                            break
+                        }
+                    }
+                    if {$free} {
+                        break
+                    }
+                }
+                if {$k == $nlanes($part)} {
+                    set occ($part,$k) {}
+                    incr nlanes($part)
+                }
+                lappend occ($part,$k) $lo $hi
+                set track($part,$net) $k
+                set piece($part,$net) [list $lo $hi]
+                set top [expr {max($top, $k)}]
+            }
+            if {$top >= 0} {
+                set floor [expr {$top + 1}]
+            }
+        }
     }
     # each lane as wide as its widest track
-    foreach net [array names track] {
+    foreach key [array names track] {
+        lassign [split $key ,] part net
         set tw($net) [expr {$net eq "X3" ? $drv_x3_track_w : $drv_track_w}]
-        set k $track($net)
-        if {![info exists lane_w($k)] || $lane_w($k) < $tw($net)} {
-            set lane_w($k) $tw($net)
+        set k $track($key)
+        if {![info exists lane_w($part,$k)] || $lane_w($part,$k) < $tw($net)} {
+            set lane_w($part,$k) $tw($net)
         }
     }
-    set yt0 [expr {$ntop + $drv_row_margin}]
-    set yc $yt0
-    for {set k 0} {$k < $nlanes} {incr k} {
-        set lane_y($k) [expr {$yc + $lane_w($k) / 2.0}]
-        set yc [expr {$yc + $lane_w($k) + $drv_track_gap}]
+    foreach part {long short} {
+        set yc [expr {$ntopp($part) + $drv_row_margin}]
+        for {set k 0} {$k < $nlanes($part)} {incr k} {
+            set lane_y($part,$k) [expr {$yc + $lane_w($part,$k) / 2.0}]
+            set yc [expr {$yc + $lane_w($part,$k) + $drv_track_gap}]
+        }
+        set ylanes($part) $yc
     }
-    foreach net [array names track] {
-        set yt($net) [g $lane_y($track($net))]
-        lassign $span($net) lo hi
-        rect metal4 $lo [expr {$yt($net) - $tw($net) / 2.0}] $hi [expr {$yt($net) + $tw($net) / 2.0}]
+    foreach key [array names track] {
+        lassign [split $key ,] part net
+        set ytp($key) [g $lane_y($part,$track($key))]
+        lassign $piece($key) lo hi
+        rect metal4 $lo [expr {$ytp($key) - $tw($net) / 2.0}] $hi [expr {$ytp($key) + $tw($net) / 2.0}]
     }
-    set ytop [expr {max($yc, $yrn + 1.0)}]
+    # a net's track at its left end, and the jogs between a net's two tracks
+    foreach net [array names span] {
+        set yt($net) [expr {[info exists ytp(long,$net)] ? $ytp(long,$net) : $ytp(short,$net)}]
+        if {[info exists jog($net)]} {
+            set xj $jog($net)
+            set y0 [expr {min($ytp(long,$net), $ytp(short,$net))}]
+            set y1 [expr {max($ytp(long,$net), $ytp(short,$net))}]
+            rect metal3 [expr {$xj - 0.1}] [expr {$y0 - 0.15}] [expr {$xj + 0.1}] [expr {max($y1 + 0.15, $y0 + 0.6)}]
+            cut via3 $xj $ytp(long,$net)
+            cut via3 $xj $ytp(short,$net)
+        }
+    }
+    set ytop [expr {max($ylanes(long), $yrn + 1.0)}]
 
-    # P row
-    set hp 0
-    foreach name $drv_prow {
-        lassign [dict get $meas($name) all] a0 b0 a1 b1
-        set hp [expr {max($hp, [lindex [dict get $meas($name) poly] 3] - $b0)}]
-    }
-    set y_pp [expr {$ytop + $drv_row_margin + $hp}]
-    set yv0 [expr {$y_pp + $drv_tap_space + ([llength $local(p)] ? $drv_strap_room : 0)}]
-    set strips {}
-    set reach -1e9
-    set yv1 [expr {$yv0 + $drv_rail_w}]
-    set pwell_bot 1e9
-    foreach name $drv_prow {
-        set m $meas($name)
-        set oy [expr {$y_pp - [lindex [dict get $m poly] 3]}]
-        put [dict get $m def] $name $ox($name) $oy
-        foreach s [drv_leads $dev($name) $m $ox($name) $oy VDD p $yv0 $local(p)] {
-            lassign $s net x y kind
-            if {$kind eq "strap"} {
-                lappend strips $s
+    # P rows: the long part's over the whole channel, the short part's over its own lanes
+    set ytop_part(long) $ytop
+    set ytop_part(short) $ylanes(short)
+    foreach part {long short} {
+        set hp 0
+        set straps 0
+        foreach name $drv_prow {
+            if {$short($name) != ($part eq "short")} {
                 continue
             }
-            set reach [expr {max($reach, $y - 0.15 + $drv_pad_len)}]
-            lappend terms [list $net $x $y p]
+            lassign [dict get $meas($name) all] a0 b0 a1 b1
+            set hp [expr {max($hp, [lindex [dict get $meas($name) poly] 3] - $b0)}]
+            lassign [dict get $dev($name) pins] pd pg ps pb
+            if {$pd in $local(p) || $ps in $local(p)} {
+                set straps 1
+            }
         }
-        set pwell_bot [expr {min($pwell_bot, [lindex [dict get $m diff] 1] + $oy - 0.5)}]
+        set y_pp [expr {$ytop_part($part) + $drv_row_margin + $hp}]
+        set yv0 [expr {$y_pp + $drv_tap_space + ($straps ? $drv_strap_room : 0)}]
+        set yv1 [expr {$yv0 + $drv_rail_w}]
+        set strips {}
+        set reach -1e9
+        set pwell_bot 1e9
+        foreach name $drv_prow {
+            if {$short($name) != ($part eq "short")} {
+                continue
+            }
+            set m $meas($name)
+            set oy [expr {$y_pp - [lindex [dict get $m poly] 3]}]
+            put [dict get $m def] $name $ox($name) $oy
+            foreach s [drv_leads $dev($name) $m $ox($name) $oy VDD p $yv0 $local(p)] {
+                lassign $s net x y kind
+                if {$kind eq "strap"} {
+                    lappend strips $s
+                    continue
+                }
+                set reach [expr {max($reach, $y - 0.15 + $drv_pad_len)}]
+                lappend terms [list $net $x $y p]
+            }
+            set pwell_bot [expr {min($pwell_bot, [lindex [dict get $m diff] 1] + $oy - 0.5)}]
+        }
+        if {[llength $strips]} {
+            draw_straps $strips $reach $yv0 p
+        }
+        set rail($part) [list $yv0 $yv1 $pwell_bot]
     }
-    draw_straps $strips $reach $yv0 p
-    # one well over row and tap
-    rect nwell [expr {$xb0 - 0.7}] $pwell_bot [expr {$xb1 + 0.3}] [expr {$yv1 + 0.3}]
+    # the long part's rail is the cell's VDD rail; the short part's joins it by a bar
+    lassign $rail(long) yv0 yv1
+    lassign $rail(short) sv0 sv1
+    # one well over each part's row and tap, the two apart by the bar
+    lassign $rail(long) w0 w1 wb
+    rect nwell [expr {$xb0 - 0.7}] $wb [expr {$x_bar0 - 0.5}] [expr {$w1 + 0.3}]
+    lassign $rail(short) w0 w1 wb
+    rect nwell [expr {$x_bar0 + $drv_bar_w + 0.5}] $wb [expr {$xb1 + 0.3}] [expr {$w1 + 0.3}]
+
+    # the resistors over the short rail, their leads down to the tracks
+    set yo0 [expr {$sv1 + $drv_over_gap}]
+    set yon $sv1
+    set k 0
+    foreach {name row xc nseg} $rover {
+        set y0 [expr {$yo0 + $row * $drv_res_pitch}]
+        set yon [expr {max($yon, $y0 + ($nseg - 1) * $drv_res_pitch + 0.6)}]
+        foreach e [res_draw [res_parts meas $name $nseg] $dev($name) $name $xc $nseg 1 $y0 extblock] {
+            lassign $e net xe dir y
+            lassign [lindex $oleads $k] oname onet oxe odir col
+            incr k
+            if {$oname ne $name || $onet ne $net} {
+                error "the lead of $name's $net end was planned as $oname's $onet"
+            }
+            res_jog $xe $col $y $dir
+            cut via2 $col $y
+            foreach layer {metal3 metal4} {
+                rect $layer [expr {$col - 0.1}] [expr {$y - 0.36}] [expr {$col + 0.1}] [expr {$y + 0.36}]
+            }
+            cut via3 $col $y
+            cut via4 $col $y
+            lappend terms [list $net $col $y p]
+        }
+    }
 
     # C01 over the VDD rail
     if {$c01_x0 + $c01_w > $xb1} {
         error "C01 over the P row runs past the block's end ($xb1 um)"
     }
-    set c01_y0 [expr {$yv1 + $drv_top_gap}]
+    set c01_y0 [expr {$yon + $drv_top_gap}]
     set c01_ox [expr {$c01_x0 - [lindex [dict get $meas(C01) m5] 0]}]
     set c01_oy [expr {$c01_y0 - [lindex [dict get $meas(C01) m5] 1]}]
     put [dict get $meas(C01) def] C01 $c01_ox $c01_oy
@@ -887,7 +1104,7 @@ proc ::alclass::layout::draw_driver {rec} {
     # stubs to the tracks
     foreach t $terms {
         lassign $t net x y kind
-        set ty $yt($net)
+        set ty $ytp([expr {$x < $x_bar0 + $drv_bar_w / 2.0 && [info exists ytp(long,$net)] ? "long" : "short"}],$net)
         # two cuts on a wide track
         set cuts [list $ty]
         set e 0.15
@@ -927,9 +1144,14 @@ proc ::alclass::layout::draw_driver {rec} {
     rect metal1 $xr0 0 $xb1 $drv_rail_w
     rect psd [expr {$xb0 - 0.4}] 0.2 [expr {$xb1 - 0.2}] [expr {$drv_rail_w - 0.2}]
     rect psc [expr {$xb0 - 0.3}] 0.3 [expr {$xb1 - 0.3}] [expr {$drv_rail_w - 0.3}]
-    rect metal1 [expr {$xb0 - 0.6}] $yv0 $xb1 $yv1
-    rect nsd [expr {$xb0 - 0.4}] [expr {$yv0 + 0.2}] [expr {$xb1 - 0.2}] [expr {$yv1 - 0.2}]
-    rect nsc [expr {$xb0 - 0.3}] [expr {$yv0 + 0.3}] [expr {$xb1 - 0.3}] [expr {$yv1 - 0.3}]
+    set xm [expr {$x_bar0 + $drv_bar_w}]
+    rect metal1 [expr {$xb0 - 0.6}] $yv0 $xm $yv1
+    rect nsd [expr {$xb0 - 0.4}] [expr {$yv0 + 0.2}] [expr {$x_bar0 - 0.8}] [expr {$yv1 - 0.2}]
+    rect nsc [expr {$xb0 - 0.3}] [expr {$yv0 + 0.3}] [expr {$x_bar0 - 0.9}] [expr {$yv1 - 0.3}]
+    rect metal1 $x_bar0 $sv0 $xb1 $sv1
+    rect metal1 $x_bar0 [expr {min($sv0, $yv0)}] $xm [expr {max($sv1, $yv1)}]
+    rect nsd [expr {$xm + 0.8}] [expr {$sv0 + 0.2}] [expr {$xb1 - 0.2}] [expr {$sv1 - 0.2}]
+    rect nsc [expr {$xm + 0.9}] [expr {$sv0 + 0.3}] [expr {$xb1 - 0.3}] [expr {$sv1 - 0.3}]
 
     # Cb: VSS and GL
     # Keep the via stacks in the plates' outer 0.6 um: no via under the MIM.
@@ -956,7 +1178,8 @@ proc ::alclass::layout::draw_driver {rec} {
     # top plate (RK) down a TopMetal1 lead to an island over the channel
     lassign [dict get $meas(Cr) m5] a0 b0 a1 b1
     set cr_x0 [expr {$cb_w + $drv_cap_gap}]
-    set cr_y0 [expr {max($ci_y0 + $ci_h, $ci_y0 + $cp_h, $c01_y0 + $c01_h) + $drv_tm1_space + 1.0}]
+    set cr_y0 [expr {max(max($ci_y0 + $ci_h, $ci_y0 + $cp_h, $c01_y0 + $c01_h) + $drv_tm1_space + 1.0,
+        max($yv1, $sv1) + $drv_cap_gap + 0.5)}]
     if {$cr_x0 + ($a1 - $a0) > $xk1} {
         error "Cr ([expr {$a1 - $a0}] um wide) runs past the cell's right edge ($xk1 um)"
     }

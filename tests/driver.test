@@ -55,10 +55,10 @@ test driver-5 {an unknown kit and an unknown cell are refused} -body {
         [alclass netlist --cell classe_lv_amp --out $dir/amp.spice] [file exists $dir/nokit.spice]
 } -match glob -result {{1 {alclass: kit 'nokit' is not supported*}} {1 {alclass: netlist: no netlist of a cell named classe_lv_amp*}} 0}
 
-test driver-6 {the gated stages: header and footer twice the stage, on EN and its inverse} -body {
+test driver-6 {the gated stages: header and footer twice the stage (inv0 16/32 fingers of 0.5 um), on EN and its inverse} -body {
     set lines [device_lines [::alclass::driver::netlist_text $rec]]
     lmap name {XM0h XM0f} {lsearch -inline -index 0 $lines $name}
-} -result {{XM0h H0 ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=32} {XM0f F0 EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16}}
+} -result {{XM0h H0 ENB VDD VDD sg13_lv_pmos w=32u l=0.13u ng=64} {XM0f F0 EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=32}}
 
 # ---- sizing figures --------------------------------------------------------------------------
 # By hand: omega = 2 pi 2.45e9 = 1.539380e10 rad/s, omega^2 = 2.369692e20; the committed tt gate load
@@ -115,9 +115,9 @@ test driver-15 {alclass driver prints L_g at tt as the params file has it, and t
     lassign [alclass driver] status out
     # Rr: 260 ohm/sq x 15.585 um / 0.506 um = 8.008 kohm
     # Cb: 9 plates of 23.4 um, 9 x (1.5 fF x 547.56 + 0.04 fF x 93.6) = 7.426 pF; Cr: 4 plates of 25 by
-    # 30 um, 4 x (1.5 fF x 750 + 0.04 fF x 110) = 4.518 pF; L_g = 13.04 nH for the gate + 1/(omega^2
-    # 11.943 pF) = 0.353 nH, 13.4 nH
-    list $status [regexp -line {^l_gate_nh_tt = 13.4$} $out] [regexp -line {^rr_kohm = 8.008$} $out] \
+    # 30 um, 4 x (1.5 fF x 750 + 0.04 fF x 110) = 4.518 pF; L_g = 1/(omega^2 (323.55 fF of C_gg + 49.5 fF
+    # of wiring on G)) = 11.312 nH + 1/(omega^2 11.943 pF) = 0.353 nH, 11.665 nH
+    list $status [regexp -line {^l_gate_nh_tt = 11.67$} $out] [regexp -line {^rr_kohm = 8.008$} $out] \
         [regexp -line {^cb_pf = 7.426$} $out] [regexp -line {^cr_pf = 4.518$} $out]
 } -result {0 1 1 1 1}
 
@@ -229,5 +229,24 @@ test driver-30 {a plate count that is no whole number fails, naming its key} -bo
     set bad [dict merge $rec {drv_cr_nx two}]
     list [catch {::alclass::driver::netlist_text $bad} msg] $msg
 } -match glob -result {1 {record *, key drv_cr_nx: 'two' is not a whole number of at least 1}}
+
+test driver-31 {the wiring on G lowers L_g by its share of the gate load; none gives the gate's alone} -body {
+    # by hand, 1/(omega^2 C) + 0.353 nH of the bias caps: C = 323.55 fF gives 13.043 nH, 373.05 fF
+    # 11.312 nH, 423.55 fF 9.964 nH
+    set f0 2.45e9
+    set cg [::alclass::driver::gate_load $table $rec tt]
+    set cb [::alclass::driver::bias_c $rec]
+    lmap ff {0 49.5 100} {
+        set r [dict merge $rec [list gate_wiring_ff $ff]]
+        format %.3f [expr {[::alclass::driver::l_gate [expr {$cg + [::alclass::driver::gate_wiring $r]}] $cb $f0] * 1e9}]
+    }
+} -result {13.396 11.665 10.317}
+
+test driver-32 {a wiring on G that is missing, no number or negative fails, naming the key} -body {
+    set none [dict remove $rec gate_wiring_ff]
+    list [catch {::alclass::driver::gate_wiring $none} m1] $m1 \
+        [catch {::alclass::driver::gate_wiring [dict merge $rec {gate_wiring_ff lots}]} m2] $m2 \
+        [catch {::alclass::driver::gate_wiring [dict merge $rec {gate_wiring_ff -1}]} m3] $m3
+} -match glob -result {1 {*gate_wiring_ff*} 1 {*gate_wiring_ff 'lots'*} 1 {driver: gate_wiring_ff '-1' is not a number of at least 0}}
 
 cleanupTests

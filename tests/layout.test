@@ -70,4 +70,22 @@ test layout-9 {a Csh 2.03 um wide (just under 2.04, rule TM1.a for its lead) is 
     list [lindex $r 0] [regexp {csh_w_um 2.03 is under 2.04} [lindex $r 1]] [file exists $dir/narrow.gds]
 } -result {1 1 0}
 
+# ---- the driver --------------------------------------------------------------------------------
+# The record with one key changed, written into the scratch folder.
+proc driver_record {key value} {
+    set f [open [file join $::root design classe_lv.design]]
+    set text [read $f]
+    close $f
+    if {![regsub -line "^$key\\s+\\S+\$" $text "$key $value" text]} {
+        error "the record holds no key $key"
+    }
+    return [write_file [file join $::dir drv_$key.design] $text]
+}
+
+test layout-10 {the driver with an Rpg longer than the room over the input stages' VDD rail is refused, naming it} -body {
+    set r [alclass layout --record [driver_record drv_rpg_l_um 400] --cell classe_lv_drv --out $dir/long_rpg.gds]
+    list [lindex $r 0] [regexp {Rpg \(400\.\d+ um\) is longer than the room over the short VDD rail \(\d+\.\d+ um\)} [lindex $r 1]] \
+        [file exists $dir/long_rpg.gds]
+} -result {1 1 0}
+
 cleanupTests

@@ -157,7 +157,8 @@ simulated (v(G) - v(GL))^2 over R_d (tests/cases/driver_study/gl_bias.txt, on th
 2cb74b4 with that driver, 2026-12-23). The waveform carries harmonics, which the 16% difference holds; a
 factor of 2, or a peak-to-peak taken for the peak (a factor of 4), would fall far outside it. The
 plates' capacitance of Cb (nine of 23.4 um, 7.426 pF) and Cr (four of 25 by 30 um, 4.518 pF) and the
-L_g they give (13.4 nH) are held by hand in driver-15.
+L_g they give with the switch's C_gg and the record's 49.5 fF of wiring on G (11.67 nH; 13.40 nH without
+the wiring) are held by hand in driver-15 and driver-31.
 
 ## 9. The driver's chain sizing
 

@@ -25,15 +25,15 @@ The chain has four stages, and every transistor of it has fingers of one width (
 
 | stage | devices | role |
 |---|---|---|
-| inv0 | 8 n and 16 p fingers, a header on ENB and a footer on EN, each twice the stage | self-biased through the rppd Rfb (9.8 kohm) and a pass gate that EN opens; its PMOS gate PG0 is biased from a mirror (below); inv0's input IN0 is held near its bias by a keeper (0.15/2 um) while EN is low |
-| inv1 | 3 n and 6 p fingers, gated like inv0 | AC-coupled from inv0 by C01 (55 fF) and self-biased by Rfb1 (19.5 kohm); an NMOS on ENB holds its output low while EN is low |
+| inv0 | 16 n and 32 p fingers, a header on ENB and a footer on EN, each twice the stage | self-biased through the rppd Rfb (9.8 kohm) and a pass gate that EN opens; its PMOS gate PG0 is biased from a mirror (below); inv0's input IN0 is held near its bias by a keeper (0.15/2 um) while EN is low |
+| inv1 | 6 n and 12 p fingers, gated like inv0 | AC-coupled from inv0 by C01 (97 fF) and self-biased by Rfb1 (19.5 kohm); an NMOS on ENB holds its output low while EN is low |
 | inv2 | 5 n and 9 p fingers | plain inverter |
 | inv3 | 12 n and 9 p fingers | the last stage, its pull-up the weaker device (finding F5), into Cc (0.296 pF) |
 
 inv0's PMOS does not share the NMOS's gate. Its gate PG0 takes the carrier from RFIN through the
 cap_cmim Cpg (96 fF) and its bias through the rppd Rpg (19.5 kohm) from PB, the gate of a
-diode-connected PMOS of 8 fingers (Mpb) whose current the rppd Rpb (9.8 kohm) to an NMOS on EN sets. inv0
-therefore draws about twice Mpb's current instead of its trip-point current, which at ss 85 C and
+diode-connected PMOS of 11 fingers (Mpb) whose current the rppd Rpb (9.8 kohm) to an NMOS on EN sets. inv0
+therefore draws about 32/11 times Mpb's current instead of its trip-point current, which at ss 85 C and
 1.08 V leaves its devices about 70 mV of gate drive and grows fivefold to ff 85 C and 1.32 V; the
 self-bias through Rfb then sets IN0 where the NMOS carries that current. With EN low the reference stops,
 and PB, PG0 and so the PMOS rise to VDD.
@@ -41,10 +41,13 @@ and PB, PG0 and so the PMOS rise to VDD.
 inv0 is wide and inv1 small, because a stage at its trip point has no gain at 2.45 GHz at ss 85 C and
 VDD 1.08 V when it drives a stage of its own size: an AC analysis of an inverter into its twin gave 0.84
 to 0.93 for 1/2 to 4/8 fingers, and an 8/16-finger stage into a 1/2-finger one 2.63
-(tests/cases/driver_study/gain.tcl, output gain.txt, on the working tree of commit d986042). inv1 to
-inv3 are 1.5 times the chain of the first layouts (2/4, 3/6 and 8/4 fingers), the scale that held row
-duty at the most points after extraction, with inv3's pull-up raised from 6 to 9 fingers, which raised
-G's swing at VDD 1.08 V (section 3). inv1 is AC-coupled, so that the offset of inv0's output from inv1's trip point does not
+(tests/cases/driver_study/gain.tcl, output gain.txt, on the working tree of commit d986042). inv2 and
+inv3 are 1.5 times the chain of the first layouts (3/6 and 8/4 fingers), the scale that held row duty at
+the most points after extraction, with inv3's pull-up raised from 6 to 9 fingers, which raised G's swing
+at VDD 1.08 V (section 3). inv0 (16/32 fingers with Mpb of 11), inv1 (6/12) and C01 (8 um) are twice or
+more the earlier 8/16 with Mpb of 8, 3/6 and 6 um: on the extracted cells inv1 passed on only 0.62 of its
+input's swing at ss 85 C, VDD 1.08 V, and these sizes start the chain there in each of 10 mismatch
+samples (section 3). inv1 is AC-coupled, so that the offset of inv0's output from inv1's trip point does not
 stop the chain (it did with inv1 directly coupled, section 3). With EN low the chain rests low, so that
 the last stage's first swing after EN rises lifts G rather than pulling it below ground.
 
@@ -65,11 +68,15 @@ process, temperature and VDD (finding S4), and the follower charges Cb within a 
 EN rises. With EN low the feed stops and two NMOS on ENB pull the stack's top and GL low, so G follows
 through L_g.
 
-L_g resonates the switch's gate capacitance in series with GL's decoupling, L_g = (1/C_gg + 1/C_b)/omega^2
-with C_b = Cb + Cr (`::alclass::driver::l_gate` and `bias_c`). For the record's 50 fingers at tt, C_gg
-is 0.3236 pF and 1/(omega^2 C_gg) is 13.04 nH, which tests/driver.test (driver-7) holds against a hand
-calculation; Cb and Cr add 0.353 nH, so design/classe_lv.params.spice gives l_gate = 13.4 nH (driver-15,
-with the plates' capacitance by hand).
+L_g resonates the switch's gate capacitance and the wiring on G in series with GL's decoupling,
+L_g = (1/(C_gg + C_w) + 1/C_b)/omega^2 with C_b = Cb + Cr (`::alclass::driver::l_gate`, `gate_wiring` and
+`bias_c`). For the record's 50 fingers at tt, C_gg is 0.3236 pF and 1/(omega^2 C_gg) is 13.04 nH, which
+tests/driver.test (driver-7) holds against a hand calculation. C_w is the record's gate_wiring_ff, 49.5
+fF: every capacitor on G in signoff's extraction of the two cells (31.0 fF to VSS and 9.5 fF to D in the
+switch cell, 8.9 fF in the driver), counted whole. With it and Cb and Cr's 0.353 nH,
+design/classe_lv.params.spice gives l_gate = 11.67 nH (driver-15 and driver-31 by hand), against 13.4 nH
+for C_gg alone. On the schematic, which has no wiring on G, the gate tank is therefore tuned about 7%
+above 2.45 GHz; the schematic's rows are stand-ins until the block is laid out (signoff/pending).
 
 ## 2. Idle and off state
 
@@ -175,6 +182,96 @@ None starts the chain at ss 85 C, 1.08 V, -10 dBm. At that point on the extracti
 inv1's input 0.53 V, X1 0.31 V, X2 0.37 V and X3 0.20 V peak to peak, against 0.90, 0.84, 0.83 V and
 rail to rail on the schematic (the drive deck of each run by hand with those nodes written, same date),
 so inv1 loses the swing into X1's wiring and inv3 does not reach its trip point.
+
+### 3.1 The input stages drawn short, L_g for the wiring on G, and a larger inv0 and inv1
+
+Three changes together start the chain on the extracted cells at every point of the row (scratch runs
+of `signoff sim signoff/classe_lv.toml drive` on copies of the working tree of commit 90e2149 with the
+changes named, 2026-12-23, each copy's layout and netlist built by `make netlist layout`):
+
+- The input stages drawn short (section 5). With the chain of commit 90e2149 and L_g of 13.4 nH, row duty
+  read 45.3% at tt, 1.08 V, -10 dBm (was 43.8%) and 44.0% at ss 85 C, 1.08 V, 0 dBm (was 43.5%), and at
+  ss 85 C, 1.08 V, -10 dBm the chain still did not start (G 0.369 to 0.515 V).
+- L_g for the wiring on G (section 1). On the extracted cells G carries 49.5 fF beyond the switch's
+  C_gg, which tuned the gate tank about 7% below 2.45 GHz with L_g of 13.4 nH. With L_g of 11.67 nH, the
+  same layout and chain read 46.7% at ss 85 C, 1.08 V, 0 dBm and 46.7 to 52.0% at the 23 points where the
+  chain starts (the whole row in one run); an L_g sweep at that point gave 44.6, 45.5 and 46.9% for 13.0,
+  12.4 and 11.6 nH. Only ss 85 C, 1.08 V, -10 dBm stayed without a duty.
+- inv0 and inv1 larger. Read at that point's extracted nodes with C01 of 8 um (the drive deck by hand
+  with them written), X0 swung 0.59 V, inv1's input 0.53 V and X1 0.32 V peak to peak: inv1 passed on
+  0.62 of its input. The table gives the variants run there, each with its duty at the nominal run and the count of
+  10 mismatch samples (`--samples 10`, signoff's fixed seeds) that switch.
+
+| variant (record keys changed) | duty, nominal | mismatch samples that switch |
+|---|---|---|
+| C01 of 8 um | none | |
+| inv1 6/12 | none | |
+| inv1 6/12, C01 of 8 um | none | |
+| inv1 6/12, inv2 8/14 | none | |
+| inv1 6/12, inv2 8/14, inv3 18/14 | none | |
+| inv0 12/24 | none | |
+| inv0 10/20, inv1 6/12 | none | |
+| inv0 12/24, inv1 6/12 | 46.44% | 5 of 10 |
+| inv0 12/24, inv1 8/16 | 46.47% | |
+| inv0 12/24, inv1 6/12, C01 of 8 um | 47.20% | 7 of 10 |
+| inv0 16/32, inv1 6/12 | 47.40% | 8 of 10 |
+| inv0 16/32, inv1 8/16, C01 of 8 um | 48.11% | 9 of 10 |
+| inv0 16/32, inv1 6/12, C01 of 8 um | 47.98% | 10 of 10 (47.36 to 48.12%) |
+| the same with Mpb of 16 fingers (inv0's current as before) | 46.09% | 8 of 10 |
+| the same with Mpb of 11 fingers (the record) | 47.44% | 10 of 10 (45.41 to 47.93%) |
+
+The record keeps inv0 16/32 with Mpb of 11, inv1 6/12 and C01 of 8 um: the least VDD power of the
+variants that switch in every sample. Their cost is in section 4.1: at ff 85 C, 1.32 V, VPA x 0.9 the
+stand-in's driver draws 1.375 mW against 1.183 mW with the earlier chain on the short layout.
+
+With those sizes the chain starts late at ss 85 C, 1.08 V, -10 dBm: G swings over 0.3 V peak to peak
+from cycle 27 on, and on the schematic row settled reads 0.109 dB at ss 85 C, 1.08 V, VPA x 0.9, over its
+0.1 dB at 3 of 36 points (`signoff run signoff/classe_lv.toml --only spec` on this working tree,
+2026-12-23). The slow node is PG0, whose bias comes through Rpg and Cpg. The table gives the drive bench
+at that point on the extracted cells (same scratch runs) for the resistors' lengths tried, with the cycle
+from which G swings over 0.3 V and G's mean swing over cycles 21 to 30 and 31 to 40.
+
+| Rpg, Rfb and Rfb1 | duty | G over 0.3 V from | G, cycles 21 to 30 | G, cycles 31 to 40 |
+|---|---|---|---|---|
+| 38, 19 and 38 um (the record) | 47.44% | cycle 27 | 0.213 V | 0.459 V |
+| Rfb1 of 19 um | 46.88% | cycle 27 | 0.229 V | 0.453 V |
+| Rpg of 19 um | 47.29% | cycle 16 | 0.412 V | 0.548 V |
+| Rpg of 10 um | 46.98% | cycle 21 | 0.488 V | 0.559 V |
+| Rpg of 10 um, Rfb of 10 um | 46.87% | cycle 19 | 0.545 V | 0.545 V |
+| Rpg of 6 um | 46.77% | cycle 20 | 0.556 V | 0.537 V |
+
+A shorter Rpg settles PG0 sooner, and on the schematic Rpg of 6 um brought row settled at ss 85 C, 1.08 V
+to 0.024 dB at VPA x 0.9 and 0.016 dB at x 1.1 (the pa decks of that spec run with Rpg changed, by
+hand). But it breaks row quiet: with Rpg of 6 um `signoff run signoff/classe_lv.toml --only spec` read
+122.0 mV at ss 85 C, 1.32 V and 45.3 mV at tt, 1.32 V against 20 mV (working tree of this commit with Rpg
+of 6 um, 2026-12-23). The quiet decks of that run with Rpg changed by hand gave, at tt and ss 85 C, 1.32 V:
+
+| Rpg | quiet, tt 1.32 V | quiet, ss 85 C 1.32 V | settled, ss 85 C 1.08 V x 0.9 |
+|---|---|---|---|
+| 6 um | 45.3 mV | 122.0 mV | 0.024 dB |
+| 12 um | 31.5 mV | 23.0 mV | |
+| 19 um | 19.5 mV | 7.0 mV | 0.039 dB |
+| 26 um | 58.1 mV | 5.7 mV | 0.057 dB |
+| 30 um | 68.0 mV | 11.3 mV | 0.070 dB |
+| 38 um (the record) | 0.8 mV | 2.5 mV | 0.109 dB |
+
+The quiet figure is not monotonic in Rpg because, after the carrier stops, the gate's ringing first
+decays and then grows again: at tt, 1.32 V G's swing falls to 13.0 mV by cycle 29 of the run and rises
+to 15.1 mV by cycle 44 with Rpg of 19 um, while with 38 um it falls to 0.6 mV by cycle 44 and keeps
+falling. The loop that grows was not traced. With the carrier gone the stages rest at their trip points
+as linear amplifiers, so a likely one runs back through the stages' gate-drain capacitance from the
+switch's gate and drain tanks, its gain raised by the larger inv0 and inv1 and by a shorter Rpg. The
+record keeps Rpg of 38 um: quiet holds, and settled misses
+by 0.009 dB on the schematic at ss 85 C, 1.08 V (signoff/pending, doc/misses.md).
+
+The gate oxide, row gate_oxide, reads 1.588 V on the schematic at ff 85 C, 1.32 V, VPA x 1.1, 0 dBm with
+the feed DC-lossless (that spec run), within the row's 1.65 V but over the tuning bound of 1.5675 V; the
+same deck with L_g of 13.4 nH gave 1.503 V, and with both cells extracted (the deck with both cells'
+extraction, scratch runs, 2026-12-23) 1.121 V at ff 85 C and 1.126 V at ff -40 C, the schematic's tank
+being tuned high for G's wiring.
+
+
+
 
 The wiring loads the input stages' nodes beyond their own capacitance (section 5 gives each node's
 figure). With inv0 at its trip point the chain did not start at ss 85 C, 1.08 V and -10 dBm on any
@@ -343,7 +440,26 @@ wired nodes X2 and X3; a node of 13 fF switched over 1.32 V at 2.45 GHz takes C 
 the change the stand-in gave 1.334 mW at ff 85 C, 1.32 V, 0.243 mW at ss 85 C, 1.08 V and 0.410 mW at
 tt, 1.08 V (section 7.3); it was not split by group then.
 
-The driver's budget at ff 85 C, 1.32 V on its extraction is 0.8 mW. The best reached is 1.230 mW.
+With the input stages drawn short, L_g for G's wiring and the larger inv0 and inv1 of section 3.1,
+the stand-in gives (tests/cases/standin_drv/standin.txt, from the run folders of `signoff run
+signoff/classe_lv.toml --only spec` on the working tree of commit 90e2149 with these changes,
+2026-12-23):
+
+| point | inv0 | inv1 | inv2 | inv3 | bias | total, extraction | PAE |
+|---|---|---|---|---|---|---|---|
+| ff 85 C, 1.32 V, VPA x 0.9 | 435 | 197 | 166 | 364 | 209 | 1.375 mW | 26.58% |
+| ss 85 C, 1.32 V, VPA x 0.9 | 298 | 141 | 156 | 271 | 118 | 0.985 mW | 25.77% |
+| ss 85 C, 1.08 V, VPA x 0.9, the chain started | 166 | 52 | 60 | 41 | 49 | 0.370 mW | 17.98% |
+| tt, 1.2 V, VPA x 1.0 | 267 | 120 | 133 | 203 | 95 | 0.820 mW | 31.56% |
+
+The stand-in's switch is the schematic's, whose gate lacks the 40.5 fF of wiring that L_g now counts, so
+its tank is tuned high; with both cells extracted (a scratch run of the same deck with the switch's
+extraction) the driver draws 1.462 mW at ff 85 C, 1.32 V, VPA x 0.9, with PAE 22.9% and turn-on 19.9%.
+The earlier chain on the short layout drew 1.183 mW in the stand-in there.
+
+The driver's budget at ff 85 C, 1.32 V on its extraction is 0.8 mW. The best reached with the chain that
+starts after extraction is 1.375 mW; with the chain that does not start at ss 85 C, 1.08 V it was
+1.183 mW.
 Three attempts are recorded. GL's decoupling gave 1.334 to 1.230 mW (this section). inv0's reference
 candidates cut the schematic's 1.043 mW to 0.898 mW but break row settled_turn_on (section 7.5). A longer
 Rr cuts it to 0.923 mW but is Step 3's variable (section 7.4). The remaining loss is inv0's set current,
@@ -352,13 +468,23 @@ and the 0.19 mW that the extraction adds.
 
 ## 5. Layout
 
-layout/driver.tcl draws the cell in Magic from the device list, 184.6 x 75.6 um (13959 um2): Cb's 3 by 3
+layout/driver.tcl draws the cell in Magic from the device list, 222.6 x 75.6 um (16831 um2): Cb's 3 by 3
 plates at the left, Cr's four plates over the rows and the small caps with its bottom plate joined to
 Cb's on Metal5 and its top plate (RK) led down on TopMetal1 to an island over the channel, Mrp and Mrn
-in a column of their own next to GL's and RK's islands, the stages in columns with each stage's PMOS over its NMOS and a channel of Metal4 tracks between
-the rows, the header and footer nodes strapped in Metal2 outside the channel, the resistors under the
-channel, Cpg, Cin and C01 above the PMOS row beside inv0 and inv1 (Cpg's and Cin's top plates, both
-RFIN, joined on TopMetal1), and Cc at the right, where G leaves on a Metal2 spine for the switch. inv3's output runs on a 1 um Metal4 track into Cc.
+in a column of their own next to GL's and RK's islands, the stages in columns with each stage's PMOS
+over its NMOS and a channel of Metal4 tracks between the rows, the header and footer nodes strapped in
+Metal2 outside the channel, Cpg, Cin and C01 above the PMOS row beside inv0 and inv1 (Cpg's and Cin's
+top plates, both RFIN, joined on TopMetal1), and Cc at the right, where G leaves on a Metal2 spine for the
+switch. inv3's output runs on a 1 um Metal4 track into Cc.
+
+The input stages (inv0 with its pass gate and keeper, inv1, inv2 and inv3) are drawn short, in a part of
+the rows of their own right of a Metal1 bar that joins two VDD rails. Their lanes lie over their own N
+row, which is lower than the bias column's, and their P row sits just above those lanes, on a VDD rail of
+its own; a net in both parts (EN, ENB, GL and PB) has a track in each, joined by a Metal3 jog in the gap at
+the bar. The resistors on the input stages' nets (Rfb, Rfb1 and Rpg) lie in rows over that short VDD
+rail, their ends led down to the tracks on Metal5, and the channel's resistors (Rr, Rpb and Rd) stay
+outside the short part. There, each stage's N drains reach its P drains across about 6 um (5.5 um of
+lanes and row margins), against about 11 um across the whole channel before.
 
 Two rules keep the input stages' wiring short. Where a transistor carries one net to the channel beside
 a rail or a strapped net, its strips of that net meet on a bar at their via stacks (Metal3 in the N row,
@@ -381,12 +507,35 @@ summing every capacitor on the node).
 | X2 | 12.6 fF | 12.5 fF | 13.8 fF |
 | PG0 | | | 12.9 fF |
 
-With GL decoupled (section 7), the same nodes read X0 12.7, IN0 19.0, X1 13.0, IN1 9.3, X2 13.9 and PG0
-12.6 fF, summing every capacitor on the node in the driver's extraction that `signoff run
-signoff/classe_lv.toml --only spec` wrote into its drive runs (working tree of commit 2cb74b4 with this
-driver, 2026-12-23). The study of section 3 found that 4 fF on each of them leaves the chain unsettled at
-ss 85 C, 1.08 V and that 8 fF holds it at tt, 1.08 V only. The input stages are not redrawn yet: each
-node carries 9 to 19 fF against the few fF that the chain holds there.
+The table gives the input stages' nodes in signoff's rc extraction of the driver, summing every
+capacitor on the node in cells/classe_lv_drv/flat.spice of `signoff sim signoff/classe_lv.toml drive
+--corner ss_hot --at vdd=1.08` (2026-12-23) for the layout of commit 90e2149 (one channel, the chain of
+inv0 8/16, inv1 3/6 and C01 of 6 um) and for the committed record (inv0 16/32, inv1 6/12, C01 of 8 um,
+section 3); the middle column, the short part with the chain of commit 90e2149, is a scratch extraction
+of that layout by hand with the same Magic commands as signoff's and labels on its tracks (on an
+earlier form of the short part it gave signoff's figures to 0.1 fF). The study's tolerance beside them: the committed chain of section 3 at ss 85 C, VDD 1.08 V
+still switched with 4 fF added on each of these nodes, though unsettled, and stopped switching cleanly
+with 8 fF; on the cells' extraction of commit 90e2149 it started there only with the five nodes'
+capacitors halved (a scratch run with each capacitor on X0, IN0, X1, IN1 and X2 scaled in the extracted
+netlist: none at 0.7, 44.6% at 0.5).
+
+| node | commit 90e2149 | short part, chain of 90e2149 | committed |
+|---|---|---|---|
+| X0 | 12.7 fF | 13.5 fF | 20.2 fF |
+| IN0 | 19.0 fF | 13.7 fF | 14.7 fF |
+| X1 | 14.4 fF | 12.1 fF | 13.7 fF |
+| IN1 | 12.5 fF | 8.6 fF | 12.3 fF |
+| X2 | 13.1 fF | 12.1 fF | 12.1 fF |
+| PG0 | 12.7 fF | 10.9 fF | 13.0 fF |
+
+The short part takes 16% off the five nodes' sum (71.7 to 60.0 fF), not the half the chain needed: the
+channel's length was not the main part. A clip of the extraction to inv1's column alone (a scratch
+Magic run with the same extraction commands as signoff's) holds 2.9 of X1's 3.2 fF to IN1, of which
+1.6 fF lies in the 5.4 um of lanes between the rows and 0.9 fF in the two rows' devices and via stacks;
+wider track gaps (1.2 um) and no resistors over the rail changed X1 to IN1 by under 1 fF each. The nodes
+keep 12 to 20 fF, mostly couplings between the stubs and tracks of a stage's input and output, which the
+committed chain holds with its larger inv0 and inv1 (section 3); the larger inv0 itself adds 6.7 fF to
+X0.
 
 Rpg is drawn whole: folded as well, Magic wrote only one of the nine EXTBlock boxes into the GDS and
 LVS found one rppd, for a cause not found (doc/misses.md).
