@@ -49,7 +49,7 @@ $(BUILT)/size.txt: $(BUILT)/step2.txt $(addprefix $(PKG)/,size.tcl driver.tcl me
 # The benches' parameters from Step 2's record, Step 3's and the driver's gate network.
 params: $(BUILT)/classe_lv.params.spice
 
-$(BUILT)/classe_lv.params.spice: $(BUILT)/step2.txt design/size.txt $(PKG)/driver.tcl $(PKG)/size.tcl
+$(BUILT)/classe_lv.params.spice: $(BUILT)/step2.txt design/size.txt $(RECORD) $(PKG)/driver.tcl $(PKG)/size.tcl
 	$(ALCLASS) params --record $(RECORD) --spec $(SPEC) --device $(BUILT)/device_lv_nmos.csv --step2 $< \
 		--size design/size.txt --out $@
 

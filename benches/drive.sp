@@ -3,20 +3,19 @@ classe_lv drive testbench
 * drive.sp: gate drive over the pa timeline, idle first
 * ==========================================================================================
 
-* The generator's available power is pin_dbm into 50 ohm, so its open-circuit amplitude is
-* sqrt(8 R P).
+* The tag's logic-level carrier drives RFIN from 0 to VDD with 50% duty. Its ramps of
+* carrier_edge_ps / 0.8 make a 10 to 90% edge of carrier_edge_ps.
 .param period  = {1 / 2.45e9}
-.param pin     = {pin_dbm}
-.param amp     = {sqrt(8 * 50 * 1e-3 * pwr(10, pin / 10))}
+.param ramp    = {carrier_edge_ps * 1e-12 / 0.8}
+.param t_en    = {2 * period + ramp / 2 + period / 4}
 
 * ---- supplies and inputs ------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa_nom * pa_scale}
-* EN rises after 2 idle periods and falls 40 cycles later, with the carrier.
-ven en 0 pwl(0 0 {2 * period - 20p} 0 {2 * period} {vdd} {42 * period - 20p} {vdd} {42 * period} 0)
-bsrc src 0 v = {amp} * sin(6.283185307179586 * (time - 2 * {period}) / {period})
-+ * u(time - 2 * {period}) * u(42 * {period} - time)
-rs src rfin 50
+* The carrier runs through 2 idle periods and 40 cycles. EN rises a quarter period after the third
+* rising edge and falls when the carrier stops.
+vrf rfin 0 pulse(0 {vdd} 0 {ramp} {ramp} {period / 2 - ramp} {period} 42)
+ven en 0 pwl(0 0 {t_en} 0 {t_en + 20p} {vdd} {42 * period - 20p} {vdd} {42 * period} 0)
 
 * ---- driver, gate inductor and switch -------------------------------------------------------
 xdrv rfin en vdd 0 gl g classe_lv_drv
@@ -39,7 +38,7 @@ set num_threads=1
 tran 4p 18.7755n 0 4p
 set wr_singlescale
 set wr_vecnames
-linearize v(drain) v(g) v(xdrv.in0) v(vdd)
-wrdata drive.dat v(drain) v(g) v(xdrv.in0) v(vdd)
+linearize v(drain) v(g) v(rfin) v(xdrv.x0) v(xdrv.h0) v(xdrv.f0) v(vdd) i(vdd)
+wrdata drive.dat v(drain) v(g) v(rfin) v(xdrv.x0) v(xdrv.h0) v(xdrv.f0) v(vdd) i(vdd)
 .endc
 .end

@@ -1,13 +1,13 @@
 classe_lv idle testbench
 * ==========================================================================================
-* idle.sp: supply current with EN low and RFIN quiet
+* idle.sp: supply current with EN low and RFIN low
 * ==========================================================================================
 
 * ---- supplies and inputs ------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa_nom * pa_scale}
 ven en 0 0
-rs rfin 0 50
+vrf rfin 0 0
 
 * ---- driver, gate inductor and switch -------------------------------------------------------
 xdrv rfin en vdd 0 gl g classe_lv_drv
@@ -26,6 +26,6 @@ set num_threads=1
 op
 set wr_singlescale
 set wr_vecnames
-wrdata idle.dat i(vdd) i(vpa) v(g) v(xdrv.in0)
+wrdata idle.dat i(vdd) i(vpa) v(g) v(xdrv.x0)
 .endc
 .end

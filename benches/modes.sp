@@ -4,11 +4,11 @@ classe_lv modes testbench
 * ==========================================================================================
 
 * ---- supplies and inputs ------------------------------------------------------------------
-* The quiet bench's state after the carrier is lost: EN high, RFIN quiet into 50 ohm.
+* The quiet bench's state after the carrier is lost: EN high, RFIN resting low.
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa_nom * pa_scale}
 ven en 0 {vdd}
-rs rfin 0 50
+vrf rfin 0 0
 
 * ---- the block and its inductors ------------------------------------------------------------
 xpa rfin en vdd 0 gl g drain lx out classe_lv

@@ -3,20 +3,17 @@ classe_lv off-state testbench
 * off.sp: EN low while a carrier runs 40 cycles
 * ==========================================================================================
 
-* The generator's available power is pin_dbm into 50 ohm, so its open-circuit amplitude is
-* sqrt(8 R P).
+* The tag's logic-level carrier drives RFIN from 0 to VDD with 50% duty. Its ramps of
+* carrier_edge_ps / 0.8 make a 10 to 90% edge of carrier_edge_ps.
 .param period  = {1 / 2.45e9}
-.param pin     = {pin_dbm}
-.param amp     = {sqrt(8 * 50 * 1e-3 * pwr(10, pin / 10))}
+.param ramp    = {carrier_edge_ps * 1e-12 / 0.8}
 
 * ---- supplies and inputs ------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa_nom * pa_scale}
 ven en 0 0
-* The 50 ohm generator's open-circuit sine starts after 2 idle periods and stops 40 cycles later.
-bsrc src 0 v = {amp} * sin(6.283185307179586 * (time - 2 * {period}) / {period})
-+ * u(time - 2 * {period}) * u(42 * {period} - time)
-rs src rfin 50
+* The carrier runs through 2 idle periods and 40 cycles while EN stays low.
+vrf rfin 0 pulse(0 {vdd} 0 {ramp} {ramp} {period / 2 - ramp} {period} 42)
 
 * ---- driver, gate inductor and switch -------------------------------------------------------
 xdrv rfin en vdd 0 gl g classe_lv_drv
@@ -39,7 +36,7 @@ set num_threads=1
 tran 4p 18.7755n 0 4p
 set wr_singlescale
 set wr_vecnames
-linearize v(drain) v(g) v(out) v(xdrv.in0)
-wrdata off.dat v(drain) v(g) v(out) v(xdrv.in0)
+linearize v(drain) v(g) v(out) v(rfin)
+wrdata off.dat v(drain) v(g) v(out) v(rfin)
 .endc
 .end

@@ -3,20 +3,19 @@ classe_lv pa testbench
 * pa.sp: 40 carrier cycles from the idle state
 * ==========================================================================================
 
-* The generator's available power is pin_dbm into 50 ohm, so its open-circuit amplitude is
-* sqrt(8 R P).
+* The tag's logic-level carrier drives RFIN from 0 to VDD with 50% duty. Its ramps of
+* carrier_edge_ps / 0.8 make a 10 to 90% edge of carrier_edge_ps.
 .param period  = {1 / 2.45e9}
-.param pin     = {pin_dbm}
-.param amp     = {sqrt(8 * 50 * 1e-3 * pwr(10, pin / 10))}
+.param ramp    = {carrier_edge_ps * 1e-12 / 0.8}
+.param t_en    = {2 * period + ramp / 2 + period / 4}
 
 * ---- supplies and inputs ------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa_nom * pa_scale}
-* EN rises after 2 idle periods and falls 40 cycles later, with the carrier.
-ven en 0 pwl(0 0 {2 * period - 20p} 0 {2 * period} {vdd} {42 * period - 20p} {vdd} {42 * period} 0)
-bsrc src 0 v = {amp} * sin(6.283185307179586 * (time - 2 * {period}) / {period})
-+ * u(time - 2 * {period}) * u(42 * {period} - time)
-rs src rfin 50
+* The carrier runs through 2 idle periods and 40 cycles. EN rises a quarter period after the third
+* rising edge and falls when the carrier stops.
+vrf rfin 0 pulse(0 {vdd} 0 {ramp} {ramp} {period / 2 - ramp} {period} 42)
+ven en 0 pwl(0 0 {t_en} 0 {t_en + 20p} {vdd} {42 * period - 20p} {vdd} {42 * period} 0)
 
 * ---- the block and its inductors ------------------------------------------------------------
 xpa rfin en vdd 0 gl g drain lx out classe_lv
@@ -35,7 +34,10 @@ set num_threads=1
 tran 3p 18.7755n 0 3p
 set wr_singlescale
 set wr_vecnames
-linearize v(drain) v(g) v(out) v(xpa.xdrv.in0) v(vpa) i(vpa) v(vdd) i(vdd) i(vls)
-wrdata pa.dat v(drain) v(g) v(out) v(xpa.xdrv.in0) v(vpa) i(vpa) v(vdd) i(vdd) i(vls)
+* RFIN and inv0's drain and gated rails for the input's gate voltage, the carrier's current for Pin
+linearize v(drain) v(g) v(out) v(rfin) i(vrf) v(xpa.xdrv.x0) v(xpa.xdrv.h0) v(xpa.xdrv.f0) v(vpa) i(vpa)
++ v(vdd) i(vdd) i(vls)
+wrdata pa.dat v(drain) v(g) v(out) v(rfin) i(vrf) v(xpa.xdrv.x0) v(xpa.xdrv.h0) v(xpa.xdrv.f0) v(vpa)
++ i(vpa) v(vdd) i(vdd) i(vls)
 .endc
 .end

@@ -13,19 +13,19 @@ namespace eval ::post {
 
     # ---- figures of each bench -------------------------------------------------------------
     variable figures {
-        pa     {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc
-                lock_pct ivpa_ma}
-        drive  {edge_ps duty_pct vgs_in_v vgox_v}
+        pa     {pout_dbm drain_eff_pct pae_pct cin_ff rfin_edge_ps vpk_v von_pct settle_db settle_von_pct
+                vgs_in_v vgox_v h2_dbc lock_pct ivpa_ma}
+        drive  {edge_ps vg_pp_v duty_pct vgs_in_v vgox_v}
         idle   {i_ua}
         off    {pout_dbm}
         quiet  {vd_pp_mv}
     }
 
     # ---- columns that differ from measure.tcl's names ------------------------------------------
-    # The benches probe inv0's input inside the driver instance.
+    # The benches probe inv0's drain and gated rails inside the driver instance.
     variable columns {
-        pa     {input v(xpa.xdrv.in0)}
-        drive  {input v(xdrv.in0)}
+        pa     {inv0_x v(xpa.xdrv.x0) inv0_h v(xpa.xdrv.h0) inv0_f v(xpa.xdrv.f0)}
+        drive  {inv0_x v(xdrv.x0) inv0_h v(xdrv.h0) inv0_f v(xdrv.f0)}
     }
 
     # ---- band bench: carrier frequencies in GHz, one file each ------------------------------
@@ -100,9 +100,6 @@ proc ::post::main {argv} {
     if {$bench in {pa drive}} {
         set table [::alclass::device::read [file join $root design device_lv_nmos.csv]]
         dict set opts vth [::alclass::device::only $table [env corner] vth]
-    }
-    if {$bench eq "pa"} {
-        dict set opts pin_dbm [env pin_dbm]
     }
 
     if {$bench eq "modes"} {

@@ -3,21 +3,20 @@ classe_lv quiet testbench
 * quiet.sp: the carrier lost with EN high
 * ==========================================================================================
 
-* The generator's available power is pin_dbm into 50 ohm, so its open-circuit amplitude is
-* sqrt(8 R P).
+* The tag's logic-level carrier drives RFIN from 0 to VDD with 50% duty. Its ramps of
+* carrier_edge_ps / 0.8 make a 10 to 90% edge of carrier_edge_ps.
 .param period  = {1 / 2.45e9}
-.param pin     = {pin_dbm}
-.param amp     = {sqrt(8 * 50 * 1e-3 * pwr(10, pin / 10))}
+.param ramp    = {carrier_edge_ps * 1e-12 / 0.8}
+.param t_en    = {2 * period + ramp / 2 + period / 4}
 
 * ---- supplies and inputs ------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa_nom * pa_scale}
-* EN rises after 2 idle periods and stays high. The carrier runs 5 cycles and stops at a zero
-* crossing; the loss of it is the kick that any mode of the tuned gate and drain rings from.
-ven en 0 pwl(0 0 {2 * period - 20p} 0 {2 * period} {vdd})
-bsrc src 0 v = {amp} * sin(6.283185307179586 * (time - 2 * {period}) / {period})
-+ * u(time - 2 * {period}) * u(7 * {period} - time)
-rs src rfin 50
+* The carrier runs through 2 idle periods and 5 cycles and then rests low; its loss is the kick that
+* any mode of the tuned gate and drain rings from. EN rises a quarter period after the third rising
+* edge and stays high.
+vrf rfin 0 pulse(0 {vdd} 0 {ramp} {ramp} {period / 2 - ramp} {period} 7)
+ven en 0 pwl(0 0 {t_en} 0 {t_en + 20p} {vdd})
 
 * ---- the block and its inductors ------------------------------------------------------------
 xpa rfin en vdd 0 gl g drain lx out classe_lv

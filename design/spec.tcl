@@ -64,7 +64,7 @@ namespace eval ::alclass::spec {
     # ---- parameters every corner sets, which a row's `at` overrides ------------------------
     variable corner_params {
         pa_scale       1.0
-        pin_dbm        -10
+        carrier_edge_ps 120
         feed_rdc_frac  1.0
     }
 
@@ -81,6 +81,7 @@ namespace eval ::alclass::spec {
         turn_on_full_drive  max  10
         settled             max  0.1
         settled_turn_on     max  1.0
+        input_cap           max  10
         duty                min  45
         duty                max  55
         gate_oxide          max  1.65

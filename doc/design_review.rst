@@ -397,9 +397,11 @@ message).
        driver's extraction 1.230 mW (1.334 before), split by group with each extracted transistor's VDD
        behind a 0 V source (tests/cases/standin_drv/standin.txt): inv2 and inv3 take 80 and 55 uW more
        than on the schematic. Row pae after extraction waits for the block's layout.
-       With the chain that starts after extraction (doc/driver.md, section 3.1) the stand-in draws
-       1.375 mW (tests/cases/standin_drv/standin.txt), both cells extracted 1.462 mW.
-     - open (0.8 mW on the extraction not met; row pae after extraction)
+       With the chain that started after extraction at commit a1e8a46 the stand-in drew 1.375 mW.
+       With RFIN on the logic-level carrier (K1; doc/driver.md, section 6) the stand-in draws 0.738 mW
+       (inv0 87, inv1 159, the last stage 360 and the bias 130 uW; tests/cases/standin_drv/standin.txt
+       after `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit a1e8a46 with the chain for the logic-level carrier, 2026-12-23), and row pae on the schematic holds at every point (38.12% at worst).
+     - answered for the driver's power on its extraction; open for row pae after extraction
    * - G4
      - Row duty read a gate that does not switch: on the extracted driver at ss_hot, 1.08 V, -10 dBm, G
        moved from 0.42 to 0.55 V and read 60.7%, and with Rr at 50 um 45.9%, a pass.
@@ -419,8 +421,11 @@ message).
        row holds after extraction at all 24 points (46.82 to 52.06%, `signoff run
        signoff/classe_lv.toml --only spec` on the working tree of commit 90e2149 with these changes,
        2026-12-23) and all 10 mismatch samples switch at ss_hot, 1.08 V, -10 dBm (45.41 to 47.93%,
-       scratch run; doc/driver.md, section 3.1).
-     - answered; the start there is late (G swings from cycle 27; doc/misses.md)
+       scratch run at commit a1e8a46).
+       With the chain for the logic-level carrier the row holds after extraction at all 24 points
+       (46.17 to 52.59%, `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit a1e8a46 with the chain for the logic-level carrier, 2026-12-23) and in all 10 mismatch samples at each carrier edge at ss_hot, 1.08 V
+       (45.11 to 47.54% at 120 ps, 45.36 to 46.66% at 25 ps; doc/driver.md, section 7).
+     - answered; the margin at ss_hot, 1.08 V is thin (doc/misses.md)
    * - H4
      - With duty withheld for a gate that does not switch and a missing figure an error of the tool's
        runs, the first evaluation at ss_hot, 1.08 V on the extracted driver would stop Step 3.
@@ -429,8 +434,9 @@ message).
        score an absent duty as the largest violation and go on; only a failed simulation, an unreadable
        file or an unparsed line is an error.
      - tests/size.test, size-8b: an absent duty scores 1, above a duty of 0.1% (0.9979) and 99.9% (0.8849);
-       tests/driver.test, driver-20b: `alclass chain` counts an absent duty as a miss and names it.
-       Step 3's other figures still stop it when absent (Step 3 at every point, issue 26).
+       `alclass chain`, which counted an absent duty as a miss, was removed with the class-A input stage,
+       and `alclass vgpp` counts an absent swing as a miss (tests/driver.test, driver-34). Step 3's other
+       figures still stop it when absent (Step 3 at every point, issue 26).
      - answered for the duty; open for Step 3's other figures
    * - G6
      - The driver's 1.21 mW at ff_hot, 1.32 V, VPA x 0.9 holds 0.36 mW in the bias group, because GL
@@ -450,10 +456,12 @@ message).
        tests/cases/driver_study/inv0_ref.txt spread 1.42 times at best and break settled_turn_on
        (doc/driver.md, section 7.5). Turn-on at ss 85 C, 1.32 V, VPA x 0.9 rose from 10.13 to 10.98%
        with Step 3's Rr (section 7.4).
-       L_g is now 11.67 nH, for C_gg and 49.5 fF of G's extracted wiring (driver-15, driver-31); on
-       the schematic gate_oxide reads 1.588 V and settled 0.109 dB at ss 85 C, 1.08 V (pending).
-     - answered for GL's decoupling, damping and start; open for inv0's reference, turn-on, and
-       settled and the gate oxide on the schematic
+       L_g is now 11.66 nH, for C_gg and 49.6 fF of G's extracted wiring (driver-15, driver-31).
+       With the logic-level carrier inv0's reference is gone with the class-A stage (K1), the follower
+       and its load have one finger each (80 uW less at ff 85 C, 1.32 V), and on the schematic
+       settled reads 0.023 dB, quiet 0.103 mV and gate_oxide 1.572 V (`signoff run signoff/classe_lv.toml --only spec` on the working tree of commit a1e8a46 with the chain for the logic-level carrier, 2026-12-23; doc/driver.md, section 5).
+     - answered for GL's decoupling, damping and start; open for turn-on and the gate oxide's tuning
+       bound on the schematic
    * - F3, F4, F5
      - Scratch drivers met every row before extraction with almost no PAE margin (30.69, 31.49 and
        35.25% at ff 85 C, 1.32 V, VPA x 0.9), their chains drawing 1.08, 0.87 and 0.54 mW; a chain of
@@ -472,9 +480,41 @@ message).
        With GL decoupled (doc/driver.md, section 4.1) the driver draws 1.043 mW on the schematic and
        1.230 mW on its extraction at ff 85 C, 1.32 V, VPA x 0.9 (tests/cases/standin_drv/standin.txt),
        against 0.8 mW; row pae on the schematic fails at 1 of 36 points (29.93%) against 4.
-       With inv0 and inv1 raised to start after extraction, the stand-in draws 1.375 mW and pae on the
-       schematic fails at 2 of 36 points (28.69%).
-     - the driver's part shown; open (the power budget, rows pae and turn_on)
+       With inv0 and inv1 raised to start after extraction, the stand-in drew 1.375 mW and pae on the
+       schematic failed at 2 of 36 points (28.69%). With the logic-level carrier (K1) the stand-in draws
+       0.738 mW and PAE reads 35.36% there with the switch on its schematic, and row pae on the
+       schematic holds at all 36 points (38.12% at worst; `signoff run signoff/classe_lv.toml --only spec` on the working tree of commit a1e8a46 with the chain for the logic-level carrier, 2026-12-23).
+     - the driver's part shown; the power budget met on the driver's extraction; open (rows pae and
+       turn_on after extraction)
+   * - K1
+     - With a 50 ohm generator at RFIN the first stages ran as a class-A limiting amplifier: 1.375 mW on
+       the driver's extraction at ff_hot, 1.32 V, VPA x 0.9, and G swinging 0.43 to 0.50 V at ss_hot,
+       1.08 V after extraction.
+     - high
+     - RFIN takes the tag's logic-level carrier (lock parameter carrier_edge_ps, 120 and 25 ps); inv0
+       is a small EN-gated inverter and the chain is tapered by rule; Pin is the carrier source's
+       delivered power; row input_cap bounds RFIN's capacitance.
+     - Every bench drives RFIN with a PULSE of ramps carrier_edge_ps / 0.8 (benches/*.sp); pae_pct takes
+       Pin from the carrier source's delivered charge, cin_ff and rfin_edge_ps are new figures
+       (tests/measure.test, measure-3 to measure-3d and measure-14b; tests/post.test, post-1 and post-10);
+       the taper by hand (tests/driver.test, driver-17 to driver-21). The driver draws 0.738 mW on its
+       extraction at ff_hot, 1.32 V, VPA x 0.9 (tests/cases/standin_drv/standin.txt), PAE there reads
+       35.36% and at ss_hot, 1.08 V, VPA x 0.9 33.65% with the switch on its schematic; row pae on the
+       schematic holds at every point (38.12% at worst) and input_cap reads 5.50 fF at worst (`signoff run signoff/classe_lv.toml --only spec` on the working tree of commit a1e8a46 with the chain for the logic-level carrier, 2026-12-23;
+       doc/driver.md, sections 5 and 6).
+     - answered for the driver; open for rows pae and turn_on after the block's layout
+   * - K2
+     - Row duty passes a gate that barely drives the switch: 47.44% at ss_hot, 1.08 V on the extracted
+       cells while G swings 0.43 to 0.50 V.
+     - medium
+     - The drive bench prints vg_pp_v, G's peak-to-peak swing over cycles 31 to 40, held after
+       extraction within 10% of the schematic's at every duty point.
+     - tests/measure.test, measure-14c and measure-14d (vg_pp_v by hand, a missing G column);
+       tests/driver.test, driver-33 to driver-36 (`alclass vgpp`: 10.1% over and under in both orders,
+       an absent swing, a missing folder or run). `alclass vgpp` on the spec run against `signoff sim
+       signoff/classe_lv.toml drive --schematic` (same tree and date) finds every one of the 24 points 33
+       to 49% under the schematic's swing (doc/driver.md, section 7).
+     - open (the swing after extraction; doc/misses.md)
 
 2. Second review cases
 ======================
@@ -543,3 +583,57 @@ capacitance (0.265 pF at 0.36 V, case5_csw.sp) is already the whole C_s of R_opt
 network is mistuned (k_pk 4.2 against about 3.56 for an ideal class-E, and a steady peak of 1.52 V, over
 the rating). Step 1 and Step 2 (issues 3 and 9) size the network, and the cases are rerun there on the
 sized design.
+
+3. Sixth review: the logic-level carrier
+========================================
+
+The sixth review ("Sixth review: the logic-level carrier (K1)" of the plan's design review) found four
+faults in the changed plan and lock. Its ids L1 to L4 are its own and are not the first review's L rows.
+Each is answered in the benches and measure.tcl, and the table gives the test or run that shows it.
+
+.. list-table:: Findings of the sixth review
+   :header-rows: 1
+   :widths: 6 26 7 24 27 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - L1
+     - Pin read as mean(v(RFIN) i(source)) is about zero, because ngspice counts a source's current into
+       its + node, and nothing bounded RFIN's capacitance.
+     - high
+     - Pin is VDD f0 times the charge that the carrier source delivers into RFIN while its current flows
+       into RFIN; cin_ff = Pin / (VDD^2 f0) for row input_cap.
+     - tests/measure.test: measure-3 (PAE 9/26 with 1 mW into RFIN), measure-3b (twice that charge back
+       out of RFIN still reads 1 mW), measure-3c (cin 283.4467 fF by hand), measure-3d (no i(vrf) column
+       fails) and the limit case of input_cap. doc/checks.md, section 9: Pin 23.23 uW against C_gg VDD^2
+       f0 = 17.50 uW by hand at ff 85 C, 1.32 V (ratio 1.33, the Miller charge). input_cap 5.50 fF at
+       worst on the schematic (`signoff run signoff/classe_lv.toml --only spec` on the working tree of commit a1e8a46 with the chain for the logic-level carrier, 2026-12-23).
+     - answered
+   * - L2
+     - max(v(RFIN), VDD - v(RFIN)) reads VDD whatever the design.
+     - low
+     - vgs_in_v is the largest voltage between RFIN and each of inv0's drain and gated rails over the
+       whole run.
+     - tests/measure.test, measure-17 to measure-18c (H0 and F0 straying in the idle state, unequal values
+       in both orders, a missing v(h0) column) and the limit case of input_vgs; the driver's layout labels
+       X0, H0 and F0 for the benches' probes. Row input_vgs 1.447 V at worst on the schematic (`signoff run signoff/classe_lv.toml --only spec` on the working tree of commit a1e8a46 with the chain for the logic-level carrier, 2026-12-23).
+     - answered
+   * - L3
+     - vg_pp_v was not a figure of the drive bench, and duty alone passes a gate that barely switches.
+     - medium
+     - The drive bench prints vg_pp_v; after extraction it is held within 10% of the schematic's.
+     - As K2 above.
+     - open (K2)
+   * - L4
+     - ngspice's PULSE takes a 0 to 100% ramp, so a deck passing carrier_edge_ps straight in runs 96 and
+       20 ps edges.
+     - low
+     - The source's ramp is carrier_edge_ps / 0.8, and the pa bench prints rfin_edge_ps.
+     - doc/checks.md, section 9: rfin_edge_ps reads 120.0 and 25.0 ps against the parameter; measure-14b
+       reads a carrier edge by hand (65.3061 ps).
+     - answered
+

@@ -6,21 +6,17 @@ namespace eval ::alclass::layout {
 
     # ---- transistor rows -----------------------------------------------------------------------
     # Stages left to right, each a P row part and an N row part flush right in one column, so
-    # that a stage's nets stay inside its column; inv3 next to Cc and G.
+    # that a stage's nets stay inside its column. The chain follows: inv0's column, with M0n last so
+    # that RFIN's gate columns line up, then one column for each later stage, the last next to Cc
+    # and G.
     variable drv_stages {
         {Mrp}           {Mrn}
         {Mrs}           {Mst Mr Mfol Mbl Moff2 Moff}
-        {Men_p Mpb}     {Men_n Mpe}
-        {M0h M0p}       {M0f M0n}
-        {Mt_p Mk_p}     {Mt_n Mk_n}
-        {M1h M1p}       {M1f M1n M1d}
-        {M2p}           {M2n}
-        {M3p}           {M3n}
+        {Men_p}         {Men_n}
+        {M0h M0p}       {M0f M0d M0n}
     }
-    # The input stages, named by their P parts' first devices, drawn short: their P row sits just
-    # above the channel's lanes that they use, their resistors lie over their own VDD rail, and no
-    # other net's resistor or lane raises it.
-    variable drv_short {M0h Mt_p M1h M2p M3p}
+    # The chain's columns are drawn short: their P row sits just above the channel's lanes that they
+    # use, on a VDD rail of its own, and no other net's resistor or lane raises it.
 
     # ---- clearances, each at least its rule in the SG13G2 Layout Rules -------------------------
     variable drv_diff_gap   0.80   ;# diffusion to the next device's, room for a gate column
@@ -30,14 +26,11 @@ namespace eval ::alclass::layout {
     variable drv_pad_len    0.72   ;# via pads, Mn.d area 0.144 at 0.2 um
     variable drv_col_space  0.45   ;# stub centres on one layer (Mn.a 0.2 + Mn.b 0.21)
     variable drv_track_w    0.30   ;# Metal4 tracks
-    variable drv_x3_track_w 1.00   ;# X3, inv3's output current to Cc
+    variable drv_out_track_w 1.00  ;# the last stage's output current to Cc
     variable drv_track_gap  0.30
     variable drv_row_margin 0.80   ;# transistor rows to the channel's tracks and resistors
-    variable drv_top_gap    0.30   ;# VDD rail to C01's bottom plate
     variable drv_res_pitch  2.00   ;# resistor rows
     variable drv_res_gap    1.50   ;# resistors in one row, end to end
-    variable drv_res_fold   {Rfb Rfb1}   ;# drawn as two halves in series, both ends on one side
-    variable drv_spread     {X3}         ;# inv3's output current keeps a stub on every strip
     variable drv_cap_gap    0.80   ;# Metal5 plate to an island or a lead (M5 wide spacing)
     variable drv_island     1.64   ;# TopMetal1 lead and Metal5 island (TM1.a)
     variable drv_tm1_space  1.64   ;# TopMetal1 plate to a lead (TM1.b)
@@ -45,7 +38,6 @@ namespace eval ::alclass::layout {
     variable drv_cmim_gap   0.60   ;# Metal5 plates of a cap_cmim array (the generator's cap_spacing)
     variable drv_bar_gap    0.90   ;# a diffusion to the VDD rails' joining bar (past the gate column)
     variable drv_bar_w      1.00   ;# the VDD rails' joining bar, Metal1
-    variable drv_over_gap   1.50   ;# the short VDD rail to its resistors' first row
     variable drv_jogs       5      ;# Metal3 jogs at the bar, for the nets with a track in both parts
 }
 
@@ -164,23 +156,10 @@ proc ::alclass::layout::free_column {used x dir limit} {
     return {}
 }
 
-# The smallest or largest (which: min or max) x of net's stubs among terms ({net x ...} each).
-proc ::alclass::layout::stub_x {terms net which} {
-    set xs {}
-    foreach t $terms {
-        if {[lindex $t 0] eq $net} {
-            lappend xs [lindex $t 1]
-        }
-    }
-    if {![llength $xs]} {
-        error "net $net has no stub in the P row"
-    }
-    return [tcl::mathfunc::$which {*}$xs]
-}
-
 # Draws a row's straps on Metal2 at y, a Metal2 space past the via stacks' pads (reach, the
 # outermost y of the stubs), from strips ({net x yend} each, yend the strip's far end) toward
-# the rail edge yr (side n or p); refuses a strap too near the rail or two that overlap.
+# the rail edge yr (side n or p); refuses a strap too near the rail or two that overlap. Returns the
+# straps as {net x0 y x1} each.
 proc ::alclass::layout::draw_straps {strips reach yr side} {
     set sg [expr {$side eq "n" ? -1 : 1}]
     set y [expr {$reach + $sg * (0.21 + 0.15)}]
@@ -195,6 +174,7 @@ proc ::alclass::layout::draw_straps {strips reach yr side} {
         lappend sx($net) $x
     }
     set spans {}
+    set out {}
     foreach net [lsort [array names sx]] {
         set lo [expr {[tcl::mathfunc::min {*}$sx($net)] - 0.15}]
         set hi [expr {[tcl::mathfunc::max {*}$sx($net)] + 0.15}]
@@ -205,64 +185,30 @@ proc ::alclass::layout::draw_straps {strips reach yr side} {
         }
         lappend spans $net $lo $hi
         rect metal2 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
+        lappend out [list $net $lo $y $hi]
     }
+    return $out
 }
 
 # ---- resistors -----------------------------------------------------------------------------
 
-# A resistor's parts as {part measured ...}: the resistor and, when folded, its second half.
-proc ::alclass::layout::res_parts {measvar name nseg} {
-    upvar 1 $measvar meas
-    set parts [list $name $meas($name)]
-    if {$nseg > 1} {
-        lappend parts ${name}_1 $meas(${name}_1)
-    }
-    return $parts
-}
-
-# The ends of the resistor d, its parts ({part measured ...}, turned to run along x) centred at xc,
-# as {net x dir y} each: x at the end's Metal2, dir +1 where the end faces right and its lead goes
-# right, y its row. A folded one's halves lie in two rows from y0, joined at their right ends, with
-# both ends at the left. Rd's G end is its right one. With draw 1 the parts, the fold's bar and their
-# EXTBlock hints (appended to extvar) are drawn; with draw 0 only the ends come back.
-proc ::alclass::layout::res_draw {parts d name xc nseg draw y0 extvar} {
-    variable drv_res_pitch
+# Draws the resistor d (measured m, turned to run along x) centred at xc in the row y, with its
+# EXTBlock hint appended to extvar; returns its ends as {net x dir y} each: x at the end's Metal2,
+# dir +1 at the left end and -1 at the right one, toward the resistor's middle. Rd's G end is its
+# right one.
+proc ::alclass::layout::res_draw {m d xc y extvar} {
     upvar 1 $extvar extblock
-    lassign [dict get [lindex $parts 1] m2] c0 d0 c1 d1
-    set pad [expr {$d1 - 0.185}]
-    set lefts {}
-    set j 0
-    foreach {part m} $parts {
-        set y [expr {$y0 + $j * $drv_res_pitch}]
-        lassign [dict get $m m2] e0 f0 e1 f1
-        set xp [expr {$xc + $pad - ($f1 - 0.185)}]
-        if {$draw} {
-            put [dict get $m def] $part $xp $y 90
-            lassign [dict get $m poly] p0 q0 p1 q1
-            set hp [expr {($q1 - $q0) / 2.0}]
-            lappend extblock [expr {$xp - $hp - 0.18}] [expr {$y - ($p1 - $p0) / 2.0 - 0.18}] \
-                [expr {$xp + $hp + 0.18}] [expr {$y + ($p1 - $p0) / 2.0 + 0.18}]
-        }
-        lappend lefts [expr {$xp - ($f1 - 0.185)}]
-        incr j
-    }
+    set half [expr {[lindex [dict get $m m2] 3] - 0.185}]
+    put [dict get $m def] [dict get $d name] $xc $y 90
+    lassign [dict get $m poly] p0 q0 p1 q1
+    set hp [expr {($q1 - $q0) / 2.0}]
+    lappend extblock [expr {$xc - $hp - 0.18}] [expr {$y - ($p1 - $p0) / 2.0 - 0.18}] \
+        [expr {$xc + $hp + 0.18}] [expr {$y + ($p1 - $p0) / 2.0 + 0.18}]
     lassign [dict get $d pins] n1 n2
-    set nets [expr {$name eq "Rd" ? [list $n2 $n1] : [list $n1 $n2]}]
-    set dirs {1 -1}
-    set ys [list $y0 $y0]
-    if {$nseg > 1} {
-        set dirs {1 1}
-        set ys [list $y0 [expr {$y0 + $drv_res_pitch}]]
-        if {$draw} {
-            rect metal2 [expr {$xc + $pad - 0.15}] [expr {$y0 - 0.15}] [expr {$xc + $pad + 0.15}] \
-                [expr {$y0 + $drv_res_pitch + 0.15}]
-        }
+    if {[dict get $d name] eq "Rd"} {
+        lassign [list $n2 $n1] n1 n2
     }
-    set ends {}
-    foreach net $nets dir $dirs y $ys left [lrange [concat $lefts $lefts] end-1 end] {
-        lappend ends [list $net [expr {$dir > 0 ? $left : $xc + $pad}] $dir $y]
-    }
-    return $ends
+    return [list [list $n1 [expr {$xc - $half}] 1 $y] [list $n2 [expr {$xc + $half}] -1 $y]]
 }
 
 # The Metal2 jog at y from a resistor's end x to its lead's column col, at least 0.5 um long
@@ -313,16 +259,15 @@ proc ::alclass::layout::drv_mos {top d} {
 
 # The net that a transistor's strips alone carry to the channel, when it is the only such net and
 # has two strips or more, with the strip that takes its one stub: {net k}, or {} when every strip
-# keeps its own stub. The last stage's output is never joined: its peak current into Cc is spread
-# over every strip's via stack.
-proc ::alclass::layout::drv_joined {d rail straps} {
-    variable drv_spread
+# keeps its own stub. A net in spread, the last stage's output, is never joined: its peak current
+# into Cc is spread over every strip's via stack.
+proc ::alclass::layout::drv_joined {d rail straps spread} {
     set nf [dict get $d nf]
     lassign [dict get $d pins] pd pg ps pb
     set nets [lsort -unique [lmap net [list $pd $ps] {
         expr {$net eq $rail || $net in $straps ? [continue] : $net}
     }]]
-    if {[llength $nets] != 1 || [lindex $nets 0] in $drv_spread} {
+    if {[llength $nets] != 1 || [lindex $nets 0] in $spread} {
         return {}
     }
     set ks {}
@@ -340,8 +285,8 @@ proc ::alclass::layout::drv_joined {d rail straps} {
 # Draws the strip and gate leads of the placed transistor d (measured m, origin ox oy); returns
 # its stubs as {net x y} (y at the via stack) and paints supply strips to the rail's edge yr.
 # The strips of a net in straps are left to draw_straps and come back as {net x y strap}, y at
-# the strip's far end from the rail.
-proc ::alclass::layout::drv_leads {d m ox oy rail side yr {straps {}}} {
+# the strip's far end from the rail; a net in spread keeps a stub on every strip.
+proc ::alclass::layout::drv_leads {d m ox oy rail side yr straps spread} {
     variable drv_pad_len
     set nf [dict get $d nf]
     lassign [dict get $d pins] pd pg ps pb
@@ -374,7 +319,7 @@ proc ::alclass::layout::drv_leads {d m ox oy rail side yr {straps {}}} {
     set stubs {}
     # A joined net's strips meet on a bar at their via stacks: Metal3 on the N side, Metal4 on the P
     # side, and only the middle strip goes on to the channel.
-    lassign [drv_joined $d $rail $straps] joined kmid
+    lassign [drv_joined $d $rail $straps $spread] joined kmid
     set bar {}
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx0 + 0.08 + $k * $pitch}]
@@ -446,6 +391,43 @@ proc ::alclass::layout::drv_leads {d m ox oy rail side yr {straps {}}} {
     return $stubs
 }
 
+# Places one row's part of the transistors names (side n or p) with their poly's edge toward the
+# channel at y, and draws their leads with supply strips to the rail's edge yr, and the straps of
+# the nets in straps. Reads the caller's arrays dev, meas and ox. Returns a dict: terms ({net x y
+# side} each, the stubs to the channel), straps ({net x0 y x1} each) and oy (each device's origin).
+proc ::alclass::layout::drv_row {names side y yr straps spread} {
+    variable drv_pad_len
+    upvar 1 dev dev meas meas ox ox
+    set sg [expr {$side eq "n" ? 1 : -1}]
+    set rail [expr {$side eq "n" ? "VSS" : "VDD"}]
+    set strips {}
+    set reach [expr {$sg * 1e9}]
+    set terms {}
+    set oys {}
+    foreach name $names {
+        set m $meas($name)
+        set oy [expr {$y - [lindex [dict get $m poly] [expr {$side eq "n" ? 1 : 3}]]}]
+        put [dict get $m def] $name $ox($name) $oy
+        dict set oys $name $oy
+        foreach s [drv_leads $dev($name) $m $ox($name) $oy $rail $side $yr $straps $spread] {
+            lassign $s net x ys kind
+            if {$kind eq "strap"} {
+                lappend strips $s
+                continue
+            }
+            # the pads' end toward the rail
+            set pe [expr {$ys + $sg * (0.15 - $drv_pad_len)}]
+            set reach [expr {$sg > 0 ? min($reach, $pe) : max($reach, $pe)}]
+            lappend terms [list $net $x $ys $side]
+        }
+    }
+    set drawn {}
+    if {[llength $strips]} {
+        set drawn [draw_straps $strips $reach $yr $side]
+    }
+    return [dict create terms $terms straps $drawn oy $oys]
+}
+
 # ---- the cell ------------------------------------------------------------------------------
 
 # Draws classe_lv_drv into the (new, empty) edit cell from the record rec; returns its box.
@@ -456,28 +438,26 @@ proc ::alclass::layout::draw_driver {rec} {
     variable drv_strap_room
     variable drv_rail_w
     variable drv_track_w
-    variable drv_x3_track_w
+    variable drv_out_track_w
     variable drv_track_gap
     variable drv_row_margin
-    variable drv_top_gap
     variable drv_pad_len
     variable drv_res_pitch
     variable drv_res_gap
-    variable drv_res_fold
     variable drv_cap_gap
     variable drv_island
     variable drv_tm1_space
     variable drv_spine_w
-    variable drv_short
     variable drv_bar_gap
     variable drv_bar_w
-    variable drv_over_gap
     variable drv_jogs
     units microns
     snap internal
     set top [cellname list self]
 
     # devices from the record
+    set last [::alclass::driver::last_stage $rec]
+    set out X$last
     set mos {}
     set res {}
     foreach d [::alclass::driver::devices $rec] {
@@ -487,16 +467,25 @@ proc ::alclass::layout::draw_driver {rec} {
             res {lappend res [dict get $d name]}
         }
     }
+    set columns $drv_stages
+    set heads {M0h}
+    for {set k 1} {$k <= $last} {incr k} {
+        lappend columns [list M${k}p] [list M${k}n]
+        lappend heads M${k}p
+    }
     set drv_prow {}
     set drv_nrow {}
-    foreach {p n} $drv_stages {
+    foreach {p n} $columns {
         lappend drv_prow {*}$p
         lappend drv_nrow {*}$n
     }
     if {[lsort [concat $drv_prow $drv_nrow]] ne [lsort $mos]} {
         error "the driver's transistors are [lsort $mos]; the rows hold [lsort [concat $drv_prow $drv_nrow]]"
     }
-    foreach name {Cin Cpg C01 Cc Cb Cr Rd} {
+    if {[lindex [dict get $dev(Cc) pins] 0] ne $out} {
+        error "Cc's top plate is on [lindex [dict get $dev(Cc) pins] 0], not on the last stage's output $out"
+    }
+    foreach name {Cc Cb Cr Rd} {
         if {![info exists dev($name)]} {
             error "the driver has no device $name"
         }
@@ -526,23 +515,14 @@ proc ::alclass::layout::draw_driver {rec} {
             lappend local($sides) $net
         }
     }
-    foreach name {Cin Cpg C01 Cc Cb Cr} {
+    foreach name {Cc Cb Cr} {
         set meas($name) [generate $top sg13g2::cap_cmim [list w [dict get $dev($name) w] \
             l [dict get $dev($name) l] nx [dict get $dev($name) nx] ny [dict get $dev($name) ny] \
             dummy 0 guard 0] {m5 metal5 tm1 {metal6,mimcc}}]
     }
-    # A folded resistor's halves are whole um long: the kit's rppd extracts a half-um length short.
     foreach name $res {
-        set l [dict get $dev($name) l]
-        set halves [expr {$name in $drv_res_fold ? [list [expr {ceil($l / 2.0)}] \
-            [expr {$l - ceil($l / 2.0)}]] : [list $l]}]
-        foreach part [list $name ${name}_1] l $halves {
-            if {$l eq ""} {
-                continue
-            }
-            set meas($part) [generate $top sg13g2::rppd [list w [dict get $dev($name) w] \
-                l [g $l] m 1 nx 1 bar 0 guard 0 doports 0] {poly {pres,poly,pc} m2 metal2}]
-        }
+        set meas($name) [generate $top sg13g2::rppd [list w [dict get $dev($name) w] \
+            l [dict get $dev($name) l] m 1 nx 1 bar 0 guard 0 doports 0] {poly {pres,poly,pc} m2 metal2}]
     }
 
     # x: Cb, the rows, the cap column
@@ -556,14 +536,12 @@ proc ::alclass::layout::draw_driver {rec} {
     set xb0 [expr {$x_rk + $drv_island / 2.0 + $drv_cap_gap + 0.5}]
     set xc $xb0
     set x_split {}
-    foreach {p n} $drv_stages {
+    foreach {p n} $columns {
         # The short columns start past the bar that joins the two VDD rails.
-        if {[lindex $p 0] in $drv_short && $x_split eq ""} {
+        if {[lindex $p 0] in $heads && $x_split eq ""} {
             set x_bar0 [expr {$xc - $drv_diff_gap + $drv_bar_gap}]
             set xc [expr {$x_bar0 + max($drv_bar_w + $drv_bar_gap, 0.1 + $drv_jogs * 0.45 + 0.35)}]
             set x_split $xc
-        } elseif {$x_split ne "" && [lindex $p 0] ni $drv_short} {
-            error "the short stages ($drv_short) must be the last columns; [lindex $p 0] follows them"
         }
         foreach name [concat $p $n] {
             set short($name) [expr {$x_split ne ""}]
@@ -589,53 +567,37 @@ proc ::alclass::layout::draw_driver {rec} {
         set xc [expr {$xc + $cw + $drv_diff_gap}]
     }
     set xb1 [expr {$xc - $drv_diff_gap + 0.6}]
-    if {$x_split eq ""} {
-        error "none of the short stages ($drv_short) is among the driver's columns"
-    }
-    # X3 island
-    set x_x3 [expr {$xb1 + $drv_cap_gap + $drv_island / 2.0}]
-    set xk0 [expr {$x_x3 + $drv_island / 2.0 + $drv_cap_gap}]
+    # the output's island, then Cc with the G spine at the cell's right edge, under Cr's end when Cr
+    # is the wider
+    set x_out [expr {$xb1 + $drv_cap_gap + $drv_island / 2.0}]
     lassign [dict get $meas(Cc) m5] a0 b0 a1 b1
     set cc_w [expr {$a1 - $a0}]
     set cc_h [expr {$b1 - $b0}]
-    lassign [dict get $meas(Cin) m5] a0 b0 a1 b1
-    set ci_w [expr {$a1 - $a0}]
-    set ci_h [expr {$b1 - $b0}]
-    # Move the cap column right when Rd is longer than the span: Rd ends at the G spine.
+    lassign [dict get $meas(Cr) m5] a0 b0 a1 b1
+    set cr_x0 [expr {$cb_w + $drv_cap_gap}]
+    set cr_w [expr {$a1 - $a0}]
     lassign [dict get $meas(Rd) poly] a0 b0 a1 b1
     set rd_len [expr {$b1 - $b0}]
-    set xk0 [expr {max($xk0, 0.6 + $rd_len + 1.0 + $drv_spine_w - $cc_w)}]
-    set xk1 [expr {$xk0 + $cc_w}]
+    set xk1 [expr {max($x_out + $drv_island / 2.0 + $drv_cap_gap + $cc_w,
+        $x_out + $drv_island / 2.0 + 0.6 + $rd_len + 1.0 + $drv_spine_w)}]
+    set xk0 [expr {$xk1 - $cc_w}]
     set xs0 [expr {$xk1 - $drv_spine_w}]
 
     # N row
     set y_np [expr {$drv_rail_w + $drv_tap_space + ([llength $local(n)] ? $drv_strap_room : 0)}]
-    set strips {}
-    set reach 1e9
-    set ncols {}
-    set terms {}
+    set row [drv_row $drv_nrow n $y_np $drv_rail_w $local(n) $out]
+    set terms [dict get $row terms]
+    set straps [dict get $row straps]
+    set ncols [lmap t $terms {lindex $t 1}]
     set ntop 0
     set ntopp(long) 0
     set ntopp(short) 0
     foreach name $drv_nrow {
-        set m $meas($name)
-        set oy [expr {$y_np - [lindex [dict get $m poly] 1]}]
-        put [dict get $m def] $name $ox($name) $oy
-        foreach s [drv_leads $dev($name) $m $ox($name) $oy VSS n $drv_rail_w $local(n)] {
-            lassign $s net x y kind
-            if {$kind eq "strap"} {
-                lappend strips $s
-                continue
-            }
-            set reach [expr {min($reach, $y + 0.15 - $drv_pad_len)}]
-            lappend ncols $x
-            lappend terms [list $net $x $y n]
-        }
-        set ntop [expr {max($ntop, [lindex [dict get $m all] 3] + $oy)}]
+        set y [expr {[lindex [dict get $meas($name) all] 3] + [dict get $row oy $name]}]
         set part [expr {$short($name) ? "short" : "long"}]
-        set ntopp($part) [expr {max($ntopp($part), [lindex [dict get $m all] 3] + $oy)}]
+        set ntop [expr {max($ntop, $y)}]
+        set ntopp($part) [expr {max($ntopp($part), $y)}]
     }
-    draw_straps $strips $reach $drv_rail_w n
 
     # P columns
     # Take the P columns from x alone: the tracks are packed before the P row's y is known.
@@ -646,7 +608,7 @@ proc ::alclass::layout::draw_driver {rec} {
         set nf [dict get $dev($name) nf]
         set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
         lassign [dict get $dev($name) pins] pd pg ps pb
-        lassign [drv_joined $dev($name) VDD $local(p)] joined kmid
+        lassign [drv_joined $dev($name) VDD $local(p) $out] joined kmid
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $ps : $pd}]
             if {$net eq $joined && $k != $kmid} {
@@ -659,65 +621,46 @@ proc ::alclass::layout::draw_driver {rec} {
         lappend pterms [list $pg [g [expr {$ox($name) + $cx1 - 0.08 + 0.51}]]]
     }
 
-    # Resistors under the channel, Rd's row first, each other one centred on its nets' stubs. A
-    # folded one takes two rows, its halves joined at their right ends, with both nets' ends at the
-    # left near their stubs, so neither net's track runs the resistor's length. A resistor on a net
-    # of the short stages lies in rows over their VDD rail instead, its ends led down on Metal5, and
-    # the channel's resistors stay left of the bar.
+    # Resistors under the long part's channel, Rd's row first, next to the G spine; each other one
+    # centred on its nets' stubs, left of the bar.
     set yr1 [expr {$ntop + $drv_row_margin + 0.6}]
     set extblock {}
-    set rplace [list Rd $yr1 [expr {$xs0 - 0.5 - $rd_len / 2.0}] 1]
+    set rplace [list Rd $yr1 [expr {$xs0 - 0.5 - $rd_len / 2.0}]]
     foreach t [concat $terms $pterms] {
         lappend home([lindex $t 0]) [lindex $t 1]
     }
     set rrows {}
-    set orows {}
-    set rover {}
+    set room [expr {$x_bar0 - 1.2}]
     foreach name $res {
         if {$name eq "Rd"} {
             continue
         }
         lassign [dict get $meas($name) poly] a0 b0 a1 b1
         set len [expr {$b1 - $b0}]
+        if {$len > $room} {
+            error "$name ([g $len] um) is longer than the room left of the bar ([g $room] um)"
+        }
         set xm {}
-        set over 0
         foreach net [lrange [dict get $dev($name) pins] 0 1] {
             if {[info exists home($net)]} {
                 lappend xm [expr {[tcl::mathop::+ {*}$home($net)] / [llength $home($net)]}]
-                if {[tcl::mathfunc::max {*}$home($net)] >= $x_split} {
-                    set over 1
-                }
             }
         }
-        set nseg [expr {$name in $drv_res_fold ? 2 : 1}]
         if {[llength $xm]} {
-            set mid [expr {[tcl::mathop::+ {*}$xm] / [llength $xm]}]
-            set lo [expr {$nseg > 1 ? $mid - 1.0 : $mid - $len / 2.0}]
+            set lo [expr {[tcl::mathop::+ {*}$xm] / [llength $xm] - $len / 2.0}]
         } else {
             set lo 0.6
         }
-        if {$over} {
-            set left [expr {$x_bar0 + $drv_bar_w + 0.6}]
-            set lo [expr {max($left, min($lo, $xk1 - 0.6 - $len))}]
-            if {$lo + $len > $xk1 - 0.6} {
-                error "$name ([g $len] um) is longer than the room over the short VDD rail\
-                    ([g [expr {$xk1 - 0.6 - $left}]] um)"
-            }
-        } else {
-            set lo [expr {max(0.6, min($lo, $x_bar0 - 0.6 - $len))}]
-        }
+        set lo [expr {max(0.6, min($lo, $x_bar0 - 0.6 - $len))}]
         set hi [expr {$lo + $len}]
-        # first rows with room
-        set rv [expr {$over ? "orows" : "rrows"}]
+        # first row with room
         set k 0
-        while 1 {
+        while {$k < [llength $rrows]} {
             set ok 1
-            for {set j $k} {$j < $k + $nseg && $j < [llength [set $rv]]} {incr j} {
-                foreach {u0 u1} [lindex [set $rv] $j] {
-                    if {$lo < $u1 + $drv_res_gap && $hi > $u0 - $drv_res_gap} {
-                        set ok 0
-                        break
-                    }
+            foreach {u0 u1} [lindex $rrows $k] {
+                if {$lo < $u1 + $drv_res_gap && $hi > $u0 - $drv_res_gap} {
+                    set ok 0
+                    break
                 }
             }
             if {$ok} {
@@ -725,23 +668,16 @@ proc ::alclass::layout::draw_driver {rec} {
             }
             incr k
         }
-        for {set j $k} {$j < $k + $nseg} {incr j} {
-            while {$j >= [llength [set $rv]]} {
-                lappend $rv {}
-            }
-            lset $rv $j [concat [lindex [set $rv] $j] [list $lo $hi]]
+        if {$k == [llength $rrows]} {
+            lappend rrows {}
         }
-        if {$over} {
-            lappend rover $name $k [expr {$lo + $len / 2.0}] $nseg
-        } else {
-            lappend rplace $name [expr {$yr1 + ($k + 1) * $drv_res_pitch}] [expr {$lo + $len / 2.0}] $nseg
-        }
+        lset rrows $k [concat [lindex $rrows $k] [list $lo $hi]]
+        lappend rplace $name [expr {$yr1 + ($k + 1) * $drv_res_pitch}] [expr {$lo + $len / 2.0}]
     }
     set yrn [expr {$yr1 + max(1, [llength $rrows]) * $drv_res_pitch}]
     set rcols $ncols
-    foreach {name y0 xc nseg} $rplace {
-        set ends [res_draw [res_parts meas $name $nseg] $dev($name) $name $xc $nseg 1 $y0 extblock]
-        foreach e $ends {
+    foreach {name y0 xc} $rplace {
+        foreach e [res_draw $meas($name) $dev($name) $xc $y0 extblock] {
             lassign $e net xe dir y
             if {$net eq "G"} {
                 rect metal2 [expr {$xe - 0.15}] [expr {$y - 0.15}] $xs0 [expr {$y + 0.15}]
@@ -759,59 +695,11 @@ proc ::alclass::layout::draw_driver {rec} {
     }
 
     # cap leads
-    set cterms [list [list GL $x_gl] [list RK $x_rk] [list X3 $x_x3]]
+    set cterms [list [list GL $x_gl] [list RK $x_rk] [list $out $x_out]]
 
-    # Metal5 leads over the P row
+    # the N row's VDD strips, tied up to the long part's rail on Metal5
     set pcols [lmap t $pterms {lindex $t 1}]
     set ucols {}
-    # Cin, X0's island and C01 left to right: IN0's lead first, at the first free column
-    # from its stubs, then X0's island a TopMetal1 space from Cin's top plate
-    lassign [dict get $meas(C01) m5] a0 b0 a1 b1
-    set c01_w [expr {$a1 - $a0}]
-    set c01_h [expr {$b1 - $b0}]
-    set c_in0 [free_column $pcols [stub_x $pterms IN0 min] 1 $xb1]
-    if {$c_in0 eq ""} {
-        error "no free Metal5 column for IN0's lead to Cin"
-    }
-    lappend pcols $c_in0
-    lassign [dict get $meas(Cin) m5] a0 b0 a1 b1
-    set ci_ox [expr {$c_in0 + 0.6 - $a1}]
-    set ci_x0 [expr {$ci_ox + $a0}]
-    if {$ci_x0 < $xb0} {
-        error "Cin over the P row runs past the block's start ($xb0 um)"
-    }
-    set want [expr {max($ci_ox + $a1 + $drv_cap_gap,
-        $ci_ox + [lindex [dict get $meas(Cin) tm1] 2] + $drv_tm1_space) + $drv_island / 2.0}]
-    set c_x0 [free_column $pcols $want 1 $xb1]
-    if {$c_x0 eq ""} {
-        error "no free Metal5 column for X0's lead to C01"
-    }
-    lappend pcols $c_x0
-    set c01_x0 [expr {$c_x0 + $drv_island / 2.0 + $drv_cap_gap}]
-    # IN1's lead under C01 as near its gate column as there is room
-    set want [expr {min([stub_x $pterms IN1 max], $c01_x0 + $c01_w - 0.5)}]
-    set c_in1 [free_column $pcols $want -1 [expr {$c01_x0 + 0.5}]]
-    if {$c_in1 eq ""} {
-        set c_in1 [free_column $pcols $want 1 [expr {$c01_x0 + $c01_w - 0.5}]]
-    }
-    if {$c_in1 eq ""} {
-        error "no free Metal5 column under C01 for IN1's lead"
-    }
-    lappend pcols $c_in1
-    # Cpg left of Cin, its PG0 lead 0.6 um inside its plate's right edge
-    lassign [dict get $meas(Cpg) m5] a0 b0 a1 b1
-    set c_pg [free_column $pcols [expr {$ci_x0 - $drv_cap_gap - 0.6}] -1 [expr {$xb0 + 0.6}]]
-    if {$c_pg eq ""} {
-        error "no free Metal5 column for PG0's lead to Cpg"
-    }
-    lappend pcols $c_pg
-    set cp_ox [expr {$c_pg + 0.6 - $a1}]
-    set cp_h [expr {$b1 - $b0}]
-    if {$cp_ox + $a0 < $xb0} {
-        error "Cpg over the P row runs past the block's start ($xb0 um)"
-    }
-    lappend ucols [list X0 $c_x0] [list IN1 $c_in1] [list IN0 $c_in0] [list PG0 $c_pg]
-    # the N row's VDD strips
     set vdds {}
     foreach t $terms {
         if {[lindex $t 0] eq "VDD"} {
@@ -826,47 +714,24 @@ proc ::alclass::layout::draw_driver {rec} {
         lappend pcols $c_vdd
         lappend ucols [list VDD $c_vdd]
     }
-    # the leads of the resistors over the short VDD rail, each at the first free Metal5 column from
-    # its end toward the lead's side
-    set oleads {}
-    foreach {name k xc nseg} $rover {
-        foreach e [res_draw [res_parts meas $name $nseg] $dev($name) $name $xc $nseg 0 0 extblock] {
-            lassign $e net xe dir j
-            set lim [expr {$dir > 0 ? $xk1 - 0.6 : $x_bar0 + $drv_bar_w + 0.6}]
-            set col [free_column $pcols $xe $dir $lim]
-            if {$col eq ""} {
-                set col [free_column $pcols $xe [expr {-$dir}] [expr {$dir > 0 ? $x_bar0 + $drv_bar_w + 0.6 : $xk1 - 0.6}]]
-            }
-            if {$col eq ""} {
-                error "no free Metal5 column for the $net end of $name"
-            }
-            lappend pcols $col
-            lappend ucols [list $net $col]
-            lappend oleads [list $name $net $xe $dir $col]
-        }
-    }
 
     # tracks, left edge first
-    foreach t $terms {
-        lappend xs([lindex $t 0]) [lindex $t 1]
-    }
-    foreach t [concat $pterms $cterms $ucols] {
+    foreach t [concat $terms $pterms $cterms $ucols] {
         lappend xs([lindex $t 0]) [lindex $t 1]
     }
     set spans {}
     foreach net [array names xs] {
-        if {$net in {VSS G RFIN}} {
+        if {$net in {VSS G}} {
             error "net $net reached the channel"
         }
         set lo [expr {[tcl::mathfunc::min {*}$xs($net)] - 0.25}]
         set hi [expr {[tcl::mathfunc::max {*}$xs($net)] + 0.25}]
-        # X3 into its island's whole width
-        if {$net eq "X3"} {
-            set hi [expr {max($hi, $x_x3 + $drv_island / 2.0)}]
+        # the output into its island's whole width
+        if {$net eq $out} {
+            set hi [expr {max($hi, $x_out + $drv_island / 2.0)}]
         }
         lappend spans [list $net $lo $hi]
     }
-    # N row nets in the lowest lanes, P row nets in the highest: a stub crosses few lanes.
     foreach t $terms {
         set side_n([lindex $t 0]) 1
     }
@@ -947,7 +812,7 @@ proc ::alclass::layout::draw_driver {rec} {
     # each lane as wide as its widest track
     foreach key [array names track] {
         lassign [split $key ,] part net
-        set tw($net) [expr {$net eq "X3" ? $drv_x3_track_w : $drv_track_w}]
+        set tw($net) [expr {$net eq $out ? $drv_out_track_w : $drv_track_w}]
         set k $track($key)
         if {![info exists lane_w($part,$k)] || $lane_w($part,$k) < $tw($net)} {
             set lane_w($part,$k) $tw($net)
@@ -985,45 +850,31 @@ proc ::alclass::layout::draw_driver {rec} {
     set ytop_part(long) $ytop
     set ytop_part(short) $ylanes(short)
     foreach part {long short} {
+        set names {}
         set hp 0
-        set straps 0
+        set strapped 0
         foreach name $drv_prow {
             if {$short($name) != ($part eq "short")} {
                 continue
             }
+            lappend names $name
             lassign [dict get $meas($name) all] a0 b0 a1 b1
             set hp [expr {max($hp, [lindex [dict get $meas($name) poly] 3] - $b0)}]
             lassign [dict get $dev($name) pins] pd pg ps pb
             if {$pd in $local(p) || $ps in $local(p)} {
-                set straps 1
+                set strapped 1
             }
         }
         set y_pp [expr {$ytop_part($part) + $drv_row_margin + $hp}]
-        set yv0 [expr {$y_pp + $drv_tap_space + ($straps ? $drv_strap_room : 0)}]
+        set yv0 [expr {$y_pp + $drv_tap_space + ($strapped ? $drv_strap_room : 0)}]
         set yv1 [expr {$yv0 + $drv_rail_w}]
-        set strips {}
-        set reach -1e9
+        set row [drv_row $names p $y_pp $yv0 $local(p) $out]
+        lappend terms {*}[dict get $row terms]
+        lappend straps {*}[dict get $row straps]
         set pwell_bot 1e9
-        foreach name $drv_prow {
-            if {$short($name) != ($part eq "short")} {
-                continue
-            }
-            set m $meas($name)
-            set oy [expr {$y_pp - [lindex [dict get $m poly] 3]}]
-            put [dict get $m def] $name $ox($name) $oy
-            foreach s [drv_leads $dev($name) $m $ox($name) $oy VDD p $yv0 $local(p)] {
-                lassign $s net x y kind
-                if {$kind eq "strap"} {
-                    lappend strips $s
-                    continue
-                }
-                set reach [expr {max($reach, $y - 0.15 + $drv_pad_len)}]
-                lappend terms [list $net $x $y p]
-            }
-            set pwell_bot [expr {min($pwell_bot, [lindex [dict get $m diff] 1] + $oy - 0.5)}]
-        }
-        if {[llength $strips]} {
-            draw_straps $strips $reach $yv0 p
+        foreach name $names {
+            set y [expr {[lindex [dict get $meas($name) diff] 1] + [dict get $row oy $name] - 0.5}]
+            set pwell_bot [expr {min($pwell_bot, $y)}]
         }
         set rail($part) [list $yv0 $yv1 $pwell_bot]
     }
@@ -1036,58 +887,6 @@ proc ::alclass::layout::draw_driver {rec} {
     lassign $rail(short) w0 w1 wb
     rect nwell [expr {$x_bar0 + $drv_bar_w + 0.5}] $wb [expr {$xb1 + 0.3}] [expr {$w1 + 0.3}]
 
-    # the resistors over the short rail, their leads down to the tracks
-    set yo0 [expr {$sv1 + $drv_over_gap}]
-    set yon $sv1
-    set k 0
-    foreach {name row xc nseg} $rover {
-        set y0 [expr {$yo0 + $row * $drv_res_pitch}]
-        set yon [expr {max($yon, $y0 + ($nseg - 1) * $drv_res_pitch + 0.6)}]
-        foreach e [res_draw [res_parts meas $name $nseg] $dev($name) $name $xc $nseg 1 $y0 extblock] {
-            lassign $e net xe dir y
-            lassign [lindex $oleads $k] oname onet oxe odir col
-            incr k
-            if {$oname ne $name || $onet ne $net} {
-                error "the lead of $name's $net end was planned as $oname's $onet"
-            }
-            res_jog $xe $col $y $dir
-            cut via2 $col $y
-            foreach layer {metal3 metal4} {
-                rect $layer [expr {$col - 0.1}] [expr {$y - 0.36}] [expr {$col + 0.1}] [expr {$y + 0.36}]
-            }
-            cut via3 $col $y
-            cut via4 $col $y
-            lappend terms [list $net $col $y p]
-        }
-    }
-
-    # C01 over the VDD rail
-    if {$c01_x0 + $c01_w > $xb1} {
-        error "C01 over the P row runs past the block's end ($xb1 um)"
-    }
-    set c01_y0 [expr {$yon + $drv_top_gap}]
-    set c01_ox [expr {$c01_x0 - [lindex [dict get $meas(C01) m5] 0]}]
-    set c01_oy [expr {$c01_y0 - [lindex [dict get $meas(C01) m5] 1]}]
-    put [dict get $meas(C01) def] C01 $c01_ox $c01_oy
-    lassign [shift [dict get $meas(C01) tm1] $c01_ox $c01_oy] t0 u0 t1 u1
-    set h [expr {$drv_island / 2.0}]
-    set y [expr {($u0 + $u1) / 2.0}]
-    rect metal6 [expr {$c_x0 - $h}] [expr {$y - $h}] [expr {$t0 + 2.0}] [expr {$y + $h}]
-    rect metal5 [expr {$c_x0 - $h}] [expr {$y - $h}] [expr {$c_x0 + $h}] [expr {$y + $h}]
-    rect via5 [expr {$c_x0 - 0.45}] [expr {$y - 0.45}] [expr {$c_x0 + 0.45}] [expr {$y + 0.45}]
-    lappend terms [list X0 $c_x0 $y p] [list IN1 $c_in1 [expr {$c01_y0 + 0.5}] p]
-    # Cin beside it
-    set ci_y0 $c01_y0
-    set ci_oy [expr {$ci_y0 - [lindex [dict get $meas(Cin) m5] 1]}]
-    put [dict get $meas(Cin) def] Cin $ci_ox $ci_oy
-    lappend terms [list IN0 $c_in0 [expr {$ci_y0 + 0.5}] p]
-    # Cpg beside Cin, their top plates (RFIN) joined on TopMetal1
-    set cp_oy [expr {$ci_y0 - [lindex [dict get $meas(Cpg) m5] 1]}]
-    put [dict get $meas(Cpg) def] Cpg $cp_ox $cp_oy
-    lappend terms [list PG0 $c_pg [expr {$ci_y0 + 0.5}] p]
-    lassign [shift [dict get $meas(Cpg) tm1] $cp_ox $cp_oy] t0 u0 t1 u1
-    set tin0 [lindex [shift [dict get $meas(Cin) tm1] $ci_ox $ci_oy] 0]
-    rect metal6 [expr {$t1 - 1.0}] [expr {$u0 + 1.0}] [expr {$tin0 + 1.0}] [expr {$u0 + 3.0}]
     # VDD tie down to the rail
     if {[info exists c_vdd]} {
         set vy [expr {$yv0 + 0.25}]
@@ -1174,14 +973,12 @@ proc ::alclass::layout::draw_driver {rec} {
     rect via5 [expr {$x_gl - 0.45}] [expr {$y - 0.45}] [expr {$x_gl + 0.45}] [expr {$y + 0.45}]
     cut via4 $x_gl $y
 
-    # Cr over the rows and the small caps, its bottom plate joined to Cb's (VSS) on Metal5 and its
-    # top plate (RK) down a TopMetal1 lead to an island over the channel
+    # Cr over the rows, and over Cc where it reaches it, its bottom plate joined to Cb's (VSS) on
+    # Metal5 and its top plate (RK) down a TopMetal1 lead to an island over the channel
     lassign [dict get $meas(Cr) m5] a0 b0 a1 b1
-    set cr_x0 [expr {$cb_w + $drv_cap_gap}]
-    set cr_y0 [expr {max(max($ci_y0 + $ci_h, $ci_y0 + $cp_h, $c01_y0 + $c01_h) + $drv_tm1_space + 1.0,
-        max($yv1, $sv1) + $drv_cap_gap + 0.5)}]
-    if {$cr_x0 + ($a1 - $a0) > $xk1} {
-        error "Cr ([expr {$a1 - $a0}] um wide) runs past the cell's right edge ($xk1 um)"
+    set cr_y0 [expr {max($yv1, $sv1) + $drv_cap_gap + 0.5}]
+    if {$cr_x0 + $cr_w > $xk0 - $drv_tm1_space} {
+        set cr_y0 [expr {max($cr_y0, $cc_h + $drv_tm1_space)}]
     }
     set cr_ox [expr {$cr_x0 - $a0}]
     set cr_oy [expr {$cr_y0 - $b0}]
@@ -1199,20 +996,20 @@ proc ::alclass::layout::draw_driver {rec} {
     rect via5 [expr {$x_rk - 0.45}] [expr {$y - 0.45}] [expr {$x_rk + 0.45}] [expr {$y + 0.45}]
     cut via4 $x_rk $y
 
-    # Cc: X3 and G
+    # Cc: the output and G
     set cc_ox [expr {$xk1 - [lindex [dict get $meas(Cc) m5] 2]}]
     set cc_oy [expr {-[lindex [dict get $meas(Cc) m5] 1]}]
     put [dict get $meas(Cc) def] Cc $cc_ox $cc_oy
     lassign [shift [dict get $meas(Cc) tm1] $cc_ox $cc_oy] t0 u0 t1 u1
-    set y $yt(X3)
+    set y $yt($out)
     if {$y - $h > $u1 - 1.0} {
-        error "track X3 at $y um lies above Cc's top plate ($u0 to $u1 um)"
+        error "track $out at $y um lies above Cc's top plate ($u0 to $u1 um)"
     }
-    rect metal6 [expr {$x_x3 - $h}] [expr {$y - $h}] [expr {$t0 + 2.0}] [expr {$y + $h}]
-    rect metal5 [expr {$x_x3 - $h}] [expr {$y - $h}] [expr {$x_x3 + $h}] [expr {$y + $h}]
-    rect via5 [expr {$x_x3 - 0.45}] [expr {$y - 0.45}] [expr {$x_x3 + 0.45}] [expr {$y + 0.45}]
-    set e [expr {$drv_x3_track_w / 2.0 - 0.1}]
-    rect via4 [expr {$x_x3 - $h + 0.2}] [expr {$y - $e}] [expr {$x_x3 + $h - 0.2}] [expr {$y + $e}]
+    rect metal6 [expr {$x_out - $h}] [expr {$y - $h}] [expr {$t0 + 2.0}] [expr {$y + $h}]
+    rect metal5 [expr {$x_out - $h}] [expr {$y - $h}] [expr {$x_out + $h}] [expr {$y + $h}]
+    rect via5 [expr {$x_out - 0.45}] [expr {$y - 0.45}] [expr {$x_out + 0.45}] [expr {$y + 0.45}]
+    set e [expr {$drv_out_track_w / 2.0 - 0.1}]
+    rect via4 [expr {$x_out - $h + 0.2}] [expr {$y - $e}] [expr {$x_out + $h - 0.2}] [expr {$y + $e}]
     # G spine on the right edge
     set ys1 [expr {max($cc_h, $yr1 + 1.0)}]
     rect metal2 $xs0 0 $xk1 $ys1
@@ -1223,25 +1020,34 @@ proc ::alclass::layout::draw_driver {rec} {
         rect $layer [expr {$xk1 - 0.5}] 0.2 [expr {$xk1 - 0.1}] [expr {$cc_h - 0.2}]
     }
 
-    # Cin's top plate
-    lassign [shift [dict get $meas(Cin) tm1] $ci_ox $ci_oy] t0 u0 t1 u1
-
-    # ports RFIN EN VDD VSS GL G
-    pin RFIN metal6 1 [expr {$t0 + 1.0}] [expr {$u0 + 1.0}] [expr {$t0 + 3.0}] [expr {$u0 + 3.0}]
-    lassign $span(EN) lo hi
-    pin EN metal4 2 $lo [expr {$yt(EN) - 0.15}] [expr {$lo + 0.5}] [expr {$yt(EN) + 0.15}]
+    # ports RFIN EN VDD VSS GL G, on their tracks, rails and spine
+    foreach {net index} {RFIN 1 EN 2 GL 5} {
+        lassign $span($net) lo hi
+        pin $net metal4 $index $lo [expr {$yt($net) - 0.15}] [expr {$lo + 0.5}] [expr {$yt($net) + 0.15}]
+    }
     pin VDD metal1 3 $xb0 $yv0 [expr {$xb0 + 2.0}] $yv1
     pin VSS metal1 4 $xb0 0 [expr {$xb0 + 2.0}] $drv_rail_w
-    lassign $span(GL) lo hi
-    pin GL metal4 5 $lo [expr {$yt(GL) - 0.15}] [expr {$lo + 0.5}] [expr {$yt(GL) + 0.15}]
     pin G metal2 6 $xs0 0.5 $xk1 1.5
-    lassign $span(IN0) lo hi
-    box [g $lo]um [g [expr {$yt(IN0) - 0.15}]]um [g [expr {$lo + 0.5}]]um [g [expr {$yt(IN0) + 0.15}]]um
-    uplevel #0 [list label IN0 c metal4]
+    # the chain's nodes for the benches' probes
+    for {set k 0} {$k <= $last} {incr k} {
+        lassign $span(X$k) lo hi
+        box [g $lo]um [g [expr {$yt(X$k) - 0.15}]]um [g [expr {$lo + 0.5}]]um [g [expr {$yt(X$k) + 0.15}]]um
+        uplevel #0 [list label X$k c metal4]
+    }
+    foreach s $straps {
+        lassign $s net x0 y x1
+        if {$net in {H0 F0}} {
+            box [g $x0]um [g [expr {$y - 0.15}]]um [g [expr {$x0 + 0.3}]]um [g [expr {$y + 0.15}]]um
+            uplevel #0 [list label $net c metal2]
+        }
+    }
     # Add EXTBlock over each rppd as mask hints in internal units: Magic's GDS leaves the
-    # layer out, and it reads hints in the current units.
+    # layer out, and it reads hints in the current units. Magic 8.3 can drop a later rectangle of
+    # the first value set in a drawn cell (Rr's, with four stages), so the value is set twice.
     units internal
-    uplevel #0 [list property MASKHINTS_EXTBLOCK [join [lmap v $extblock {expr {round($v * 200.0)}}]]]
+    set hints [join [lmap v $extblock {expr {round($v * 200.0)}}]]
+    uplevel #0 [list property MASKHINTS_EXTBLOCK $hints]
+    uplevel #0 [list property MASKHINTS_EXTBLOCK $hints]
     units microns
-    return [list 0 0 $xk1 [expr {max($hc, $cr_top, $ci_y0 + $ci_h, $ci_y0 + $cp_h, $c01_y0 + $c01_h)}]]
+    return [list 0 0 [expr {max($xk1, $cr_x0 + $cr_w)}] [expr {max($hc, $cr_top)}]]
 }

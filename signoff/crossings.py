@@ -13,7 +13,7 @@ import sys
 import tomllib
 
 BENCH = "pa"
-CONDITIONS = ("feed_rdc_frac", "pin_dbm")
+CONDITIONS = ("feed_rdc_frac", "carrier_edge_ps")
 
 
 class Unreadable(Exception):
@@ -89,14 +89,14 @@ def table(config, limits, runs, run_name):
         "",
         "The crossings are defined below.",
         "",
-        "| crossing | process | temperature | passives | VDD | VPA scale | RFIN | feed DC resistance |",
+        "| crossing | process | temperature | passives | VDD | VPA scale | carrier edge | feed DC resistance |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for corner in config["corner"]:
         p = corner.get("params", {})
         lines.append(
             f"| {corner['name']} | {corner['process']} | {corner['temp']} C | {corner['res']} |"
-            f" {corner['vdd']} V | {p['pa_scale']} | {p['pin_dbm']} dBm | {p['feed_rdc_frac']} |")
+            f" {corner['vdd']} V | {p['pa_scale']} | {p['carrier_edge_ps']} ps | {p['feed_rdc_frac']} |")
     lines += [
         "",
         "## 2. Rows of the pa bench",

@@ -55,10 +55,10 @@ test driver-5 {an unknown kit and an unknown cell are refused} -body {
         [alclass netlist --cell classe_lv_amp --out $dir/amp.spice] [file exists $dir/nokit.spice]
 } -match glob -result {{1 {alclass: kit 'nokit' is not supported*}} {1 {alclass: netlist: no netlist of a cell named classe_lv_amp*}} 0}
 
-test driver-6 {the gated stages: header and footer twice the stage (inv0 16/32 fingers of 0.5 um), on EN and its inverse} -body {
+test driver-6 {inv0 gated: header and footer twice the stage (2/4 fingers of 0.5 um), on EN and its inverse} -body {
     set lines [device_lines [::alclass::driver::netlist_text $rec]]
     lmap name {XM0h XM0f} {lsearch -inline -index 0 $lines $name}
-} -result {{XM0h H0 ENB VDD VDD sg13_lv_pmos w=32u l=0.13u ng=64} {XM0f F0 EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=32}}
+} -result {{XM0h H0 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8} {XM0f F0 EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4}}
 
 # ---- sizing figures --------------------------------------------------------------------------
 # By hand: omega = 2 pi 2.45e9 = 1.539380e10 rad/s, omega^2 = 2.369692e20; the committed tt gate load
@@ -115,9 +115,9 @@ test driver-15 {alclass driver prints L_g at tt as the params file has it, and t
     lassign [alclass driver] status out
     # Rr: 260 ohm/sq x 15.585 um / 0.506 um = 8.008 kohm
     # Cb: 9 plates of 23.4 um, 9 x (1.5 fF x 547.56 + 0.04 fF x 93.6) = 7.426 pF; Cr: 4 plates of 25 by
-    # 30 um, 4 x (1.5 fF x 750 + 0.04 fF x 110) = 4.518 pF; L_g = 1/(omega^2 (323.55 fF of C_gg + 49.5 fF
-    # of wiring on G)) = 11.312 nH + 1/(omega^2 11.943 pF) = 0.353 nH, 11.665 nH
-    list $status [regexp -line {^l_gate_nh_tt = 11.67$} $out] [regexp -line {^rr_kohm = 8.008$} $out] \
+    # 30 um, 4 x (1.5 fF x 750 + 0.04 fF x 110) = 4.518 pF; L_g = 1/(omega^2 (323.55 fF of C_gg + 49.6 fF
+    # of wiring on G)) = 11.309 nH + 1/(omega^2 11.943 pF) = 0.353 nH, 11.662 nH
+    list $status [regexp -line {^l_gate_nh_tt = 11.66$} $out] [regexp -line {^rr_kohm = 8.008$} $out] \
         [regexp -line {^cb_pf = 7.426$} $out] [regexp -line {^cr_pf = 4.518$} $out]
 } -result {0 1 1 1 1}
 
@@ -126,84 +126,49 @@ test driver-16 {alclass driver with a device table that is no table fails, namin
     alclass driver --device $bad
 } -match glob -result {1 {alclass: device table */garbled.csv, line 1: the header is not corner,figure,vgs_v,vds_v,value,unit}}
 
-# ---- chain sizing ----------------------------------------------------------------------------
-test driver-17 {unequal gate loads in both orders: the larger load gets the larger chain, inv0 held} -body {
-    set cg [::alclass::driver::gate_load $table $rec tt]
-    lmap pair [list [list $cg [expr {2 * $cg}]] [list [expr {2 * $cg}] $cg]] {
-        lassign $pair a b
-        set ca [::alclass::driver::chain $table $rec $a 1]
-        set cb [::alclass::driver::chain $table $rec $b 1]
-        list [expr {[dict get $ca drv_inv3_n_fingers] > [dict get $cb drv_inv3_n_fingers] ? "first" : "second"}] \
-            [expr {[dict get $ca drv_inv0_n_fingers] == [dict get $cb drv_inv0_n_fingers]}]
+# ---- the taper -------------------------------------------------------------------------------
+# By hand: inv0 2/4 fingers and the last stage 12/9 give F = 21/6 = 3.5; ln 3.5 / ln 3 = 1.140, so 2
+# steps of rho = sqrt(3.5) = 1.8708; inv1 is 2 x 1.8708 = 3.74 -> 4 and 4 x 1.8708 = 7.48 -> 7 fingers.
+test driver-17 {the taper by hand: F 3.5, 2 steps of 1.871, stages 2/4, 4/7 and 12/9} -body {
+    set t [::alclass::driver::taper $rec]
+    list [format %.4g [dict get $t fanout]] [dict get $t steps] [format %.4g [dict get $t rho]] [dict get $t stages]
+} -result {3.5 2 1.871 {{2 4} {4 7} {12 9}}}
+
+# With inv0 1/1: F = 32/2 = 16 is exactly 4^2, 2 steps of 4; F = 33/2 = 16.5 needs 3 steps of
+# 2.546; F = 8/2 = 4 one step of 4; and F = 16 under a limit of 3 three steps of 2.52.
+test driver-18 {the fewest steps whose ratio is at most the limit, on either side of it} -body {
+    lmap {n p most} {16 16 4  16 17 4  4 4 4  16 16 3} {
+        set t [::alclass::driver::taper [dict merge $rec [list drv_inv0_n_fingers 1 drv_inv0_p_fingers 1 \
+            drv_last_n_fingers $n drv_last_p_fingers $p drv_taper_max $most]]]
+        list [dict get $t steps] [format %.4g [dict get $t rho]]
     }
-} -result {{second 1} {first 1}}
+} -result {{2 4} {3 2.546} {1 4} {3 2.52}}
 
-test driver-18 {the record's own gate load at scale 1 gives the record's chain; scale 1.5 rounds up by hand} -body {
-    set small [dict merge $rec {drv_inv1_n_fingers 2 drv_inv1_p_fingers 4 drv_inv2_n_fingers 3
-        drv_inv2_p_fingers 6 drv_inv3_n_fingers 8 drv_inv3_p_fingers 4}]
-    set cg [::alclass::driver::gate_load $table $small tt]
-    set one [::alclass::driver::chain $table $small $cg 1]
-    set big [::alclass::driver::chain $table $small $cg 1.5]
-    # inv2: 3 x 1.5 = 4.5 -> 5 and 6 x 1.5 = 9 fingers; inv3: 8 x 1.5 = 12 and 4 x 1.5 = 6
-    list [expr {[dict get $one drv_inv1_n_fingers] == 2}] \
-        [dict get $big drv_inv2_n_fingers] [dict get $big drv_inv2_p_fingers] \
-        [dict get $big drv_inv3_n_fingers] [dict get $big drv_inv3_p_fingers]
-} -result {1 5 9 12 6}
+test driver-19 {the stage count follows the taper: 2 steps give 3 stages, the last one on Cc; 1 step 2 stages} -body {
+    set lines [device_lines [::alclass::driver::netlist_text $rec]]
+    set one [dict merge $rec {drv_last_n_fingers 4 drv_last_p_fingers 4}]
+    set short [device_lines [::alclass::driver::netlist_text $one]]
+    list [lrange [lsearch -inline -index 0 $lines XCc] 1 2] \
+        [lmap words [lsearch -all -inline -regexp $lines {^XM[0-9]+[pn] }] {lrange $words 0 2}] \
+        [lrange [lsearch -inline -index 0 $short XCc] 1 2] [llength [lsearch -all -regexp $short {^XM[0-9]+[pn] }]]
+} -result {{X2 G} {{XM0p X0 RFIN} {XM0n X0 RFIN} {XM1p X1 X0} {XM1n X1 X0} {XM2p X2 X1} {XM2n X2 X1}} {X1 G} 4}
 
-test driver-19 {a duty just past either limit is a miss, one on the limit is not} -body {
-    ::alclass::driver::duty_misses {a 44.9 b 45 c 55 d 55.1 e 50} 45 55
-} -result {a 44.9 d 55.1}
+test driver-20 {a taper limit of 1 or less or no number, and a last stage no larger than inv0, fail} -body {
+    lmap change {{drv_taper_max 1} {drv_taper_max x} {drv_last_n_fingers 1 drv_last_p_fingers 2}} {
+        catch {::alclass::driver::taper [dict merge $rec $change]} msg
+        set msg
+    }
+} -result {{driver: drv_taper_max '1' is not a number over 1} {driver: drv_taper_max 'x' is not a number over 1} {driver: the last stage (1/2 fingers) is not larger than inv0 (2/4)}}
 
-test driver-20 {a duty that is no number fails, naming its point} -body {
-    ::alclass::driver::duty_misses {a 50 b nan} 45 55
-} -returnCodes error -result {driver: duty 'nan' at b is not a number}
+test driver-21 {alclass driver prints the taper} -body {
+    lassign [alclass driver] status out
+    list $status [regexp -line {^taper_steps = 2$} $out] [regexp -line {^taper_rho = 1.871$} $out] \
+        [regexp -line {^inv1_fingers = 4/7$} $out] [regexp -line {^inv2_fingers = 12/9$} $out]
+} -result {0 1 1 1 1}
 
-test driver-20b {an absent duty (a gate that does not switch) is a miss, and a chain with one is not picked} -body {
-    list [::alclass::driver::duty_misses {a 50 b absent} 45 55] \
-        [catch {::alclass::driver::pick {small {p1 absent p2 50}} 45 55} msg] $msg
-} -result {{b absent} 1 {driver: no chain holds the duty
-small: 1 points outside 45 to 55%, first p1 at no duty (the gate does not switch)}}
-
-test driver-21 {candidates in both orders: the first that holds every point is picked} -body {
-    set good {p1 50 p2 52}
-    set bad {p1 50 p2 44.9}
-    list [::alclass::driver::pick [list small $bad large $good] 45 55] \
-        [::alclass::driver::pick [list small $good large $bad] 45 55]
-} -result {large small}
-
-test driver-22 {no candidate that holds fails, naming each one's misses} -body {
-    ::alclass::driver::pick {small {p1 0 p2 50} large {p1 55.1 p2 50}} 45 55
-} -returnCodes error -result "driver: no chain holds the duty\nsmall: 1 points outside 45 to 55%, first p1 at 0%\nlarge: 1 points outside 45 to 55%, first p1 at 55.1%"
-
-test driver-23 {the duty points: four corners, three supplies and two drive levels} -body {
-    set spec [::alclass::spec::read [file join $::root design spec.tcl]]
-    set points [::alclass::driver::duty_points $spec]
-    list [llength $points] [dict get [lindex $points 0] vdd] [dict get [lindex $points end] vdd] \
-        [lsort -unique [lmap p $points {dict get $p pin_dbm}]]
-} -result {24 1.080 1.320 {-10 0}}
-
-test driver-24 {alclass chain refuses garbled wiring and a missing parameters file before it runs} -body {
-    list [alclass chain --wiring -1] [alclass chain --wiring 0 --params [file join $dir none.spice]]
-} -match glob -result {{1 {alclass: driver: wiring '-1' fF is not a number of at least 0}} {1 {alclass: chain: cannot read the benches' parameters */none.spice}}}
-
-test driver-25 {the wiring stand-in: one cap_cmim of the given fF (within the 5 nm grid) on each node, none for no wiring} -body {
-    set base [::alclass::driver::devices $rec]
-    set wired [::alclass::driver::with_wiring $base {X0 IN1} 10]
-    set added [lrange $wired [llength $base] end]
-    list [llength [::alclass::driver::with_wiring $base {X0 IN1} 0]] [expr {[llength $wired] - [llength $base]}] \
-        [lmap d $added {dict get $d pins}] \
-        [expr {abs([::alclass::driver::cmim_c [dict get [lindex $added 0] w]] * 1e15 - 10.0) < 0.05}]
-} -result [list [llength [::alclass::driver::devices $rec]] 2 {{X0 VSS} {IN1 VSS}} 1]
-
-test driver-26 {the power budget: half of Pout; just over it is over, on it is not, in both orders of size} -body {
-    list [::alclass::driver::power_budget 0.5 1.0] [::alclass::driver::power_budget 0.501 1.0] \
-        [::alclass::driver::power_budget 1.04 1.147] [::alclass::driver::power_budget 0.2 1.147]
-} -result {{0.5 0} {0.5 1} {0.5735 1} {0.5735 0}}
-
-test driver-27 {a power that is no number or negative fails, naming it} -body {
-    list [catch {::alclass::driver::power_budget abc 1.0} a] $a \
-        [catch {::alclass::driver::power_budget 0.5 -1} b] $b
-} -result {1 {driver: VDD power 'abc' mW is not a number of at least 0} 1 {driver: output power '-1' mW is not a number of at least 0}}
+test driver-22 {inv0's output is held low while EN is low} -body {
+    lrange [lsearch -inline -index 0 [device_lines [::alclass::driver::netlist_text $rec]] XM0d] 1 5
+} -result {X0 ENB VSS VSS sg13_lv_nmos}
 
 # ---- cap_cmim arrays and GL's start charge -------------------------------------------------------
 test driver-28 {an array of 3 by 3 plates gives nine cap_cmim on GL and VSS; 1 by 1 gives one} -body {
@@ -248,5 +213,29 @@ test driver-32 {a wiring on G that is missing, no number or negative fails, nami
         [catch {::alclass::driver::gate_wiring [dict merge $rec {gate_wiring_ff lots}]} m2] $m2 \
         [catch {::alclass::driver::gate_wiring [dict merge $rec {gate_wiring_ff -1}]} m3] $m3
 } -match glob -result {1 {*gate_wiring_ff*} 1 {*gate_wiring_ff 'lots'*} 1 {driver: gate_wiring_ff '-1' is not a number of at least 0}}
+
+# ---- G's swing after extraction ----------------------------------------------------------------
+test driver-33 {G's swing 10.1% over and under the schematic's misses in both orders, 9.9% and on the bound hold} -body {
+    ::alclass::driver::vg_pp_misses {a 1.0 1.101 b 1.101 1.0 c 1.0 0.899 d 1.0 1.099 e 1.0 1.1 f 1.0 0.901} 0.10
+} -match glob -result {a 0.10* c -0.10*}
+
+test driver-34 {an absent swing is a miss; a garbled one fails, naming its point} -body {
+    list [::alclass::driver::vg_pp_misses {a 1.2 absent b absent 1.2 c 1.2 1.2} 0.10] \
+        [catch {::alclass::driver::vg_pp_misses {p 1.2 x} 0.10} msg] $msg
+} -result {{a absent b absent} 1 {driver: vg_pp_v 'x' at p is not a number}}
+
+test driver-35 {alclass vgpp: a missing folder, a point on one side only, and no folder given fail} -body {
+    set one [file join $dir vgpp_one]
+    set two [file join $dir vgpp_two]
+    file mkdir [file join $one tt_vdd_1.2] [file join $two tt_vdd_1.08]
+    list [alclass vgpp --schematic [file join $dir none] --extracted $two] \
+        [alclass vgpp --schematic $one --extracted $two] [alclass vgpp --schematic $one]
+} -match glob -result {{1 {alclass: driver: no folder */none}} {1 {alclass: driver: the points differ: * has tt_vdd_1.2; * has tt_vdd_1.08}} {1 {alclass: vgpp: give --extracted, a folder of drive runs*}}}
+
+test driver-36 {alclass vgpp: a run without drive.dat fails, naming the file} -body {
+    set one [file join $dir vgpp_empty]
+    file mkdir [file join $one tt_vdd_1.2]
+    alclass vgpp --schematic $one --extracted $one
+} -match glob -result {1 {alclass: measure: */vgpp_empty/tt_vdd_1.2/drive.dat: cannot read the file}}
 
 cleanupTests

@@ -82,10 +82,15 @@ proc driver_record {key value} {
     return [write_file [file join $::dir drv_$key.design] $text]
 }
 
-test layout-10 {the driver with an Rpg longer than the room over the input stages' VDD rail is refused, naming it} -body {
-    set r [alclass layout --record [driver_record drv_rpg_l_um 400] --cell classe_lv_drv --out $dir/long_rpg.gds]
-    list [lindex $r 0] [regexp {Rpg \(400\.\d+ um\) is longer than the room over the short VDD rail \(\d+\.\d+ um\)} [lindex $r 1]] \
-        [file exists $dir/long_rpg.gds]
+test layout-10 {the driver with an Rr longer than the room left of the chain's bar is refused, naming it} -body {
+    set r [alclass layout --record [driver_record drv_rr_l_um 400] --cell classe_lv_drv --out $dir/long_rr.gds]
+    list [lindex $r 0] [regexp {Rr \(400\.\d+ um\) is longer than the room left of the bar \(\d+\.\d+ um\)} [lindex $r 1]] \
+        [file exists $dir/long_rr.gds]
 } -result {1 1 0}
+
+test layout-11 {the driver follows its device list: at drv_taper_max 2 (four stages) it draws} -body {
+    set r [alclass layout --record [driver_record drv_taper_max 2] --cell classe_lv_drv --out $dir/four.gds]
+    list [lindex $r 0] [expr {[file size $dir/four.gds] > 0}]
+} -result {0 1}
 
 cleanupTests

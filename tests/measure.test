@@ -14,7 +14,7 @@ set vth   0.4774
 # figures and values of a file
 proc figures {path names args} {
     ::alclass::measure::figures $path [dict merge \
-        [dict create f0 $::f0 rl $::rl vth $::vth pin_dbm 0 figures $names] $args]
+        [dict create f0 $::f0 rl $::rl vth $::vth figures $names] $args]
 }
 
 proc values {path names args} {
@@ -59,9 +59,29 @@ test measure-2 {1 V at f0 plus 0.5 V at 2 f0: pout still 10 dBm where mean(v^2)/
 } -match tight -result {10.0 -6.02059991 10.9691001}
 
 # ---- supplies ----------------------------------------------------------------------------
-test measure-3 {10 mW out, VPA 1.25 V x 16 mA = 20 mW, VDD 1.2 V x 5 mA = 6 mW, 0 dBm in: efficiency 50 %, PAE 9/26 = 34.6154 %} -body {
+test measure-3 {10 mW out, VPA 1.25 V x 16 mA = 20 mW, VDD 1.2 V x 5 mA = 6 mW, 1 mW into RFIN: efficiency 50 %, PAE 9/26 = 34.6154 %} -body {
     values [::waves::supplies $dir supplies.dat 1.0 1.25 -0.016 1.2 -0.005] {drain_eff_pct pae_pct}
 } -match tight -result {50.0 34.6153846}
+
+# Pin counts the charge into RFIN only. The same file with twice that charge coming back out reads
+# 1 mW still; the return counted instead would read 2 mW (PAE 8/26), both ways 3 mW (7/26).
+test measure-3b {1 mW into RFIN and 2 mW worth back out of it: Pin 1 mW, PAE 9/26 = 34.6154 %, not 30.7692 or 26.9231 %} -body {
+    values [::waves::supplies $dir supplies_back.dat 1.0 1.25 -0.016 1.2 -0.005 1e-3 2.0] {pae_pct}
+} -match tight -result {34.6153846}
+
+# cin = Pin / (VDD^2 f0) = 1e-3 / (1.44 x 2.45e9) = 283.4467 fF, and twice the charge 566.8934 fF.
+test measure-3c {1 mW into RFIN at VDD 1.2 V: cin 283.4467 fF; 2 mW: 566.8934 fF} -body {
+    concat [values [file join $dir supplies.dat] {cin_ff}] \
+        [values [::waves::supplies $dir supplies_2mw.dat 1.0 1.25 -0.016 1.2 -0.005 2e-3] {cin_ff}]
+} -match tight -result {283.446712 566.893424}
+
+test measure-3d {PAE and cin from a file without the carrier's current fail, naming i(vrf)} -body {
+    ::waves::write [file join $dir no_carrier.dat] [dict create time [::waves::times] \
+        v(out) [::waves::carrier {::waves::steady 1.0}] v(vpa) [::waves::constant 1.25] \
+        i(vpa) [::waves::constant -0.016] v(vdd) [::waves::constant 1.2] i(vdd) [::waves::constant -0.005]]
+    list [catch {figures [file join $dir no_carrier.dat] {pae_pct}} a] $a \
+        [catch {figures [file join $dir no_carrier.dat] {cin_ff}} b] $b
+} -match glob -result {1 {measure: */no_carrier.dat: no column i(vrf) *} 1 {measure: */no_carrier.dat: no column i(vrf) *}}
 
 test measure-4 {VPA absorbing 20 mW (i(vpa) +16 mA): no efficiency and no PAE, a note each} -body {
     set result [figures [::waves::supplies $dir vpa_absorbs.dat 1.0 1.25 0.016 1.2 -0.005] {drain_eff_pct pae_pct}]
@@ -113,6 +133,25 @@ test measure-13 {turn-ons at +0.1 V and once at -0.15 V: von counts the size, 15
 } -match tight -result {15.0}
 
 # ---- gate edges and duty -----------------------------------------------------------------
+test measure-14b {the carrier's edge: the same rise over 4 samples read on RFIN, 65.3061 ps} -body {
+    values [::waves::edge_rise $dir edge_rise_rfin.dat] {rfin_edge_ps} columns {input v(g)}
+} -match tight -result {65.3061224}
+
+test measure-14c {G from 0 to 1.2 V, then 1.3 V in cycle 31 and -0.1 V in cycle 40, and 1.6 V in cycle 30 outside: vg_pp 1.2 V, then 1.4 V} -body {
+    ::waves::switch_file $dir vg_pp.dat {apply {{cycle} { ::waves::quiet }}} {apply {{cycle} {
+        if {$cycle == 30} { return [::waves::pulse 1.6 8 2 18 2] }
+        if {$cycle == 31} { return [::waves::pulse 1.3 8 2 18 2] }
+        if {$cycle == 40} { return {0 0 4 -0.1 8 0 10 1.2 18 1.2 20 0} }
+        ::waves::gate 1.2 $cycle
+    }}}
+    concat [values [::waves::drive $dir drive_pp.dat] {vg_pp_v}] [values [file join $dir vg_pp.dat] {vg_pp_v}]
+} -match tight -result {1.2 1.4}
+
+test measure-14d {vg_pp from a file without G's column fails, naming v(g)} -body {
+    ::waves::write [file join $dir gate_missing.dat] [dict create time [::waves::times] v(drain) [::waves::constant 0.3]]
+    figures [file join $dir gate_missing.dat] {vg_pp_v}
+} -returnCodes error -match glob -result {measure: */gate_missing.dat: no column v(g) *}
+
 test measure-14 {rise over 4 samples in cycle 40, falls over 3: rise 0.8 x 4 T/20 = 65.3061 ps} -body {
     values [::waves::edge_rise $dir edge_rise.dat] {edge_ps}
 } -match tight -result {65.3061224}
@@ -127,13 +166,27 @@ test measure-16 {gate above 0.3 V from sample 8.5 to 19.5 of 20: 55 %; above 0.9
 } -match tight -result {55.0 45.0}
 
 # ---- gate and input stress ---------------------------------------------------------------
-test measure-17 {input up to 1.35 V once, VDD - input at most 1.2 V: vgs_in 1.35 V} -body {
-    values [::waves::input_swing $dir input_high.dat high] {vgs_in_v}
-} -match tight -result {1.35}
+test measure-17 {RFIN 0 to 1.2 V, X0 opposite, H0 at 1.2 V and F0 at 0 V: vgs_in 1.2 V} -body {
+    values [::waves::input_rails $dir rails_none.dat none 0] {vgs_in_v}
+} -match tight -result {1.2}
 
-test measure-18 {input down to -0.25 V once after the carrier: VDD - input 1.45 V} -body {
-    values [::waves::input_swing $dir input_low.dat low] {vgs_in_v}
-} -match tight -result {1.45}
+test measure-18 {in the idle state H0 falls 1.45 V under RFIN, then F0 rises 1.45 V over it: vgs_in 1.45 V both} -body {
+    concat [values [::waves::input_rails $dir rails_h0.dat h0 1.45] {vgs_in_v}] \
+        [values [::waves::input_rails $dir rails_f0.dat f0 1.45] {vgs_in_v}]
+} -match tight -result {1.45 1.45}
+
+test measure-18b {gated rails apart by 1.35 and 1.45 V in both orders: vgs_in reads the larger, 1.45 V} -body {
+    concat [values [::waves::input_rails $dir rails_a.dat h0 1.35] {vgs_in_v}] \
+        [values [::waves::input_rails $dir rails_b.dat f0 1.45] {vgs_in_v}] \
+        [values [::waves::input_rails $dir rails_c.dat h0 1.45] {vgs_in_v}] \
+        [values [::waves::input_rails $dir rails_d.dat f0 1.35] {vgs_in_v}]
+} -match tight -result {1.35 1.45 1.45 1.35}
+
+test measure-18c {vgs_in from a file without H0's column fails, naming v(h0)} -body {
+    ::waves::write [file join $dir rails_no_h0.dat] [dict create time [::waves::times] \
+        v(rfin) [::waves::constant 1.2] v(x0) [::waves::constant 0.0] v(f0) [::waves::constant 0.0]]
+    figures [file join $dir rails_no_h0.dat] {vgs_in_v}
+} -returnCodes error -match glob -result {measure: */rails_no_h0.dat: no column v(h0) *}
 
 test measure-19 {gate up to 1.45 V once, drain - gate at most 1.2 V: vgox 1.45 V} -body {
     values [::waves::oxide $dir oxide_gate.dat gate] {vgox_v}
@@ -247,6 +300,7 @@ set measured {
     peak_vds         vpk_v
     idle_current     i_ua
     input_vgs        vgs_in_v
+    input_cap        cin_ff
     settled          settle_db
     settled_turn_on  settle_von_pct
     duty             duty_pct
@@ -261,7 +315,7 @@ proc past {bound value} {
     expr {$bound eq "min" ? $value - $step : $value + $step}
 }
 
-test measure-26 {the limits hold the fifteen rows that measure computes} -body {
+test measure-26 {the limits hold the sixteen rows that measure computes} -body {
     set rows {}
     foreach {row bound value} $limits {
         if {[dict exists $measured $row]} {
@@ -269,7 +323,7 @@ test measure-26 {the limits hold the fifteen rows that measure computes} -body {
         }
     }
     set rows
-} -result {drain_eff/min pae/min pout/min flatness/max turn_on/max peak_vds/max idle_current/max input_vgs/max settled/max settled_turn_on/max duty/min duty/max gate_oxide/max locked/max quiet/max}
+} -result {drain_eff/min pae/min pout/min flatness/max turn_on/max peak_vds/max idle_current/max input_vgs/max settled/max settled_turn_on/max input_cap/max duty/min duty/max gate_oxide/max locked/max quiet/max}
 
 foreach {row bound value} $limits {
     if {![dict exists $measured $row]} {

@@ -76,16 +76,16 @@ customMatch printed printed_match
 
 # ---- benches -----------------------------------------------------------------------------
 # turn-on through a steep drain
-test post-1 {pa at tt: vth 0.4774 V, von 80 x (1 - 0.4774/0.6) = 16.3467 %; 10 dBm, 50 %, PAE 9/26, -20 dBc, equal drain peaks, 16 mA from VPA} -body {
-    lassign [post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt SIGNOFF_PIN_DBM 0]] status out
+test post-1 {pa at tt: vth 0.4774 V, von 80 x (1 - 0.4774/0.6) = 16.3467 %; 10 dBm, 50 %, PAE 9/26, cin 283.4467 fF, carrier edge 0.8 x 2 T/20 = 32.6531 ps, -20 dBc, equal drain peaks, 16 mA from VPA} -body {
+    lassign [post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt]] status out
     set lines [printed $out]
-    concat $status [dict keys $lines] [lmap name {pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db
-                                                  settle_von_pct vgs_in_v vgox_v h2_dbc lock_pct ivpa_ma} {dict get $lines $name}]
-} -match printed -result {0 pout_dbm drain_eff_pct pae_pct vpk_v von_pct settle_db settle_von_pct vgs_in_v vgox_v h2_dbc
-    lock_pct ivpa_ma 10 50 34.6154 1 16.3467 0 0 1.2 1.2 -20 0 16}
+    concat $status [dict keys $lines] [lmap name {pout_dbm drain_eff_pct pae_pct cin_ff rfin_edge_ps vpk_v von_pct
+                                                  settle_db settle_von_pct vgs_in_v vgox_v h2_dbc lock_pct ivpa_ma} {dict get $lines $name}]
+} -match printed -result {0 pout_dbm drain_eff_pct pae_pct cin_ff rfin_edge_ps vpk_v von_pct settle_db settle_von_pct vgs_in_v
+    vgox_v h2_dbc lock_pct ivpa_ma 10 50 34.6154 283.447 32.6531 1 16.3467 0 0 1.2 1.2 -20 0 16}
 
 test post-2 {pa at ss_hot: vth 0.4814 V, von 80 x (1 - 0.4814/0.6) = 15.8133 %} -body {
-    lassign [post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER ss_hot SIGNOFF_PIN_DBM 0]] status out
+    lassign [post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER ss_hot]] status out
     list $status [dict get [printed $out] von_pct]
 } -match printed -result {0 15.8133}
 
@@ -100,10 +100,10 @@ test post-4 {idle: VDD 2 uA and VPA 1.5 uA, 3.5 uA} -body {
     list $status $out
 } -result {0 {i_ua = 3.5}}
 
-test post-5 {drive at tt: 10-90 % over 0.8 x 2 T/20 = 32.6531 ps, above 0.4774 V for (12 - 0.4774/0.3)/20 = 52.0433 %, inv0's input 1.2 - 0.55 V from VDD, the gate's 1.2 V peak over drain - gate} -body {
+test post-5 {drive at tt: 10-90 % over 0.8 x 2 T/20 = 32.6531 ps, G 0 to 1.2 V, above 0.4774 V for (12 - 0.4774/0.3)/20 = 52.0433 %, RFIN 1.2 V from inv0's drain and rails, the gate's 1.2 V peak over drain - gate} -body {
     lassign [post drive [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt]] status out
     concat $status [printed $out]
-} -match printed -result {0 edge_ps 32.6531 duty_pct 52.0433 vgs_in_v 0.65 vgox_v 1.2}
+} -match printed -result {0 edge_ps 32.6531 vg_pp_v 1.2 duty_pct 52.0433 vgs_in_v 1.2 vgox_v 1.2}
 
 # The modes bench: the drain holds a mode of Q 10 at 3.9 GHz and one of Q 44 at 2.27 GHz, the gate one
 # of Q 30 at 2.27 GHz, then the gate's and the drain's Q at 2.27 GHz are swapped. The least damped is
@@ -152,24 +152,34 @@ test post-16 {modes: a folder without modes_gate.dat fails, naming it} -body {
 
 # ---- failures ----------------------------------------------------------------------------
 test post-6 {SIGNOFF_DIR unset fails} -body {
-    post pa [list SIGNOFF_CORNER tt SIGNOFF_PIN_DBM 0]
+    post pa [list SIGNOFF_CORNER tt]
 } -result {1 {post: SIGNOFF_DIR is not set}}
 
 test post-7 {a folder without pa.dat fails, naming the file} -body {
-    post pa [list SIGNOFF_DIR [file join $dir empty] SIGNOFF_CORNER tt SIGNOFF_PIN_DBM 0]
+    post pa [list SIGNOFF_DIR [file join $dir empty] SIGNOFF_CORNER tt]
 } -match glob -result {1 {measure: */empty/pa.dat: cannot read the file}}
 
 test post-8 {an unknown corner fails} -body {
-    post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt_warm SIGNOFF_PIN_DBM 0]
+    post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt_warm]
 } -match glob -result {1 {device table */device_lv_nmos.csv: 0 rows of vth at corner tt_warm, not one}}
 
 test post-9 {an unknown bench fails} -body {
     post sweep [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt]
 } -match glob -result {1 {post: no bench named sweep*}}
 
-test post-10 {pa without SIGNOFF_PIN_DBM fails} -body {
-    post pa [list SIGNOFF_DIR $dir SIGNOFF_CORNER tt]
-} -result {1 {post: SIGNOFF_PIN_DBM is not set}}
+test post-10 {pa from a file without the carrier's current fails, naming i(vrf)} -body {
+    set folder [file join $dir no_carrier]
+    file mkdir $folder
+    set data [::alclass::measure::read [file join $dir pa.dat]]
+    set columns {}
+    foreach name [dict get $data names] {
+        if {$name ne "i(vrf)"} {
+            dict set columns $name [dict get $data column $name]
+        }
+    }
+    ::waves::write [file join $folder pa.dat] $columns
+    post pa [list SIGNOFF_DIR $folder SIGNOFF_CORNER tt]
+} -match glob -result {1 {measure: */no_carrier/pa.dat: no column i(vrf) *}}
 
 test post-11 {a band missing one file fails, naming it} -body {
     file mkdir [file join $dir four]

@@ -35,12 +35,12 @@ test size-1 {the five points: corners, the crossings' passives, VDD and VPA scal
     }
 } -result {{tt tt 27 typ 1.200 1.0} {ss_hot ss 85 wcs 1.080 0.9} {ff_cold ff -40 bcs 1.320 1.1} {ss_hot_bcs ss 85 bcs 1.080 0.9} {ff_cold_wcs ff -40 wcs 1.320 1.1}}
 
-test size-2 {the constraint points: ff at 85 and -40 C, 1.32 V, VPA x 1.1, 0 dBm, DC-lossless feed} -body {
+test size-2 {the constraint points: ff at 85 and -40 C, 1.32 V, VPA x 1.1, 25 ps carrier edges, DC-lossless feed} -body {
     lmap p [::alclass::size::constraint_points $spec] {
-        list [dict get $p name] [dict get $p vdd] [dict get $p pa_scale] [dict get $p pin_dbm] \
+        list [dict get $p name] [dict get $p vdd] [dict get $p pa_scale] [dict get $p carrier_edge_ps] \
             [dict get $p feed_rdc_frac]
     }
-} -result {{peak_ff_hot 1.320 1.1 0 0} {peak_ff_cold 1.320 1.1 0 0}}
+} -result {{peak_ff_hot 1.320 1.1 25 0} {peak_ff_cold 1.320 1.1 25 0}}
 
 # ---- margins ---------------------------------------------------------------------------------
 test size-3 {margins by hand: turn-on 8% of 10% max 0.2, efficiency 44% of 40% min 0.1, 0 dBm against -3 dBm 0.9953} -body {
@@ -85,7 +85,7 @@ test size-9 {the peak just over 1.425 V and vgox just over 1.5675 V are violatio
 
 # ---- decks and files -------------------------------------------------------------------------
 test size-10 {a pa deck: the point's sections and parameters, the includes, the bench without its title} -body {
-    set point [dict merge [lindex [::alclass::size::points $spec] 1] {pin_dbm -10 feed_rdc_frac 1}]
+    set point [dict merge [lindex [::alclass::size::points $spec] 1] {carrier_edge_ps 120 feed_rdc_frac 1}]
     set deck [::alclass::size::pa_deck $::root $point $dir/p.spice [list $dir/a.spice]]
     list [lindex [split $deck \n] 0] [regexp -line {^\.lib cornerCAP.lib cap_wcs$} $deck] \
         [regexp -line {^\.param vdd=1.080$} $deck] [regexp -line {^\.param pa_scale=0.9$} $deck] \
@@ -153,11 +153,11 @@ test size-16 {a garbled peak or supply fails, naming it} -body {
         [catch {::alclass::size::choose_supply $spec {a {vpk_v 1 vgox_v 1}} 0} m2] $m2
 } -result {1 {size: vpk_v 'x' at a is not a number} 1 {size: drain supply '0' V is not a positive number}}
 
-test size-17 {the peak points: four corners, three VDD points, 0 and -10 dBm at the highest VPA, lossless feed} -body {
+test size-17 {the peak points: four corners, three VDD points, 25 and 120 ps carrier edges at the highest VPA, lossless feed} -body {
     set p [::alclass::size::supply_points $spec]
     list [llength $p] [dict get [lindex $p 0] name] [dict get [lindex $p end] name] \
         [lsort -unique [lmap q $p {dict get $q pa_scale}]] [lsort -unique [lmap q $p {dict get $q feed_rdc_frac}]]
-} -result {24 pk_tt_108_0 pk_ss_hot_132_m10 1.1 0}
+} -result {24 pk_tt_108_25 pk_ss_hot_132_120 1.1 0}
 
 # The stand-in's peak (1.2 V) and oxide (1.3 V) do not follow VPA, so each round raises VPA again:
 # 0.41 V from 0.35 V, then 1.425/(1.1 x 1.2/0.451) = 0.487 -> 0.48 V.
@@ -205,7 +205,7 @@ test size-24 {unequal widths in both orders: the wider switch gets the larger ch
         lassign $pair a b
         lassign [::alclass::size::width_design $table $rec $a 2.45e9] ra oa
         lassign [::alclass::size::width_design $table $rec $b 2.45e9] rb ob
-        list [expr {[::alclass::size::inv3_n $ra] > [::alclass::size::inv3_n $rb] ? "first" : "second"}] \
+        list [expr {[::alclass::size::last_n $ra] > [::alclass::size::last_n $rb] ? "first" : "second"}] \
             [expr {[dict get $oa l_gate] < [dict get $ob l_gate] ? "first" : "second"}] \
             [expr {[dict get $ra csh_w_um] < [dict get $rb csh_w_um] ? "first" : "second"}] \
             [dict get $ra switch_fingers]

@@ -84,31 +84,31 @@ test spec-6c {a targets file that raises a Tcl error fails, naming the file, and
 
 test spec-6d {corner parameters with an unknown name, a name twice or a word for a value fail} -body {
     lmap {name from to} {
-        unknown.tcl "pin_dbm        -10" "pin_dBm        -10"
-        twice.tcl   "pin_dbm        -10" "pa_scale       -10"
-        word.tcl    "pin_dbm        -10" "pin_dbm        low"
+        unknown.tcl "carrier_edge_ps 120" "carrier_edge_PS 120"
+        twice.tcl   "carrier_edge_ps 120" "pa_scale        120"
+        word.tcl    "carrier_edge_ps 120" "carrier_edge_ps low"
     } {
         catch {::alclass::spec::read [spec_variant params_$name $from $to]} msg
         string range $msg [string first , $msg] end
     }
-} -result {{, key corner_params: 'pin_dBm' is unknown or given twice} {, key corner_params: 'pa_scale' is unknown or given twice} {, key corner_params pin_dbm: 'low' is not a number}}
+} -result {{, key corner_params: 'carrier_edge_PS' is unknown or given twice} {, key corner_params: 'pa_scale' is unknown or given twice} {, key corner_params carrier_edge_ps: 'low' is not a number}}
 
 # ---- against the lock (tests/check/spec_lock.py) ----------------------------------------
 test spec-8 {the committed targets hold the lock's corners and limits} -body {
     set r [spec_lock $targets]
     puts "spec-8: [lindex $r 1]"
     set r
-} -result {0 {spec_lock: 37 held, 0 failed} {}}
+} -result {0 {spec_lock: 38 held, 0 failed} {}}
 
 test spec-9 {a min just looser than the lock fails, and one just stricter holds} -body {
     list [spec_lock [spec_variant pae_low.tcl "pae                 min  30" "pae                 min  29.99"]] \
         [lindex [spec_lock [spec_variant pae_high.tcl "pae                 min  30" "pae                 min  30.01"]] 0]
-} -result {{1 {spec_lock: 36 held, 1 failed} {{limit pae min: target 29.99, lock 30}}} 0}
+} -result {{1 {spec_lock: 37 held, 1 failed} {{limit pae min: target 29.99, lock 30}}} 0}
 
 test spec-10 {a max just looser than the lock fails, and one just stricter holds} -body {
     list [spec_lock [spec_variant vds_high.tcl "peak_vds            max  1.5" "peak_vds            max  1.51"]] \
         [lindex [spec_lock [spec_variant vds_low.tcl "peak_vds            max  1.5" "peak_vds            max  1.49"]] 0]
-} -result {{1 {spec_lock: 36 held, 1 failed} {{limit peak_vds max: target 1.51, lock 1.5}}} 0}
+} -result {{1 {spec_lock: 37 held, 1 failed} {{limit peak_vds max: target 1.51, lock 1.5}}} 0}
 
 test spec-11 {a binding row of the lock missing from the targets fails} -body {
     lindex [spec_lock [spec_variant no_settled.tcl "        settled             max  0.1\n" ""]] 2
@@ -131,9 +131,9 @@ test spec-13b {a corner parameter just past the lock's value in either direction
 } -result {{1 {corner ff_cold param pa_scale: target 1.001, lock 1} 4} {1 {corner ff_cold param pa_scale: target 0.999, lock 1} 4}}
 
 test spec-13c {a corner parameter missing from the lock's corner fails} -body {
-    set text [string map {"pin_dbm = -10, " ""} [read_file $::limits]]
-    lindex [spec_lock $targets [write_file [file join $dir no_pin.toml] $text]] 2
-} -result {{corner ff_cold param pin_dbm: only in the targets} {corner ff_hot param pin_dbm: only in the targets} {corner ss_hot param pin_dbm: only in the targets} {corner tt param pin_dbm: only in the targets}}
+    set text [string map {"carrier_edge_ps = 120, " ""} [read_file $::limits]]
+    lindex [spec_lock $targets [write_file [file join $dir no_edge.toml] $text]] 2
+} -result {{corner ff_cold param carrier_edge_ps: only in the targets} {corner ff_hot param carrier_edge_ps: only in the targets} {corner ss_hot param carrier_edge_ps: only in the targets} {corner tt param carrier_edge_ps: only in the targets}}
 
 test spec-14 {a garbled limits file or garbled targets fail to compare (exit 2)} -body {
     set bad [write_file [file join $dir bad.toml] "kind = \n"]

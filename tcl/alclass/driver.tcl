@@ -14,12 +14,10 @@ namespace eval ::alclass::driver {
     variable ports {RFIN EN VDD VSS GL G}
 
     # ---- enable devices, in fingers of the chain's finger width ---------------------------------
-    # A header and a footer twice the stage they gate keep most of the gated stage's gain.
+    # inv0's header and footer are twice its PMOS and NMOS, so that they keep most of its drive.
     variable gate_ratio      2
     variable enable_n        1
     variable enable_p        2
-    variable pass_fingers    1
-    variable rest_fingers    1
     variable feed_fingers    2
 }
 
@@ -44,31 +42,56 @@ proc ::alclass::driver::cap_array {rec name pins prefix} {
         [::alclass::record::count $rec ${prefix}_ny]]
 }
 
+# ---- the tapered chain ----------------------------------------------------------------------
+# The chain runs from inv0, the record's drv_inv0 fingers, to the last stage, drv_last fingers grown
+# with switch_fingers over step_fingers. A stage's input capacitance goes with its fingers, n + p,
+# all of one width and length, so the chain's fan-out is F = (n_last + p_last) / (n0 + p0). It takes
+# the fewest steps whose ratio rho = F^(1/steps) is at most drv_taper_max: steps = ceil(ln F / ln
+# drv_taper_max), and at least one. The stages between are inv0 times rho^k, each side rounded to
+# whole fingers. Returns a dict: steps, rho, fanout and stages (a list of {n p} from inv0 to the last).
+proc ::alclass::driver::taper {rec} {
+    set n0 [::alclass::record::count $rec drv_inv0_n_fingers]
+    set p0 [::alclass::record::count $rec drv_inv0_p_fingers]
+    set grow [expr {double([::alclass::record::count $rec switch_fingers]) \
+        / [::alclass::record::count $rec step_fingers]}]
+    set nl [expr {int(ceil([::alclass::record::count $rec drv_last_n_fingers] * $grow - 1e-9))}]
+    set pl [expr {int(ceil([::alclass::record::count $rec drv_last_p_fingers] * $grow - 1e-9))}]
+    set most [::alclass::record::get $rec drv_taper_max]
+    if {![::alclass::record::number $most] || $most <= 1} {
+        error "driver: drv_taper_max '$most' is not a number over 1"
+    }
+    set fanout [expr {double($nl + $pl) / ($n0 + $p0)}]
+    if {$fanout <= 1} {
+        error "driver: the last stage ($nl/$pl fingers) is not larger than inv0 ($n0/$p0)"
+    }
+    set steps [expr {max(1, int(ceil(log($fanout) / log($most) - 1e-9)))}]
+    set rho [expr {pow($fanout, 1.0 / $steps)}]
+    set stages {}
+    for {set k 0} {$k < $steps} {incr k} {
+        set s [expr {pow($rho, $k)}]
+        lappend stages [list [expr {max(1, round($n0 * $s))}] [expr {max(1, round($p0 * $s))}]]
+    }
+    lappend stages [list $nl $pl]
+    return [dict create steps $steps rho $rho fanout $fanout stages $stages]
+}
+
+# The number of the chain's last stage (its output is X<last>, into Cc).
+proc ::alclass::driver::last_stage {rec} {
+    return [dict get [taper $rec] steps]
+}
+
 # Every device of the driver cell from the record, in netlist order. Internal nets: ENB (EN
-# inverted), IN0 and IN1 (inv0's and inv1's inputs), PG0 (inv0's PMOS gate), PB and PE (its bias
-# reference), H0, F0, H1, F1 (header and footer nodes), FB (feedback), X0 to X3 (stage outputs), RT
-# (replica feed), RB2 and RB (replica stack), RK (GL's start charge).
+# inverted), H0 and F0 (inv0's gated rails), X0 to X<last> (the stages' outputs), RT (replica feed),
+# RB2 and RB (replica stack), RK (GL's start charge).
 proc ::alclass::driver::devices {rec} {
     variable gate_ratio
     variable enable_n
     variable enable_p
-    variable pass_fingers
-    variable rest_fingers
     variable feed_fingers
     set wf [::alclass::record::get $rec drv_finger_w_um]
     set l [::alclass::record::get $rec drv_l_um]
-    # inv1 to inv3 grow with the switch: the record's fingers are for step_fingers, the width of
-    # Steps 0 to 2, and scale with switch_fingers over it, rounded up.
-    set grow [expr {double([::alclass::record::count $rec switch_fingers]) \
-        / [::alclass::record::count $rec step_fingers]}]
-    foreach stage {0 1 2 3} {
-        set n($stage) [::alclass::record::count $rec drv_inv${stage}_n_fingers]
-        set p($stage) [::alclass::record::count $rec drv_inv${stage}_p_fingers]
-        if {$stage > 0} {
-            set n($stage) [expr {int(ceil($n($stage) * $grow - 1e-9))}]
-            set p($stage) [expr {int(ceil($p($stage) * $grow - 1e-9))}]
-        }
-    }
+    set stages [dict get [taper $rec] stages]
+    set last [expr {[llength $stages] - 1}]
     set nmos sg13_lv_nmos
     set pmos sg13_lv_pmos
     set out {}
@@ -77,57 +100,27 @@ proc ::alclass::driver::devices {rec} {
     lappend out [mos Men_n $nmos ENB EN VSS VSS $enable_n $wf $l] \
         [mos Men_p $pmos ENB EN VDD VDD $enable_p $wf $l]
 
-    # input coupling and keeper
-    lappend out [part Cin cap_cmim {RFIN IN0} [::alclass::record::get $rec drv_cin_w_um] \
-        [::alclass::record::get $rec drv_cin_l_um]]
-    set kw [::alclass::record::get $rec drv_keeper_w_um]
-    set kl [::alclass::record::get $rec drv_keeper_l_um]
-    lappend out [dict create name Mk_n kind mos model $nmos pins {IN0 IN0 VSS VSS} nf 1 w $kw l $kl] \
-        [dict create name Mk_p kind mos model $pmos pins {IN0 IN0 VDD VDD} nf 1 w $kw l $kl]
+    # inv0 takes the carrier on its gates, behind a header on ENB and a footer on EN; while EN is low
+    # M0d holds its output low, so every later stage rests at a rail and draws no current. M0d is weak,
+    # so that X0 falls over several carrier periods after EN falls and the gate tank gets no step.
+    lassign [lindex $stages 0] n p
+    lappend out [mos M0h $pmos H0 ENB VDD VDD [expr {$gate_ratio * $p}] $wf $l] \
+        [mos M0p $pmos X0 RFIN H0 VDD $p $wf $l] \
+        [mos M0n $nmos X0 RFIN F0 VSS $n $wf $l] \
+        [mos M0f $nmos F0 EN VSS VSS [expr {$gate_ratio * $n}] $wf $l] \
+        [dict create name M0d kind mos model $nmos pins {X0 ENB VSS VSS} nf 1 \
+            w [::alclass::record::get $rec drv_hold_w_um] l [::alclass::record::get $rec drv_hold_l_um]]
 
-    # inv0 and inv1, each with a header and a footer; inv0's PMOS gate is PG0 (below)
-    foreach stage {0 1} in {IN0 IN1} pg {PG0 IN1} x {X0 X1} h {H0 H1} f {F0 F1} {
-        lappend out [mos M${stage}h $pmos $h ENB VDD VDD [expr {$gate_ratio * $p($stage)}] $wf $l] \
-            [mos M${stage}p $pmos $x $pg $h VDD $p($stage) $wf $l] \
-            [mos M${stage}n $nmos $x $in $f VSS $n($stage) $wf $l] \
-            [mos M${stage}f $nmos $f EN VSS VSS [expr {$gate_ratio * $n($stage)}] $wf $l]
-    }
-
-    # inv0's PMOS current from a mirror: its gate PG0 takes the carrier through Cpg and the bias PB
-    # of a diode-connected PMOS through Rpg, so inv0 draws a set current, not its trip-point current,
-    # which grows fivefold from ss 85 C, 1.08 V to ff 85 C, 1.32 V. EN low stops the reference, and
-    # PB, PG0 and so inv0's PMOS rise to VDD.
-    lappend out [mos Mpb $pmos PB PB VDD VDD [::alclass::record::count $rec drv_ref_fingers] $wf $l] \
-        [part Rpb rppd {PB PE VSS} [::alclass::record::get $rec drv_rpb_w_um] \
-        [::alclass::record::get $rec drv_rpb_l_um]] \
-        [mos Mpe $nmos PE EN VSS VSS $enable_p $wf $l] \
-        [part Cpg cap_cmim {RFIN PG0} [::alclass::record::get $rec drv_cpg_w_um] \
-        [::alclass::record::get $rec drv_cpg_l_um]] \
-        [part Rpg rppd {PB PG0 VSS} [::alclass::record::get $rec drv_rpg_w_um] \
-        [::alclass::record::get $rec drv_rpg_l_um]]
-
-    # feedback of inv0 through a pass gate that EN opens
-    lappend out [part Rfb rppd {X0 FB VSS} [::alclass::record::get $rec drv_rfb_w_um] \
-        [::alclass::record::get $rec drv_rfb_l_um]] \
-        [mos Mt_n $nmos FB EN IN0 VSS $pass_fingers $wf $l] \
-        [mos Mt_p $pmos FB ENB IN0 VDD $pass_fingers $wf $l]
-
-    # inv1 AC-coupled and self-biased, so that inv0's offset from inv1's trip point does not
-    # propagate; its output rests low while EN is low, so the last stage rests low too
-    lappend out [part C01 cap_cmim {X0 IN1} [::alclass::record::get $rec drv_c01_w_um] \
-        [::alclass::record::get $rec drv_c01_l_um]] \
-        [part Rfb1 rppd {X1 IN1 VSS} [::alclass::record::get $rec drv_rfb1_w_um] \
-        [::alclass::record::get $rec drv_rfb1_l_um]] \
-        [mos M1d $nmos X1 ENB VSS VSS $rest_fingers $wf $l]
-
-    # inv2 and the skewed last stage inv3
-    foreach stage {2 3} in {X1 X2} x {X2 X3} {
-        lappend out [mos M${stage}p $pmos $x $in VDD VDD $p($stage) $wf $l] \
-            [mos M${stage}n $nmos $x $in VSS VSS $n($stage) $wf $l]
+    # the tapered stages, the last one skewed (a weaker pull-up) and driving Cc
+    for {set k 1} {$k <= $last} {incr k} {
+        lassign [lindex $stages $k] n p
+        set in X[expr {$k - 1}]
+        lappend out [mos M${k}p $pmos X$k $in VDD VDD $p $wf $l] \
+            [mos M${k}n $nmos X$k $in VSS VSS $n $wf $l]
     }
 
     # gate coupling and the damping across L_g
-    lappend out [part Cc cap_cmim {X3 G} [::alclass::record::get $rec drv_cc_w_um] \
+    lappend out [part Cc cap_cmim [list X$last G] [::alclass::record::get $rec drv_cc_w_um] \
         [::alclass::record::get $rec drv_cc_l_um]] \
         [part Rd rppd {G GL VSS} [::alclass::record::get $rec drv_rd_w_um] \
         [::alclass::record::get $rec drv_rd_l_um]]
@@ -307,6 +300,16 @@ proc ::alclass::driver::report {spec table rec} {
     set wiring [gate_wiring $rec]
     set lines [list "# driver sizing figures of [file tail [dict get $rec _path]] at VDD $vdd V, cap_typ and res_typ;" \
         "# L_g resonates the gate load and the wiring on G" [format "gate_wiring_pf = %.4g" [expr {$wiring * 1e12}]]]
+    set t [taper $rec]
+    lappend lines "# the chain: F = (n_last + p_last) / (n0 + p0), steps = ceil(ln F / ln rho_max), rho = F^(1/steps)" \
+        [format "taper_fanout = %.4g" [dict get $t fanout]] \
+        [format "taper_steps = %d" [dict get $t steps]] \
+        [format "taper_rho = %.4g" [dict get $t rho]]
+    set k 0
+    foreach stage [dict get $t stages] {
+        lappend lines [format "inv%d_fingers = %d/%d" $k {*}$stage]
+        incr k
+    }
     foreach corner [::alclass::spec::corner_names $spec] {
         set cg [gate_load $table $rec $corner]
         lassign [replica_feed $table $corner $unit $vdd] i_target -
@@ -321,237 +324,104 @@ proc ::alclass::driver::report {spec table rec} {
             lappend lines [format "%s_pf = %.4g" [string tolower [dict get $d name]] [expr {[part_c $d] * 1e12}]]
         }
     }
-    foreach {name w l} {rfb drv_rfb_w_um drv_rfb_l_um rfb1 drv_rfb1_w_um drv_rfb1_l_um rd drv_rd_w_um drv_rd_l_um
-                        rr drv_rr_w_um drv_rr_l_um} {
+    foreach {name w l} {rd drv_rd_w_um drv_rd_l_um rr drv_rr_w_um drv_rr_l_um} {
         lappend lines [format "%s_kohm = %.4g" $name \
             [expr {[rppd_r [::alclass::record::get $rec $w] [::alclass::record::get $rec $l]] / 1e3}]]
     }
     return "[join $lines \n]\n"
 }
 
-# ---- chain sizing by simulation ---------------------------------------------------------------
-# inv1 to inv3 grow with the gate load and a scale. inv0 is held, because its gates load Cin and
-# so set the swing that reaches it.
+# ---- G's swing after extraction ------------------------------------------------------------
+# vg_pp_v after extraction must lie within vg_pp_tol of the schematic's at every duty point.
 namespace eval ::alclass::driver {
-    variable chain_scales   {1 1.5 2 3}
-    variable sized_stages   {1 2 3}
-    variable wired_nodes    {X0 IN0 X1 IN1 X2}
-    variable duty_pins      {-10 0}
+    variable vg_pp_tol      0.10
 }
 
-# The chain's finger counts (driver keys) for a gate load c_gate (F) at a scale: the record's inv1
-# to inv3 times scale and c_gate over the record's own gate load at tt, rounded up, and the
-# record's inv0.
-proc ::alclass::driver::chain {table rec c_gate scale} {
-    variable sized_stages
-    if {$c_gate <= 0 || $scale <= 0} {
-        error "driver: a chain needs a positive gate load and scale"
-    }
-    set ratio [expr {$c_gate / [gate_load $table $rec tt]}]
-    set out [dict create]
-    foreach stage {0 1 2 3} {
-        foreach side {n p} {
-            set key drv_inv${stage}_${side}_fingers
-            set nf [::alclass::record::count $rec $key]
-            if {$stage in $sized_stages} {
-                set nf [expr {int(ceil($nf * $ratio * $scale - 1e-9))}]
-            }
-            dict set out $key $nf
-        }
-    }
-    return $out
-}
-
-# The points of a list of {point duty ...} whose duty lies outside lo to hi, each as {point duty}.
-# A duty that is absent (a gate that does not switch) is a miss.
-proc ::alclass::driver::duty_misses {results lo hi} {
+# The points of a list of {point schematic extracted ...} whose extracted vg_pp_v lies more than
+# tol (relative) from the schematic's, each as {point deviation}, the deviation signed and relative.
+# A value that is absent on either side is a miss with the deviation "absent".
+proc ::alclass::driver::vg_pp_misses {pairs tol} {
     set out {}
-    foreach {point duty} $results {
-        if {$duty eq "absent"} {
-            lappend out $point $duty
+    foreach {point schematic extracted} $pairs {
+        if {$schematic eq "absent" || $extracted eq "absent"} {
+            lappend out $point absent
             continue
         }
-        if {![::alclass::record::number $duty]} {
-            error "driver: duty '$duty' at $point is not a number"
-        }
-        if {$duty < $lo || $duty > $hi} {
-            lappend out $point $duty
-        }
-    }
-    return $out
-}
-
-# The label of the first candidate ({label results} each, smallest first) whose every duty lies
-# within lo to hi; an error naming each candidate's misses when none does.
-proc ::alclass::driver::pick {candidates lo hi} {
-    if {![llength $candidates]} {
-        error "driver: no chain to pick from"
-    }
-    set why {}
-    foreach {label results} $candidates {
-        set misses [duty_misses $results $lo $hi]
-        if {![llength $misses]} {
-            return $label
-        }
-        set first [lindex $misses 1]
-        set first [expr {$first eq "absent" ? "no duty (the gate does not switch)" : "$first%"}]
-        lappend why "$label: [expr {[llength $misses] / 2}] points outside $lo to $hi%, first [lindex $misses 0] at $first"
-    }
-    error "driver: no chain holds the duty\n[join $why \n]"
-}
-
-# The VDD power budget: the driver may draw at most budget_frac of the output power. Returns the
-# budget (mW) and whether pvdd_mw exceeds it.
-namespace eval ::alclass::driver {
-    variable budget_frac    0.5
-}
-
-proc ::alclass::driver::power_budget {pvdd_mw pout_mw} {
-    variable budget_frac
-    foreach {name value} [list VDD $pvdd_mw output $pout_mw] {
-        if {![::alclass::record::number $value] || $value < 0} {
-            error "driver: $name power '$value' mW is not a number of at least 0"
-        }
-    }
-    set budget [expr {$budget_frac * $pout_mw}]
-    return [list $budget [expr {$pvdd_mw > $budget}]]
-}
-
-# A device list with a cap_cmim of wiring_ff (fF) from each of nodes to VSS, as a stand-in for the
-# layout's wiring; the list unchanged for no wiring.
-proc ::alclass::driver::with_wiring {devices nodes wiring_ff} {
-    if {$wiring_ff > 0} {
-        set side [cmim_side [expr {$wiring_ff * 1e-15}]]
-        foreach node $nodes {
-            lappend devices [part Cw$node cap_cmim [list $node VSS] $side $side]
-        }
-    }
-    return $devices
-}
-
-# The duty points: every corner, the lowest, nominal and highest VDD, and each drive level.
-proc ::alclass::driver::duty_points {spec} {
-    variable duty_pins
-    set out {}
-    foreach corner [::alclass::spec::corners $spec] {
-        foreach vdd [list [::alclass::spec::vdd_min $spec] [::alclass::spec::get $spec vdd_v] \
-                [::alclass::spec::vdd_max $spec]] {
-            foreach pin $duty_pins {
-                lappend out [dict merge $corner [dict create vdd [format %.3f $vdd] pin_dbm $pin]]
+        foreach value [list $schematic $extracted] {
+            if {![::alclass::record::number $value]} {
+                error "driver: vg_pp_v '$value' at $point is not a number"
             }
         }
+        if {$schematic <= 0} {
+            error "driver: the schematic's vg_pp_v at $point is $schematic V, not positive"
+        }
+        set deviation [expr {($extracted - $schematic) / double($schematic)}]
+        if {abs($deviation) > $tol} {
+            lappend out $point $deviation
+        }
     }
     return $out
 }
 
-# The drive deck (tcl/alclass/drive.sp) of a driver netlist at a point.
-proc ::alclass::driver::drive_deck {root params netlist point f0} {
-    set f [open [file join $root tcl alclass drive.sp]]
-    set text [::read $f]
-    close $f
-    set amp [expr {sqrt(8.0 * 50 * 1e-3 * pow(10, [dict get $point pin_dbm] / 10.0))}]
-    return [string map [list @PROCESS@ [dict get $point process] @CAP@ [dict get $point cap] \
-        @RES@ [dict get $point res] @TEMP@ [dict get $point temp] \
-        @MODEL@ [file join $root models inductor_q15.spice] @PARAMS@ [file normalize $params] \
-        @DRIVER@ [file normalize $netlist] @SWITCH@ [file join $root netlist classe_lv_sw.spice] \
-        @VDD@ [dict get $point vdd] @PERIOD@ [expr {1.0 / $f0}] @AMP@ [format %.6g $amp]] $text]
-}
-
-# Sizes the chain for the record's switch: each scale in turn, smallest first, runs the drive deck
-# at every duty point with wiring_ff on each of the input stages' nodes, until one holds the duty
-# row at all of them. Returns a dict: lines (the figures, one a line) and keys (the chosen chain).
-proc ::alclass::driver::size_chain {kit root base spec table rec params wiring_ff} {
-    variable chain_scales
-    variable wired_nodes
-    if {![::alclass::record::number $wiring_ff] || $wiring_ff < 0} {
-        error "driver: wiring '$wiring_ff' fF is not a number of at least 0"
-    }
-    set lo [::alclass::spec::limit $spec duty min]
-    set hi [::alclass::spec::limit $spec duty max]
-    set c_gate [gate_load $table $rec tt]
+# G's swing and duty of every drive run under two folders of point folders (signoff sim's
+# spec/drive), the schematic's and the extraction's, as a table of lines and the misses. A point in
+# one folder and not in the other, or a run without drive.dat, is an error.
+proc ::alclass::driver::vg_pp_compare {spec table schematic_dir extracted_dir} {
+    variable vg_pp_tol
     set f0 [::alclass::spec::get $spec f0_hz]
-    set points [duty_points $spec]
-    set lines [list "# driver chain sizing: duty over cycles 31 to 40 at every corner, VDD and drive level," \
-        "# with $wiring_ff fF on each of $wired_nodes; the VDD power at the highest VDD and -10 dBm, VPA" \
-        "# nominal, against its budget; the budget is printed, not used to pick"]
-    set candidates {}
-    set chosen_keys {}
-    foreach scale $chain_scales {
-        set keys [chain $table $rec $c_gate $scale]
-        dict set chosen_keys $scale $keys
-        set devices [with_wiring [devices [dict merge $rec $keys]] $wired_nodes $wiring_ff]
-        set label scale_$scale
-        file mkdir [file join $base $label]
-        set netlist [file join $base $label classe_lv_drv.spice]
-        set f [open $netlist w]
-        puts $f [subckt $devices [list "* classe_lv_drv at chain scale $scale"]]
-        close $f
-        set runs {}
-        set k 0
-        foreach point $points {
-            lappend runs [dict create name p[incr k] deck [drive_deck $root $params $netlist $point $f0] names {}]
+    set corners [lsort -decreasing [::alclass::spec::corner_names $spec]]
+    set names {}
+    foreach dir [list $schematic_dir $extracted_dir] {
+        if {![file isdirectory $dir]} {
+            error "driver: no folder $dir"
         }
-        ::alclass::spice::run_all $kit [file join $base $label runs] $runs
-        set results {}
-        set power {}
-        set k 0
-        foreach point $points {
-            set path [file join $base $label runs p[incr k] drive.dat]
-            set corner [dict get $point name]
-            set r [::alclass::measure::figures $path [dict create f0 $f0 \
-                vth [::alclass::device::only $table $corner vth] figures {duty_pct}]]
-            set name "$corner [dict get $point vdd] V [dict get $point pin_dbm] dBm"
-            if {[dict exists $r values duty_pct]} {
-                lappend results $name [format %.4g [dict get $r values duty_pct]]
-            } else {
-                lappend results $name absent
-            }
-            if {[dict get $point vdd] == [format %.3f [::alclass::spec::vdd_max $spec]] &&
-                    [dict get $point pin_dbm] == -10} {
-                set data [::alclass::measure::read $path]
-                lassign [::alclass::measure::window_in $data $f0 31 40] t0 t1
-                lappend power $corner [expr {1e3 * [::alclass::measure::supply_power $data \
-                    {vdd_v v(vdd) vdd_i i(vdd)} $t0 $t1 vdd_v vdd_i]}] \
-                    [expr {1e3 * [::alclass::measure::pout_w $data {out v(out)} $f0 [::alclass::spec::get $spec rl_ohm] 31 40]}]
+        lappend names [lsort [lmap d [glob -nocomplain -directory $dir -type d *] {file tail $d}]]
+    }
+    lassign $names ours theirs
+    if {![llength $ours]} {
+        error "driver: $schematic_dir holds no run"
+    }
+    if {$ours ne $theirs} {
+        error "driver: the points differ: $schematic_dir has [join $ours {, }]; $extracted_dir has [join $theirs {, }]"
+    }
+    set pairs {}
+    set lines [list [format "%-48s %9s %9s %8s %9s %9s" point sch_vg_pp ext_vg_pp dev_pct sch_duty ext_duty]]
+    foreach point $ours {
+        set corner ""
+        foreach name $corners {
+            if {[string match ${name}_* $point]} {
+                set corner $name
+                break
             }
         }
-        set duties [lsearch -all -inline -not -exact [dict values $results] absent]
-        set span [expr {[llength $duties] ? [format "%.4g to %.4g%%" [tcl::mathfunc::min {*}$duties] \
-            [tcl::mathfunc::max {*}$duties]] : "none read"}]
-        set misses [duty_misses $results $lo $hi]
-        lappend lines [format "scale %s: %s; duty %s, absent at %d; %d of %d points outside %s to %s%%" $scale \
-            [join [lmap {key value} $keys {string cat "$key=$value"}] " "] $span \
-            [expr {[llength [dict values $results]] - [llength $duties]}] \
-            [expr {[llength $misses] / 2}] [llength $points] $lo $hi]
-        foreach {corner mw pout} $power {
-            lassign [power_budget $mw $pout] budget over
-            lappend lines [format "  VDD power at %s, %.3f V, -10 dBm: %.3f mW, budget %.3f mW (half of Pout %.3f mW)%s" \
-                $corner [::alclass::spec::vdd_max $spec] $mw $budget $pout [expr {$over ? " (over)" : ""}]]
+        if {$corner eq ""} {
+            error "driver: the run $point names no corner of the specification"
         }
-        foreach {point duty} $results {
-            lappend lines [format "  %-24s duty %s%%%s" $point $duty \
-                [expr {$duty < $lo || $duty > $hi ? " (outside)" : ""}]]
+        set vth [::alclass::device::only $table $corner vth]
+        set row {}
+        foreach dir [list $schematic_dir $extracted_dir] {
+            set r [::alclass::measure::figures [file join $dir $point drive.dat] \
+                [dict create f0 $f0 vth $vth figures {vg_pp_v duty_pct}]]
+            foreach figure {vg_pp_v duty_pct} {
+                lappend row [expr {[dict exists $r values $figure] ? [dict get $r values $figure] : "absent"}]
+            }
         }
-        lappend candidates $scale $results
-        if {![llength $misses]} {
-            break
-        }
+        lassign $row sv sd ev ed
+        lappend pairs $point $sv $ev
+        set dev [expr {$sv eq "absent" || $ev eq "absent" ? "absent" : [format %.2f [expr {100.0 * ($ev - $sv) / $sv}]]}]
+        lappend lines [format "%-48s %9s %9s %8s %9s %9s" $point [fmt $sv] [fmt $ev] $dev [fmt $sd] [fmt $ed]]
     }
-    if {[catch {pick $candidates $lo $hi} scale]} {
-        error "[join $lines \n]\n$scale"
-    }
-    set keys [dict get $chosen_keys $scale]
-    lappend lines "chosen: scale $scale"
-    foreach {key value} $keys {
-        lappend lines "$key $value"
-    }
-    return [dict create lines $lines keys $keys]
+    return [dict create lines $lines misses [vg_pp_misses $pairs $vg_pp_tol]]
+}
+
+proc ::alclass::driver::fmt {value} {
+    return [expr {$value eq "absent" ? $value : [format %.4g $value]}]
 }
 
 # ---- bench parameters ----------------------------------------------------------------------
 # The text of design/classe_lv.params.spice: the drain supply and the network of Step 2 (its final
 # figures), and L_g for the record's gate load at tt with the wiring on G, and its bias capacitors.
-# The corner parameters (pa_scale, pin_dbm, feed_rdc_frac) are never set here: each corner and each
+# The corner parameters (pa_scale, carrier_edge_ps, feed_rdc_frac) are never set here: each corner and each
 # row's `at` sets them.
 proc ::alclass::driver::params_text {step2 step2_path table rec f0} {
     set c_bias [bias_c $rec]

@@ -31,7 +31,11 @@ namespace eval ::alclass::measure {
         drain   v(drain)
         gate    v(g)
         out     v(out)
-        input   v(in0)
+        input   v(rfin)
+        input_i i(vrf)
+        inv0_x  v(x0)
+        inv0_h  v(h0)
+        inv0_f  v(f0)
         vpa_v   v(vpa)
         vpa_i   i(vpa)
         vdd_v   v(vdd)
@@ -43,13 +47,15 @@ namespace eval ::alclass::measure {
     variable needs {
         pout_dbm        {out}
         drain_eff_pct   {out vpa_v vpa_i}
-        pae_pct         {out vpa_v vpa_i vdd_v vdd_i}
+        pae_pct         {out vpa_v vpa_i vdd_v vdd_i input_i}
+        cin_ff          {vdd_v input_i}
+        rfin_edge_ps    {input}
         vpk_v           {drain}
         von_pct         {drain gate}
         slope_pct       {drain gate}
         settle_db       {out}
         settle_von_pct  {drain gate}
-        vgs_in_v        {input vdd_v}
+        vgs_in_v        {input inv0_x inv0_h inv0_f}
         vgox_v          {drain gate}
         start_excess_v  {drain gate}
         h2_dbc          {out}
@@ -57,6 +63,7 @@ namespace eval ::alclass::measure {
         vd_pp_mv        {drain}
         ivpa_ma         {vpa_i}
         edge_ps         {gate}
+        vg_pp_v         {gate}
         duty_pct        {gate}
         i_ua            {vdd_i vpa_i}
         isw_pk_ma       {drain vpa_i ls_i}
@@ -238,6 +245,19 @@ proc ::alclass::measure::supply_power {data columns t0 t1 vrole irole} {
     lassign [slice [times $data] [column $data [dict get $columns $irole]] $t0 $t1] t i
     set p [lmap vi $v ii $i {expr {-$vi * $ii}}]
     return [mean $t $p $t0 $t1]
+}
+
+# The power that the carrier source spends on RFIN, in W, and the supply voltage it switches: VDD
+# f0 times the mean charge per cycle that it delivers into RFIN while its current flows into RFIN
+# (its own supply's C V^2 f). ngspice counts a source's current into its + node, so the current
+# into RFIN is -i(VRF); the charge that RFIN returns on falling edges is not counted.
+proc ::alclass::measure::carrier_power {data columns f0 t0 t1} {
+    lassign [slice [times $data] [column $data [dict get $columns input_i]] $t0 $t1] t i
+    set into [lmap ii $i {expr {max(0.0, -$ii)}}]
+    set charge [expr {[mean $t $into $t0 $t1] / $f0}]
+    lassign [slice [times $data] [column $data [dict get $columns vdd_v]] $t0 $t1] t v
+    set vdd [mean $t $v $t0 $t1]
+    return [list [expr {$vdd * $f0 * $charge}] $vdd]
 }
 
 # ---- crossings ----------------------------------------------------------------------------------
@@ -435,11 +455,12 @@ proc ::alclass::measure::cycle_extremes {data column f0 t0 count} {
     return $out
 }
 
-# The larger of the largest 10-90% rise and fall times at the gate over cycles first to last.
-proc ::alclass::measure::edge {data columns f0 first last} {
+# The larger of the largest 10-90% rise and fall times of a column's role (the gate by default)
+# over cycles first to last.
+proc ::alclass::measure::edge {data columns f0 first last {role gate}} {
     lassign [window_in $data $f0 $first $last] t0 t1
     set t [times $data]
-    set g [column $data [dict get $columns gate]]
+    set g [column $data [dict get $columns $role]]
     set low Inf
     set high -Inf
     foreach ti $t gi $g {
@@ -524,7 +545,7 @@ proc ::alclass::measure::duty_short {data columns f0 vth first last} {
 
 # ---- all figures of one file ------------------------------------------------------------------
 # Figures asked for, from one wrdata file, as a dict: values (name -> value) and notes (lines).
-#   opts: f0 (Hz), rl (ohm), vth (V), pin_dbm, figures (names), columns (role -> column name)
+#   opts: f0 (Hz), rl (ohm), vth (V), figures (names), columns (role -> column name)
 # A file that cannot be read, or a column that a figure needs and the file lacks, is an error.
 # A figure that the waveform cannot give gets a note instead of a value, and the others go on.
 proc ::alclass::measure::figures {path opts} {
@@ -539,7 +560,7 @@ proc ::alclass::measure::figures {path opts} {
             error "measure: no figure named $name (figures: [dict keys $needs])"
         }
     }
-    foreach key {f0 rl vth pin_dbm} {
+    foreach key {f0 rl vth} {
         if {[dict exists $opts $key] && ![::alclass::record::number [dict get $opts $key]]} {
             error "measure: $key '[dict get $opts $key]' is not a number"
         }
@@ -608,7 +629,7 @@ proc ::alclass::measure::figures {path opts} {
                             continue
                         }
                         set pdc [expr {$p_vpa + $p_vdd}]
-                        set pin [expr {1e-3 * pow(10.0, [{*}$get pin_dbm] / 10.0)}]
+                        set pin [lindex [carrier_power $data $columns $f0 $t0 $t1] 0]
                         dict set values $name [expr {100.0 * ($pout - $pin) / $pdc}]
                     }
                 }
@@ -654,8 +675,28 @@ proc ::alclass::measure::figures {path opts} {
                     }
                 }
             }
+            cin_ff {
+                set f0 [{*}$get f0]
+                lassign [window_in $data $f0 $l0 $l1] t0 t1
+                lassign [carrier_power $data $columns $f0 $t0 $t1] pin vdd
+                if {$vdd <= 0} {
+                    lappend notes "cin_ff: VDD is [format %.4g $vdd] V in cycles $l0 to $l1"
+                    continue
+                }
+                dict set values $name [expr {1e15 * $pin / ($vdd * $vdd * $f0)}]
+            }
+            rfin_edge_ps {
+                set e [edge $data $columns [{*}$get f0] $l0 $l1 input]
+                if {$e eq ""} {
+                    lappend notes "rfin_edge_ps: no whole carrier edge in cycles $l0 to $l1"
+                    continue
+                }
+                dict set values $name [expr {$e * 1e12}]
+            }
             vgs_in_v {
-                dict set values $name [run_max $data $columns {input vdd_v} {max($input, $vdd_v - $input)}]
+                # RFIN against inv0's drain and its gated rails, either sign
+                dict set values $name [run_max $data $columns {input inv0_x inv0_h inv0_f} \
+                    {max(abs($input - $inv0_x), abs($input - $inv0_h), abs($input - $inv0_f))}]
             }
             vgox_v {
                 dict set values $name [run_max $data $columns {drain gate} {max($gate, $drain - $gate)}]
@@ -675,6 +716,12 @@ proc ::alclass::measure::figures {path opts} {
                     continue
                 }
                 dict set values $name [expr {$e * 1e12}]
+            }
+            vg_pp_v {
+                lassign [window_in $data [{*}$get f0] $l0 $l1] t0 t1
+                set low [expr {-[run_max $data $columns {gate} {-$gate} $t0 $t1]}]
+                set high [run_max $data $columns {gate} {$gate} $t0 $t1]
+                dict set values $name [expr {$high - $low}]
             }
             duty_pct {
                 set f0 [{*}$get f0]

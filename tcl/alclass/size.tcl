@@ -52,7 +52,7 @@ namespace eval ::alclass::size {
     variable best             {}
 
     # ---- margins: row, figure, bound, and the condition it is run at -------------------------
-    # eff: -10 dBm with the lossy feed; full: 0 dBm with a DC-lossless feed.
+    # eff: 120 ps carrier edges with the lossy feed; full: 25 ps edges with a DC-lossless feed.
     variable margin_rows {
         drain_eff           drain_eff_pct   min  eff
         pae                 pae_pct         min  eff
@@ -72,7 +72,7 @@ namespace eval ::alclass::size {
 
     # ---- supply rounds -----------------------------------------------------------------------
     variable max_rounds       3
-    variable supply_pins      {0 -10}
+    variable supply_edges     {25 120}
 }
 
 # The five points as dicts: name, process, temp, res, cap, vdd, pa_scale.
@@ -105,7 +105,7 @@ proc ::alclass::size::points {spec} {
 
 # The deck of one pa run: the kit's corner sections, the point's parameters, the models, the
 # benches' parameters and the netlists, then benches/pa.sp without its title line.
-#   point  a dict of process, res, cap, temp, vdd, pa_scale, pin_dbm and feed_rdc_frac
+#   point  a dict of process, res, cap, temp, vdd, pa_scale, carrier_edge_ps and feed_rdc_frac
 #   files  the benches' parameter file, then the netlists
 proc ::alclass::size::pa_deck {root point params netlists} {
     set f [open [file join $root benches pa.sp]]
@@ -116,7 +116,7 @@ proc ::alclass::size::pa_deck {root point params netlists} {
         ".lib cornerRES.lib res_[dict get $point res]" \
         ".lib cornerCAP.lib cap_[dict get $point cap]" \
         ".temp [dict get $point temp]"]
-    foreach key {vdd pa_scale pin_dbm feed_rdc_frac} {
+    foreach key {vdd pa_scale carrier_edge_ps feed_rdc_frac} {
         lappend lines ".param $key=[dict get $point $key]"
     }
     foreach path [concat [list [file join $root models inductor_q15.spice] $params] $netlists] {
@@ -149,7 +149,7 @@ proc ::alclass::size::design_files {dir rec params_text overrides} {
     return [list $params $netlists]
 }
 
-# Runs the pa bench at each point (dicts as from points, with pin_dbm and feed_rdc_frac) and
+# Runs the pa bench at each point (dicts as from points, with carrier_edge_ps and feed_rdc_frac) and
 # returns point name -> the figures' values; a figure left out is an error with its notes.
 proc ::alclass::size::run_pa {kit root base spec table files points figures} {
     lassign $files params netlists
@@ -163,9 +163,9 @@ proc ::alclass::size::run_pa {kit root base spec table files points figures} {
     foreach point $points {
         set path [file join $base [dict get $point name] pa.dat]
         set r [::alclass::measure::figures $path [dict create f0 [::alclass::spec::get $spec f0_hz] \
-            rl [::alclass::spec::get $spec rl_ohm] pin_dbm [dict get $point pin_dbm] \
+            rl [::alclass::spec::get $spec rl_ohm] \
             vth [::alclass::device::only $table [dict get $point corner] vth] \
-            columns {input v(xpa.xdrv.in0)} figures $figures]]
+            columns {inv0_x v(xpa.xdrv.x0) inv0_h v(xpa.xdrv.h0) inv0_f v(xpa.xdrv.f0)} figures $figures]]
         set values [dict get $r values]
         foreach figure $figures {
             if {[dict exists $values $figure]} {
@@ -234,7 +234,7 @@ proc ::alclass::size::objective_margins {spec results} {
 
 # ---- tuning -----------------------------------------------------------------------------------
 # The constraint points: the peak and the gate oxide under their rows' conditions, from idle at
-# 0 dBm with a DC-lossless feed at the highest VDD and VPA, at ff_hot and ff_cold.
+# 25 ps carrier edges with a DC-lossless feed at the highest VDD and VPA, at ff_hot and ff_cold.
 proc ::alclass::size::constraint_points {spec} {
     set out {}
     foreach c [::alclass::spec::corners $spec] {
@@ -243,7 +243,7 @@ proc ::alclass::size::constraint_points {spec} {
         dict set c name peak_[dict get $c name]
         dict set c vdd [format %.3f [::alclass::spec::vdd_max $spec]]
         dict set c pa_scale [::alclass::spec::pa_scale_max $spec]
-        dict set c pin_dbm 0
+        dict set c carrier_edge_ps 25
         dict set c feed_rdc_frac 0
         lappend out $c
     }
@@ -374,22 +374,22 @@ proc ::alclass::size::evaluate_score {ctx args} {
 }
 
 # ---- supply ------------------------------------------------------------------------------------
-# The peak row's points: every corner and VDD point at the highest VPA scale, 0 and -10 dBm, with a
-# DC-lossless feed.
+# The peak row's points: every corner and VDD point at the highest VPA scale, 25 and 120 ps carrier
+# edges, with a DC-lossless feed.
 proc ::alclass::size::supply_points {spec} {
-    variable supply_pins
+    variable supply_edges
     set out {}
     foreach c [::alclass::spec::corners $spec] {
         foreach vdd [list [::alclass::spec::vdd_min $spec] [::alclass::spec::get $spec vdd_v] \
                 [::alclass::spec::vdd_max $spec]] {
-            foreach pin $supply_pins {
+            foreach edge $supply_edges {
                 set p $c
                 dict set p corner [dict get $c name]
                 dict set p name [format "pk_%s_%s_%s" [dict get $c name] [format %.0f [expr {$vdd * 100}]] \
-                    [string map {- m} $pin]]
+                    $edge]
                 dict set p vdd [format %.3f $vdd]
                 dict set p pa_scale [::alclass::spec::pa_scale_max $spec]
-                dict set p pin_dbm $pin
+                dict set p carrier_edge_ps $edge
                 dict set p feed_rdc_frac 0
                 lappend out $p
             }
@@ -468,13 +468,13 @@ proc ::alclass::size::rounds {ctx start vpa} {
 }
 
 # ---- margins -----------------------------------------------------------------------------------
-# The points of both conditions: each of the five at -10 dBm with the lossy feed (NAME) and at 0 dBm
-# with a DC-lossless feed (NAME_full).
+# The points of both conditions: each of the five at 120 ps carrier edges with the lossy feed (NAME)
+# and at 25 ps with a DC-lossless feed (NAME_full).
 proc ::alclass::size::margin_points {spec} {
     set out {}
     foreach p [points $spec] {
-        lappend out [dict merge $p {pin_dbm -10 feed_rdc_frac 1}]
-        lappend out [dict merge $p [dict create name [dict get $p name]_full pin_dbm 0 feed_rdc_frac 0]]
+        lappend out [dict merge $p {carrier_edge_ps 120 feed_rdc_frac 1}]
+        lappend out [dict merge $p [dict create name [dict get $p name]_full carrier_edge_ps 25 feed_rdc_frac 0]]
     }
     return $out
 }
@@ -533,14 +533,15 @@ proc ::alclass::size::width_design {table rec fingers f0} {
     return [list $wide [list l_gate [format %.6g $l_gate]]]
 }
 
-# inv3's NMOS fingers in the netlist of a record.
-proc ::alclass::size::inv3_n {rec} {
+# The last stage's NMOS fingers in the netlist of a record.
+proc ::alclass::size::last_n {rec} {
+    set name M[::alclass::driver::last_stage $rec]n
     foreach d [::alclass::driver::devices $rec] {
-        if {[dict get $d name] eq "M3n"} {
+        if {[dict get $d name] eq $name} {
             return [dict get $d nf]
         }
     }
-    error "size: the driver has no M3n"
+    error "size: the driver has no $name"
 }
 
 # The widest PAE: {fingers pae ...} with each PAE the lower of its two VDD points; the first of
@@ -575,7 +576,7 @@ proc ::alclass::size::width_checks {spec table fingers r_opt ipk} {
         pass [expr {[dict get $w ron_ok] && $isat_ok}]]]
 }
 
-# The sweep: each finger count at ss_hot, VPA x 0.9, -10 dBm, VDD 1.08 and 1.32 V, with Step 2's
+# The sweep: each finger count at ss_hot, VPA x 0.9, 120 ps carrier edges, VDD 1.08 and 1.32 V, with Step 2's
 # network. Returns a dict: paes ({fingers pae ...}), rows (the figures of each width) and pick
 # ({fingers pae}).
 proc ::alclass::size::sweep {ctx} {
@@ -593,7 +594,7 @@ proc ::alclass::size::sweep {ctx} {
         set pts {}
         foreach vdd [list [::alclass::spec::vdd_min $spec] [::alclass::spec::vdd_max $spec]] {
             lappend pts [dict merge $corner [dict create name v[format %.0f [expr {$vdd * 100}]] \
-                vdd [format %.3f $vdd] pin_dbm -10 feed_rdc_frac 1]]
+                vdd [format %.3f $vdd] carrier_edge_ps 120 feed_rdc_frac 1]]
         }
         set r [run_pa [dict get $ctx kit] [dict get $ctx root] [file join $folder runs] $spec $table $files \
             $pts {pae_pct von_pct isw_pk_ma}]
@@ -603,7 +604,7 @@ proc ::alclass::size::sweep {ctx} {
         lappend paes $fingers $pae
         lappend lines [list $fingers $low $high [dict get $r v108 von_pct] [dict get $r v132 von_pct] \
             [expr {max([dict get $r v108 isw_pk_ma], [dict get $r v132 isw_pk_ma])}] \
-            [inv3_n $rec] [dict get $rec csh_w_um] [dict get $overrides l_gate]]
+            [last_n $rec] [dict get $rec csh_w_um] [dict get $overrides l_gate]]
     }
     return [dict create paes $paes rows $lines pick [pick_width $paes]]
 }
@@ -638,7 +639,7 @@ proc ::alclass::size::compute {ctx step1 step2} {
     set with {}
     foreach p [concat [points $spec] [constraint_points $spec]] {
         if {[dict get $p name] ni {peak_ff_hot peak_ff_cold}} {
-            set p [dict merge $p {pin_dbm -10 feed_rdc_frac 1}]
+            set p [dict merge $p {carrier_edge_ps 120 feed_rdc_frac 1}]
         }
         lappend with $p
     }
@@ -668,9 +669,9 @@ proc ::alclass::size::report {s sources} {
     lassign [dict get $s start] c l rr
     lappend lines [format "start_csh_pf = %.6g" $c] [format "start_l_series_nh = %.6g" $l] \
         [format "start_rr_l_um = %.6g" $rr] [format "start_vpa_v = %.2f" [dict get $s vpa_start]]
-    lappend lines "# ---- width: ss_hot, VPA x 0.9, -10 dBm, Step 2's network, the chain and L_g for each width;" \
+    lappend lines "# ---- width: ss_hot, VPA x 0.9, 120 ps edges, Step 2's network, the chain and L_g for each width;" \
         "# PAE the lower of VDD 1.08 and 1.32 V; the switch's peak current the larger of the two" \
-        "# fingers  pae_108   pae_132   von_108   von_132   isw_pk_ma  inv3_n  csh_side_um  l_gate_nh"
+        "# fingers  pae_108   pae_132   von_108   von_132   isw_pk_ma  last_n  csh_side_um  l_gate_nh"
     foreach row [dict get $s width rows] {
         lassign $row fingers low high von_low von_high ipk inv3 side l_gate
         lappend lines [format "# %-8s %-9.4g %-9.4g %-9.4g %-9.4g %-10.4g %-7s %-12s %.4g" $fingers $low $high \
@@ -732,8 +733,8 @@ proc ::alclass::size::report {s sources} {
     lappend lines "# ---- chosen" [format "csh_pf = %.6g" $c] \
         [format "csh_side_um = %s" [dict get $s record csh_w_um]] [format "l_series_nh = %.6g" $l] \
         [format "rr_l_um = %s" [dict get $s record drv_rr_l_um]] [format "vpa_v = %.2f" [dict get $s vpa_v]]
-    lappend lines "# ---- margins: each binding row at its worst of the five points (eff: -10 dBm, lossy feed;" \
-        "# full: 0 dBm, DC-lossless feed); margin relative to the limit, negative where the row fails" \
+    lappend lines "# ---- margins: each binding row at its worst of the five points (eff: 120 ps edges, lossy feed;" \
+        "# full: 25 ps edges, DC-lossless feed); margin relative to the limit, negative where the row fails" \
         "# row                 figure          point              value      limit    margin"
     foreach m [dict get $s margins] {
         lassign $m row figure point value limit margin

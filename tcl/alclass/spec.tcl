@@ -30,7 +30,7 @@ namespace eval ::alclass::spec {
     }
     variable processes {tt ff ss}
     variable passives  {typ bcs wcs}
-    variable corner_param_names {pa_scale pin_dbm feed_rdc_frac}
+    variable corner_param_names {pa_scale carrier_edge_ps feed_rdc_frac}
 }
 
 # The targets of a spec file as a dict, read in an interpreter of its own so that nothing of an

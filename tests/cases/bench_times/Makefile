@@ -30,18 +30,18 @@ VARIANTS  := sch rc
 # ---- schematic decks of signoff run ----------------------------------------------------------
 SCH_pa    := pa/ff_hot_pa_scale_0.9_vdd_1.32
 SCH_band  := band/ff_hot_pa_scale_0.9_vdd_1.32
-SCH_quiet := quiet/ff_hot_feed_rdc_frac_0.0_pa_scale_1.1_pin_dbm_0_vdd_1.32
+SCH_quiet := quiet/ff_hot_carrier_edge_ps_25_feed_rdc_frac_0.0_pa_scale_1.1_vdd_1.32
 
 # ---- schematic decks of signoff sim ----------------------------------------------------------
 SIM_modes := --corner ff_hot --at vdd=1.32 --at pa_scale=1.1 --at feed_rdc_frac=0
-SIM_drive := --corner ss_hot --at vdd=1.08 --at pin_dbm=-10
+SIM_drive := --corner ss_hot --at vdd=1.08 --at carrier_edge_ps=120
 SIM_idle  := --corner ff_hot --at vdd=1.32 --at pa_scale=1.1
-SIM_off   := --corner ss_hot --at vdd=1.08 --at pin_dbm=0
+SIM_off   := --corner ss_hot --at vdd=1.08 --at carrier_edge_ps=25
 
 # ---- extracted decks of signoff run ----------------------------------------------------------
-RC_drive  := drive/ss_hot_pin_dbm_-10_vdd_1.08
+RC_drive  := drive/ss_hot_carrier_edge_ps_120.0_vdd_1.08
 RC_idle   := idle/ff_hot_pa_scale_1.1_vdd_1.32
-RC_off    := off/ss_hot_pin_dbm_0_vdd_1.08
+RC_off    := off/ss_hot_carrier_edge_ps_25.0_vdd_1.08
 
 # ---- extracted cells for the rest ------------------------------------------------------------
 RC_CELLS  := $(SPEC)/$(RC_drive)/cells.spice

@@ -12,7 +12,7 @@ vdd = 1.2
 temp = 27
 res = "typ"
 cap = "typ"
-params = {pa_scale = 1.0, pin_dbm = -10, feed_rdc_frac = 1.0}
+params = {pa_scale = 1.0, carrier_edge_ps = 120, feed_rdc_frac = 1.0}
 
 [[corner]]
 name = "ff_cold_wcs"
@@ -21,4 +21,4 @@ vdd = 1.32
 temp = -40
 res = "wcs"
 cap = "wcs"
-params = {pa_scale = 1.1, pin_dbm = 0, feed_rdc_frac = 0.0}
+params = {pa_scale = 1.1, carrier_edge_ps = 25, feed_rdc_frac = 0.0}

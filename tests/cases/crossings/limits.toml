@@ -11,7 +11,7 @@ vdd = 1.2
 temp = 27
 res = "typ"
 cap = "typ"
-params = {pa_scale = 1.0, pin_dbm = -10, feed_rdc_frac = 1.0}
+params = {pa_scale = 1.0, carrier_edge_ps = 120, feed_rdc_frac = 1.0}
 
 [[spec]]
 name = "pae"
@@ -25,7 +25,7 @@ name = "gate_oxide"
 figure = "pa.vgox_v"
 max = 1.65
 unit = "V"
-at = {vdd = [1.08, 1.2, 1.32], pa_scale = [0.9, 1.0, 1.1], feed_rdc_frac = [0.0], pin_dbm = [-10, 0]}
+at = {vdd = [1.08, 1.2, 1.32], pa_scale = [0.9, 1.0, 1.1], feed_rdc_frac = [0.0], carrier_edge_ps = [120, 25]}
 
 [[spec]]
 name = "h2"

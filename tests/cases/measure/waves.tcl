@@ -170,15 +170,26 @@ proc ::waves::band {dir ghz dbm} {
         v(out)  [carrier [list steady $amplitude]]]
 }
 
-# DC supplies beside sine
-proc ::waves::supplies {dir name amplitude vpa_v vpa_i vdd_v vdd_i} {
+# The carrier source's current, by ngspice's sense (into its + node, so negative while it charges
+# RFIN): in every period a triangle of charge pin / (VDD f0) into RFIN over samples 1 to 3, and one
+# of back times that charge out of RFIN over samples 11 to 13. A triangle two samples wide holds its
+# height times T/20.
+proc ::waves::rfin_current {pin back cycle} {
+    variable per_period
+    set height [expr {$per_period * $pin / $::waves::vdd}]
+    list 0 0 1 0 2 [expr {-$height}] 3 0 11 0 12 [expr {$back * $height}] 13 0 $per_period 0
+}
+
+# DC supplies beside sine, and the carrier's current for Pin
+proc ::waves::supplies {dir name amplitude vpa_v vpa_i vdd_v vdd_i {pin 1e-3} {back 0.5}} {
     write [file join $dir $name] [dict create \
         time    [times] \
         v(out)  [carrier [list steady $amplitude]] \
         v(vpa)  [constant $vpa_v] \
         i(vpa)  [constant $vpa_i] \
         v(vdd)  [constant $vdd_v] \
-        i(vdd)  [constant $vdd_i]]
+        i(vdd)  [constant $vdd_i] \
+        i(vrf)  [trace [list ::waves::rfin_current $pin $back]]]
 }
 
 # operating point
@@ -303,26 +314,37 @@ proc ::waves::edge_fall {dir name} {
         }}}]]
 }
 
-# standard drive, with inv0's input probed in the driver and a steady drain
+# standard drive, with inv0's drain and gated rails probed in the driver and a steady drain
 proc ::waves::drive {dir name} {
     write [file join $dir $name] [dict create \
         time         [times] \
         v(g)         [trace {::waves::gate 1.2}] \
-        v(xdrv.in0)  [constant 0.55] \
+        v(rfin)      [trace {::waves::gate 1.2}] \
+        v(xdrv.x0)   [constant 0.0] \
+        v(xdrv.h0)   [constant $::waves::vdd] \
+        v(xdrv.f0)   [constant 0.0] \
         v(vdd)       [constant $::waves::vdd] \
         v(drain)     [constant 0.3]]
 }
 
-# input overshoot or undershoot
-proc ::waves::input_swing {dir name side} {
+# RFIN against inv0's drain and gated rails
+# The carrier swings 0 to 1.2 V, X0 opposite it, H0 at 1.2 V and F0 at 0 V, so every pair reads at
+# most 1.2 V. In the second idle period the named rail strays by step: H0 falls to 1.2 - step V
+# while RFIN is 1.2 V, or F0 rises to step V while RFIN is 0 V.
+proc ::waves::input_rails {dir name rail step} {
+    set off [list apply {{cycle} { list 0 1.2 8 1.2 10 0 18 0 20 1.2 }}]
     write [file join $dir $name] [dict create \
         time    [times] \
-        v(in0)  [trace [list apply {{side cycle} {
-            if {$side eq "high" && $cycle == 5} { return {0 0 8 0 10 1.35 12 1.2 18 1.2 20 0} }
-            if {$side eq "low" && $cycle == 43} { return {0 0 5 -0.25 10 0 20 0} }
-            ::waves::gate 1.2 $cycle
-        }} $side]] \
-        v(vdd)  [constant $::waves::vdd]]
+        v(rfin) [trace {apply {{cycle} { list 0 0 8 0 10 1.2 18 1.2 20 0 }}}] \
+        v(x0)   [trace $off] \
+        v(h0)   [trace [list apply {{rail step cycle} {
+            if {$rail eq "h0" && $cycle == 0} { return [list 0 1.2 12 1.2 13 [expr {1.2 - $step}] 14 1.2 20 1.2] }
+            list 0 1.2 20 1.2
+        }} $rail $step]] \
+        v(f0)   [trace [list apply {{rail step cycle} {
+            if {$rail eq "f0" && $cycle == 0} { return [list 0 0 3 0 4 $step 5 0 20 0] }
+            list 0 0 20 0
+        }} $rail $step]]]
 }
 
 # gate or drain-gate stress
@@ -349,8 +371,14 @@ proc ::waves::pa {dir name gate_height} {
         }}}] \
         v(g)      [trace [list ::waves::gate $gate_height]] \
         v(out)    [carrier {::waves::steady 1.0} 0.1] \
-        v(in0)    [trace [list ::waves::gate $gate_height]] \
-        v(xpa.xdrv.in0) [trace [list ::waves::gate $gate_height]] \
+        v(rfin)   [trace {apply {{cycle} { list 0 0 8 0 10 1.2 18 1.2 20 0 }}}] \
+        i(vrf)    [trace {::waves::rfin_current 1e-3 0.5}] \
+        v(x0)     [trace {apply {{cycle} { list 0 1.2 8 1.2 10 0 18 0 20 1.2 }}}] \
+        v(h0)     [constant $::waves::vdd] \
+        v(f0)     [constant 0.0] \
+        v(xpa.xdrv.x0) [trace {apply {{cycle} { list 0 1.2 8 1.2 10 0 18 0 20 1.2 }}}] \
+        v(xpa.xdrv.h0) [constant $::waves::vdd] \
+        v(xpa.xdrv.f0) [constant 0.0] \
         v(vpa)    [constant 1.25] \
         i(vpa)    [constant -0.016] \
         v(vdd)    [constant $::waves::vdd] \
@@ -368,7 +396,13 @@ proc ::waves::limit_drain_eff_pct {dir target} {
 proc ::waves::limit_pae_pct {dir target} {
     set total [expr {9e-3 / ($target / 100.0)}]
     set current [expr {-($total - 1.2e-3) / 1.2}]
-    list [supplies $dir pae.dat 1.0 1.2 $current 1.2 -1e-3] {pin_dbm 0}
+    list [supplies $dir pae.dat 1.0 1.2 $current 1.2 -1e-3] {}
+}
+
+# RFIN's effective capacitance: the carrier's charge per cycle, target fF at VDD
+proc ::waves::limit_cin_ff {dir target} {
+    set pin [expr {$target * 1e-15 * $::waves::vdd * $::waves::vdd * $::waves::f0}]
+    list [supplies $dir cin.dat 1.0 1.2 -0.016 1.2 -1e-3 $pin] {}
 }
 
 proc ::waves::limit_pout_dbm {dir target} {
@@ -407,11 +441,7 @@ proc ::waves::limit_i_ua {dir target} {
 }
 
 proc ::waves::limit_vgs_in_v {dir target} {
-    write [file join $dir vgs_in.dat] [dict create \
-        time    [times] \
-        v(in0)  [trace [list ::waves::gate $target]] \
-        v(vdd)  [constant $::waves::vdd]]
-    list [file join $dir vgs_in.dat] {}
+    list [input_rails $dir vgs_in.dat h0 $target] {}
 }
 
 # output step after cycle 30

@@ -8,7 +8,7 @@
 ROOT   := ../../..
 OUT    := $(ROOT)/build/quiet_ring
 POINT  := --corner tt --at vdd=1.32
-RUN    := $(ROOT)/build/signoff/classe_lv.sim.quiet/spec/quiet/tt_feed_rdc_frac_0.0_pa_scale_1.1_pin_dbm_0_vdd_1.32
+RUN    := $(ROOT)/build/signoff/classe_lv.sim.quiet/spec/quiet/tt_carrier_edge_ps_25_feed_rdc_frac_0.0_pa_scale_1.1_vdd_1.32
 
 .PHONY: all
 all:

@@ -7,17 +7,14 @@
 # after __ dropped), as the schematic's groups hold them.
 set group_rules {
     pmos enb  h0   inv0
-    pmos pb   pb   inv0
-    pmos enb  h1   inv1
+    pmos x0   x1   inv1
     pmos x1   x2   inv2
-    pmos x2   x3   inv3
     pmos enb  rt   bias
     nmos rb2  gl   bias
     pmos en   rk   kick
     pmos en   enb  enable
-    pmos in0  in0  keeper
 }
-set group_names {enable keeper inv0 inv1 inv2 inv3 bias kick}
+set group_names {enable inv0 inv1 inv2 bias kick}
 
 # The subcircuit with each VDD terminal split off; returns the text and group -> source names.
 proc split_vdd {text rules} {

@@ -23,9 +23,9 @@ The release contains the following parts. Everything not built or not met yet is
 | size record (the switch's width from the plan's feasibility deck, the driver's sizes from its study) | design/classe_lv.design | written here, Step 3's keys by `alclass size` |
 | the whole block `classe_lv`: the driver and switch cells with Cb and Cp | netlist/classe_lv.spice | `alclass netlist --cell classe_lv` |
 | switch cell `classe_lv_sw`: 50 fingers of sg13_lv_nmos with its shunt cap_cmim Csh | netlist/classe_lv_sw.spice, layout/switch.tcl | `alclass netlist`, `alclass layout` |
-| gate driver `classe_lv_drv`: gated input buffer, chain, replica-biased resonant gate | netlist/classe_lv_drv.spice, tcl/alclass/driver.tcl, layout/driver.tcl | `alclass netlist --cell classe_lv_drv`, `alclass layout --cell classe_lv_drv` |
-| the driver's sizing figures (gate load, L_g, replica, parts) | printed | `alclass driver` |
-| the driver chain's size by simulation against the layout's wiring (fails while no scale holds row duty) | printed | `alclass chain` |
+| gate driver `classe_lv_drv`: EN-gated input inverter, tapered chain, replica-biased resonant gate | netlist/classe_lv_drv.spice, tcl/alclass/driver.tcl, layout/driver.tcl | `alclass netlist --cell classe_lv_drv`, `alclass layout --cell classe_lv_drv` |
+| the driver's sizing figures (the taper, gate load, L_g, replica, parts) | printed | `alclass driver` |
+| G's swing after extraction against the schematic's at each drive run (fails past 10%) | printed | `alclass vgpp` |
 | the benches' parameters: Step 3's VPA and L_s, Step 2's network, L_g | design/classe_lv.params.spice | `alclass params` |
 | idle, off and drive benches of the driver and switch cells, with Cb and Cp as cap_cmim | benches/idle.sp, benches/off.sp, benches/drive.sp | written here |
 | pa, band and quiet benches of the whole block, judged on its schematic until it is laid out | benches/pa.sp, benches/band.sp, benches/quiet.sp | written here |
@@ -35,6 +35,26 @@ The release contains the following parts. Everything not built or not met yet is
 
 The method and its readings of the paper are in doc/method.md, the second checks of every figure in
 doc/checks.md, the review table in doc/design_review.rst and CI's time table in doc/ci-budget.md.
+
+The block's ports are listed below in their order.
+
+| port | direction | function |
+|---|---|---|
+| RFIN | in | the tag synthesiser's carrier at logic level: 0 to VDD, 2.45 GHz, 50% duty, 10 to 90% edges of 25 to 120 ps; at most 10 fF of load (row input_cap) |
+| EN | in | high transmits; low power-gates inv0, holds the chain at its rails and G low (idle) |
+| VDD | supply | driver and bias, 1.2 V +-10% |
+| VSS | ground | one ground for driver and switch |
+| GL | inout | the gate inductor L_g's end away from G: the decoupled bias node |
+| G | inout | switch gate, the other end of L_g |
+| DRAIN | inout | switch drain; the feed inductor from VPA and the series inductor L_s attach here |
+| LX | inout | far end of L_s |
+| OUT | out | into the 50 ohm load |
+
+A lab set-up that has only a 50 ohm signal generator drives RFIN through a bias tee that holds its mean
+at VDD/2, with an open-circuit amplitude of VDD/2 (RFIN's few fF barely load a 50 ohm source at 2.45
+GHz). Such a sine has a 10 to 90% time of 120 ps, the slow end of the carrier's range at which the
+efficiency rows are specified. The benches drive RFIN with the logic-level carrier only, and no bench
+runs a sine through a bias tee.
 
 ## 2. Commands
 
@@ -98,7 +118,7 @@ stops with a clear message when a machine tool is missing.
 
 The repository is organised as follows.
 
-    bin/alclass            the command line (tclsh): characterise, step1, step2, driver, chain, size,
+    bin/alclass            the command line (tclsh): characterise, step1, step2, driver, vgpp, size,
                            params, netlist, layout
     tcl/alclass/           spice.tcl (ngspice runs), spec.tcl (the targets' reader), supply.tcl, device.tcl
                            (Step 0), step1.tcl, step2.tcl with its deck step2.sp, measure.tcl, record.tcl
@@ -119,16 +139,16 @@ The repository is organised as follows.
     tests/                 all.tcl and *.test (tcltest); cases/ (inputs written here), faults/ (deliberate
                            test bugs), check/ (Python and Tcl helpers that read built files)
 
-Seven sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
+Six sets of decks are run by hand and not by CI: `make -C tests/cases/standin` (the CI budget's
 stand-in timings), `make -C tests/cases/review2` (the second review's cases), `make -C
 tests/cases/step2_trials` (Step 2's recorded trials of its variables, about 20 minutes), `make -C
-tests/cases/driver_study` (the driver's points with the switch, its start-up cycle by cycle, its power by
-stage, its input stages' gain, its start against wiring, GL's decoupling and start with the gate bias,
-and inv0's reference candidates, doc/driver.md), `make -C tests/cases/quiet_ring` (the quiet bench's ringing against the modes bench, doc/checks.md, section 11)
+tests/cases/quiet_ring` (the quiet bench's ringing against the modes bench, doc/checks.md, section 11)
 and `make -C tests/cases/bench_times` (each bench's run time on the schematic and on the extracted cells,
 doc/ci-budget.md). `tclsh tests/cases/standin_drv/standin.tcl` runs the pa bench with the driver's
-extraction and the switch's schematic (doc/driver.md, section 7.3). Each writes its runs under build/;
-the last two start from the folders of `signoff run signoff/classe_lv.toml --only spec`.
+extraction and the switch's schematic (doc/driver.md, section 6). Each writes its runs under build/;
+the last two start from the folders of `signoff run signoff/classe_lv.toml --only spec`. The driver study
+of the earlier class-A input stage (tests/cases/driver_study) is kept at commit a1e8a46 only, because its
+scripts do not run on the present driver (doc/driver.md, section 8).
 
 The lock copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 `signoff/pending` started as the locked list and only drops or narrows rows.
@@ -153,24 +173,29 @@ Metal3 (SG13G2 Process Specification, section 2.15), and never under 2 um.
 `tclsh benches/post.tcl BENCH` (pa, band, quiet, modes, drive, idle or off) runs after a sign-off bench,
 from the project's root. It reads the bench's `wrdata` file in SIGNOFF_DIR (BENCH.dat; the band bench
 writes band_F.dat for F in 2.30, 2.375, 2.45, 2.525 and 2.60 GHz, the modes bench modes_drain.dat and
-modes_gate.dat), the switch's threshold of SIGNOFF_CORNER from design/device_lv_nmos.csv and, for the pa
-bench, SIGNOFF_PIN_DBM. It prints `name = value` lines and `note:` lines, and exits 1 with a message naming
-the file on any error. The files must be written with `set wr_singlescale` and `set wr_vecnames`, and the
-columns are v(drain), v(g), v(out), v(in0), v(vpa), i(vpa), v(vdd) and i(vdd). The drive bench probes
-inv0's input inside the driver as v(xdrv.in0).
+modes_gate.dat) and the switch's threshold of SIGNOFF_CORNER from design/device_lv_nmos.csv. It prints
+`name = value` lines and `note:` lines, and exits 1 with a message naming the file on any error. The files
+must be written with `set wr_singlescale` and `set wr_vecnames`, and the columns are v(drain), v(g),
+v(out), v(rfin), i(vrf) (the carrier source's current), v(vpa), i(vpa), v(vdd) and i(vdd). The pa and
+drive benches probe inv0's drain and gated rails inside the driver as v(xpa.xdrv.x0), v(xpa.xdrv.h0) and
+v(xpa.xdrv.f0) (v(xdrv.x0) and so on in the drive bench); the driver's layout labels X0, H0 and F0.
 
-The benches' timelines are these. The pa, band, drive and off benches start idle (EN low, RFIN quiet) for
-2 carrier periods, then run 40 carrier cycles (the off bench with EN held low), then 4 more periods. The
-quiet bench runs the carrier at 0 dBm for 5 cycles from the idle state and then stops it with EN still
-high, and 40 more periods follow. The figures the post script prints are listed below by bench.
+The benches' timelines are these. RFIN is driven by a PULSE source from 0 to VDD with 50% duty and ramps
+of carrier_edge_ps / 0.8, so its 10 to 90% edge is carrier_edge_ps. The pa, band and drive benches run
+the carrier through 2 idle periods (EN low), raise EN a quarter period after the third rising edge, run
+40 carrier cycles and stop the carrier and EN together, and 4 more periods follow. The off bench holds EN
+low throughout while the carrier runs. The quiet bench raises EN in the same way, runs the carrier for 5
+cycles with 25 ps edges and then rests RFIN low with EN still high, and 40 more periods follow. Cycles
+are counted from the end of the idle periods. The figures the post script prints are listed below by
+bench.
 
 | bench | figures |
 |---|---|
-| pa | pout_dbm, drain_eff_pct, pae_pct, vpk_v, von_pct, settle_db, settle_von_pct, vgs_in_v, vgox_v, h2_dbc, lock_pct, and ivpa_ma (the drain supply's mean current over cycles 31 to 40, no row) |
+| pa | pout_dbm, drain_eff_pct, pae_pct (Pin is VDD f0 times the charge per cycle that the carrier source delivers into RFIN), cin_ff (Pin / (VDD^2 f0)), rfin_edge_ps (printed, no row), vpk_v, von_pct, settle_db, settle_von_pct, vgs_in_v (RFIN against inv0's drain and gated rails), vgox_v, h2_dbc, lock_pct, and ivpa_ma (the drain supply's mean current over cycles 31 to 40, no row) |
 | band | pout_dbm at each frequency and pout_span_db |
 | quiet | vd_pp_mv over periods 31 to 40 after the carrier stops |
 | modes | each mode of the drain's and the gate's impedance (frequency and Q, from the half-power width), and the least damped one (least f/Q) with its decay over 30 periods (no row; `signoff sim` runs it, and tests/benches.test at the quiet row's points) |
-| drive | edge_ps, duty_pct, vgs_in_v, vgox_v |
+| drive | edge_ps, vg_pp_v (G's peak-to-peak swing over cycles 31 to 40), duty_pct, vgs_in_v, vgox_v |
 | idle | i_ua |
 | off | pout_dbm |
 

@@ -66,7 +66,7 @@ independent of alclass's Tcl. It makes the checks below (tests/spec.test, spec-8
 | what | must hold |
 |---|---|
 | corners | the same names, processes, temperatures, passive corners and VDD |
-| corner parameters | pa_scale, pin_dbm and feed_rdc_frac of every corner equal to the targets' corner_params (a pa_scale of 1.001 or 0.999 fails, spec-13b) |
+| corner parameters | pa_scale, carrier_edge_ps and feed_rdc_frac of every corner equal to the targets' corner_params (a pa_scale of 1.001 or 0.999 fails, spec-13b) |
 | limits | each target equal to or stricter than its row of the lock |
 | binding rows of the block's benches | each bound has a target |
 | supply points | every VDD of the lock within the targets' range, every pa_scale among the targets' |
@@ -135,7 +135,8 @@ the driver's power budget rests, against a hand calculation from the simulated w
 | replica target at tt, 4 fingers | `::alclass::driver::replica_feed` | 4 x 1% x 2.272 mA | 90.880 uA | 90.88 uA | driver-12 |
 
 The gate tank's loss is the power into L_g (its Q = 15 series resistance) and into the damping Rd.
-tests/cases/driver_study/power.tcl reads it from the run as the mean of v i over cycles 31 to 40, with a
+tests/cases/driver_study/power.tcl (at commit a1e8a46; the folder was removed with the class-A input
+stage) read it from the run as the mean of v i over cycles 31 to 40, with a
 0 V source in series with L_g, and by hand from the fundamental V across the two as
 (V/(omega L_g))^2 R_s/2 + V^2/(2 R_d), R_s = omega L_g/15 = 17.641 ohm and R_d = 44.19 kohm (run of
 section 4 of doc/driver.md, commit fef7900, 2026-12-22).
@@ -153,46 +154,42 @@ each miss these by far more than the 0.7% seen.
 With GL decoupled by Cb and Cr and the tank damped by Rd of 6 um (3083 ohm at res_typ), Rd's own loss at
 ff 85 C, 1.32 V, VPA x 0.9, -10 dBm was checked by hand from the largest swing of v(G) less v(GL) over
 cycles 31 to 40: 0.585 V peak, so a sine loses V^2/(2 R_d) = 55.5 uW, against 64.5 uW from the mean of the
-simulated (v(G) - v(GL))^2 over R_d (tests/cases/driver_study/gl_bias.txt, on the working tree of commit
-2cb74b4 with that driver, 2026-12-23). The waveform carries harmonics, which the 16% difference holds; a
+simulated (v(G) - v(GL))^2 over R_d (tests/cases/driver_study/gl_bias.txt at commit a1e8a46, run on the
+working tree of commit 2cb74b4 with that driver, 2026-12-23). The waveform carries harmonics, which the 16% difference holds; a
 factor of 2, or a peak-to-peak taken for the peak (a factor of 4), would fall far outside it. The
 plates' capacitance of Cb (nine of 23.4 um, 7.426 pF) and Cr (four of 25 by 30 um, 4.518 pF) and the
 L_g they give with the switch's C_gg and the record's 49.5 fF of wiring on G (11.67 nH; 13.40 nH without
 the wiring) are held by hand in driver-15 and driver-31.
 
-## 9. The driver's chain sizing
+## 9. The taper and the carrier's figures
 
-`alclass chain` reads two figure kinds from its own drive deck (tcl/alclass/drive.sp): the duty of G
-above the corner's threshold and the VDD power at the highest VDD. Each was compared at one or two points
-with a second simulation, `alclass chain --wiring 0` against signoff's drive bench on the schematic for
-the duty (`signoff sim signoff/classe_lv.toml drive --schematic --corner C --at pin_dbm=P --at vdd=V`)
-and against tests/cases/driver_study/power.tcl (a 2 ps step, the supplies split by stage) for the
-power, on the working tree of commit dedad4e, 2026-12-22.
+The chain's taper (`::alclass::driver::taper`) is held by hand in tests/driver.test. inv0 of 2/4
+fingers and the last stage of 12/9 give F = 21/6 = 3.5, ln 3.5 / ln 3 = 1.140, so 2 steps of rho =
+sqrt(3.5) = 1.871, and inv1 is 2 x 1.871 = 3.74 -> 4 and 4 x 1.871 = 7.48 -> 7 fingers (driver-17).
+driver-18 puts F on either side of a power of the limit (16 and 16.5 against 4, and 16 against 3).
 
-| figure | point | alclass chain | second simulation | difference |
+The pa bench's carrier figures were compared once with a hand calculation, on the schematic at ff 85 C,
+VDD 1.32 V, VPA x 0.9, 120 ps edges (`signoff run signoff/classe_lv.toml --only spec` on the working
+tree of commit a1e8a46 with this chain, 2026-12-23).
+
+| figure | tool's value | hand calculation | hand value | ratio |
 |---|---|---|---|---|
-| duty | ss 85 C, 1.08 V, -10 dBm | 53.3% | 53.296% | 0.0 points |
-| duty | ff 85 C, 1.08 V, 0 dBm | 53.87% | 53.875% | 0.0 points |
-| VDD power | ff 85 C, 1.32 V, -10 dBm | 0.840 mW | 0.841 mW | -0.1% |
+| Pin | 23.23 uW | C_gg VDD^2 f0, C_gg = 3 um of inv0's gates x 6.834 fF / 5 um (the device table's ff_hot C_gg per finger, the PMOS taken at the NMOS's charge per um) = 4.100 fF | 17.50 uW | 1.33 |
+| cin_ff | 5.441 fF | the same C_gg | 4.100 fF | 1.33 |
+| rfin_edge_ps at 120 ps | 120.0 ps | the source's ramp of 150 ps from 0 to VDD, 0.8 of it between 10 and 90% | 120 ps | 1.00 |
+| rfin_edge_ps at 25 ps (DC-lossless feed) | 25.0 ps | 0.8 x 31.25 ps | 25 ps | 1.00 |
 
-The budget line that `alclass chain` now prints adds a third figure kind, the output power at f0 over
-cycles 31 to 40. `alclass chain --wiring 0` on the working tree of commit 235302f (2026-12-22) was
-compared at one point with tests/cases/driver_study/power.tcl, whose committed output
-(tests/cases/driver_study/power.txt, run at commit fef7900) has the same driver. power.tcl runs a 2 ps
-step and splits the supplies by stage; the chain's deck runs a 4 ps step.
+The charge into RFIN is more than C_gg VDD, because inv0's drain swings the other way while its gate
+rises, so C_gd is charged through twice VDD (the Miller charge), and the table's C_gg is taken with the
+drain at 0 V. The ratio must therefore lie above 1 and under 2. Pin counted on both edges would read
+about 2.7 times the hand value. measure-3b puts twice the delivered charge back out of RFIN and holds Pin
+at the delivered 1 mW, where a swapped sense would read 2 mW. A PULSE given carrier_edge_ps straight as
+its ramp would read 96 and 20 ps.
 
-| figure | point | alclass chain | second simulation | difference |
-|---|---|---|---|---|
-| Pout | ff 85 C, 1.32 V, -10 dBm | 1.147 mW | 1.1474 mW | 0.0% |
-| VDD power | ff 85 C, 1.32 V, -10 dBm | 1.038 mW | 1.0397 mW | -0.2% |
-
-A Pout read as peak-to-peak or into 25 ohm would differ by a factor of 2 or 4. A budget taken as the
-whole output power would read 1.038 mW as within it at ff 85 C; test driver-26 puts 0.501 mW against
-1.0 mW out over the budget.
-
-tests/driver.test (driver-19) holds the duty check to the row's limits with a case just past each one.
-A duty read on the wrong edge or against another corner's threshold moves the figure by several points,
-and a power read with a factor of 2 or the wrong sign would miss by far more than 0.1%.
+G's peak-to-peak swing vg_pp_v is held by hand in measure-14c (1.2 V, and 1.4 V with a 1.3 V peak and a
+-0.1 V dip inside cycles 31 to 40 while cycle 30 peaks at 1.6 V), and `alclass vgpp` compares it after
+extraction with the schematic's at each duty point (driver-33 puts 10.1% over and under the schematic's
+value in both orders).
 
 ## 10. Step 3
 
