@@ -81,7 +81,9 @@ the 3 ps step is what keeps CI within 60 minutes.
 
 `bash .ci/run` in a clean clone with shared/ beside it, CI=true, HOME unset, on 2 cores (`taskset -c 0,1`).
 The stage lines come from `make test` (whole seconds) and the check times from signoff. The first column
-is commit 01d30ce (the driver with GL decoupled by Cb and Cr, its cell 184.6 by 75.6 um, 2026-12-23; for
+is commit f480974 (the driver for the logic-level carrier, every bench on carrier_edge_ps, its cell 182.4
+by 75.6 um, 2026-12-23; nothing else ran on the machine during it, and its `make test` exit was 0 with
+signoff's last line SIGNOFF OPEN). The next is commit 01d30ce (the driver with GL decoupled by Cb and Cr, its cell 184.6 by 75.6 um, 2026-12-23; for
 its first minutes a second CI run shared the machine on cores 2 and 3, and ngspice runs of the driver
 study ran on the other cores throughout). The next is commit 997c2d8 (the block's pa, band and quiet benches on its schematic beside the cells' idle, off
 and drive benches on their extraction, 2026-12-23; a timing helper ran ngspice on core 4 at the same
@@ -93,23 +95,26 @@ other six cores ran Magic and ngspice jobs at the same time, so their times are 
 commits eb03de1 (Step 2, 2026-12-21), 2eb20a5 (layout tests through signoff), 9228673 (the Step 1
 issue) and de448c2 (the switch-cell issue, HOME an empty folder).
 
-| stage | commit 01d30ce | commit 997c2d8 | commit 4176a24 | commit 216ab34 | commit f968f1f | commit 4eba4c5 | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 102 s (320 tests) | 60 s (305 tests) | 55 s (273 tests) | 68 s (237 tests) | 126 s (229 tests) | 133 s (211 tests) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
-| characterise (Step 0, four corners) | 1 s | 0 s (and four crossings) | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | - |
-| step1 | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | - |
-| step2 (evaluations, then eight k_pk runs) | 66 s | 40 s (227) | 47 s | 67 s | 106 s (225) | 111 s (225) | 48 s (268) | - | - | - |
-| netlist | 1 s | 0 s | 1 s (three netlists) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
-| layout (Magic) | 2 s | 2 s | 1 s (two cells) | 3 s (two cells) | 3 s (two cells) | 2 s | 1 s | 0 s | 1 s | 2 s |
-| signoff run: drc | 19 s | 12 s | 8 s | 13 s | 19 s | 22 s | 8 s | 9 s | 8 s | 13 s |
-| signoff run: lvs | 1 s | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 1 s |
-| signoff run: pex | 12 s | 7 s | 5 s | 7 s | 8 s | 13 s | 5 s | 5 s | 3 s | 6 s |
-| signoff run: faults (three layout faults) | 24 s | 17 s | 21 s | 19 s | 36 s | 40 s | 15 s | 14 s | 14 s | 23 s |
-| signoff run: spec (pa, band and quiet benches on the block's schematic from commit 997c2d8; idle, off and drive on the extracted cells; none before) | 1736 s | 969 s | 717 s | 761 s | 1052 s | - | - | - | - | - |
-| signoff run, whole | 1761 s | 986 s | 738 s | 780 s | 1094 s | 63 s | 24 s | 24 s | 22 s | 37 s |
-| CI, whole | 1933 s | 1088 s | 844 s | 920 s | 1332 s | 312 s | 120 s | 71 s | 36 s | 46 s |
+| stage | commit f480974 | commit 01d30ce | commit 997c2d8 | commit 4176a24 | commit 216ab34 | commit f968f1f | commit 4eba4c5 | commit eb03de1 | commit 2eb20a5 | commit 9228673 | commit de448c2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tcltest (Magic runs, ngspice runs, the sympy check and signoff's drc and lvs of four layout records among them) | 106 s (339 tests) | 102 s (320 tests) | 60 s (305 tests) | 55 s (273 tests) | 68 s (237 tests) | 126 s (229 tests) | 133 s (211 tests) | 45 s (201 tests) | 46 s (110 tests) | 12 s (106 tests) | 7 s |
+| characterise (Step 0, four corners) | 1 s | 1 s | 0 s (and four crossings) | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | - |
+| step1 | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | - |
+| step2 (evaluations, then eight k_pk runs) | 76 s (227) | 66 s | 40 s (227) | 47 s | 67 s | 106 s (225) | 111 s (225) | 48 s (268) | - | - | - |
+| netlist | 0 s | 1 s | 0 s | 1 s (three netlists) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| layout (Magic) | 2 s | 2 s | 2 s | 1 s (two cells) | 3 s (two cells) | 3 s (two cells) | 2 s | 1 s | 0 s | 1 s | 2 s |
+| signoff run: drc | 19 s | 19 s | 12 s | 8 s | 13 s | 19 s | 22 s | 8 s | 9 s | 8 s | 13 s |
+| signoff run: lvs | 1 s | 1 s | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 1 s |
+| signoff run: pex | 10 s | 12 s | 7 s | 5 s | 7 s | 8 s | 13 s | 5 s | 5 s | 3 s | 6 s |
+| signoff run: faults (three layout faults) | 36 s | 24 s | 17 s | 21 s | 19 s | 36 s | 40 s | 15 s | 14 s | 14 s | 23 s |
+| signoff run: spec (pa, band and quiet benches on the block's schematic from commit 997c2d8; idle, off and drive on the extracted cells; none before) | 1386 s | 1736 s | 969 s | 717 s | 761 s | 1052 s | - | - | - | - | - |
+| signoff run, whole | 1423 s | 1761 s | 986 s | 738 s | 780 s | 1094 s | 63 s | 24 s | 24 s | 22 s | 37 s |
+| CI, whole | 1609 s | 1933 s | 1088 s | 844 s | 920 s | 1332 s | 312 s | 120 s | 71 s | 36 s | 46 s |
 
-At commit 01d30ce the spec stage took 1736 s against 969 s at commit 997c2d8. From the run folders'
+At commit f480974 the spec stage took 1386 s on 2 cores, with the idle, off and drive benches on the
+cells' extraction and the pa, band and quiet benches on the block's schematic; the drive bench now also
+writes VDD's current. The whole CI run took 1609 s, within CI's 60 minutes. At commit 01d30ce the spec
+stage took 1736 s against 969 s at commit 997c2d8. From the run folders'
 file times (deck written to log closed, one core a run), the 24 drive runs on the extracted cells took
 1546 core-seconds (64 s each), the 12 off runs 610 (50 s each), the 36 band runs on the schematic 680, the
 pa runs 480, and quiet and idle 63 together: 3363 core-seconds, about 1680 s on 2 cores. The same
