@@ -9,7 +9,8 @@ and otherwise by its item in the plan's issue order (alclass architecture, secti
 and F1 give a severity with each finding, and the severity of the O, L, B and R rows, which the review
 gives without one, was judged here from the failing case (high for a block that passes sign-off but fails
 in use or a CI that cannot finish, medium for a figure read wrong or a margin lost, low for a cost or a
-message).
+message). The driver study of tests/cases/driver_study and `alclass chain`, which rows below cite for the
+class-A input stage, are kept at commit a1e8a46; they were removed with that stage.
 
 .. list-table:: Findings of the design review
    :header-rows: 1

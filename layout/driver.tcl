@@ -567,8 +567,8 @@ proc ::alclass::layout::draw_driver {rec} {
         set xc [expr {$xc + $cw + $drv_diff_gap}]
     }
     set xb1 [expr {$xc - $drv_diff_gap + 0.6}]
-    # the output's island, then Cc with the G spine at the cell's right edge, under Cr's end when Cr
-    # is the wider
+    # the output's island, then Cc with the G spine at Cc's right edge; Cr, the wider, reaches past
+    # it
     set x_out [expr {$xb1 + $drv_cap_gap + $drv_island / 2.0}]
     lassign [dict get $meas(Cc) m5] a0 b0 a1 b1
     set cc_w [expr {$a1 - $a0}]

@@ -337,26 +337,30 @@ namespace eval ::alclass::driver {
     variable vg_pp_tol      0.10
 }
 
+# The extracted vg_pp_v's deviation from the schematic's at a point, signed and relative, or
+# "absent" where either is absent.
+proc ::alclass::driver::vg_pp_deviation {point schematic extracted} {
+    if {$schematic eq "absent" || $extracted eq "absent"} {
+        return absent
+    }
+    foreach value [list $schematic $extracted] {
+        if {![::alclass::record::number $value]} {
+            error "driver: vg_pp_v '$value' at $point is not a number"
+        }
+    }
+    if {$schematic <= 0} {
+        error "driver: the schematic's vg_pp_v at $point is $schematic V, not positive"
+    }
+    return [expr {($extracted - $schematic) / double($schematic)}]
+}
+
 # The points of a list of {point schematic extracted ...} whose extracted vg_pp_v lies more than
-# tol (relative) from the schematic's, each as {point deviation}, the deviation signed and relative.
-# A value that is absent on either side is a miss with the deviation "absent".
+# tol from the schematic's, each as {point deviation}; an absent value is a miss.
 proc ::alclass::driver::vg_pp_misses {pairs tol} {
     set out {}
     foreach {point schematic extracted} $pairs {
-        if {$schematic eq "absent" || $extracted eq "absent"} {
-            lappend out $point absent
-            continue
-        }
-        foreach value [list $schematic $extracted] {
-            if {![::alclass::record::number $value]} {
-                error "driver: vg_pp_v '$value' at $point is not a number"
-            }
-        }
-        if {$schematic <= 0} {
-            error "driver: the schematic's vg_pp_v at $point is $schematic V, not positive"
-        }
-        set deviation [expr {($extracted - $schematic) / double($schematic)}]
-        if {abs($deviation) > $tol} {
+        set deviation [vg_pp_deviation $point $schematic $extracted]
+        if {$deviation eq "absent" || abs($deviation) > $tol} {
             lappend out $point $deviation
         }
     }
@@ -408,13 +412,17 @@ proc ::alclass::driver::vg_pp_compare {spec table schematic_dir extracted_dir} {
         }
         lassign $row sv sd ev ed
         lappend pairs $point $sv $ev
-        set dev [expr {$sv eq "absent" || $ev eq "absent" ? "absent" : [format %.2f [expr {100.0 * ($ev - $sv) / $sv}]]}]
-        lappend lines [format "%-48s %9s %9s %8s %9s %9s" $point [fmt $sv] [fmt $ev] $dev [fmt $sd] [fmt $ed]]
+        set dev [vg_pp_deviation $point $sv $ev]
+        if {$dev ne "absent"} {
+            set dev [format %.2f [expr {100.0 * $dev}]]
+        }
+        lappend lines [format "%-48s %9s %9s %8s %9s %9s" $point [figure_text $sv] [figure_text $ev] $dev \
+            [figure_text $sd] [figure_text $ed]]
     }
     return [dict create lines $lines misses [vg_pp_misses $pairs $vg_pp_tol]]
 }
 
-proc ::alclass::driver::fmt {value} {
+proc ::alclass::driver::figure_text {value} {
     return [expr {$value eq "absent" ? $value : [format %.4g $value]}]
 }
 

@@ -329,8 +329,9 @@ capacitor against the transistor, because the kit's passives and transistors mov
 
 Steps 0 to 2 characterise and tune a switch of step_fingers (50 fingers of 5 um, the feasibility deck's
 width). Step 3 first sweeps the switch's fingers at ss 85 C, VPA x 0.9 and -10 dBm with Step 2's network.
-For each width, the driver's chain grows with the gate load (inv1 to inv3 scale with switch_fingers over
-step_fingers, rounded up, in ::alclass::driver::devices), L_g resonates the new gate load with Cb, and
+For each width, the driver's chain grows with the gate load (the last stage scales with switch_fingers
+over step_fingers, rounded up, and the stages between follow the taper in ::alclass::driver::taper; the
+run below had the class-A chain, whose inv1 to inv3 scaled), L_g resonates the new gate load with Cb, and
 Csh gives up the drain charge of the added fingers (cds_q at tt, 2.7 fF a finger), so that the shunt
 capacitance stays Step 2's. Each width's PAE is the lower of VDD 1.08 and 1.32 V, and the largest wins.
 
