@@ -384,6 +384,12 @@ class-A input stage, are kept at commit a1e8a46; they were removed with that sta
        schematic; on the cells' extracted netlists in signoff at most 1.658 uA and -73.4 dBm (doc/driver.md,
        section 2).
      - answered for the driver and switch cells; the whole block's layout follows (plan item 6)
+   * - G2
+     - The network loses zero-voltage switching and PAE once both cells are extracted.
+     - high
+     - Step 3's last round on the extracted cells (not built).
+     - With both cells extracted pout, drain_eff, pae and turn_on fail (doc/misses.md).
+     - open (plan item 8)
    * - G3
      - The driver's VDD power is the largest single loss at the PAE-worst point: 1.21 mW at ff_hot,
        1.32 V, VPA x 0.9 on the schematic against 1.00 mW out, and a PAE of 33% there needs the driver at
@@ -495,7 +501,7 @@ class-A input stage, are kept at commit a1e8a46; they were removed with that sta
      - RFIN takes the tag's logic-level carrier (lock parameter carrier_edge_ps, 120 and 25 ps); inv0
        is a small EN-gated inverter and the chain is tapered by rule; Pin is the carrier source's
        delivered power; row input_cap bounds RFIN's capacitance.
-     - Every bench drives RFIN with a PULSE of ramps carrier_edge_ps / 0.8 (benches/*.sp); pae_pct takes
+     - Every bench drives RFIN with a PULSE of ramps carrier_edge_ps / 0.8 (``benches/*.sp``); pae_pct takes
        Pin from the carrier source's delivered charge, cin_ff and rfin_edge_ps are new figures
        (tests/measure.test, measure-3 to measure-3d and measure-14b; tests/post.test, post-1 and post-10);
        the taper by hand (tests/driver.test, driver-17 to driver-21). The driver draws 0.738 mW on its

@@ -134,7 +134,9 @@ isolation run on the cells' extraction.
 | turn_on | 36 | 11.78% (2 points over) | ss 85 C, 1.32 V, VPA x 0.9 | 10% |
 | turn_on_full_drive | 36 | 11.45% (2 points over) | ss 85 C, 1.32 V, VPA x 0.9, 25 ps | 10% |
 
-PAE holds at every point, with 38.12% at worst against 28.69% with the class-A input stage (section 8).
+PAE holds at every point on the schematic, with 38.12% at worst against 28.69% with the class-A input
+stage (section 8). With the driver and switch cells extracted, rows pout, drain_eff, pae and turn_on
+fail (doc/misses.md).
 Turn-on misses at 2 points, at ss 85 C, 1.32 V, VPA x 0.9 and x 1.0 (10.28%), and the full-drive row at
 the same two (10.08% at x 1.0). Rr sets turn-on there, and Step 3 tuned it for the earlier driver. The
 gate oxide's 1.572 V lies just over the 1.5675 V that Step 3 holds as its tuning bound, and it grows by
