@@ -7,7 +7,7 @@ paragraph below was completed after the run with what is known of the present dr
 The figures below are of the class-A input stage at commit 4e30e53 and were not rerun with the
 present driver, which takes the logic-level carrier. With the present driver and switch cells
 extracted, the block fails the ss_cold crossing in rows pout, drain_eff, pae, turn_on, locked and
-settled (doc/misses.md). The pa bench of classe_lv runs once on the schematic at each crossing that
+settled. The pa bench of classe_lv runs once on the schematic at each crossing that
 the specification's ranges allow, with the typical corner beside them. A row is judged at a crossing
 where the crossing's drain feed and drive level are among the row's own conditions; the other
 figures are printed for reference. The run: `signoff sim signoff/classe_lv_crossings.toml pa

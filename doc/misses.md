@@ -25,7 +25,7 @@ them fails CI; each names where it shows. A mended one is removed with the chang
 
 
 | G's peak-to-peak swing after extraction lies 33 to 49% under the schematic's at every one of the 24 duty points (0.648 against 1.269 V at ss 85 C, 1.08 V, 25 ps), against the 10% asked; `alclass vgpp` fails on it. The extracted gate tank peaks at 2.34 GHz and the schematic's at 2.60 GHz, and the extracted switch loads the last stage (X2 reaches 0.69 V against 1.00 V). Attempts: the last stage's pull-up of 12 fingers, the follower of one finger, inv0 and the taper (doc/driver.md, sections 2 and 7). | doc/driver.md, section 7; `alclass vgpp` | the logic-level carrier issue |
-| With the driver and switch cells extracted, rows pout, drain_eff, pae and turn_on of the pa bench fail at the points that signoff/pending names for them: pout, drain_eff and pae at ss 85 C, VDD 1.08 V at every VPA scale and at a few more points, turn_on and turn_on_full_drive at every point, and turn_on_mismatch in every sample. At the crossing ss -40 C (wcs), VDD 1.08 V, VPA x 0.9 the block fails pout, drain_eff, pae, turn_on, locked and settled, and does not settle in 40 cycles. Under mismatch at ss 85 C, 1.08 V, VPA x 0.9 a sample can lose most of its output. The cause is G's swing after extraction (the row above). Until the block is laid out, signoff judges these rows on its schematic, where pout, drain_eff and pae hold at every point. | signoff/pending (classe_lv:spec:pout, drain_eff, pae, turn_on, turn_on_full_drive, turn_on_mismatch); doc/crossings.md | the logic-level carrier issue |
+| With the driver and switch cells extracted, rows pout, drain_eff, pae, turn_on, turn_on_full_drive and turn_on_mismatch of the pa bench fail at the points that signoff/pending names for them. At the crossing ss -40 C (wcs), VDD 1.08 V, VPA x 0.9 the block fails pout, drain_eff, pae, turn_on, locked and settled, and does not settle in 40 cycles. Under mismatch at ss 85 C, 1.08 V, VPA x 0.9 a sample can lose most of its output. The cause is G's swing after extraction (the row above). Until the block is laid out, signoff judges these rows on its schematic, where pout, drain_eff and pae hold at every point. | signoff/pending (classe_lv:spec:pout, drain_eff, pae, turn_on, turn_on_full_drive, turn_on_mismatch); doc/crossings.md | the logic-level carrier issue |
 | Row duty after extraction holds at every point, but with little margin at ss 85 C, 1.08 V: 46.17% at 25 ps, and 45.11% in the lowest of 10 mismatch samples at 120 ps against the row's 45%. Mismatch sample 1 there swings G by 0.45 V against 0.59 to 0.70 V in the others while its duty reads 47.54%; the cause was not traced. | doc/driver.md, section 7 | the logic-level carrier issue |
 | The gate oxide on the schematic is 1.572 V at ff 85 C, 1.32 V, VPA x 1.1 (120 ps), over Step 3's tuning bound of 1.5675 V, and grows by about 10 mV over cycles 30 to 40. | signoff/pending (classe_lv:spec:gate_oxide) | the logic-level carrier issue |
 | The pa bench stops the carrier low with EN. A stop with the carrier high, and EN rising or falling at other phases of a running carrier, were not run; with the hold M0d of one 0.5 um finger the stop flipped X0 and took the gate oxide to 1.670 V, and the weak M0d of 0.15/2 um was checked at the bench's one phase only. | benches/pa.sp; doc/driver.md, section 3 | the logic-level carrier issue |
